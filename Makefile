@@ -1,0 +1,48 @@
+# QUISE build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+QUISE := tclsh quise/quise
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+TABLES := build/tables/pfet_01v8_tt.tsv build/tables/nfet_01v8_tt.tsv
+
+.PHONY: all tables size netlist layout check-layout test tools clean
+
+all: tables size netlist layout
+
+# Check the flow's tools
+tools:
+	@for tool in tclsh ngspice magic netgen; do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool is not on PATH; install it first" >&2; exit 1; }; \
+	done
+
+# Characterise the devices
+tables: $(TABLES)
+
+$(TABLES) &: sweeps/fet_table.spice quise/tables.tcl quise/util.tcl | tools
+	$(QUISE) tables tt
+
+# Size the blocks
+size: build/size/eng_pair.tcl
+
+build/size/eng_pair.tcl: spec/eng_frontend.tcl quise/size.tcl $(TABLES)
+	$(QUISE) size eng_pair
+
+# Write the netlists
+netlist: build/netlist/eng_pair.spice
+
+build/netlist/eng_pair.spice: build/size/eng_pair.tcl quise/netlist.tcl
+	$(QUISE) netlist eng_pair
+
+# Draw the layouts
+layout: build/mag/eng_pair.mag
+
+include layout/Makefile.inc
+
+test: | tools
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

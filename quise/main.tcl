@@ -1,0 +1,44 @@
+# Command-line entry
+
+set here [file dirname [file normalize [info script]]]
+foreach part {util tables size netlist} {
+    if {[file exists [file join $here $part.tcl]]} {
+        source [file join $here $part.tcl]
+    }
+}
+
+proc quise::usage {} {
+    return "usage: quise tables ?CORNER ...? | quise size BLOCK | quise netlist BLOCK"
+}
+
+proc quise::main {arguments} {
+    set command [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    switch -- $command {
+        tables {
+            quise::kit_root
+            if {[llength $rest] == 0} {
+                set rest {tt}
+            }
+            quise::tables::build $rest
+        }
+        size {
+            if {[llength $rest] != 1} { quise::fail [quise::usage] }
+            quise::size::run [lindex $rest 0]
+        }
+        netlist {
+            if {[llength $rest] != 1} { quise::fail [quise::usage] }
+            quise::netlist::write [lindex $rest 0]
+        }
+        default {
+            quise::fail [quise::usage]
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {quise::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

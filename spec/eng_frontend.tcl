@@ -1,0 +1,17 @@
+# ENG front end design targets
+
+# Signal band and corners
+set spec(band_low_hz) 300
+set spec(band_high_hz) 5000
+set spec(size_corners) {tt}
+
+# Input pair
+set spec(pair.device) pfet_01v8
+set spec(pair.tail_ua) 5.0
+set spec(pair.noise_uv2) 10.2
+set spec(pair.ic_max) 0.1
+set spec(pair.vsd_v) 0.9
+set spec(pair.finger_w_um) 6
+set spec(pair.l_min_um) 1
+set spec(pair.offset_3sigma_mv) 1.0
+set spec(pair.max_rows) 4

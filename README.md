@@ -1,0 +1,56 @@
+# QUISE
+
+QUISE sizes, draws and checks the recording front end of an implantable nerve-signal (ENG)
+channel for cuff electrodes on SKY130 1.8 V devices. It is a plain Tcl tool. It builds gm/ID
+tables of pfet_01v8 and nfet_01v8 with ngspice, solves device sizes from the design targets in
+`spec/`, writes SPICE netlists, and draws every cell in Magic with its own Tcl generators.
+
+The circuit follows the thesis Implantable System for Peripheral Nerve Stimulation and Recording
+(chapter 4). The first cell is the PMOS input pair of the preamplifier, `eng_pair`, a
+common-centroid array with dummies and guard rings.
+
+## Setting up
+
+On a machine with the tools below, two commands do everything:
+
+```
+make        # build tables, sizes, netlists and layouts of the default design from source
+make test   # run the tests; the last line reads 'tests: N passed, N failed'
+```
+
+`.ci/run` installs the Debian packages it needs, runs both commands, then runs the sign-off
+below and prints the open items in `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcltest | the sizing tool and its tests |
+| ngspice 45 | gm/ID tables and benches |
+| Magic 8.3 with the sky130A tech files | layout generators, the layout check, extraction |
+| netgen | LVS, called by `signoff` |
+| GNU make, patch | the build, and planted faults |
+| `signoff` | the project's sign-off (see below) |
+
+The kit is taken from `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`). Every tool that the
+requirements name is installed on the machine image, so no substitute is used.
+
+## Sign-off
+
+`signoff` is the project's sign-off command and is installed on the machine, not in this
+repository. `signoff run signoff/eng_frontend.toml` runs DRC, LVS and extraction of every cell,
+the benches on the extracted netlists at every corner of `signoff/eng_frontend.limits.toml`,
+and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
+ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
+
+## Commands
+
+| command | reads | writes |
+|---|---|---|
+| `quise/quise tables ?CORNER ...?` | `sweeps/fet_table.spice` | `build/tables/DEVICE_CORNER.tsv` |
+| `quise/quise size eng_pair` | `spec/eng_frontend.tcl`, tables | `build/size/eng_pair.tcl` |
+| `quise/quise netlist eng_pair` | sizes | `build/netlist/eng_pair.spice` |
+| `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag` |
+| `make check-layout` | `build/mag/eng_pair.mag` | a pass or fail message |
+
+Nothing under `build/` is committed.
