@@ -47,24 +47,27 @@ proc quise::size::avt_mv_um {device} {
 }
 
 # Arrange the fingers of one device into an ABBA array of equal units
-proc quise::size::arrange {fingers max_rows} {
+#
+# The cost is the outline of the array with its ring of dummy units, from a
+# rough pitch of one finger and one unit row.
+proc quise::size::arrange {fingers l finger_w max_rows} {
     set best {}
     foreach unit_fingers {2 4 6 8} {
         for {set rows 2} {$rows <= $max_rows} {incr rows 2} {
-            set per_column_group [expr {$rows * 2 * $unit_fingers}]
-            set groups [expr {int(ceil(double($fingers) / $per_column_group))}]
+            set groups [expr {int(ceil(double($fingers) / ($rows * 2 * $unit_fingers)))}]
             set columns [expr {4 * $groups}]
             set units [expr {$rows * $columns / 2}]
             set total [expr {$units * $unit_fingers}]
-            set aspect [expr {abs(log(double($columns) * $unit_fingers / (2.0 * $rows)))}]
-            set candidate [list $total $aspect $unit_fingers $rows $columns $units]
-            if {$best eq "" || $total < [lindex $best 0]
-                    || ($total == [lindex $best 0] && $aspect < [lindex $best 1])} {
+            set width [expr {($columns + 2) * ($unit_fingers * ($l + 0.7) + 1.5)}]
+            set height [expr {($rows + 2) * ($finger_w + 2.5)}]
+            set outline [expr {$width * $height * (1.0 + 0.1 * abs(log($width / $height)))}]
+            set candidate [list $outline $total $unit_fingers $rows $columns $units]
+            if {$best eq "" || $outline < [lindex $best 0] * 0.999} {
                 set best $candidate
             }
         }
     }
-    lassign $best total aspect unit_fingers rows columns units
+    lassign $best outline total unit_fingers rows columns units
     return [dict create fingers $total unit_fingers $unit_fingers rows $rows columns $columns units $units \
         dummy_units [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]]
 }
@@ -118,7 +121,7 @@ proc quise::size::eng_pair {spec source} {
     # Round to whole units
     set l [dict get $best l]
     set fingers [expr {int(ceil([dict get $best w] / $finger_w - 1e-9))}]
-    set layout [quise::size::arrange $fingers $max_rows]
+    set layout [quise::size::arrange $fingers $l $finger_w $max_rows]
     set w_total [expr {[dict get $layout fingers] * $finger_w}]
 
     # Read the sized device back from the table

@@ -14,4 +14,4 @@ set spec(pair.vsd_v) 0.9
 set spec(pair.finger_w_um) 6
 set spec(pair.l_min_um) 1
 set spec(pair.offset_3sigma_mv) 1.0
-set spec(pair.max_rows) 4
+set spec(pair.max_rows) 8

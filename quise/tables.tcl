@@ -1,0 +1,626 @@
+# gm/ID tables
+
+namespace eval quise::tables {
+    variable columns {l_um vds_v vgs_v id_a_per_um gm_id gds_id vth_v}
+    variable deck_columns {v-sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v}
+    variable current_floor 1e-13
+    variable plateau_slope 0.03
+    variable run_limit_s 900
+
+    # Corners: name -> process section of the model library, temperature in C
+    variable corners {
+        tt {process tt temperature 27}
+    }
+
+    # Devices and how the deck biases them
+    variable devices {
+        pfet_01v8 {
+            model sky130_fd_pr__pfet_01v8 source_v 1.8
+            gate_nodes {s g} drain_nodes {s d}
+        }
+        nfet_01v8 {
+            model sky130_fd_pr__nfet_01v8 source_v 0
+            gate_nodes {g s} drain_nodes {d s}
+        }
+    }
+
+    variable runs {}
+    variable finished 0
+}
+
+proc quise::tables::path {device corner} {
+    return [file join $quise::root build tables ${device}_$corner.tsv]
+}
+
+proc quise::tables::build {{corners {tt}} {devices {pfet_01v8 nfet_01v8}}} {
+    variable runs
+    variable finished
+
+    # Check the request before starting anything
+    # Drop repeated names, since two runs of one name would share a folder
+    set corners [lsort -unique $corners]
+    set devices [lsort -unique $devices]
+    if {[llength $corners] == 0 || [llength $devices] == 0} {
+        quise::fail "tables need at least one corner and one device"
+    }
+    foreach corner $corners {
+        corner_setting $corner process
+    }
+    foreach device $devices {
+        device_setting $device model
+    }
+    set ngspice [quise::need_tool ngspice]
+    set kit [quise::kit_root]
+    set deck [file join $quise::root sweeps fet_table.spice]
+    set template [quise::read_file $deck]
+    set instances [deck_instances $deck $template]
+    set points [deck_points $deck $template]
+
+    # Queue one run per device and corner
+    set queue {}
+    foreach corner $corners {
+        foreach device $devices {
+            lappend queue [list $device $corner]
+        }
+    }
+    set limit [jobs]
+    quise::say "tables: [llength $queue] runs, up to $limit at a time"
+    set start [clock milliseconds]
+    set runs {}
+    set failures {}
+    set active 0
+
+    # Keep up to the job limit running until the queue drains
+    while {[llength $queue] > 0 || $active > 0} {
+        while {[llength $queue] > 0 && $active < $limit} {
+            lassign [lindex $queue 0] device corner
+            set queue [lrange $queue 1 end]
+            start_run $ngspice $kit $template $device $corner
+            incr active
+        }
+        set finished 0
+        vwait [namespace current]::finished
+        dict for {name run} $runs {
+            if {[dict get $run state] ne "ended"} {
+                continue
+            }
+            incr active -1
+            dict set runs $name state done
+            if {[catch {finish_run $name $instances $points} message]} {
+                regsub {^quise: } $message {} message
+                quise::say "tables: $name FAILED: $message"
+                lappend failures "run $name: $message"
+            }
+        }
+    }
+
+    if {[llength $failures] > 0} {
+        quise::fail "[llength $failures] table run(s) failed:\n[join $failures \n]"
+    }
+    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    quise::say "tables: all [dict size $runs] tables written in $seconds s"
+    return [lmap name [dict keys $runs] {dict get $runs $name table}]
+}
+
+proc quise::tables::corner_setting {corner key} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        quise::fail "corner '$corner' is not known (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $corner $key]
+}
+
+proc quise::tables::device_setting {device key} {
+    variable devices
+    if {![dict exists $devices $device]} {
+        quise::fail "device '$device' is not known (known: [join [dict keys $devices] {, }])"
+    }
+    return [dict get $devices $device $key]
+}
+
+# Read the instance names that the deck writes data files for
+proc quise::tables::deck_instances {deck template} {
+    if {![regexp -line {^\s*set\s+instances\s*=\s*\((.*)\)\s*$} $template -> names]
+            || [llength $names] == 0} {
+        quise::fail "$deck has no 'set instances = ( ... )' line"
+    }
+    return $names
+}
+
+# Count the points of the deck's nested dc sweep
+proc quise::tables::deck_points {deck template} {
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -line "^\\s*dc\\s+vgs\\s+($number)\\s+($number)\\s+($number)\\s+vds\\s+($number)\\s+($number)\\s+($number)\\s*\$" \
+            $template -> gate_start gate_stop gate_step drain_start drain_stop drain_step]} {
+        quise::fail "$deck has no 'dc vgs START STOP STEP vds START STOP STEP' line"
+    }
+    set gate_points [expr {round(($gate_stop - $gate_start) / $gate_step) + 1}]
+    set drain_points [expr {round(($drain_stop - $drain_start) / $drain_step) + 1}]
+    return [expr {$gate_points * $drain_points}]
+}
+
+proc quise::tables::jobs {} {
+    if {[info exists ::env(QUISE_JOBS)]} {
+        if {![string is integer -strict $::env(QUISE_JOBS)] || $::env(QUISE_JOBS) < 1} {
+            quise::fail "QUISE_JOBS must be a positive whole number, not '$::env(QUISE_JOBS)'"
+        }
+        return $::env(QUISE_JOBS)
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 2
+    }
+    return $count
+}
+
+proc quise::tables::start_run {ngspice kit template device corner} {
+    variable runs
+    variable run_limit_s
+
+    set name ${device}_$corner
+    set folder [file join $quise::root build tables run $name]
+    set process [corner_setting $corner process]
+    set temperature [corner_setting $corner temperature]
+
+    # Fill in the deck in a clean run folder
+    # Drop the previous table too, so a failed run cannot leave a stale one in use.
+    file delete -force $folder [path $device $corner]
+    file mkdir $folder
+    set text [string map [list \
+        @MODEL@ [device_setting $device model] \
+        @CORNER@ $corner \
+        @KIT@ $kit \
+        @PROCESS@ $process \
+        @TEMPERATURE@ $temperature \
+        @SOURCE_V@ [device_setting $device source_v] \
+        @GATE_NODES@ [device_setting $device gate_nodes] \
+        @DRAIN_NODES@ [device_setting $device drain_nodes]] $template]
+    if {[regexp {@[A-Z_]+@} $text placeholder]} {
+        quise::fail "deck template has an unfilled placeholder $placeholder"
+    }
+    quise::write_file [file join $folder fet_table.spice] $text
+    set log [file join $folder ngspice.log]
+
+    # Start ngspice inside the run folder, where the deck writes its data
+    quise::say "tables: $name started ($process, $temperature C) in [shown $folder]"
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open |[list $ngspice -b fet_table.spice 2>@1] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0
+    set log_channel [open $log w]
+
+    # Stop a run that hangs so the build cannot wait forever
+    set timer [after [expr {$run_limit_s * 1000}] [list [namespace current]::stop_run $name]]
+
+    dict set runs $name [dict create device $device corner $corner folder $folder \
+        log $log channel $channel log_channel $log_channel timer $timer \
+        start [clock milliseconds] state running status "" table ""]
+    fileevent $channel readable [list [namespace current]::collect $name]
+}
+
+proc quise::tables::collect {name} {
+    variable runs
+    variable finished
+
+    set channel [dict get $runs $name channel]
+    puts -nonewline [dict get $runs $name log_channel] [::read $channel]
+    if {![eof $channel]} {
+        return
+    }
+
+    # Close in blocking mode so the exit status is reported
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set status "ngspice exited with code [lindex $code 2]"}
+            CHILDKILLED {set status "ngspice was killed by [lindex $code 2]"}
+            default {set status "ngspice failed: $message"}
+        }
+        dict set runs $name status $status
+    }
+    close [dict get $runs $name log_channel]
+    after cancel [dict get $runs $name timer]
+    dict set runs $name seconds [expr {([clock milliseconds] - [dict get $runs $name start]) / 1000.0}]
+    dict set runs $name state ended
+    set finished 1
+}
+
+proc quise::tables::stop_run {name} {
+    variable runs
+    variable run_limit_s
+    set channel [dict get $runs $name channel]
+    dict set runs $name status "ngspice did not finish within $run_limit_s s"
+    foreach id [pid $channel] {
+        catch {exec kill $id}
+    }
+}
+
+proc quise::tables::finish_run {name instances points} {
+    variable runs
+    set run [dict get $runs $name]
+    set log [dict get $run log]
+    set seconds [format %.1f [dict get $run seconds]]
+
+    # Check the exit and the log
+    if {[dict get $run status] ne ""} {
+        quise::fail "[dict get $run status]; see $log"
+    }
+    set number 0
+    foreach line [split [quise::read_file $log] \n] {
+        incr number
+        if {[regexp -nocase {^\s*error} $line]} {
+            quise::fail "ngspice reported '[string trim $line]' at $log:$number"
+        }
+    }
+
+    # Convert the data files into the table
+    set device [dict get $run device]
+    set corner [dict get $run corner]
+    set text [convert [dict get $run folder] $instances $points $device $corner]
+    set table [path $device $corner]
+    quise::write_file $table $text
+    read $table
+    dict set runs $name table $table
+    quise::say "tables: $name written in $seconds s: [shown $table]"
+}
+
+proc quise::tables::convert {folder instances points device corner} {
+    variable deck_columns
+    variable columns
+
+    set rows {}
+    set widths {}
+    foreach instance $instances {
+        set data [file join $folder $instance.dat]
+        if {![file isfile $data]} {
+            quise::fail "no $instance.dat was written; see [file join $folder ngspice.log]"
+        }
+
+        # Check the column names that wrdata put on the first line
+        set lines [split [string trim [quise::read_file $data]] \n]
+        set names [regexp -all -inline {\S+} [lindex $lines 0]]
+        if {$names ne $deck_columns} {
+            quise::fail "$data has columns '$names', expected '$deck_columns'"
+        }
+        set number 1
+        set count 0
+        foreach line [lrange $lines 1 end] {
+            incr number
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != [llength $deck_columns]} {
+                quise::fail "$data:$number: expected [llength $deck_columns] fields, found [llength $fields]"
+            }
+            foreach field $fields {
+                if {![is_number $field]} {
+                    quise::fail "$data:$number: '$field' is not a number"
+                }
+            }
+            lassign $fields sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v
+            if {$id_a <= 0} {
+                quise::fail "$data:$number: drain current is $id_a, so gm/ID is undefined"
+            }
+            lappend rows [list [format %.6g $l_um] [format %.6g $vds_v] [format %.6g $vgs_v] \
+                [format %.6e [expr {$id_a / $w_um}]] \
+                [format %.6g [expr {$gm_s / $id_a}]] \
+                [format %.6g [expr {$gds_s / $id_a}]] \
+                [format %.6g $vth_v]]
+            dict set widths [format %.6g $w_um] 1
+            incr count
+        }
+        if {$count != $points} {
+            quise::fail "$data has $count points, the deck sweeps $points; see [file join $folder ngspice.log]"
+        }
+    }
+    if {[dict size $widths] != 1} {
+        quise::fail "several finger widths were simulated: [dict keys $widths]"
+    }
+
+    # Order by length, drain voltage, gate voltage
+    set rows [lsort -real -index 2 $rows]
+    set rows [lsort -real -index 1 $rows]
+    set rows [lsort -real -index 0 $rows]
+
+    set lines [list \
+        "# written by quise tables" \
+        "# device: $device" \
+        "# model: [device_setting $device model]" \
+        "# kit: [file tail [quise::kit_root]]" \
+        "# corner: $corner" \
+        "# process: [corner_setting $corner process]" \
+        "# temperature_c: [corner_setting $corner temperature]" \
+        "# finger_width_um: [dict keys $widths]" \
+        "# signs: voltages and current are magnitudes" \
+        [join $columns \t]]
+    foreach row $rows {
+        lappend lines [join $row \t]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc quise::tables::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+proc quise::tables::shown {path} {
+    set prefix "$quise::root/"
+    if {[string first $prefix $path] == 0} {
+        return [string range $path [string length $prefix] end]
+    }
+    return $path
+}
+
+proc quise::tables::key {value} {
+    return [format %.10g $value]
+}
+
+proc quise::tables::read {path} {
+    variable columns
+
+    if {![file isfile $path]} {
+        quise::fail "gm/ID table $path is missing; build it with 'make tables'"
+    }
+    set meta {}
+    set header {}
+    set rows {}
+    set number 0
+    foreach line [split [quise::read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+
+        # Keep '# key: value' comments as metadata
+        if {[string index $line 0] eq "#"} {
+            if {[regexp {^#\s*([A-Za-z_]+):\s*(.*?)\s*$} $line -> key value]} {
+                dict set meta $key $value
+            }
+            continue
+        }
+
+        # Check the header
+        set fields [split $line \t]
+        if {[llength $header] == 0} {
+            if {[is_number [string trim [lindex $fields 0]]]} {
+                quise::fail "$path:$number: data before the header line (expected columns: [join $columns { }])"
+            }
+            foreach column $columns {
+                if {$column ni $fields} {
+                    quise::fail "$path:$number: header has no column '$column'"
+                }
+            }
+            foreach column $fields {
+                if {[llength [lsearch -all -exact $fields $column]] > 1} {
+                    quise::fail "$path:$number: column '$column' appears twice in the header"
+                }
+            }
+            set header $fields
+            continue
+        }
+
+        # Check one data row
+        if {[llength $fields] != [llength $header]} {
+            quise::fail "$path:$number: expected [llength $header] fields, found [llength $fields]"
+        }
+        foreach column $header field $fields {
+            if {![is_number $field]} {
+                quise::fail "$path:$number: column '$column' holds '$field', which is not a number"
+            }
+        }
+        lappend rows [list $number $fields]
+    }
+    if {[llength $header] == 0} {
+        quise::fail "$path has no header line (expected columns: [join $columns { }])"
+    }
+    if {[llength $rows] == 0} {
+        quise::fail "$path is empty: it has a header but no data rows"
+    }
+
+    # Group by length and drain voltage
+    set l_index [lsearch -exact $header l_um]
+    set vds_index [lsearch -exact $header vds_v]
+    set vgs_index [lsearch -exact $header vgs_v]
+    set grouped {}
+    foreach row $rows {
+        lassign $row number fields
+        set pair [list [key [lindex $fields $l_index]] [key [lindex $fields $vds_index]]]
+        dict lappend grouped $pair [list $number $fields]
+    }
+
+    # Sort each curve by gate voltage and refuse repeated points
+    set curves {}
+    dict for {pair points} $grouped {
+        lassign $pair l vds
+        set points [lsort -real -index [list 1 $vgs_index] $points]
+        set previous ""
+        foreach point $points {
+            lassign $point number fields
+            set vgs [lindex $fields $vgs_index]
+            if {$previous ne "" && $vgs == $previous} {
+                quise::fail "$path:$number: vgs_v $vgs appears twice at l_um $l, vds_v $vds"
+            }
+            set previous $vgs
+        }
+        dict set curves $l $vds [lmap point $points {lindex $point 1}]
+    }
+    return [dict create path $path meta $meta columns $header curves $curves]
+}
+
+# Curve is a list of rows sorted by vgs_v
+proc quise::tables::curve {table l vds} {
+    set curves [dict get $table curves]
+    set path [dict get $table path]
+    set l_key [match $l [dict keys $curves] "length l_um" $path]
+    set vds_key [match $vds [dict keys [dict get $curves $l_key]] "drain voltage vds_v" $path]
+    return [dict get $curves $l_key $vds_key]
+}
+
+proc quise::tables::match {value keys what path} {
+    set available [join [lsort -real $keys] { }]
+    if {![is_number $value]} {
+        quise::fail "$what '$value' is not a number (available in $path: $available)"
+    }
+    foreach key $keys {
+        if {abs($key - $value) <= 1e-9 * max(1.0, abs($key))} {
+            return $key
+        }
+    }
+    quise::fail "$what $value is not in $path (available: $available)"
+}
+
+proc quise::tables::lengths {table} {
+    return [lsort -real [dict keys [dict get $table curves]]]
+}
+
+proc quise::tables::drain_voltages {table l} {
+    set curves [dict get $table curves]
+    set l_key [match $l [dict keys $curves] "length l_um" [dict get $table path]]
+    return [lsort -real [dict keys [dict get $curves $l_key]]]
+}
+
+proc quise::tables::row_dict {table fields} {
+    set result {}
+    foreach column [dict get $table columns] field $fields {
+        dict set result $column $field
+    }
+    return $result
+}
+
+# Blend two rows column by column, a fraction of the way from first to second
+proc quise::tables::blend {first second fraction} {
+    return [lmap a $first b $second {expr {$a + $fraction * ($b - $a)}}]
+}
+
+proc quise::tables::at {table l vds vgs} {
+    set points [curve $table $l $vds]
+    set path [dict get $table path]
+    set vgs_index [lsearch -exact [dict get $table columns] vgs_v]
+    set low [lindex $points 0 $vgs_index]
+    set high [lindex $points end $vgs_index]
+    if {![is_number $vgs] || $vgs < $low || $vgs > $high} {
+        quise::fail "vgs_v '$vgs' is outside $path at l_um $l, vds_v $vds (range $low to $high)"
+    }
+
+    # Find the sweep interval holding vgs
+    set index 0
+    while {$index < [llength $points] - 1
+            && [lindex $points [expr {$index + 1}] $vgs_index] <= $vgs} {
+        incr index
+    }
+    set first [lindex $points $index]
+    set vgs_first [lindex $first $vgs_index]
+    if {$index == [llength $points] - 1 || $vgs == $vgs_first} {
+        return [row_dict $table $first]
+    }
+    set second [lindex $points [expr {$index + 1}]]
+    set fraction [expr {double($vgs - $vgs_first) / ([lindex $second $vgs_index] - $vgs_first)}]
+    set result [row_dict $table [blend $first $second $fraction]]
+    dict set result vgs_v [expr {double($vgs)}]
+    return $result
+}
+
+proc quise::tables::solve {table l vds column target} {
+    variable current_floor
+    set path [dict get $table path]
+    set columns [dict get $table columns]
+    set index [lsearch -exact $columns $column]
+    if {$index < 0} {
+        quise::fail "column '$column' is not in $path (columns: [join $columns { }])"
+    }
+    if {![is_number $target]} {
+        quise::fail "target '$target' for $column is not a number"
+    }
+
+    # Drop points under the leakage floor when solving for gm/ID
+    set points [curve $table $l $vds]
+    if {$column eq "gm_id"} {
+        set id_index [lsearch -exact $columns id_a_per_um]
+        set points [lmap point $points {
+            if {[lindex $point $id_index] < $current_floor} continue
+            set point
+        }]
+    }
+    if {[llength $points] == 0} {
+        quise::fail "$path has no points above $current_floor A/um at l_um $l, vds_v $vds"
+    }
+
+    # Take the first crossing from low to high vgs
+    set previous [lindex $points 0]
+    if {[lindex $previous $index] == $target} {
+        return [row_dict $table $previous]
+    }
+    foreach point [lrange $points 1 end] {
+        set below [expr {[lindex $previous $index] - $target}]
+        set above [expr {[lindex $point $index] - $target}]
+        if {$above == 0} {
+            return [row_dict $table $point]
+        }
+        if {$below * $above < 0} {
+            set fraction [expr {double($below) / ($below - $above)}]
+            set result [row_dict $table [blend $previous $point $fraction]]
+            dict set result $column [expr {double($target)}]
+            return $result
+        }
+        set previous $point
+    }
+    set values [lmap point $points {lindex $point $index}]
+    quise::fail "$column never reaches $target at l_um $l, vds_v $vds in $path\
+        (range [tcl::mathfunc::min {*}$values] to [tcl::mathfunc::max {*}$values])"
+}
+
+# Find the weak-inversion plateau of gm/ID nearest strong inversion
+#
+# The sky130 pfet model has a second, steeper subthreshold slope below about
+# 1 nA/um (gm/ID near 31 /V against 17.5 /V on the main plateau), which no
+# usable bias reaches. Walk down from strong inversion to the first flat stretch
+# instead of taking the largest gm/ID of the sweep.
+proc quise::tables::weak_gm_id {table l vds} {
+    variable current_floor
+    variable plateau_slope
+    set columns [dict get $table columns]
+    set id_index [lsearch -exact $columns id_a_per_um]
+    set gm_id_index [lsearch -exact $columns gm_id]
+    set points {}
+    foreach point [curve $table $l $vds] {
+        set current [lindex $point $id_index]
+        if {$current >= $current_floor} {
+            lappend points [list [expr {log($current)}] [lindex $point $gm_id_index]]
+        }
+    }
+    if {[llength $points] < 3} {
+        quise::fail "[dict get $table path] has fewer than 3 points above $current_floor A/um at l_um $l, vds_v $vds"
+    }
+
+    # Scan from the highest current down
+    set points [lsort -real -decreasing -index 0 $points]
+    set best ""
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] upper_log upper_value
+        lassign [lindex $points $index] lower_log lower_value
+        set step [expr {$upper_log - $lower_log}]
+        if {$step <= 0} {
+            continue
+        }
+        set slope [expr {abs($lower_value - $upper_value) / (0.5 * ($lower_value + $upper_value) * $step)}]
+        if {$slope < $plateau_slope} {
+            set best [expr {$best eq "" ? max($upper_value, $lower_value) : max($best, $upper_value, $lower_value)}]
+        } elseif {$best ne ""} {
+            break
+        }
+    }
+    if {$best eq ""} {
+        quise::fail "[dict get $table path] shows no weak-inversion plateau of gm/ID at l_um $l, vds_v $vds"
+    }
+    return $best
+}
+
+proc quise::tables::temperature {table} {
+    set meta [dict get $table meta]
+    if {![dict exists $meta temperature_c] || ![is_number [dict get $meta temperature_c]]} {
+        quise::fail "[dict get $table path] does not give its temperature_c"
+    }
+    return [dict get $meta temperature_c]
+}
