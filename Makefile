@@ -9,6 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 TABLES := build/tables/pfet_01v8_tt.tsv build/tables/nfet_01v8_tt.tsv
 
 .PHONY: all tables size netlist layout check-layout test tools clean
+.DELETE_ON_ERROR:
 
 all: tables size netlist layout
 

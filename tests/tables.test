@@ -50,7 +50,7 @@ test tables-at-2 {lookup a quarter of the way from vgs 0.5 to 0.6} -body {
     set point [quise::tables::at $table 2.0 0.9 0.525]
     quise::say "  l 2 um, vds 0.9 V, vgs 0.525 V: $point"
 
-    # Expected by hand: x = x(0.5) + 0.25 * (x(0.6) - x(0.5))
+    # Expected from the rows: x = x(0.5) + 0.25 * (x(0.6) - x(0.5))
     list [tables_close id_a_per_um 1.15e-12 [dict get $point id_a_per_um] 1e-9] \
         [tables_close gm_id 27 [dict get $point gm_id] 1e-9] \
         [tables_close gds_id 0.0375 [dict get $point gds_id] 1e-9] \
@@ -77,7 +77,7 @@ test tables-solve-1 {solve for gm/ID 21 between vgs 0.6 (24) and 0.7 (18)} -body
     set point [quise::tables::solve $table 2 0.9 gm_id 21]
     quise::say "  gm/ID 21 at l 2 um, vds 0.9 V: $point"
 
-    # Expected by hand: halfway, so vgs 0.65 and id (4e-12 + 6e-11) / 2
+    # Expected from the rows: halfway, so vgs 0.65 and id (4e-12 + 6e-11) / 2
     list [tables_close vgs_v 0.65 [dict get $point vgs_v] 1e-9] \
         [tables_close id_a_per_um 3.2e-11 [dict get $point id_a_per_um] 1e-9] \
         [tables_close gds_id 0.025 [dict get $point gds_id] 1e-9] \
@@ -89,7 +89,7 @@ test tables-solve-2 {solve for a current density between two points} -body {
     set point [quise::tables::solve $table 2 0.9 id_a_per_um 1e-11]
     quise::say "  1e-11 A/um at l 2 um, vds 0.9 V: $point"
 
-    # Expected by hand: fraction (1e-11 - 4e-12) / (6e-11 - 4e-12) = 3/28
+    # Expected from the rows: fraction (1e-11 - 4e-12) / (6e-11 - 4e-12) = 3/28
     list [tables_close vgs_v [expr {0.6 + 0.1 * 3.0 / 28.0}] [dict get $point vgs_v] 1e-9] \
         [tables_close gm_id [expr {24 - 6 * 3.0 / 28.0}] [dict get $point gm_id] 1e-9]
 } -result {1 1}

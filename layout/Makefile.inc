@@ -1,0 +1,9 @@
+# Layout rules
+
+# Draw the input pair
+build/mag/eng_pair.mag: build/size/eng_pair.tcl layout/eng_pair.tcl layout/lib.tcl
+	QUISE_SIZE=build/size/eng_pair.tcl QUISE_OUT=build/mag $(MAGIC) layout/eng_pair.tcl </dev/null
+
+# Check the pair's rings and dummies
+check-layout: build/mag/eng_pair.mag
+	QUISE_MAG=build/mag/eng_pair.mag $(MAGIC) layout/check_pair.tcl </dev/null
