@@ -1,7 +1,7 @@
 # Layout rules
 
 # Draw the input pair
-build/mag/eng_pair.mag: build/size/eng_pair.tcl layout/eng_pair.tcl layout/lib.tcl
+build/mag/eng_pair.mag: build/size/eng_pair.tcl layout/eng_pair.tcl layout/lib.tcl | tools
 	QUISE_SIZE=build/size/eng_pair.tcl QUISE_OUT=build/mag $(MAGIC) layout/eng_pair.tcl </dev/null
 
 # Check the pair's rings and dummies

@@ -1,6 +1,6 @@
 # ENG front end design targets
 
-# Signal band and corners
+# Signal band and sizing corners
 set spec(band_low_hz) 300
 set spec(band_high_hz) 5000
 set spec(size_corners) {tt}
@@ -13,5 +13,8 @@ set spec(pair.ic_max) 0.1
 set spec(pair.vsd_v) 0.9
 set spec(pair.finger_w_um) 6
 set spec(pair.l_min_um) 1
-set spec(pair.offset_3sigma_mv) 1.0
 set spec(pair.max_rows) 8
+
+# The pair's own offset adds to the 3 mV electrode offset that the THD
+# target allows, so it is held to 1 mV at 3 sigma.
+set spec(pair.offset_3sigma_mv) 1.0

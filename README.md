@@ -54,3 +54,8 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | `make check-layout` | `build/mag/eng_pair.mag` | a pass or fail message |
 
 Nothing under `build/` is committed.
+
+## Documents
+
+The user guide is `doc/user_guide.rst`. The findings of the design review, with the tests and
+runs that cover them, are in `doc/design_review.rst`.
