@@ -94,6 +94,10 @@ proc quise::size::eng_pair {spec source} {
     set area_min [expr {pow(3.0 * sqrt(2.0) * $avt / $offset, 2)}]
 
     # Try each table length and keep the smallest gate area
+    # Refuse a corner list the sizing would not honour
+    if {[llength $corners] != 1} {
+        quise::fail "$source: size_corners lists '$corners', but the pair is sized at one corner only"
+    }
     set corner [lindex $corners 0]
     set table [quise::tables::read [quise::tables::path $device $corner]]
     set celsius [quise::tables::temperature $table]

@@ -51,8 +51,13 @@ test size-noise-limit-pass {a thermal share just above the prediction passes} -b
     set thermal [dict get [size_with {}] thermal_uv2]
     set share [expr {$thermal * 1.01}]
     puts "  share $share uV^2 against a predicted [format %.4g $thermal] uV^2"
-    dict get [size_with [list pair.noise_uv2 $share]] thermal_uv2
-} -match glob -result *
+    set size [size_with [list pair.noise_uv2 $share]]
+    expr {[dict get $size thermal_uv2] <= $share}
+} -result 1
+
+test size-corners {a spec that asks for more than one sizing corner fails} -body {
+    size_with {size_corners {tt ss_cold}}
+} -returnCodes error -result {quise: eng_frontend.tcl: size_corners lists 'tt ss_cold', but the pair is sized at one corner only}
 
 test size-noise-limit-fail {a thermal share just below the prediction fails} -body {
     set thermal [dict get [size_with {}] thermal_uv2]
