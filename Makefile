@@ -6,7 +6,14 @@ export PDK_ROOT PDK
 
 QUISE := tclsh quise/quise
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-TABLES := build/tables/pfet_01v8_tt.tsv build/tables/nfet_01v8_tt.tsv
+LIMITS := signoff/eng_frontend.limits.toml
+
+# Take the corner names from the [[corner]] tables of the limits file
+CORNERS := $(shell awk '/^\[/ { corner = /^\[\[corner\]\]/ } corner && /^name[ \t]*=/ { sub(/^[^"]*"/, ""); sub(/".*/, ""); print }' $(LIMITS))
+ifeq ($(strip $(CORNERS)),)
+$(error no [[corner]] names were read from $(LIMITS))
+endif
+TABLES := $(foreach corner,$(CORNERS),build/tables/pfet_01v8_$(corner).tsv build/tables/nfet_01v8_$(corner).tsv)
 
 .PHONY: all tables size netlist layout check-layout test tools clean
 .DELETE_ON_ERROR:
@@ -22,13 +29,13 @@ tools:
 # Characterise the devices
 tables: $(TABLES)
 
-$(TABLES) &: sweeps/fet_table.spice quise/tables.tcl quise/util.tcl | tools
-	$(QUISE) tables tt
+$(TABLES) &: sweeps/fet_table.spice quise/tables.tcl quise/corners.tcl quise/util.tcl $(LIMITS) | tools
+	$(QUISE) tables
 
 # Size the blocks
 size: build/size/eng_pair.tcl
 
-build/size/eng_pair.tcl: spec/eng_frontend.tcl quise/size.tcl $(TABLES)
+build/size/eng_pair.tcl: spec/eng_frontend.tcl quise/size.tcl quise/predict.tcl quise/corners.tcl $(TABLES)
 	$(QUISE) size eng_pair
 
 # Write the netlists

@@ -1,14 +1,13 @@
 # Command-line entry
 
 set here [file dirname [file normalize [info script]]]
-foreach part {util tables size netlist} {
-    if {[file exists [file join $here $part.tcl]]} {
-        source [file join $here $part.tcl]
-    }
+foreach part {util corners tables predict size netlist} {
+    source [file join $here $part.tcl]
 }
 
 proc quise::usage {} {
-    return "usage: quise tables ?CORNER ...? | quise size BLOCK | quise netlist BLOCK"
+    return "usage: quise tables ?CORNER ...? | quise size BLOCK | quise netlist BLOCK\
+        | quise predict BLOCK ?--corner CORNER --op FILE?"
 }
 
 proc quise::main {arguments} {
@@ -17,14 +16,14 @@ proc quise::main {arguments} {
     switch -- $command {
         tables {
             quise::kit_root
-            if {[llength $rest] == 0} {
-                set rest {tt}
-            }
             quise::tables::build $rest
         }
         size {
             if {[llength $rest] != 1} { quise::fail [quise::usage] }
             quise::size::run [lindex $rest 0]
+        }
+        predict {
+            quise::predict::main $rest
         }
         netlist {
             if {[llength $rest] != 1} { quise::fail [quise::usage] }

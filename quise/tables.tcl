@@ -1,26 +1,30 @@
 # gm/ID tables
 
 namespace eval quise::tables {
-    variable columns {l_um vds_v vgs_v id_a_per_um gm_id gds_id vth_v}
-    variable deck_columns {v-sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v}
-    variable current_floor 1e-13
-    variable plateau_slope 0.03
-    variable run_limit_s 900
-
-    # Corners: name -> process section of the model library, temperature in C
-    variable corners {
-        tt {process tt temperature 27}
+    variable columns {
+        l_um vds_v vgs_v id_a_per_um gm_id gds_id vth_v
+        thermal_a2_hz_um flicker_a2_hz_um flicker_slope ft_hz
     }
+    variable deck_columns {v-sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f}
+    variable noise_columns {
+        sample vds_v vgs_v low_hz high_hz thermal_a2_hz flicker_low_a2_hz flicker_high_a2_hz
+    }
+    variable lengths {0.5 1 2 4 8}
+    variable finger_width_um 6
+    variable flicker_reference_hz 1
+    variable current_floor 1e-13
+    variable plateau_slope 0.07
+    variable run_limit_s 900
 
     # Devices and how the deck biases them
     variable devices {
         pfet_01v8 {
             model sky130_fd_pr__pfet_01v8 source_v 1.8
-            gate_nodes {s g} drain_nodes {s d}
+            gate_nodes {s g} drain_nodes {s dd}
         }
         nfet_01v8 {
             model sky130_fd_pr__nfet_01v8 source_v 0
-            gate_nodes {g s} drain_nodes {d s}
+            gate_nodes {g s} drain_nodes {dd s}
         }
     }
 
@@ -28,11 +32,24 @@ namespace eval quise::tables {
     variable finished 0
 }
 
-proc quise::tables::path {device corner} {
-    return [file join $quise::root build tables ${device}_$corner.tsv]
+proc quise::tables::path {device corner {folder ""}} {
+    if {$folder eq ""} {
+        set folder [file join $quise::root build tables]
+    }
+    return [file join $folder ${device}_$corner.tsv]
 }
 
-proc quise::tables::build {{corners {tt}} {devices {pfet_01v8 nfet_01v8}}} {
+proc quise::tables::build {{corners {}} {devices {pfet_01v8 nfet_01v8}}} {
+    variable lengths
+    if {[llength $corners] == 0} {
+        set corners [dict keys [quise::corners::all]]
+    }
+    set result [characterise [file join $quise::root build tables] $corners $devices [list $lengths]]
+    return [dict get $result tables]
+}
+
+# Build tables in folder, one ngspice run per device, corner and group of lengths
+proc quise::tables::characterise {folder corners devices groups} {
     variable runs
     variable finished
 
@@ -40,8 +57,8 @@ proc quise::tables::build {{corners {tt}} {devices {pfet_01v8 nfet_01v8}}} {
     # Drop repeated names, since two runs of one name would share a folder
     set corners [lsort -unique $corners]
     set devices [lsort -unique $devices]
-    if {[llength $corners] == 0 || [llength $devices] == 0} {
-        quise::fail "tables need at least one corner and one device"
+    if {[llength $corners] == 0 || [llength $devices] == 0 || [llength $groups] == 0} {
+        quise::fail "tables need at least one corner, one device and one group of lengths"
     }
     foreach corner $corners {
         corner_setting $corner process
@@ -49,33 +66,56 @@ proc quise::tables::build {{corners {tt}} {devices {pfet_01v8 nfet_01v8}}} {
     foreach device $devices {
         device_setting $device model
     }
+    foreach group $groups {
+        if {[llength $group] == 0} {
+            quise::fail "a group of lengths is empty"
+        }
+        foreach length $group {
+            if {![is_number $length] || $length <= 0} {
+                quise::fail "length '$length' is not a positive number of um"
+            }
+        }
+    }
     set ngspice [quise::need_tool ngspice]
     set kit [quise::kit_root]
     set deck [file join $quise::root sweeps fet_table.spice]
     set template [quise::read_file $deck]
-    set instances [deck_instances $deck $template]
     set points [deck_points $deck $template]
 
-    # Queue one run per device and corner
+    # Queue the runs of each table
+    # Drop the previous table too, so a failed run cannot leave a stale one in use.
     set queue {}
+    set members {}
+    set owners {}
     foreach corner $corners {
         foreach device $devices {
-            lappend queue [list $device $corner]
+            set table ${device}_$corner
+            dict set owners $table [list $device $corner]
+            file delete -force [path $device $corner $folder]
+            foreach group $groups {
+                set name $table
+                if {[llength $groups] > 1} {
+                    append name _[join [lmap length $group {instance_name $length}] _]
+                }
+                lappend queue [list $name $device $corner $group]
+                dict lappend members $table $name
+            }
         }
     }
     set limit [jobs]
-    quise::say "tables: [llength $queue] runs, up to $limit at a time"
+    quise::say "tables: [llength $queue] runs for [dict size $members] tables, up to $limit at a time"
     set start [clock milliseconds]
     set runs {}
     set failures {}
+    set written {}
     set active 0
 
     # Keep up to the job limit running until the queue drains
     while {[llength $queue] > 0 || $active > 0} {
         while {[llength $queue] > 0 && $active < $limit} {
-            lassign [lindex $queue 0] device corner
+            lassign [lindex $queue 0] name device corner group
             set queue [lrange $queue 1 end]
-            start_run $ngspice $kit $template $device $corner
+            start_run $ngspice $kit $template $name $device $corner $group $folder
             incr active
         }
         set finished 0
@@ -86,26 +126,56 @@ proc quise::tables::build {{corners {tt}} {devices {pfet_01v8 nfet_01v8}}} {
             }
             incr active -1
             dict set runs $name state done
-            if {[catch {finish_run $name $instances $points} message]} {
+            if {[catch {finish_run $name $points} message]} {
                 regsub {^quise: } $message {} message
                 quise::say "tables: $name FAILED: $message"
+                dict set runs $name state failed
                 lappend failures "run $name: $message"
             }
+        }
+
+        # Write each table whose runs have all passed
+        dict for {table names} $members {
+            set states [lmap name $names {
+                expr {[dict exists $runs $name] ? [dict get $runs $name state] : "queued"}
+            }]
+            if {[lsort -unique $states] ne "converted"} {
+                continue
+            }
+            dict unset members $table
+            lassign [dict get $owners $table] device corner
+            if {[catch {write_table $device $corner $names $folder} result]} {
+                regsub {^quise: } $result {} result
+                quise::say "tables: $table FAILED: $result"
+                lappend failures "table $table: $result"
+                continue
+            }
+            lappend written $result
         }
     }
 
     if {[llength $failures] > 0} {
         quise::fail "[llength $failures] table run(s) failed:\n[join $failures \n]"
     }
-    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
-    quise::say "tables: all [dict size $runs] tables written in $seconds s"
-    return [lmap name [dict keys $runs] {dict get $runs $name table}]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set run_seconds 0.0
+    dict for {name run} $runs {
+        set run_seconds [expr {$run_seconds + [dict get $run seconds]}]
+    }
+    quise::say "tables: all [llength $written] tables written in [format %.1f $seconds] s\
+        ([dict size $runs] runs, [format %.1f $run_seconds] s summed)"
+    return [dict create tables $written seconds $seconds runs [dict size $runs] run_seconds $run_seconds]
 }
 
+# Look a corner up in the limits files; temperature is the table's name for temp
 proc quise::tables::corner_setting {corner key} {
-    variable corners
+    set corners [quise::corners::all]
     if {![dict exists $corners $corner]} {
-        quise::fail "corner '$corner' is not known (known: [join [dict keys $corners] {, }])"
+        quise::fail "corner '$corner' is not known to signoff/*.limits.toml\
+            (known: [join [dict keys $corners] {, }])"
+    }
+    if {$key eq "temperature"} {
+        set key temp
     }
     return [dict get $corners $corner $key]
 }
@@ -118,13 +188,19 @@ proc quise::tables::device_setting {device key} {
     return [dict get $devices $device $key]
 }
 
-# Read the instance names that the deck writes data files for
-proc quise::tables::deck_instances {deck template} {
-    if {![regexp -line {^\s*set\s+instances\s*=\s*\((.*)\)\s*$} $template -> names]
-            || [llength $names] == 0} {
-        quise::fail "$deck has no 'set instances = ( ... )' line"
+proc quise::tables::instance_name {length} {
+    return l[string map {. p} [format %g $length]]
+}
+
+# Write the deck's device lines, one instance per length
+proc quise::tables::device_lines {model lengths} {
+    variable finger_width_um
+    set lines {}
+    foreach length $lengths {
+        lappend lines [format "x%s d g s s %s w=%g l=%g nf=1" \
+            [instance_name $length] $model $finger_width_um $length]
     }
-    return $names
+    return [join $lines \n]
 }
 
 # Count the points of the deck's nested dc sweep
@@ -152,38 +228,40 @@ proc quise::tables::jobs {} {
     return $count
 }
 
-proc quise::tables::start_run {ngspice kit template device corner} {
+proc quise::tables::start_run {ngspice kit template name device corner lengths folder} {
     variable runs
     variable run_limit_s
 
-    set name ${device}_$corner
-    set folder [file join $quise::root build tables run $name]
+    set run_folder [file join $folder run $name]
     set process [corner_setting $corner process]
     set temperature [corner_setting $corner temperature]
+    set model [device_setting $device model]
+    set instances [lmap length $lengths {instance_name $length}]
 
     # Fill in the deck in a clean run folder
-    # Drop the previous table too, so a failed run cannot leave a stale one in use.
-    file delete -force $folder [path $device $corner]
-    file mkdir $folder
+    file delete -force $run_folder
+    file mkdir $run_folder
     set text [string map [list \
-        @MODEL@ [device_setting $device model] \
+        @MODEL@ $model \
         @CORNER@ $corner \
         @KIT@ $kit \
         @PROCESS@ $process \
         @TEMPERATURE@ $temperature \
         @SOURCE_V@ [device_setting $device source_v] \
         @GATE_NODES@ [device_setting $device gate_nodes] \
-        @DRAIN_NODES@ [device_setting $device drain_nodes]] $template]
+        @DRAIN_NODES@ [device_setting $device drain_nodes] \
+        @DEVICES@ [device_lines $model $lengths] \
+        @INSTANCES@ $instances] $template]
     if {[regexp {@[A-Z_]+@} $text placeholder]} {
         quise::fail "deck template has an unfilled placeholder $placeholder"
     }
-    quise::write_file [file join $folder fet_table.spice] $text
-    set log [file join $folder ngspice.log]
+    quise::write_file [file join $run_folder fet_table.spice] $text
+    set log [file join $run_folder ngspice.log]
 
     # Start ngspice inside the run folder, where the deck writes its data
-    quise::say "tables: $name started ($process, $temperature C) in [shown $folder]"
+    quise::say "tables: $name started ($process, $temperature C) in [shown $run_folder]"
     set here [pwd]
-    cd $folder
+    cd $run_folder
     try {
         set channel [open |[list $ngspice -b fet_table.spice 2>@1] r]
     } finally {
@@ -195,9 +273,9 @@ proc quise::tables::start_run {ngspice kit template device corner} {
     # Stop a run that hangs so the build cannot wait forever
     set timer [after [expr {$run_limit_s * 1000}] [list [namespace current]::stop_run $name]]
 
-    dict set runs $name [dict create device $device corner $corner folder $folder \
-        log $log channel $channel log_channel $log_channel timer $timer \
-        start [clock milliseconds] state running status "" table ""]
+    dict set runs $name [dict create device $device corner $corner folder $run_folder \
+        instances $instances log $log channel $channel log_channel $log_channel timer $timer \
+        start [clock milliseconds] state running status "" rows {} widths {}]
     fileevent $channel readable [list [namespace current]::collect $name]
 }
 
@@ -239,11 +317,10 @@ proc quise::tables::stop_run {name} {
     }
 }
 
-proc quise::tables::finish_run {name instances points} {
+proc quise::tables::finish_run {name points} {
     variable runs
     set run [dict get $runs $name]
     set log [dict get $run log]
-    set seconds [format %.1f [dict get $run seconds]]
 
     # Check the exit and the log
     if {[dict get $run status] ne ""} {
@@ -257,66 +334,127 @@ proc quise::tables::finish_run {name instances points} {
         }
     }
 
-    # Convert the data files into the table
-    set device [dict get $run device]
-    set corner [dict get $run corner]
-    set text [convert [dict get $run folder] $instances $points $device $corner]
-    set table [path $device $corner]
-    quise::write_file $table $text
-    read $table
-    dict set runs $name table $table
-    quise::say "tables: $name written in $seconds s: [shown $table]"
+    # Convert the data files into table rows
+    lassign [convert [dict get $run folder] [dict get $run instances] $points] rows widths
+    dict set runs $name rows $rows
+    dict set runs $name widths $widths
+    dict set runs $name state converted
+    quise::say "tables: $name finished in [format %.1f [dict get $run seconds]] s"
 }
 
-proc quise::tables::convert {folder instances points device corner} {
+# Read one data file that wrdata wrote, checking its names, fields and length
+proc quise::tables::data_rows {data names points folder} {
+    if {![file isfile $data]} {
+        quise::fail "no [file tail $data] was written; see [file join $folder ngspice.log]"
+    }
+    set lines [split [string trim [quise::read_file $data]] \n]
+    set names [lrange $names 0 end]
+    set found [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$found ne $names} {
+        quise::fail "$data has columns '$found', expected '$names'"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            quise::fail "$data:$number: expected [llength $names] fields, found [llength $fields]"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                quise::fail "$data:$number: '$field' is not a number"
+            }
+        }
+        lappend rows [list $number $fields]
+    }
+    if {[llength $rows] != $points} {
+        quise::fail "$data has [llength $rows] points, the deck sweeps $points; see [file join $folder ngspice.log]"
+    }
+    return $rows
+}
+
+proc quise::tables::convert {folder instances points} {
     variable deck_columns
-    variable columns
+    variable noise_columns
+    variable flicker_reference_hz
+    set pi [expr {acos(-1)}]
 
     set rows {}
     set widths {}
     foreach instance $instances {
         set data [file join $folder $instance.dat]
-        if {![file isfile $data]} {
-            quise::fail "no $instance.dat was written; see [file join $folder ngspice.log]"
-        }
+        set noise_data [file join $folder $instance.noise.dat]
+        set dc_rows [data_rows $data $deck_columns $points $folder]
+        set noise_rows [data_rows $noise_data $noise_columns $points $folder]
 
-        # Check the column names that wrdata put on the first line
-        set lines [split [string trim [quise::read_file $data]] \n]
-        set names [regexp -all -inline {\S+} [lindex $lines 0]]
-        if {$names ne $deck_columns} {
-            quise::fail "$data has columns '$names', expected '$deck_columns'"
-        }
-        set number 1
-        set count 0
-        foreach line [lrange $lines 1 end] {
-            incr number
-            set fields [regexp -all -inline {\S+} $line]
-            if {[llength $fields] != [llength $deck_columns]} {
-                quise::fail "$data:$number: expected [llength $deck_columns] fields, found [llength $fields]"
+        # Index the noise points by bias
+        set spectra {}
+        foreach row $noise_rows {
+            lassign $row number fields
+            lassign $fields sample vds_v vgs_v low_hz high_hz thermal flicker_low flicker_high
+            if {$low_hz != $flicker_reference_hz || $high_hz <= $low_hz} {
+                quise::fail "$noise_data:$number: noise at $low_hz and $high_hz Hz,\
+                    expected $flicker_reference_hz Hz and a higher frequency"
             }
-            foreach field $fields {
-                if {![is_number $field]} {
-                    quise::fail "$data:$number: '$field' is not a number"
+            foreach column {thermal_a2_hz flicker_low_a2_hz flicker_high_a2_hz} value [lrange $fields 5 7] {
+                if {$value <= 0} {
+                    quise::fail "$noise_data:$number: $column is $value, not a positive density\
+                        (-1 marks a point the noise loop did not reach)"
                 }
             }
-            lassign $fields sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v
+            set bias [list [format %.6g $vds_v] [format %.6g $vgs_v]]
+            if {[dict exists $spectra $bias]} {
+                quise::fail "$noise_data:$number: vds_v $vds_v, vgs_v $vgs_v appears twice"
+            }
+            dict set spectra $bias [list $low_hz $high_hz $thermal $flicker_low $flicker_high]
+        }
+
+        # Join each dc point with its noise point
+        foreach row $dc_rows {
+            lassign $row number fields
+            lassign $fields sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f
             if {$id_a <= 0} {
                 quise::fail "$data:$number: drain current is $id_a, so gm/ID is undefined"
             }
+            if {$cgg_f <= 0} {
+                quise::fail "$data:$number: gate capacitance is $cgg_f, so fT is undefined"
+            }
+            set bias [list [format %.6g $vds_v] [format %.6g $vgs_v]]
+            if {![dict exists $spectra $bias]} {
+                quise::fail "$data:$number: $noise_data has no point at vds_v $vds_v, vgs_v $vgs_v"
+            }
+            lassign [dict get $spectra $bias] low_hz high_hz thermal flicker_low flicker_high
             lappend rows [list [format %.6g $l_um] [format %.6g $vds_v] [format %.6g $vgs_v] \
                 [format %.6e [expr {$id_a / $w_um}]] \
                 [format %.6g [expr {$gm_s / $id_a}]] \
                 [format %.6g [expr {$gds_s / $id_a}]] \
-                [format %.6g $vth_v]]
+                [format %.6g $vth_v] \
+                [format %.6e [expr {$thermal / $w_um}]] \
+                [format %.6e [expr {$flicker_low / $w_um}]] \
+                [format %.6g [expr {log($flicker_low / $flicker_high) / log($high_hz / $low_hz)}]] \
+                [format %.6e [expr {$gm_s / (2 * $pi * $cgg_f)}]]]
             dict set widths [format %.6g $w_um] 1
-            incr count
-        }
-        if {$count != $points} {
-            quise::fail "$data has $count points, the deck sweeps $points; see [file join $folder ngspice.log]"
         }
     }
-    if {[dict size $widths] != 1} {
-        quise::fail "several finger widths were simulated: [dict keys $widths]"
+    return [list $rows [dict keys $widths]]
+}
+
+# Gather the rows of a table's runs and write it
+proc quise::tables::write_table {device corner names folder} {
+    variable runs
+    variable columns
+    variable flicker_reference_hz
+
+    set rows {}
+    set widths {}
+    foreach name $names {
+        lappend rows {*}[dict get $runs $name rows]
+        lappend widths {*}[dict get $runs $name widths]
+    }
+    set widths [lsort -unique -real $widths]
+    if {[llength $widths] != 1} {
+        quise::fail "several finger widths were simulated: $widths"
     }
 
     # Order by length, drain voltage, gate voltage
@@ -332,13 +470,19 @@ proc quise::tables::convert {folder instances points device corner} {
         "# corner: $corner" \
         "# process: [corner_setting $corner process]" \
         "# temperature_c: [corner_setting $corner temperature]" \
-        "# finger_width_um: [dict keys $widths]" \
+        "# finger_width_um: $widths" \
         "# signs: voltages and current are magnitudes" \
+        "# noise: drain current densities per um of finger width" \
+        "# flicker_reference_hz: $flicker_reference_hz" \
         [join $columns \t]]
     foreach row $rows {
         lappend lines [join $row \t]
     }
-    return "[join $lines \n]\n"
+    set table [path $device $corner $folder]
+    quise::write_file $table "[join $lines \n]\n"
+    read $table
+    quise::say "tables: ${device}_$corner written: [shown $table]"
+    return $table
 }
 
 proc quise::tables::is_number {text} {
@@ -447,6 +591,35 @@ proc quise::tables::read {path} {
         dict set curves $l $vds [lmap point $points {lindex $point 1}]
     }
     return [dict create path $path meta $meta columns $header curves $curves]
+}
+
+# Read the table of one device at one corner and check that it is that corner's
+proc quise::tables::load {device corner {folder ""}} {
+    variable flicker_reference_hz
+    device_setting $device model
+    set process [corner_setting $corner process]
+    set temperature [corner_setting $corner temperature]
+    set path [path $device $corner $folder]
+    if {![file isfile $path]} {
+        quise::fail "there is no table of $device at corner $corner ([shown $path]);\
+            build it with 'make tables'"
+    }
+    set table [read $path]
+
+    # Compare the metadata with the limits files' corner
+    set meta [dict get $table meta]
+    foreach {key expected} [list device $device corner $corner process $process \
+            temperature_c $temperature flicker_reference_hz $flicker_reference_hz] {
+        if {![dict exists $meta $key]} {
+            quise::fail "$path gives no $key, so it cannot be checked as the table of $device at corner $corner"
+        }
+        set value [dict get $meta $key]
+        if {[is_number $expected] ? !([is_number $value] && $value == $expected) : $value ne $expected} {
+            quise::fail "$path gives $key '$value', but the table of $device at corner $corner\
+                needs '$expected'; rebuild it with 'make tables'"
+        }
+    }
+    return $table
 }
 
 # Curve is a list of rows sorted by vgs_v
@@ -571,12 +744,14 @@ proc quise::tables::solve {table l vds column target} {
         (range [tcl::mathfunc::min {*}$values] to [tcl::mathfunc::max {*}$values])"
 }
 
-# Find the weak-inversion plateau of gm/ID nearest strong inversion
+# Find the weak-inversion gm/ID nearest strong inversion
 #
-# The sky130 pfet model has a second, steeper subthreshold slope below about
-# 1 nA/um (gm/ID near 31 /V against 17.5 /V on the main plateau), which no
-# usable bias reaches. Walk down from strong inversion to the first flat stretch
-# instead of taking the largest gm/ID of the sweep.
+# The sky130 pfet model has a second, steeper subthreshold slope at low current
+# (gm/ID near 31 /V at 27 C against 17.4 /V on the main plateau), and at 85 C
+# the main plateau shrinks to a shoulder whose gm/ID still falls by about 5 %
+# per e-fold of current. Walk down from strong inversion to the first point
+# where the relative slope of gm/ID stops falling, and take that point when it
+# is flat enough, instead of the largest gm/ID of the sweep.
 proc quise::tables::weak_gm_id {table l vds} {
     variable current_floor
     variable plateau_slope
@@ -594,9 +769,9 @@ proc quise::tables::weak_gm_id {table l vds} {
         quise::fail "[dict get $table path] has fewer than 3 points above $current_floor A/um at l_um $l, vds_v $vds"
     }
 
-    # Scan from the highest current down
+    # Take the relative slope of each step, from the highest current down
     set points [lsort -real -decreasing -index 0 $points]
-    set best ""
+    set steps {}
     for {set index 1} {$index < [llength $points]} {incr index} {
         lassign [lindex $points [expr {$index - 1}]] upper_log upper_value
         lassign [lindex $points $index] lower_log lower_value
@@ -605,16 +780,18 @@ proc quise::tables::weak_gm_id {table l vds} {
             continue
         }
         set slope [expr {abs($lower_value - $upper_value) / (0.5 * ($lower_value + $upper_value) * $step)}]
-        if {$slope < $plateau_slope} {
-            set best [expr {$best eq "" ? max($upper_value, $lower_value) : max($best, $upper_value, $lower_value)}]
-        } elseif {$best ne ""} {
-            break
+        lappend steps [list $slope [expr {max($upper_value, $lower_value)}]]
+    }
+
+    # Stop at the first step that is flatter than the next
+    for {set index 0} {$index < [llength $steps]} {incr index} {
+        lassign [lindex $steps $index] slope value
+        set next [lindex $steps [expr {$index + 1}] 0]
+        if {$slope < $plateau_slope && ($next eq "" || $slope <= $next)} {
+            return $value
         }
     }
-    if {$best eq ""} {
-        quise::fail "[dict get $table path] shows no weak-inversion plateau of gm/ID at l_um $l, vds_v $vds"
-    }
-    return $best
+    quise::fail "[dict get $table path] shows no weak-inversion plateau of gm/ID at l_um $l, vds_v $vds"
 }
 
 proc quise::tables::temperature {table} {

@@ -3,6 +3,8 @@
 namespace eval quise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kits {sky130A}
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
 }
 
 # Stop with a message that names what is wrong
@@ -96,4 +98,10 @@ proc quise::format_settings {name values {title ""}} {
         lappend lines [list set ${name}($key) $value]
     }
     return "[join $lines \n]\n"
+}
+
+proc quise::thermal_voltage {celsius} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * ($celsius + 273.15) / $charge}]
 }

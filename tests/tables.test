@@ -7,8 +7,9 @@ namespace import -force ::tcltest::*
 set tables_here [file dirname [file normalize [info script]]]
 set tables_alone [expr {[file normalize $::argv0] eq [file normalize [info script]]}]
 if {![namespace exists ::quise::tables]} {
-    source [file join $tables_here .. quise util.tcl]
-    source [file join $tables_here .. quise tables.tcl]
+    foreach part {util corners tables} {
+        source [file join $tables_here .. quise $part.tcl]
+    }
 }
 if {$tables_alone && "-verbose" ni $::argv} {
     configure -verbose {start pass body error}
@@ -16,6 +17,51 @@ if {$tables_alone && "-verbose" ni $::argv} {
 
 proc tables_case {name} {
     return [file join $::tables_here cases $name]
+}
+
+# Scratch folder for copied and generated tables and data files
+set tables_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+    quise-tables-[pid]]
+
+proc tables_scratch_clean {} {
+    file delete -force $::tables_scratch
+    file mkdir $::tables_scratch
+}
+
+proc tables_write {name text} {
+    quise::write_file [file join $::tables_scratch $name] $text
+}
+
+# Give the text of table_small.tsv without one column
+proc tables_without {column} {
+    set lines [split [quise::read_file [tables_case table_small.tsv]] \n]
+    set index [lsearch -exact [split [lsearch -inline -glob $lines l_um*] \t] $column]
+    set kept [lmap line $lines {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            set line
+        } else {
+            join [lreplace [split $line \t] $index $index] \t
+        }
+    }]
+    return [join $kept \n]
+}
+
+# Write the data files of one length as a two-point ngspice run would
+proc tables_run_files {{dc_changes {}} {noise_changes {}}} {
+    set dc [join {
+        "v-sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f"
+        "0.5 1 6 0.9 0.5 6e-9 1.2e-7 2.4e-10 1.02 1.2e-14"
+        "0.6 1 6 0.9 0.6 6e-8 1e-6 2.4e-9 1.02 1.3e-14"
+    } \n]
+    set noise [join [list \
+        "sample vds_v vgs_v low_hz high_hz thermal_a2_hz flicker_low_a2_hz flicker_high_a2_hz" \
+        "0 0.9 0.5 1 1000 3e-27 6e-24 6e-27" \
+        [format "1 0.9 0.6 1 1000 3e-26 6e-22 %.10e" [expr {6e-22 * pow(1000, -0.85)}]]] \n]
+    tables_write l1.dat "[string map $dc_changes $dc]\n"
+    if {$noise_changes ne "absent"} {
+        tables_write l1.noise.dat "[string map $noise_changes $noise]\n"
+    }
+    return $::tables_scratch
 }
 
 # Compare within a relative tolerance and report the pair
@@ -31,7 +77,16 @@ test tables-read-1 {reader keeps the comments, columns, lengths and drain voltag
     list [dict get $table meta corner] [dict get $table meta temperature_c] \
         [dict get $table columns] [quise::tables::lengths $table] \
         [quise::tables::drain_voltages $table 2]
-} -result {tt 27 {l_um vds_v vgs_v id_a_per_um gm_id gds_id vth_v} {1 2} {0.3 0.9}}
+} -result {tt 27 {l_um vds_v vgs_v id_a_per_um gm_id gds_id vth_v thermal_a2_hz_um flicker_a2_hz_um flicker_slope ft_hz} {1 2} {0.3 0.9}}
+
+test tables-read-3 {reader keeps the noise and fT columns and the flicker reference} -body {
+    set table [quise::tables::read [tables_case table_small.tsv]]
+    set point [quise::tables::at $table 2 0.9 0.6]
+    quise::say "  l 2 um, vds 0.9 V, vgs 0.6 V: thermal [dict get $point thermal_a2_hz_um],\
+        flicker [dict get $point flicker_a2_hz_um], fT [dict get $point ft_hz]"
+    list [dict get $table meta flicker_reference_hz] [dict get $point thermal_a2_hz_um] \
+        [dict get $point flicker_a2_hz_um] [dict get $point flicker_slope] [dict get $point ft_hz]
+} -result {1 7.62e-31 9.61e-31 1 5.34e+03}
 
 test tables-read-2 {reader sorts each curve by vgs} -body {
     set table [quise::tables::read [tables_case table_small.tsv]]
@@ -107,8 +162,8 @@ test tables-solve-4 {gm/ID under the 1e-13 A/um floor is ignored} -body {
 
 test tables-solve-5 {solve for a column that is not in the table fails naming it} -body {
     set table [quise::tables::read [tables_case table_small.tsv]]
-    quise::tables::solve $table 2 0.9 ft_hz 1e9
-} -returnCodes error -match glob -result {*column 'ft_hz' is not in *}
+    quise::tables::solve $table 2 0.9 cgg_f 1e-14
+} -returnCodes error -match glob -result {*column 'cgg_f' is not in *}
 
 test tables-weak-1 {weak-inversion gm/ID is the plateau nearest strong inversion} -body {
     puts "  pfet-like curve with a low-current slope (31 /V) below a 17.6 /V plateau"
@@ -117,8 +172,14 @@ test tables-weak-1 {weak-inversion gm/ID is the plateau nearest strong inversion
     list [quise::tables::weak_gm_id $table 2 0.9] [quise::tables::weak_gm_id $table 1 0.9]
 } -result {17.6 27}
 
+test tables-weak-3 {a shoulder nearest strong inversion is taken before a flatter stretch below it} -body {
+    puts "  hot pfet-like curve: a shoulder falling 4 % per e-fold at 16.2 /V, flat again near 31 /V"
+    set table [quise::tables::read [tables_case table_plateau.tsv]]
+    quise::tables::weak_gm_id $table 4 0.9
+} -result 16.2
+
 test tables-weak-2 {a curve with no flat stretch fails} -body {
-    puts "  curve whose gm/ID falls by more than 3 % per e-fold of current everywhere"
+    puts "  curve whose gm/ID changes by more than 7 % per e-fold of current everywhere"
     set table [quise::tables::read [tables_case table_plateau.tsv]]
     quise::tables::weak_gm_id $table 1 0.3
 } -returnCodes error -match glob -result {*shows no weak-inversion plateau of gm/ID at l_um 1, vds_v 0.3}
@@ -145,27 +206,251 @@ test tables-error-5 {a table with no data rows fails} -body {
 
 test tables-error-6 {an unknown corner fails naming it} -body {
     quise::tables::build {hot}
-} -returnCodes error -match glob -result {*corner 'hot' is not known (known: tt)}
+} -returnCodes error -match glob \
+    -result {*corner 'hot' is not known to signoff/*.limits.toml (known: tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot)}
 
 test tables-error-7 {an unknown device fails naming it} -body {
     quise::tables::build {tt} {pfet_99v9}
 } -returnCodes error -match glob -result {*device 'pfet_99v9' is not known*}
+
+test tables-error-8 {an unknown corner among known ones fails before any run} -body {
+    quise::tables::build {tt ss_warm}
+} -returnCodes error -match glob -result {*corner 'ss_warm' is not known*}
+
+# Each noise or fT column is required
+foreach column {thermal_a2_hz_um flicker_a2_hz_um flicker_slope ft_hz} {
+    test tables-column-$column "a table without $column fails naming it" -setup {
+        tables_scratch_clean
+    } -body {
+        quise::say "  table_small.tsv without $column"
+        tables_write table.tsv [tables_without $column]
+        quise::tables::read [file join $::tables_scratch table.tsv]
+    } -cleanup {
+        file delete -force $::tables_scratch
+    } -returnCodes error -match glob -result "*table.tsv:12: header has no column '$column'"
+}
+
+test tables-corners-1 {the corners come from the limits files} -body {
+    set corners [quise::corners::all]
+    quise::say "  corners: [dict keys $corners]"
+    list [quise::tables::corner_setting ss_hot process] [quise::tables::corner_setting ss_hot temperature] \
+        [quise::tables::corner_setting tt_cold temperature] [dict size $corners]
+} -result {ss 85 -20 7}
+
+test tables-deck-1 {device lines and instance names follow the lengths} -body {
+    list [quise::tables::instance_name 0.5] [quise::tables::instance_name 8] \
+        [quise::tables::device_lines sky130_fd_pr__pfet_01v8 {0.5 2}]
+} -result {l0p5 l8 {xl0p5 d g s s sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1
+xl2 d g s s sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1}}
+
+# Loading a corner's table
+test tables-load-1 {the table of a corner loads} -setup {
+    tables_scratch_clean
+} -body {
+    file copy [tables_case table_small.tsv] [file join $::tables_scratch pfet_01v8_tt.tsv]
+    set table [quise::tables::load pfet_01v8 tt $::tables_scratch]
+    list [dict get $table meta corner] [quise::tables::lengths $table]
+} -cleanup {
+    file delete -force $::tables_scratch
+} -result {tt {1 2}}
+
+test tables-load-2 {a corner whose table is missing fails naming the corner} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::load pfet_01v8 ss_hot $::tables_scratch
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob \
+    -result {*there is no table of pfet_01v8 at corner ss_hot (*pfet_01v8_ss_hot.tsv); build it with 'make tables'}
+
+test tables-load-3 {an unknown corner fails naming it} -body {
+    quise::tables::load nfet_01v8 nocorner
+} -returnCodes error -match glob -result {*corner 'nocorner' is not known*}
+
+test tables-load-4 {a table whose metadata names another corner fails naming both} -setup {
+    tables_scratch_clean
+} -body {
+    quise::say "  table of tt_hot copied as pfet_01v8_tt.tsv"
+    file copy [tables_case table_wrong_corner.tsv] [file join $::tables_scratch pfet_01v8_tt.tsv]
+    quise::tables::load pfet_01v8 tt $::tables_scratch
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob \
+    -result {*pfet_01v8_tt.tsv gives corner 'tt_hot', but the table of pfet_01v8 at corner tt needs 'tt'*}
+
+test tables-load-5 {a table at another temperature than its corner's fails naming it} -setup {
+    tables_scratch_clean
+} -body {
+    quise::say "  table of tt_cold that gives 27 C"
+    file copy [tables_case table_wrong_temperature.tsv] [file join $::tables_scratch pfet_01v8_tt_cold.tsv]
+    quise::tables::load pfet_01v8 tt_cold $::tables_scratch
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob \
+    -result {*gives temperature_c '27', but the table of pfet_01v8 at corner tt_cold needs '-20'*}
+
+test tables-load-6 {a table of another process than its corner's fails naming it} -setup {
+    tables_scratch_clean
+} -body {
+    set text [string map {"# process: tt" "# process: ss"} [quise::read_file [tables_case table_small.tsv]]]
+    tables_write pfet_01v8_tt.tsv $text
+    quise::tables::load pfet_01v8 tt $::tables_scratch
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*gives process 'ss', but * at corner tt needs 'tt'*}
+
+test tables-load-7 {a table without its process fails} -setup {
+    tables_scratch_clean
+} -body {
+    set text [string map {"# process: tt\n" ""} [quise::read_file [tables_case table_small.tsv]]]
+    tables_write pfet_01v8_tt.tsv $text
+    quise::tables::load pfet_01v8 tt $::tables_scratch
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*pfet_01v8_tt.tsv gives no process*}
+
+test tables-load-8 {a table with flicker at another frequency than 1 Hz fails} -setup {
+    tables_scratch_clean
+} -body {
+    set text [string map {"# flicker_reference_hz: 1\n" "# flicker_reference_hz: 10\n"} \
+        [quise::read_file [tables_case table_small.tsv]]]
+    tables_write pfet_01v8_tt.tsv $text
+    quise::tables::load pfet_01v8 tt $::tables_scratch
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*gives flicker_reference_hz '10', but * needs '1'*}
+
+test tables-load-9 {a table of another device fails naming it} -setup {
+    tables_scratch_clean
+} -body {
+    file copy [tables_case table_small.tsv] [file join $::tables_scratch nfet_01v8_tt.tsv]
+    quise::tables::load nfet_01v8 tt $::tables_scratch
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*gives device 'pfet_01v8', but the table of nfet_01v8 *}
+
+# Converting a run's data files
+test tables-convert-1 {dc and noise points join into table rows} -setup {
+    tables_scratch_clean
+} -body {
+    lassign [quise::tables::convert [tables_run_files] {l1} 2] rows widths
+    foreach row $rows {
+        quise::say "  row: $row"
+    }
+
+    # Expected from the files: densities over 6 um, fT = gm / (2 pi cgg)
+    set first [lindex $rows 0]
+    set second [lindex $rows 1]
+    list $widths [lrange $first 0 3] \
+        [tables_close thermal_a2_hz_um 5e-28 [lindex $first 7] 1e-5] \
+        [tables_close flicker_a2_hz_um 1e-24 [lindex $first 8] 1e-5] \
+        [tables_close flicker_slope 1 [lindex $first 9] 1e-5] \
+        [tables_close ft_hz [expr {1.2e-7 / (2 * acos(-1) * 1.2e-14)}] [lindex $first 10] 1e-5] \
+        [tables_close flicker_slope 0.85 [lindex $second 9] 1e-5]
+} -cleanup {
+    file delete -force $::tables_scratch
+} -result {6 {1 0.9 0.5 1.000000e-09} 1 1 1 1 1}
+
+test tables-convert-2 {a run without its noise file fails} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files {} absent] {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*no l1.noise.dat was written*}
+
+test tables-convert-3 {a noise file without a column fails} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files {} {" flicker_high_a2_hz" ""}] {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.noise.dat has columns 'sample * flicker_low_a2_hz', expected*}
+
+test tables-convert-4 {a noise file one point short fails} -setup {
+    tables_scratch_clean
+} -body {
+    set folder [tables_run_files]
+    set lines [split [string trim [quise::read_file [file join $folder l1.noise.dat]]] \n]
+    tables_write l1.noise.dat "[join [lrange $lines 0 end-1] \n]\n"
+    quise::tables::convert $folder {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.noise.dat has 1 points, the deck sweeps 2*}
+
+test tables-convert-5 {a dc file one point short of the deck fails} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files] {l1} 3
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.dat has 2 points, the deck sweeps 3*}
+
+test tables-convert-6 {a garbled noise field fails naming the line} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files {} {3e-27 3e-2x7}] {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.noise.dat:2: '3e-2x7' is not a number}
+
+test tables-convert-7 {a point the noise loop missed fails} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files {} {3e-26 -1}] {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.noise.dat:3: thermal_a2_hz is -1, not a positive density*}
+
+test tables-convert-8 {a zero flicker density fails} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files {} {6e-24 0}] {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.noise.dat:2: flicker_low_a2_hz is 0, not a positive density*}
+
+test tables-convert-9 {noise taken at another frequency than 1 Hz fails} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files {} {"0.5 1 1000" "0.5 2 1000"}] {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.noise.dat:2: noise at 2 and 1000 Hz, expected 1 Hz*}
+
+test tables-convert-10 {a noise point off the dc sweep fails naming the dc point} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files {} {"0.9 0.6 1" "0.9 0.61 1"}] {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.dat:3: *l1.noise.dat has no point at vds_v 0.9, vgs_v 0.6}
+
+test tables-convert-11 {a repeated noise point fails} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files {} {"0.9 0.6 1" "0.9 0.5 1"}] {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.noise.dat:3: vds_v 0.9, vgs_v 0.5 appears twice}
+
+test tables-convert-12 {a zero gate capacitance fails} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert [tables_run_files {1.3e-14 0}] {l1} 2
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*l1.dat:3: gate capacitance is 0, so fT is undefined}
 
 test tables-kit-1 {the kit nokit is refused by name} -body {
     quise::kit_root nokit
 } -returnCodes error -match glob -result {*kit 'nokit' is not supported*}
 
 test tables-spice-1 {pfet table points match a direct ngspice operating point within 2 %} -setup {
-    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        quise-tables-[pid]]
-    file delete -force $folder
-    file mkdir $folder
+    tables_scratch_clean
+    set folder $::tables_scratch
 } -body {
-    set path [quise::tables::path pfet_01v8 tt]
-    if {![file isfile $path]} {
-        error "$path is missing; run 'make tables' first"
-    }
-    set table [quise::tables::read $path]
+    set table [quise::tables::load pfet_01v8 tt]
     set ngspice [quise::need_tool ngspice]
     set model sky130_fd_pr__pfet_01v8
 
@@ -214,6 +499,72 @@ test tables-spice-1 {pfet table points match a direct ngspice operating point wi
             [tables_close "gm (S)" $gm $table_gm 0.02]
     }
     set results
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1 1}
+
+test tables-spice-2 {every corner's built table loads with that corner's settings} -body {
+    set loaded 0
+    dict for {corner settings} [quise::corners::all] {
+        foreach device {pfet_01v8 nfet_01v8} {
+            set table [quise::tables::load $device $corner]
+            quise::say "  $device at $corner: [dict get $table meta process],\
+                [dict get $table meta temperature_c] C, lengths [quise::tables::lengths $table]"
+            incr loaded
+        }
+    }
+    set loaded
+} -result 14
+
+test tables-spice-3 {pfet noise and fT match a lone device on a 1 kohm load within 2 %} -setup {
+    tables_scratch_clean
+    set folder $::tables_scratch
+} -body {
+    set table [quise::tables::load pfet_01v8 tt]
+    set ngspice [quise::need_tool ngspice]
+    set model sky130_fd_pr__pfet_01v8
+    set device m.xcheck.m$model
+
+    # Write a noise deck with one device and its own load
+    set lines [list "pfet noise against the gm/ID table" \
+        ".lib [quise::kit_root sky130A]/libs.tech/combined/sky130.lib.spice tt" \
+        ".temp [dict get $table meta temperature_c]" \
+        "vbody s 0 1.8" "vgs s g 0.8 ac 1" "vds s dd 0.9" "rload dd d 1k noisy=0" \
+        "xcheck d g s s $model w=6 l=2 nf=1" \
+        ".control" "set num_threads=1" "op" \
+        "let gm = @$device\[gm\]" "let cgg = abs(@$device\[cgg\])" "print gm cgg" \
+        "noise v(d) vgs lin 2 1 1000 1" "setplot noise1" \
+        "let thermal = onoise.$device.id\[0\] ^ 2" \
+        "let flicker_low = onoise.$device.1overf\[0\] ^ 2" \
+        "let flicker_high = onoise.$device.1overf\[1\] ^ 2" \
+        "print thermal flicker_low flicker_high" ".endc" ".end"]
+    set deck [file join $folder noise.spice]
+    quise::write_file $deck "[join $lines \n]\n"
+
+    # Run the noise deck
+    quise::say "  running ngspice on $deck"
+    set output [exec $ngspice -b $deck 2>@1]
+    set values {}
+    foreach name {gm cgg thermal flicker_low flicker_high} {
+        if {![regexp -line "^$name = (\\S+)" $output -> value]} {
+            error "ngspice printed no $name:\n$output"
+        }
+        dict set values $name $value
+    }
+
+    # Compare with the table row, densities over the 6 um finger and 1 kohm squared
+    set point [quise::tables::at $table 2 0.9 0.8]
+    set width [dict get $table meta finger_width_um]
+    quise::say "  l 2 um, vds 0.9 V, vgs 0.8 V"
+    list [tables_close thermal_a2_hz_um [expr {[dict get $values thermal] / 1e6 / $width}] \
+            [dict get $point thermal_a2_hz_um] 0.02] \
+        [tables_close flicker_a2_hz_um [expr {[dict get $values flicker_low] / 1e6 / $width}] \
+            [dict get $point flicker_a2_hz_um] 0.02] \
+        [tables_close flicker_slope \
+            [expr {log([dict get $values flicker_low] / [dict get $values flicker_high]) / log(1000)}] \
+            [dict get $point flicker_slope] 0.02] \
+        [tables_close ft_hz [expr {[dict get $values gm] / (2 * acos(-1) * [dict get $values cgg])}] \
+            [dict get $point ft_hz] 0.02]
 } -cleanup {
     file delete -force $folder
 } -result {1 1 1 1}

@@ -1,0 +1,152 @@
+#!/usr/bin/env tclsh
+# Predictions against ngspice
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root quise main.tcl]
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        quise::fail "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Fill the testbench deck from the size report
+proc fill_deck {template size header netlist prints} {
+    set map [list @HEADER@ $header @NETLIST@ $netlist @PRINTS@ [join $prints \n]]
+    dict for {key value} $size {
+        lappend map @[string toupper $key]@ $value @$key@ $value
+    }
+    set text [string map $map $template]
+    if {[regexp {@[A-Za-z0-9_.]+@} $text placeholder]} {
+        quise::fail "testbench has an unfilled placeholder $placeholder"
+    }
+    return $text
+}
+
+# Read the printed values of an ngspice log
+proc printed_values {log} {
+    set values {}
+    set number 0
+    foreach line [split [quise::read_file $log] \n] {
+        incr number
+        if {[regexp -nocase {^\s*error} $line]} {
+            quise::fail "ngspice reported '[string trim $line]' at $log:$number"
+        }
+        if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+proc printed {values name log} {
+    set name [string tolower $name]
+    if {![dict exists $values $name]} {
+        quise::fail "$log does not print $name"
+    }
+    set value [dict get $values $name]
+    if {![quise::tables::is_number $value]} {
+        quise::fail "$log prints $name as '$value', which is not a number"
+    }
+    return $value
+}
+
+proc main {block} {
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    set folder [setting SIGNOFF_DIR]
+    set corner [setting SIGNOFF_CORNER]
+    set limits [file join $::root signoff eng_frontend.limits.toml]
+    set bound [dict get [quise::corners::row $limits gm_error_pct] max]
+
+    # Match the netlist's FETs to the sized devices
+    set size_file [file join $::root build size $block.tcl]
+    set source [file join build size $block.tcl]
+    set size [quise::read_settings $size_file size]
+    set devices [quise::predict::size_devices $size $source]
+    set cell [dict get $size block]
+    set fets [quise::predict::fets $netlist $cell]
+    set matched [quise::predict::match $fets $devices [file tail $netlist]]
+    set counts [lmap {name list} [dict get $matched devices] {string cat $name " " [llength $list]}]
+    quise::say "predict: $cell at $corner, [llength $fets] FETs, fingers [join $counts {, }],\
+        [dict get $matched dummies] dummies left out"
+
+    # Print each finger's operating point and each net's voltage
+    set prints {}
+    set nets {}
+    dict for {name fets} [dict get $matched devices] {
+        foreach fet $fets {
+            set instance "m.xdut.[dict get $fet name].m[dict get $fet model]"
+            foreach key {id gm gds} {
+                lappend prints "print @$instance\[$key\]"
+            }
+        }
+        foreach net [lrange [dict get $devices $name nets] 0 2] {
+            dict set nets $net [expr {[string first . $net] >= 0 ? "v(xdut.$net)" : "v($net)"}]
+        }
+    }
+    dict for {net expression} $nets {
+        lappend prints "print $expression"
+    }
+
+    # Run the testbench
+    set template [quise::read_file [file join $::root benches predict_$cell.spice]]
+    set deck [file join $folder predict_$cell.spice]
+    quise::write_file $deck [fill_deck $template $size $header $netlist $prints]
+    # Keep the messages apart, because they can land inside a printed line
+    set log [file join $folder predict_$cell.log]
+    set messages [file join $folder predict_$cell.messages]
+    set ngspice [quise::need_tool ngspice]
+    if {[catch {exec $ngspice -b $deck > $log 2> $messages} message]} {
+        quise::fail "ngspice failed on $deck: $message; see $log and $messages"
+    }
+    printed_values $messages
+    set values [printed_values $log]
+
+    # Sum the fingers and keep the operating point beside the deck
+    set simulated {}
+    dict for {name fets} [dict get $matched devices] {
+        foreach fet $fets {
+            set instance "@m.xdut.[dict get $fet name].m[dict get $fet model]"
+            foreach key {id gm gds} {
+                dict set simulated [dict get $fet name] $key [printed $values "$instance\[$key\]" $log]
+            }
+        }
+    }
+    set voltages {}
+    dict for {net expression} $nets {
+        dict set voltages $net [printed $values $expression $log]
+    }
+    set op [quise::predict::sum_fingers [dict get $matched devices] $simulated $voltages $devices]
+    set op_file [file join $folder op.tsv]
+    quise::write_file $op_file [quise::predict::format_op $op]
+    set op [quise::predict::read_op $op_file [dict keys $devices]]
+
+    # Predict at the simulated bias and compare
+    set prediction [quise::predict::block $size $source $corner $op]
+    set gm [quise::predict::compare_gm [dict get $prediction devices] $op $bound]
+    # Square the total, which ngspice gives in volts rms
+    set noise_rms [printed $values inoise_total $log]
+    return [list $gm $prediction [expr {$noise_rms ** 2}]]
+}
+
+if {[catch {
+    set block [expr {$argc > 0 ? [lindex $argv 0] : "eng_pair"}]
+    lassign [main $block] gm prediction simulated_noise
+    foreach line [dict get $gm lines] {
+        quise::say "predict: $line"
+    }
+    foreach line [quise::predict::report $prediction] {
+        quise::say "predict: $line"
+    }
+    set predicted_noise [dict get $prediction noise_v2]
+    set noise_error [quise::predict::noise_error $predicted_noise $simulated_noise]
+    quise::say [format "predict: input noise %.4g uV^2 predicted, %.4g uV^2 simulated" \
+        [expr {$predicted_noise * 1e12}] [expr {$simulated_noise * 1e12}]]
+    quise::say [format "gm_error_pct = %.3f" [dict get $gm gm_error_pct]]
+    quise::say [format "noise_error_pct = %.3f" $noise_error]
+} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,250 @@
+# Prediction tests
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {util corners tables predict} {
+    source [file join $root quise $part.tcl]
+}
+
+proc predict_case {name} {
+    return [file join $::root tests cases $name]
+}
+
+proc pair_size {} {
+    return [quise::read_settings [predict_case pair_split_size.tcl] size]
+}
+
+# Two devices with the given simulated gm against a predicted 50 uS each
+proc gm_pair {first second} {
+    set predicted [dict create M1 {gm_s 5e-05} M2 {gm_s 5e-05}]
+    set measured [dict create M1 [list gm_s $first] M2 [list gm_s $second]]
+    return [list $predicted $measured]
+}
+
+# Comparison
+test predict-gm-over {a device 10.1 % off fails the 10 % bound} -body {
+    set simulated [expr {5e-05 / 1.101}]
+    lassign [gm_pair 5e-05 $simulated] predicted measured
+    set result [quise::predict::compare_gm $predicted $measured 10]
+    foreach line [dict get $result lines] {
+        puts "  $line"
+    }
+    list [format %.2f [dict get $result gm_error_pct]] [dict get $result over] [dict get $result worst]
+} -result {10.10 M2 M2}
+
+test predict-gm-within {a device 9.9 % off stays within the 10 % bound} -body {
+    lassign [gm_pair 5e-05 [expr {5e-05 / 1.099}]] predicted measured
+    set result [quise::predict::compare_gm $predicted $measured 10]
+    list [format %.2f [dict get $result gm_error_pct]] [dict get $result over]
+} -result {9.90 {}}
+
+test predict-gm-worst-1 {the larger error is reported, first device worse} -body {
+    lassign [gm_pair [expr {5e-05 / 1.08}] [expr {5e-05 / 1.03}]] predicted measured
+    set result [quise::predict::compare_gm $predicted $measured 10]
+    list [format %.1f [dict get $result gm_error_pct]] [dict get $result worst]
+} -result {8.0 M1}
+
+test predict-gm-worst-2 {the larger error is reported, second device worse} -body {
+    lassign [gm_pair [expr {5e-05 / 1.03}] [expr {5e-05 / 1.08}]] predicted measured
+    set result [quise::predict::compare_gm $predicted $measured 10]
+    list [format %.1f [dict get $result gm_error_pct]] [dict get $result worst]
+} -result {8.0 M2}
+
+test predict-gm-missing {a sized device without a simulated gm fails} -body {
+    quise::predict::compare_gm [dict create M1 {gm_s 5e-05}] [dict create M2 {gm_s 5e-05}] 10
+} -returnCodes error -result {quise: no simulated gm for sized device M1}
+
+test predict-noise-error {the noise error is taken against the simulated noise} -body {
+    list [format %.1f [quise::predict::noise_error 12.5e-12 10e-12]] \
+        [format %.1f [quise::predict::noise_error 7.5e-12 10e-12]]
+} -result {25.0 25.0}
+
+test predict-noise-garbled {a simulated noise that is not a positive number fails} -body {
+    quise::predict::noise_error 1e-12 nan
+} -returnCodes error -result {quise: simulated input noise 'nan' is not a positive number}
+
+# Operating-point file
+test predict-op-read {the operating point is read per sized device} -body {
+    set op [quise::predict::read_op [predict_case pair_op.tsv] {M1 M2}]
+    list [dict get $op M1 gm_s] [dict get $op M2 gds_s]
+} -result {4.900000e-05 1.100000e-08}
+
+test predict-op-missing {a missing operating-point file fails} -body {
+    quise::predict::read_op [predict_case pair_op_none.tsv] {M1 M2}
+} -returnCodes error -match glob -result {quise: *pair_op_none.tsv is missing}
+
+test predict-op-garbled {a garbled operating-point file fails} -body {
+    quise::predict::read_op [predict_case pair_op_garbled.tsv] {M1 M2}
+} -returnCodes error -match glob -result {quise: *pair_op_garbled.tsv:2: gm_s of M1 is 'abc', which is not a number}
+
+test predict-op-short {an operating point without a sized device fails} -body {
+    quise::predict::read_op [predict_case pair_op_short.tsv] {M1 M2}
+} -returnCodes error -match glob -result {quise: *pair_op_short.tsv has no operating point for sized device M2}
+
+test predict-op-header {an operating point with another header fails} -body {
+    quise::predict::read_op [predict_case pair_split.spice] {M1 M2}
+} -returnCodes error -match glob -result {quise: *pair_split.spice:*: header is *}
+
+# Device matching
+test predict-match-sum {split and reversed fingers add up to the sized gm, dummies left out} -body {
+    set devices [quise::predict::size_devices [pair_size] pair_split_size.tcl]
+    set fets [quise::predict::fets [predict_case pair_split.spice] eng_pair]
+    set matched [quise::predict::match $fets $devices pair_split.spice]
+
+    # Give each finger gm in proportion to its width
+    set values {}
+    foreach fet $fets {
+        set share [expr {[dict get $fet w] * [dict get $fet count] / 24.0}]
+        dict set values [dict get $fet name] [dict create id [expr {-2.5e-06 * $share}] \
+            gm [expr {4.9e-05 * $share}] gds [expr {1e-08 * $share}]]
+    }
+    set voltages {dp 0.35 dn 0.35 inp 0.45 inn 0.45 tail 1.25}
+    set op [quise::predict::sum_fingers [dict get $matched devices] $values $voltages $devices]
+    foreach name {M1 M2} {
+        puts "  $name: [llength [dict get $matched devices $name]] FETs,\
+            gm [format %.4g [expr {[dict get $op $name gm_s] * 1e6}]] uS, vds [dict get $op $name vds_v] V"
+    }
+    list [dict get $matched dummies] \
+        [lmap fet [dict get $matched devices M1] {dict get $fet name}] \
+        [lmap fet [dict get $matched devices M1] {dict get $fet reversed}] \
+        [format %.4g [dict get $op M1 gm_s]] [format %.4g [dict get $op M2 gm_s]] \
+        [format %.4g [dict get $op M1 id_a]] [format %.3g [dict get $op M1 vds_v]] \
+        [format %.3g [dict get $op M1 vgs_v]]
+} -result {2 {x0 x1 x2} {0 1 0} 4.9e-05 4.9e-05 2.5e-06 0.9 0.8}
+
+test predict-match-short {a sized device missing a finger fails} -body {
+    set size [dict replace [pair_size] M2.w 30]
+    set devices [quise::predict::size_devices $size pair_split_size.tcl]
+    set fets [quise::predict::fets [predict_case pair_split.spice] eng_pair]
+    quise::predict::match $fets $devices pair_split.spice
+} -returnCodes error -result {quise: pair_split.spice: the FETs of M2 add up to W = 24 um, sized 30 um}
+
+test predict-match-stranger {a FET that matches no sized device and is no dummy fails} -body {
+    set size [dict replace [pair_size] M1.l 2]
+    set devices [quise::predict::size_devices $size pair_split_size.tcl]
+    set fets [quise::predict::fets [predict_case pair_split.spice] eng_pair]
+    quise::predict::match $fets $devices pair_split.spice
+} -returnCodes error -match glob -result {quise: pair_split.spice: x0 (pfet_01v8, nets dp inp tail vdd, L 1.0 um) matches no sized device}
+
+test predict-match-nested {FETs of a subcell are found under its instance name} -body {
+    set path [file join [tcltest::temporaryDirectory] nested.spice]
+    set channel [open $path w]
+    puts $channel "* nested case\n.subckt half d g s b\nXA d g s b sky130_fd_pr__pfet_01v8 w=6 l=1\n.ends half"
+    puts $channel ".subckt eng_pair inp inn dp dn tail vdd vss\nX1 dp inp tail vdd half\nX2 mid inn tail vdd half\n.ends eng_pair"
+    close $channel
+    lmap fet [quise::predict::fets $path eng_pair] {list [dict get $fet name] [dict get $fet nets]}
+} -cleanup {
+    file delete [file join [tcltest::temporaryDirectory] nested.spice]
+} -result {{x1.xa {dp inp tail vdd}} {x2.xa {mid inn tail vdd}}}
+
+test predict-match-no-cell {a netlist without the cell fails} -body {
+    quise::predict::fets [predict_case pair_split.spice] eng_preamp
+} -returnCodes error -match glob -result {quise: *pair_split.spice has no subcircuit eng_preamp}
+
+test predict-spice-number {SPICE scale suffixes are read} -body {
+    lmap text {6 2.2644k 1.5u 3meg 4m 12e-3} {format %.6g [quise::predict::spice_number $text]}
+} -result {6 2264.4 1.5e-06 3e+06 0.004 0.012}
+
+# Hand calculation in weak inversion
+#
+# Compare the prediction at one bias with gm = ID / (n UT) and a gate-referred
+# thermal noise of 4kT n / (2 gm), with n from the drain-current slope of the
+# two sweep points around the bias.
+proc hand_check {device l id w} {
+    set table [quise::tables::load $device tt]
+    set thermal_voltage [quise::thermal_voltage 27]
+    set point [quise::predict::lookup $table $l 0.9 $id $w]
+    set lower [expr {floor([dict get $point vgs_v] * 100.0) / 100.0}]
+    set low [quise::tables::at $table $l 0.9 $lower]
+    set high [quise::tables::at $table $l 0.9 [expr {$lower + 0.01}]]
+    set n [expr {0.01 / ($thermal_voltage * log([dict get $high id_a_per_um] / [dict get $low id_a_per_um]))}]
+    set gm_hand [expr {$id / ($n * $thermal_voltage)}]
+    set noise_hand [expr {4.0 * $::quise::boltzmann * 300.15 * $n / (2.0 * $gm_hand)}]
+    set noise_tool [expr {[dict get $point thermal_a2_hz] / [dict get $point gm_s] ** 2}]
+    set gm_error [expr {abs([dict get $point gm_s] / $gm_hand - 1.0) * 100.0}]
+    set noise_error [expr {abs($noise_tool / $noise_hand - 1.0) * 100.0}]
+    puts [format "  %s at %.3g A/um: VGS %.3f V, IC %.3g (%s), n %.3f from the slope" \
+        $device [expr {$id / $w}] [dict get $point vgs_v] [dict get $point ic] [dict get $point region] $n]
+    puts [format "  gm %.4g uS from ID / (n UT), %.4g uS predicted, %.1f %%" \
+        [expr {$gm_hand * 1e6}] [expr {[dict get $point gm_s] * 1e6}] $gm_error]
+    puts [format "  thermal %.4g nV^2/Hz from 4kT n / (2 gm), %.4g nV^2/Hz predicted, %.1f %%" \
+        [expr {$noise_hand * 1e18}] [expr {$noise_tool * 1e18}] $noise_error]
+    return [list [expr {$gm_error < 10.0}] [expr {$noise_error < 10.0}] [string match weak* [dict get $point region]]]
+}
+
+test predict-hand-deep {a pfet deep in weak inversion agrees with the hand calculation} -body {
+    hand_check pfet_01v8 1 6.4e-10 6.0
+} -result {1 1 1}
+
+test predict-hand-pair {the pair device at its own bias agrees with the hand calculation} -body {
+    hand_check pfet_01v8 1 2.5e-06 768.0
+} -result {1 1 1}
+
+test predict-hand-nfet {an nfet in weak inversion agrees with the hand calculation} -body {
+    hand_check nfet_01v8 1 2.5e-06 768.0
+} -result {1 1 1}
+
+test predict-band {the band integral of a 1/f density is S(1 Hz) ln(fh / fl)} -body {
+    set point {thermal_a2_hz 2e-28 flicker_a2_hz 1e-24 flicker_reference_hz 1 flicker_slope 1.0}
+    lassign [quise::predict::band_current $point 300 5000] thermal flicker
+    list [format %.4g $thermal] [format %.4g $flicker] [format %.4g [expr {1e-24 * log(5000.0 / 300)}]]
+} -result {9.4e-25 2.813e-24 2.813e-24}
+
+test predict-band-slope {the band integral follows a slope other than 1} -body {
+    set point {thermal_a2_hz 0 flicker_a2_hz 1e-24 flicker_reference_hz 1 flicker_slope 0.8}
+    lassign [quise::predict::band_current $point 300 5000] thermal flicker
+    format %.4g [expr {$flicker / (1e-24 * (pow(5000, 0.2) - pow(300, 0.2)) / 0.2)}]
+} -result 1
+
+test predict-region {the region changes just past IC = 0.1, IC = 10 and the saturation voltage} -body {
+    set thermal_voltage 0.025
+    set result {}
+    foreach ic {0.099 0.101 9.9 10.1} {
+        lappend result [lindex [quise::predict::region $ic 0.9 $thermal_voltage] 0]
+    }
+
+    # The saturation voltage at IC = 16 is 0.025 (2 sqrt(16.25) + 3) = 0.27656 V
+    foreach vds {0.2770 0.2761} {
+        lappend result [lindex [quise::predict::region 16 $vds $thermal_voltage] 0]
+    }
+    set result
+} -result {{weak, saturation} {moderate, saturation} {moderate, saturation} {strong, saturation} {strong, saturation} {strong, triode}}
+
+test predict-vds-outside {a drain voltage outside the table fails} -body {
+    quise::predict::lookup [quise::tables::load pfet_01v8 tt] 1 1.2 2.5e-06 768
+} -returnCodes error -match glob -result {quise: VDS 1.2 V is outside the drain voltages of * (0.3 to 0.9 V)}
+
+# Corners and rows of a limits file
+test predict-corners {every corner of the limits files is read in order} -body {
+    dict keys [quise::corners::all]
+} -result {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot}
+
+test predict-corners-garbled {a corner with a line that cannot be read fails} -body {
+    set path [file join [tcltest::temporaryDirectory] garbled.limits.toml]
+    set channel [open $path w]
+    puts $channel "kind = \"analog\"\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd 1.8\ntemp = 27"
+    close $channel
+    quise::corners::read $path
+} -cleanup {
+    file delete [file join [tcltest::temporaryDirectory] garbled.limits.toml]
+} -returnCodes error -match glob -result {quise: *garbled.limits.toml:5: cannot read 'vdd 1.8' in a \[\[corner\]\]}
+
+test predict-corners-clash {one corner name defined two ways fails} -body {
+    set first [file join [tcltest::temporaryDirectory] first.limits.toml]
+    set second [file join [tcltest::temporaryDirectory] second.limits.toml]
+    foreach path [list $first $second] temp {27 25} {
+        set channel [open $path w]
+        puts $channel "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = $temp"
+        close $channel
+    }
+    quise::corners::all [list $first $second]
+} -cleanup {
+    file delete $first $second
+} -returnCodes error -match glob -result {quise: corner 'tt' of *second.limits.toml differs from an earlier limits file:*}
+
+test predict-row {the gm bound is read from the limits file} -body {
+    dict get [quise::corners::row [file join $root signoff eng_frontend.limits.toml] gm_error_pct] max
+} -result 10
+
+cleanupTests

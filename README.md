@@ -15,8 +15,11 @@ On a machine with the tools below, two commands do everything:
 
 ```
 make        # build tables, sizes, netlists and layouts of the default design from source
-make test   # run the tests; the last line reads 'tests: N passed, N failed'
+make test   # run the tests; the last line reads 'tests: N passed, N failed, N listed misses'
 ```
+
+A listed miss is a test case that fails for a known reason, given in `tests/misses`. It does not
+fail the run, but one that stops failing does, so that its entry is dropped.
 
 `.ci/run` installs the Debian packages it needs, runs both commands, then runs the sign-off
 below and prints the open items in `signoff/pending`.
@@ -47,8 +50,9 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 
 | command | reads | writes |
 |---|---|---|
-| `quise/quise tables ?CORNER ...?` | `sweeps/fet_table.spice` | `build/tables/DEVICE_CORNER.tsv` |
+| `quise/quise tables ?CORNER ...?` | `sweeps/fet_table.spice`, corners of `signoff/*.limits.toml` | `build/tables/DEVICE_CORNER.tsv` |
 | `quise/quise size eng_pair` | `spec/eng_frontend.tcl`, tables | `build/size/eng_pair.tcl` |
+| `quise/quise predict eng_pair ?--corner C --op FILE?` | sizes, tables, an operating point | gm, gds, noise and region of each device |
 | `quise/quise netlist eng_pair` | sizes | `build/netlist/eng_pair.spice` |
 | `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag` |
 | `make check-layout` | `build/mag/eng_pair.mag` | a pass or fail message |
