@@ -128,7 +128,7 @@ sky130 pfet model shows a second, steeper subthreshold slope at low current (gm/
 therefore found by walking down from strong inversion to the first point where the slope of gm/ID
 stops falling, rather than by taking the largest gm/ID of the sweep.
 
-The figures below were printed by ``quise size eng_pair`` and ``quise predict eng_pair`` during
+The figures below were written by ``quise size eng_pair`` to ``build/size/eng_pair.tcl`` during
 ``.ci/run`` on a clean clone on 2026-12-22.
 
 .. list-table::
@@ -218,8 +218,10 @@ The following limits of the predictions are known.
   in the testbench is 0.92 V at tt against the predicted 0.81 V. The gm in weak inversion hardly
   moves with the body bias, so the gm error stays near 1 %, but the predicted VGS does not hold
   for the pair.
-* The predicted gds is about 12 % under the simulated one at ss_cold, for the same reason. No
-  limit bounds it yet.
+* The predicted gds is 11.5 % to 23.1 % under the simulated one over the seven corners. One
+  finger of the pair at tt, simulated alone at 19.5 nA and a VSD of 0.9 V, gives 0.78 nS with its
+  body at the source and 0.94 nS with its body at 1.8 V, which accounts for the 16.6 % seen at tt.
+  No limit bounds gds yet.
 * The kit's thermal noise model (BSIM4 with tnoimod = 1) does not reduce to shot noise in weak
   inversion. At the pair's 3.3 nA/um at tt it gives 0.53 of 2qID for the pfet and 1.84 for the
   nfet. The predictions follow the model, which the sign-off also simulates, so the noise error
