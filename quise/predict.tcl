@@ -421,6 +421,10 @@ proc quise::predict::flatten {path circuits cell prefix mapping} {
             continue
         }
         if {![dict exists $fet_models $model]} {
+            # Refuse a kit FET that no table covers, so that it cannot slip past the matching
+            if {[regexp {^sky130_fd_pr__[np]fet_} $model]} {
+                quise::fail "$path: FET $name is a $model, which has no table"
+            }
             continue
         }
         if {[llength $nets] != 4} {

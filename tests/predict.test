@@ -138,6 +138,17 @@ test predict-match-nested {FETs of a subcell are found under its instance name} 
     file delete [file join [tcltest::temporaryDirectory] nested.spice]
 } -result {{x1.xa {dp inp tail vdd}} {x2.xa {mid inn tail vdd}}}
 
+test predict-match-untabled {a kit FET of a type without a table fails} -body {
+    set path [file join [tcltest::temporaryDirectory] lvt.spice]
+    set channel [open $path w]
+    puts $channel "* lvt case\n.subckt eng_pair inp inn dp dn tail vdd vss"
+    puts $channel "X0 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1\nR0 dp dn 1k\n.ends eng_pair"
+    close $channel
+    quise::predict::fets $path eng_pair
+} -cleanup {
+    file delete [file join [tcltest::temporaryDirectory] lvt.spice]
+} -returnCodes error -match glob -result {quise: *lvt.spice: FET x0 is a sky130_fd_pr__pfet_01v8_lvt, which has no table}
+
 test predict-match-no-cell {a netlist without the cell fails} -body {
     quise::predict::fets [predict_case pair_split.spice] eng_preamp
 } -returnCodes error -match glob -result {quise: *pair_split.spice has no subcircuit eng_preamp}
