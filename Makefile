@@ -13,36 +13,50 @@ CORNERS := $(shell awk '/^\[/ { corner = /^\[\[corner\]\]/ } corner && /^name[ \
 ifeq ($(strip $(CORNERS)),)
 $(error no [[corner]] names were read from $(LIMITS))
 endif
-TABLES := $(foreach corner,$(CORNERS),build/tables/pfet_01v8_$(corner).tsv build/tables/nfet_01v8_$(corner).tsv)
+TABLES := $(foreach corner,$(CORNERS),build/tables/pfet_01v8_$(corner).tsv build/tables/nfet_01v8_$(corner).tsv \
+  build/tables/xhigh_po_1p41_$(corner).tsv build/tables/xhigh_po_0p35_$(corner).tsv)
 
-.PHONY: all tables size netlist layout check-layout test tools clean
+.PHONY: all tables size netlist symbols layout check-layout test tools clean
 .DELETE_ON_ERROR:
 
-all: tables size netlist layout
+all: tables size netlist symbols layout
 
 # Check the flow's tools
 tools:
-	@for tool in tclsh ngspice magic netgen; do \
+	@for tool in tclsh ngspice magic netgen xschem; do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool is not on PATH; install it first" >&2; exit 1; }; \
 	done
 
 # Characterise the devices
 tables: $(TABLES)
 
-$(TABLES) &: sweeps/fet_table.spice quise/tables.tcl quise/corners.tcl quise/util.tcl $(LIMITS) | tools
+$(TABLES) &: sweeps/fet_table.spice sweeps/res_table.spice quise/tables.tcl quise/corners.tcl quise/util.tcl $(LIMITS) | tools
 	$(QUISE) tables
 
 # Size the blocks
-size: build/size/eng_pair.tcl
+size: build/size/eng_pair.tcl build/size/eng_preamp.tcl
 
 build/size/eng_pair.tcl: spec/eng_frontend.tcl quise/size.tcl quise/predict.tcl quise/corners.tcl $(TABLES)
 	$(QUISE) size eng_pair
 
+build/size/eng_preamp.tcl: spec/eng_frontend.tcl quise/size.tcl quise/preamp.tcl quise/predict.tcl quise/corners.tcl $(TABLES)
+	$(QUISE) size eng_preamp
+
 # Write the netlists
-netlist: build/netlist/eng_pair.spice
+netlist: build/netlist/eng_pair.spice build/netlist/eng_preamp.spice
 
 build/netlist/eng_pair.spice: build/size/eng_pair.tcl quise/netlist.tcl
 	$(QUISE) netlist eng_pair
+
+build/netlist/eng_preamp.spice: build/size/eng_preamp.tcl build/size/eng_pair.tcl quise/netlist.tcl
+	$(QUISE) netlist eng_preamp
+
+# Write the schematic symbols
+# The committed copies in xschem/ are checked against these by sign-off.
+symbols: build/xschem/eng_pair.sym build/xschem/eng_preamp.sym
+
+build/xschem/%.sym: build/netlist/%.spice quise/symbol.tcl
+	$(QUISE) symbol $* build/xschem
 
 # Draw the layouts
 layout: build/mag/eng_pair.mag

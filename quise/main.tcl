@@ -1,13 +1,13 @@
 # Command-line entry
 
 set here [file dirname [file normalize [info script]]]
-foreach part {util corners tables predict size netlist} {
+foreach part {util corners tables predict size preamp netlist symbol measure} {
     source [file join $here $part.tcl]
 }
 
 proc quise::usage {} {
     return "usage: quise tables ?CORNER ...? | quise size BLOCK | quise netlist BLOCK\
-        | quise predict BLOCK ?--corner CORNER --op FILE?"
+        | quise symbol BLOCK ?FOLDER? | quise predict BLOCK ?--corner CORNER --op FILE?"
 }
 
 proc quise::main {arguments} {
@@ -28,6 +28,10 @@ proc quise::main {arguments} {
         netlist {
             if {[llength $rest] != 1} { quise::fail [quise::usage] }
             quise::netlist::write [lindex $rest 0]
+        }
+        symbol {
+            if {[llength $rest] < 1 || [llength $rest] > 2} { quise::fail [quise::usage] }
+            quise::symbol::write {*}$rest
         }
         default {
             quise::fail [quise::usage]

@@ -40,6 +40,51 @@ proc quise::netlist::pair_text {size source} {
     return "[join $lines \n]\n"
 }
 
+# Write the preamplifier around the pair subcircuit
+#
+# The pair comes first, from its own size report, so that the file stands
+# alone in a testbench.
+proc quise::netlist::preamp_text {size source pair pair_source} {
+    quise::netlist::require $size {block ports instances cell_devices resistors} $source
+    foreach key {w l} pair_key {w_total l} {
+        if {![dict exists $pair $pair_key] || ![dict exists $size M1.$key]
+                || abs([dict get $pair $pair_key] - [dict get $size M1.$key]) > 1e-6} {
+            quise::fail "$source sizes the pair at M1.$key\
+                [expr {[dict exists $size M1.$key] ? [dict get $size M1.$key] : {(none)}}],\
+                but $pair_source has [expr {[dict exists $pair $pair_key] ? [dict get $pair $pair_key] : {none}}]"
+        }
+    }
+    set block [dict get $size block]
+    set lines [list "* $block, written by quise netlist $block from $source and $pair_source" \
+        [string trimright [quise::netlist::pair_text $pair $pair_source] \n] \
+        "" ".subckt $block [dict get $size ports]"]
+    foreach name [dict get $size instances] {
+        quise::netlist::require $size [list $name.cell $name.nets] $source
+        lappend lines "$name [dict get $size $name.nets] [dict get $size $name.cell]"
+    }
+    foreach name [dict get $size cell_devices] {
+        quise::netlist::require $size [list $name.type $name.nets $name.l $name.w $name.units] $source
+        set units [dict get $size $name.units]
+        if {![string is integer -strict $units] || $units < 1} {
+            quise::fail "$source: '$name.units' must be a whole number of at least 1, not '$units'"
+        }
+        set width [expr {[dict get $size $name.w] / $units}]
+        set line "X$name [dict get $size $name.nets] sky130_fd_pr__[dict get $size $name.type]\
+            w=[quise::netlist::number $width] l=[quise::netlist::number [dict get $size $name.l]]"
+        if {$units > 1} {
+            append line " m=$units"
+        }
+        lappend lines $line
+    }
+    foreach name [dict get $size resistors] {
+        quise::netlist::require $size [list $name.model $name.nets $name.l] $source
+        lappend lines "X$name [dict get $size $name.nets] sky130_fd_pr__res_[dict get $size $name.model]\
+            l=[quise::netlist::number [dict get $size $name.l]]"
+    }
+    lappend lines ".ends $block"
+    return "[join $lines \n]\n"
+}
+
 proc quise::netlist::number {value} {
     return [format %.6g $value]
 }
@@ -51,6 +96,11 @@ proc quise::netlist::write {block {size_file ""}} {
     set size [quise::read_settings $size_file size]
     switch -- $block {
         eng_pair { set text [quise::netlist::pair_text $size [file tail $size_file]] }
+        eng_preamp {
+            set pair_file [quise::netlist::size_path eng_pair]
+            set pair [quise::read_settings $pair_file size]
+            set text [quise::netlist::preamp_text $size [file tail $size_file] $pair [file tail $pair_file]]
+        }
         default { quise::fail "no netlist writer for block '$block'" }
     }
     set target [quise::netlist::path $block]

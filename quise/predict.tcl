@@ -4,6 +4,7 @@ namespace eval quise::predict {
     variable op_columns {device id_a vds_v vgs_v gm_s gds_s}
     variable fet_models {sky130_fd_pr__pfet_01v8 pfet_01v8 sky130_fd_pr__nfet_01v8 nfet_01v8}
     variable cache {}
+    variable resistor_cache {}
 }
 
 # Keep each table read once per process
@@ -13,6 +14,15 @@ proc quise::predict::table {type corner} {
         dict set cache $type $corner [quise::tables::load $type $corner]
     }
     return [dict get $cache $type $corner]
+}
+
+# Keep each resistor table read once per process
+proc quise::predict::resistor {name corner} {
+    variable resistor_cache
+    if {![dict exists $resistor_cache $name $corner]} {
+        dict set resistor_cache $name $corner [quise::tables::load_resistor $name $corner]
+    }
+    return [dict get $resistor_cache $name $corner]
 }
 
 # Read the sized devices from a size report
@@ -39,6 +49,14 @@ proc quise::predict::size_devices {size source} {
         }
         if {[llength [dict get $device nets]] != 4} {
             quise::fail "$source: '$name.nets' must give drain, gate, source and body"
+        }
+        foreach key {common_mode degeneration} {
+            if {[dict exists $size $name.$key]} {
+                dict set device $key [dict get $size $name.$key]
+            }
+        }
+        if {[dict exists $device degeneration] && [llength [dict get $device degeneration]] != 2} {
+            quise::fail "$source: '$name.degeneration' must give a resistor table and a length"
         }
         dict set devices $name $device
     }
@@ -156,6 +174,26 @@ proc quise::predict::band_current {point low high} {
     return [list $thermal $flicker]
 }
 
+# Find how much of a device's drain noise reaches the output
+#
+# A device in the common-mode path moves both outputs alike, and a
+# degenerated one passes its drain noise divided by (1 + n gm R) squared.
+proc quise::predict::noise_gain {device point table corner vds} {
+    if {[dict exists $device common_mode] && [dict get $device common_mode]} {
+        return 0.0
+    }
+    if {![dict exists $device degeneration]} {
+        return 1.0
+    }
+    lassign [dict get $device degeneration] name length
+    set resistance [quise::tables::resistance [resistor $name $corner] $length]
+    set l [dict get $device l]
+    set voltages [quise::tables::drain_voltages $table $l]
+    set weak [quise::tables::weak_gm_id $table $l [nearest $vds $voltages]]
+    set n [expr {1.0 / ([quise::thermal_voltage [quise::tables::temperature $table]] * $weak)}]
+    return [expr {1.0 / (1.0 + $n * [dict get $point gm_s] * $resistance) ** 2}]
+}
+
 # Predict every sized device at one corner
 #
 # Biases maps a device to its drain current (A) and drain voltage (V); each
@@ -180,8 +218,9 @@ proc quise::predict::block {size source corner {biases ""}} {
         set table [table [dict get $device type] $corner]
         set point [lookup $table [dict get $device l] $vds $id [dict get $device w]]
         lassign [band_current $point $low $high] thermal flicker
+        set gain [noise_gain $device $point $table $corner $vds]
         dict set result $name [dict merge $point [dict create id_a $id vds_v $vds \
-            thermal_a2 $thermal flicker_a2 $flicker]]
+            thermal_a2 [expr {$thermal * $gain}] flicker_a2 [expr {$flicker * $gain}] noise_gain $gain]]
     }
 
     # Refer the noise to the input

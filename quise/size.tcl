@@ -4,7 +4,7 @@ namespace eval quise::size {}
 
 proc quise::size::spec_path {block} {
     switch -- $block {
-        eng_pair { set name eng_frontend }
+        eng_pair - eng_preamp { set name eng_frontend }
         default { quise::fail "no sizing for block '$block'" }
     }
     return [file join $::quise::root spec $name.tcl]
@@ -251,11 +251,42 @@ proc quise::size::run {block} {
     set size [quise::size::$block $spec $source]
     set target [file join $::quise::root build size $block.tcl]
     quise::write_file $target [quise::format_settings size $size "$block sizes, written by quise size $block from $source"]
-    quise::say "size: $block L [dict get $size l] um, W [dict get $size w_total] um\
-        in [dict get $size fingers] fingers of [dict get $size finger_w] um,\
-        [dict get $size rows] x [dict get $size columns] units of [dict get $size unit_fingers], set by [dict get $size set_by];\
-        gm/ID [dict get $size gm_id] /V at [dict get $size corner], highest IC [dict get $size ic],\
-        noise [dict get $size noise_uv2] uV^2 at [dict get $size noise_corner]"
+    foreach line [quise::size::summary $size] {
+        quise::say $line
+    }
     quise::say "size: wrote [file join build size $block.tcl]"
     return $target
+}
+
+# Sum up a size report in a few lines
+proc quise::size::summary {size} {
+    set block [dict get $size block]
+    if {$block eq "eng_pair"} {
+        return [list "size: $block L [dict get $size l] um, W [dict get $size w_total] um\
+            in [dict get $size fingers] fingers of [dict get $size finger_w] um,\
+            [dict get $size rows] x [dict get $size columns] units of [dict get $size unit_fingers], set by [dict get $size set_by];\
+            gm/ID [dict get $size gm_id] /V at [dict get $size corner], highest IC [dict get $size ic],\
+            noise [dict get $size noise_uv2] uV^2 at [dict get $size noise_corner]"]
+    }
+    set lines {}
+    foreach name [dict get $size devices] {
+        lappend lines [format "size: %-4s %s W %s um L %s um, %s uA, VDS %s V" $name \
+            [dict get $size $name.type] [dict get $size $name.w] [dict get $size $name.l] \
+            [dict get $size $name.id_ua] [dict get $size $name.vds_v]]
+    }
+    foreach name [dict get $size resistors] {
+        lappend lines [format "size: %-4s %s L %s um, %s ohm" $name \
+            [dict get $size $name.model] [dict get $size $name.l] [dict get $size $name.ohm]]
+    }
+    set corners [lmap key [dict keys $size g1_db.*] {string range $key 6 end}]
+    foreach corner $corners {
+        lappend lines [format "size: %-8s G1 %s dB, noise %s uV^2 (load %s), tail %s V over %s V,\
+            sinks %s V over %s V, CMFB unity %s Hz with %s degrees, %s uA" $corner \
+            [dict get $size g1_db.$corner] [dict get $size noise_uv2.$corner] [dict get $size load_noise_uv2.$corner] \
+            [dict get $size tail_vsd_v.$corner] [dict get $size tail_vdsat_v.$corner] \
+            [dict get $size sink_vds_v.$corner] [dict get $size sink_vdsat_v.$corner] \
+            [dict get $size cmfb_unity_hz.$corner] [dict get $size cmfb_margin_deg.$corner] \
+            [dict get $size current_ua.$corner]]
+    }
+    return $lines
 }

@@ -1,4 +1,4 @@
-# gm/ID tables
+# gm/ID and resistor tables
 
 namespace eval quise::tables {
     variable columns {
@@ -9,7 +9,10 @@ namespace eval quise::tables {
     variable noise_columns {
         sample vds_v vgs_v low_hz high_hz thermal_a2_hz flicker_low_a2_hz flicker_high_a2_hz
     }
-    variable lengths {0.5 1 2 4 8}
+
+    # The kit bins pfet_01v8 and nfet_01v8 only up to L = 20.2 um, and ngspice
+    # refuses a longer device, so 16 um is the longest length here.
+    variable lengths {0.5 1 2 4 8 16}
     variable finger_width_um 6
     variable flicker_reference_hz 1
     variable current_floor 1e-13
@@ -28,6 +31,17 @@ namespace eval quise::tables {
         }
     }
 
+    # Resistors, their sweep and the range of their lines
+    variable resistors {
+        xhigh_po_1p41 {model sky130_fd_pr__res_xhigh_po_1p41 w_um 1.41}
+        xhigh_po_0p35 {model sky130_fd_pr__res_xhigh_po_0p35 w_um 0.35}
+    }
+    variable resistor_columns {l_um r_ohm}
+    variable resistor_lengths {2 5 20 100 500 2000}
+    variable resistor_bias_v 0.1
+    variable resistor_range_um {1 5000}
+    variable resistor_fit_limit 0.005
+
     variable runs {}
     variable finished 0
 }
@@ -39,32 +53,43 @@ proc quise::tables::path {device corner {folder ""}} {
     return [file join $folder ${device}_$corner.tsv]
 }
 
-proc quise::tables::build {{corners {}} {devices {pfet_01v8 nfet_01v8}}} {
+proc quise::tables::build {{corners {}} {devices {pfet_01v8 nfet_01v8}} {resistors ""}} {
     variable lengths
     if {[llength $corners] == 0} {
         set corners [dict keys [quise::corners::all]]
     }
-    set result [characterise [file join $quise::root build tables] $corners $devices [list $lengths]]
+    if {$resistors eq ""} {
+        set resistors [dict keys $quise::tables::resistors]
+    }
+    set result [characterise [file join $quise::root build tables] $corners $devices [list $lengths] $resistors]
     return [dict get $result tables]
 }
 
-# Build tables in folder, one ngspice run per device, corner and group of lengths
-proc quise::tables::characterise {folder corners devices groups} {
+# Build tables in folder
+# Each device, corner and group of lengths gets one ngspice run, and each
+# corner one more run for all the resistors. All runs share the job limit.
+proc quise::tables::characterise {folder corners devices groups {resistors {}}} {
     variable runs
     variable finished
+    variable resistor_lengths
 
     # Check the request before starting anything
     # Drop repeated names, since two runs of one name would share a folder
     set corners [lsort -unique $corners]
     set devices [lsort -unique $devices]
-    if {[llength $corners] == 0 || [llength $devices] == 0 || [llength $groups] == 0} {
-        quise::fail "tables need at least one corner, one device and one group of lengths"
+    set resistors [lsort -unique $resistors]
+    if {[llength $corners] == 0 || [llength $devices] + [llength $resistors] == 0
+            || [llength $devices] > 0 && [llength $groups] == 0} {
+        quise::fail "tables need at least one corner, one device or resistor, and a group of lengths when there are devices"
     }
     foreach corner $corners {
         corner_setting $corner process
     }
     foreach device $devices {
         device_setting $device model
+    }
+    foreach resistor $resistors {
+        resistor_setting $resistor model
     }
     foreach group $groups {
         if {[llength $group] == 0} {
@@ -78,9 +103,16 @@ proc quise::tables::characterise {folder corners devices groups} {
     }
     set ngspice [quise::need_tool ngspice]
     set kit [quise::kit_root]
-    set deck [file join $quise::root sweeps fet_table.spice]
-    set template [quise::read_file $deck]
-    set points [deck_points $deck $template]
+    set templates {}
+    set points 0
+    if {[llength $devices] > 0} {
+        set deck [file join $quise::root sweeps fet_table.spice]
+        dict set templates fet [quise::read_file $deck]
+        set points [deck_points $deck [dict get $templates fet]]
+    }
+    if {[llength $resistors] > 0} {
+        dict set templates resistor [quise::read_file [file join $quise::root sweeps res_table.spice]]
+    }
 
     # Queue the runs of each table
     # Drop the previous table too, so a failed run cannot leave a stale one in use.
@@ -90,14 +122,24 @@ proc quise::tables::characterise {folder corners devices groups} {
     foreach corner $corners {
         foreach device $devices {
             set table ${device}_$corner
-            dict set owners $table [list $device $corner]
+            dict set owners $table [list fet $device $corner]
             file delete -force [path $device $corner $folder]
             foreach group $groups {
                 set name $table
                 if {[llength $groups] > 1} {
                     append name _[join [lmap length $group {instance_name $length}] _]
                 }
-                lappend queue [list $name $device $corner $group]
+                lappend queue [list $name fet $corner [list $device $group]]
+                dict lappend members $table $name
+            }
+        }
+        if {[llength $resistors] > 0} {
+            set name resistors_$corner
+            lappend queue [list $name resistor $corner [list $resistors $resistor_lengths]]
+            foreach resistor $resistors {
+                set table ${resistor}_$corner
+                dict set owners $table [list resistor $resistor $corner]
+                file delete -force [path $resistor $corner $folder]
                 dict lappend members $table $name
             }
         }
@@ -113,9 +155,16 @@ proc quise::tables::characterise {folder corners devices groups} {
     # Keep up to the job limit running until the queue drains
     while {[llength $queue] > 0 || $active > 0} {
         while {[llength $queue] > 0 && $active < $limit} {
-            lassign [lindex $queue 0] name device corner group
+            lassign [lindex $queue 0] name kind corner request
             set queue [lrange $queue 1 end]
-            start_run $ngspice $kit $template $name $device $corner $group $folder
+            set template [dict get $templates $kind]
+            if {$kind eq "fet"} {
+                lassign $request device group
+                start_run $ngspice $kit $template $name $device $corner $group $folder
+            } else {
+                lassign $request names lengths
+                start_resistor_run $ngspice $kit $template $name $names $corner $lengths $folder
+            }
             incr active
         }
         set finished 0
@@ -143,8 +192,9 @@ proc quise::tables::characterise {folder corners devices groups} {
                 continue
             }
             dict unset members $table
-            lassign [dict get $owners $table] device corner
-            if {[catch {write_table $device $corner $names $folder} result]} {
+            lassign [dict get $owners $table] kind owner corner
+            set writer [expr {$kind eq "fet" ? "write_table" : "write_resistor_table"}]
+            if {[catch {$writer $owner $corner $names $folder} result]} {
                 regsub {^quise: } $result {} result
                 quise::say "tables: $table FAILED: $result"
                 lappend failures "table $table: $result"
@@ -188,6 +238,14 @@ proc quise::tables::device_setting {device key} {
     return [dict get $devices $device $key]
 }
 
+proc quise::tables::resistor_setting {resistor key} {
+    variable resistors
+    if {![dict exists $resistors $resistor]} {
+        quise::fail "resistor '$resistor' is not known (known: [join [dict keys $resistors] {, }])"
+    }
+    return [dict get $resistors $resistor $key]
+}
+
 proc quise::tables::instance_name {length} {
     return l[string map {. p} [format %g $length]]
 }
@@ -199,6 +257,21 @@ proc quise::tables::device_lines {model lengths} {
     foreach length $lengths {
         lappend lines [format "x%s d g s s %s w=%g l=%g nf=1" \
             [instance_name $length] $model $finger_width_um $length]
+    }
+    return [join $lines \n]
+}
+
+# Write the resistor deck's lines, a source and a resistor per model and length
+proc quise::tables::resistor_lines {resistors lengths} {
+    variable resistor_bias_v
+    set lines {}
+    foreach resistor $resistors {
+        set model [resistor_setting $resistor model]
+        foreach length $lengths {
+            set name ${resistor}_[instance_name $length]
+            lappend lines [format "v%s top_%s 0 %g" $name $name $resistor_bias_v] \
+                [format "x%s top_%s 0 0 %s l=%g" $name $name $model $length]
+        }
     }
     return [join $lines \n]
 }
@@ -229,41 +302,60 @@ proc quise::tables::jobs {} {
 }
 
 proc quise::tables::start_run {ngspice kit template name device corner lengths folder} {
-    variable runs
-    variable run_limit_s
-
-    set run_folder [file join $folder run $name]
-    set process [corner_setting $corner process]
-    set temperature [corner_setting $corner temperature]
     set model [device_setting $device model]
     set instances [lmap length $lengths {instance_name $length}]
-
-    # Fill in the deck in a clean run folder
-    file delete -force $run_folder
-    file mkdir $run_folder
     set text [string map [list \
         @MODEL@ $model \
         @CORNER@ $corner \
         @KIT@ $kit \
-        @PROCESS@ $process \
-        @TEMPERATURE@ $temperature \
+        @PROCESS@ [corner_setting $corner process] \
+        @TEMPERATURE@ [corner_setting $corner temperature] \
         @SOURCE_V@ [device_setting $device source_v] \
         @GATE_NODES@ [device_setting $device gate_nodes] \
         @DRAIN_NODES@ [device_setting $device drain_nodes] \
         @DEVICES@ [device_lines $model $lengths] \
         @INSTANCES@ $instances] $template]
+    launch $ngspice $name $corner fet_table.spice $text $folder \
+        [dict create kind fet device $device instances $instances widths {}]
+}
+
+proc quise::tables::start_resistor_run {ngspice kit template name resistors corner lengths folder} {
+    set text [string map [list \
+        @CORNER@ $corner \
+        @KIT@ $kit \
+        @PROCESS@ [corner_setting $corner process] \
+        @TEMPERATURE@ [corner_setting $corner temperature] \
+        @RESISTORS@ [resistor_lines $resistors $lengths] \
+        @NAMES@ $resistors \
+        @LENGTH_NAMES@ [lmap length $lengths {instance_name $length}] \
+        @LENGTHS@ $lengths] $template]
+    launch $ngspice $name $corner res_table.spice $text $folder \
+        [dict create kind resistor resistors $resistors lengths $lengths]
+}
+
+# Start one ngspice run on a filled-in deck; details go into the run's record
+proc quise::tables::launch {ngspice name corner deck_name text folder details} {
+    variable runs
+    variable run_limit_s
+
     if {[regexp {@[A-Z_]+@} $text placeholder]} {
-        quise::fail "deck template has an unfilled placeholder $placeholder"
+        quise::fail "deck template $deck_name has an unfilled placeholder $placeholder"
     }
-    quise::write_file [file join $run_folder fet_table.spice] $text
+
+    # Write the deck into a clean run folder
+    set run_folder [file join $folder run $name]
+    file delete -force $run_folder
+    file mkdir $run_folder
+    quise::write_file [file join $run_folder $deck_name] $text
     set log [file join $run_folder ngspice.log]
 
     # Start ngspice inside the run folder, where the deck writes its data
-    quise::say "tables: $name started ($process, $temperature C) in [shown $run_folder]"
+    quise::say "tables: $name started ([corner_setting $corner process],\
+        [corner_setting $corner temperature] C) in [shown $run_folder]"
     set here [pwd]
     cd $run_folder
     try {
-        set channel [open |[list $ngspice -b fet_table.spice 2>@1] r]
+        set channel [open |[list $ngspice -b $deck_name 2>@1] r]
     } finally {
         cd $here
     }
@@ -273,9 +365,9 @@ proc quise::tables::start_run {ngspice kit template name device corner lengths f
     # Stop a run that hangs so the build cannot wait forever
     set timer [after [expr {$run_limit_s * 1000}] [list [namespace current]::stop_run $name]]
 
-    dict set runs $name [dict create device $device corner $corner folder $run_folder \
-        instances $instances log $log channel $channel log_channel $log_channel timer $timer \
-        start [clock milliseconds] state running status "" rows {} widths {}]
+    dict set runs $name [dict merge $details [dict create corner $corner folder $run_folder \
+        log $log channel $channel log_channel $log_channel timer $timer \
+        start [clock milliseconds] state running status "" rows {}]]
     fileevent $channel readable [list [namespace current]::collect $name]
 }
 
@@ -322,12 +414,26 @@ proc quise::tables::finish_run {name points} {
     set run [dict get $runs $name]
     set log [dict get $run log]
 
+    # Name a geometry outside the kit's model bins before the exit status
+    set lines [split [quise::read_file $log] \n]
+    set number [lsearch -regexp $lines {could not find a valid modelname}]
+    if {$number >= 0} {
+        set element "a device"
+        regexp {^\s*(\S+)\s.*\sl=\s*(\S+)\s+w=\s*(\S+)} [lindex $lines [expr {$number - 1}]] \
+            -> element l w
+        if {[info exists l] && [is_number $l] && [is_number $w]} {
+            append element [format " (l %g um, w %g um)" $l $w]
+        }
+        quise::fail "no model bin of the kit covers $element\
+            (ngspice could not find a valid modelname at $log:[expr {$number + 1}])"
+    }
+
     # Check the exit and the log
     if {[dict get $run status] ne ""} {
         quise::fail "[dict get $run status]; see $log"
     }
     set number 0
-    foreach line [split [quise::read_file $log] \n] {
+    foreach line $lines {
         incr number
         if {[regexp -nocase {^\s*error} $line]} {
             quise::fail "ngspice reported '[string trim $line]' at $log:$number"
@@ -335,9 +441,13 @@ proc quise::tables::finish_run {name points} {
     }
 
     # Convert the data files into table rows
-    lassign [convert [dict get $run folder] [dict get $run instances] $points] rows widths
+    if {[dict get $run kind] eq "fet"} {
+        lassign [convert [dict get $run folder] [dict get $run instances] $points] rows widths
+        dict set runs $name widths $widths
+    } else {
+        set rows [convert_resistors [dict get $run folder] [dict get $run resistors] [dict get $run lengths]]
+    }
     dict set runs $name rows $rows
-    dict set runs $name widths $widths
     dict set runs $name state converted
     quise::say "tables: $name finished in [format %.1f [dict get $run seconds]] s"
 }
@@ -440,6 +550,30 @@ proc quise::tables::convert {folder instances points} {
     return [list $rows [dict keys $widths]]
 }
 
+# Read the resistor deck's files, one per resistor with a row per length
+proc quise::tables::convert_resistors {folder resistors lengths} {
+    variable resistor_columns
+    set result {}
+    foreach resistor $resistors {
+        set data [file join $folder $resistor.dat]
+        set rows {}
+        foreach row [data_rows $data $resistor_columns [llength $lengths] $folder] length $lengths {
+            lassign $row number fields
+            lassign $fields l_um r_ohm
+            if {abs($l_um - $length) > 1e-9 * $length} {
+                quise::fail "$data:$number: length $l_um um, but the deck set $length um there"
+            }
+            if {$r_ohm <= 0} {
+                quise::fail "$data:$number: r_ohm is $r_ohm, not a positive resistance\
+                    (-1 marks a length the deck did not reach)"
+            }
+            lappend rows [list [format %.6g $l_um] [format %.8g $r_ohm]]
+        }
+        dict set result $resistor $rows
+    }
+    return $result
+}
+
 # Gather the rows of a table's runs and write it
 proc quise::tables::write_table {device corner names folder} {
     variable runs
@@ -485,6 +619,38 @@ proc quise::tables::write_table {device corner names folder} {
     return $table
 }
 
+# Write the table of one resistor at one corner and check its line
+proc quise::tables::write_resistor_table {resistor corner names folder} {
+    variable runs
+    variable resistor_columns
+    variable resistor_bias_v
+
+    set rows {}
+    foreach name $names {
+        lappend rows {*}[dict get $runs $name rows $resistor]
+    }
+    set lines [list \
+        "# written by quise tables" \
+        "# resistor: $resistor" \
+        "# model: [resistor_setting $resistor model]" \
+        "# kit: [file tail [quise::kit_root]]" \
+        "# corner: $corner" \
+        "# process: [corner_setting $corner process]" \
+        "# temperature_c: [corner_setting $corner temperature]" \
+        "# w_um: [resistor_setting $resistor w_um]" \
+        "# bias: $resistor_bias_v V from r0 to r1, with r1 and sub at 0 V" \
+        [join $resistor_columns \t]]
+    foreach row [lsort -real -index 0 $rows] {
+        lappend lines [join $row \t]
+    }
+    set table [path $resistor $corner $folder]
+    quise::write_file $table "[join $lines \n]\n"
+    set line [load_resistor $resistor $corner $folder]
+    quise::say [format "tables: %s_%s written: %s (%.6g ohm/um, %.6g ohm in the ends)" \
+        $resistor $corner [shown $table] [dict get $line ohm_per_um] [dict get $line end_ohm]]
+    return $table
+}
+
 proc quise::tables::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
@@ -501,11 +667,12 @@ proc quise::tables::key {value} {
     return [format %.10g $value]
 }
 
-proc quise::tables::read {path} {
-    variable columns
-
+# Read a tab-separated table with '# key: value' metadata and the given columns
+#
+# Gives the metadata, the header and each data row with its line number.
+proc quise::tables::parse {path columns what} {
     if {![file isfile $path]} {
-        quise::fail "gm/ID table $path is missing; build it with 'make tables'"
+        quise::fail "$what $path is missing; build it with 'make tables'"
     }
     set meta {}
     set header {}
@@ -562,6 +729,12 @@ proc quise::tables::read {path} {
     if {[llength $rows] == 0} {
         quise::fail "$path is empty: it has a header but no data rows"
     }
+    return [list $meta $header $rows]
+}
+
+proc quise::tables::read {path} {
+    variable columns
+    lassign [parse $path $columns "gm/ID table"] meta header rows
 
     # Group by length and drain voltage
     set l_index [lsearch -exact $header l_um]
@@ -800,4 +973,134 @@ proc quise::tables::temperature {table} {
         quise::fail "[dict get $table path] does not give its temperature_c"
     }
     return [dict get $meta temperature_c]
+}
+
+# Read the table of one resistor at one corner, check it is that corner's and fit its line
+proc quise::tables::load_resistor {resistor corner {folder ""}} {
+    variable resistor_columns
+    variable resistor_fit_limit
+    set model [resistor_setting $resistor model]
+    set width [resistor_setting $resistor w_um]
+    set process [corner_setting $corner process]
+    set temperature [corner_setting $corner temperature]
+    set path [path $resistor $corner $folder]
+    if {![file isfile $path]} {
+        quise::fail "there is no table of $resistor at corner $corner ([shown $path]);\
+            build it with 'make tables'"
+    }
+    lassign [parse $path $resistor_columns "resistor table"] meta header rows
+
+    # Compare the metadata with the limits files' corner
+    foreach {key expected} [list resistor $resistor model $model corner $corner process $process \
+            temperature_c $temperature w_um $width] {
+        if {![dict exists $meta $key]} {
+            quise::fail "$path gives no $key, so it cannot be checked as the table of $resistor at corner $corner"
+        }
+        set value [dict get $meta $key]
+        if {[is_number $expected] ? !([is_number $value] && $value == $expected) : $value ne $expected} {
+            quise::fail "$path gives $key '$value', but the table of $resistor at corner $corner\
+                needs '$expected'; rebuild it with 'make tables'"
+        }
+    }
+
+    # Take the points, refusing repeated lengths and values that are not positive
+    set l_index [lsearch -exact $header l_um]
+    set r_index [lsearch -exact $header r_ohm]
+    set points {}
+    set seen {}
+    foreach row $rows {
+        lassign $row number fields
+        set l [lindex $fields $l_index]
+        set r [lindex $fields $r_index]
+        if {$l <= 0 || $r <= 0} {
+            quise::fail "$path:$number: l_um $l and r_ohm $r must both be positive"
+        }
+        if {[dict exists $seen [key $l]]} {
+            quise::fail "$path:$number: l_um $l appears twice"
+        }
+        dict set seen [key $l] 1
+        lappend points [list $l $r]
+    }
+    if {[llength $points] < 2} {
+        quise::fail "$path has only [llength $points] row, and a line needs at least two lengths"
+    }
+    set points [lsort -real -index 0 $points]
+
+    # Fit the line and find its worst relative miss
+    lassign [fit_line $points] slope intercept
+    if {$slope <= 0} {
+        quise::fail "$path gives a line of [format %.6g $slope] ohm/um, which does not grow with length"
+    }
+    set worst 0.0
+    set worst_l ""
+    foreach point $points {
+        lassign $point l r
+        set miss [expr {abs($r - ($slope * $l + $intercept)) / $r}]
+        if {$worst_l eq "" || $miss > $worst} {
+            set worst $miss
+            set worst_l $l
+        }
+    }
+    if {$worst > $resistor_fit_limit} {
+        quise::fail [format "%s: the line %.6g ohm/um * l + %.6g ohm misses l_um %s by %.3f %%, over the %g %% limit" \
+            $path $slope $intercept $worst_l [expr {100 * $worst}] [expr {100 * $resistor_fit_limit}]]
+    }
+    return [dict create name $resistor model $model w_um $width corner $corner process $process \
+        temperature_c $temperature ohm_per_um $slope end_ohm $intercept rows $points \
+        path $path worst_miss $worst]
+}
+
+# Fit r = slope * l + intercept by least squares over points of l and r
+proc quise::tables::fit_line {points} {
+    set count [llength $points]
+    set l_sum 0.0
+    set r_sum 0.0
+    foreach point $points {
+        lassign $point l r
+        set l_sum [expr {$l_sum + $l}]
+        set r_sum [expr {$r_sum + $r}]
+    }
+    set l_mean [expr {$l_sum / $count}]
+    set r_mean [expr {$r_sum / $count}]
+    set spread 0.0
+    set product 0.0
+    foreach point $points {
+        lassign $point l r
+        set spread [expr {$spread + ($l - $l_mean) ** 2}]
+        set product [expr {$product + ($l - $l_mean) * ($r - $r_mean)}]
+    }
+    if {$spread == 0} {
+        quise::fail "a line cannot be fitted to points of one length"
+    }
+    set slope [expr {$product / $spread}]
+    return [list $slope [expr {$r_mean - $slope * $l_mean}]]
+}
+
+proc quise::tables::resistance {table l_um} {
+    variable resistor_range_um
+    lassign $resistor_range_um shortest longest
+    set name [dict get $table name]
+    if {![is_number $l_um] || $l_um <= 0} {
+        quise::fail "length '$l_um' of $name is not a positive number of um"
+    }
+    if {$l_um < $shortest || $l_um > $longest} {
+        quise::fail "length $l_um um of $name is outside $shortest to $longest um"
+    }
+    return [expr {[dict get $table ohm_per_um] * $l_um + [dict get $table end_ohm]}]
+}
+
+# Invert the line; a length within 1e-9 of a bound counts as on it
+proc quise::tables::resistor_length {table r_ohm} {
+    variable resistor_range_um
+    lassign $resistor_range_um shortest longest
+    set name [dict get $table name]
+    if {![is_number $r_ohm] || $r_ohm <= 0} {
+        quise::fail "resistance '$r_ohm' of $name is not a positive number of ohms"
+    }
+    set length [expr {($r_ohm - [dict get $table end_ohm]) / [dict get $table ohm_per_um]}]
+    if {$length < $shortest * (1 - 1e-9) || $length > $longest * (1 + 1e-9)} {
+        quise::fail [format "%s of %s ohm needs l = %.6g um, outside %g to %g um" \
+            $name $r_ohm $length $shortest $longest]
+    }
+    return $length
 }

@@ -20,3 +20,54 @@ set spec(pair.max_rows) 8
 # The pair's own offset adds to the 3 mV electrode offset that the THD
 # target allows, so it is held to 1 mV at 3 sigma.
 set spec(pair.offset_3sigma_mv) 1.0
+
+# Preamplifier
+# G1 is the gain from the pair gates to the high-pass nodes, so it carries the
+# divider of the next stage's coupling capacitor and the node behind it.
+set spec(preamp.g1_db) 20.0
+set spec(preamp.g1_window_db) 0.8
+set spec(preamp.ref_v) 0.45
+set spec(preamp.out_cm_v) 0.60
+set spec(preamp.swing_v) 0.025
+set spec(preamp.noise_uv2) 2.0
+set spec(preamp.current_ua) 5.5
+set spec(preamp.hot_current_ua) 7.6
+set spec(next.cc_pf) 20
+set spec(next.node_pf) 1.0
+set spec(next.hpref_v) 1.25
+
+# Bias mirrors
+# Each unit carries the reference current. The currents follow a beta
+# multiplier whose devices run at the pair's current density. Every device is
+# drawn from fingers of the tables' width.
+set spec(bias.device) pfet_01v8
+set spec(bias.unit_ua) 0.25
+set spec(bias.l_um) 8
+set spec(bias.fingers) 1
+set spec(bias.resistor) xhigh_po_1p41
+set spec(bias.k) 8
+set spec(bias.mirror_device) nfet_01v8
+set spec(bias.mirror_l_um) 8
+set spec(bias.mirror_fingers) 1
+set spec(tail.margin_v) 0.1
+
+# Current sinks
+# A source resistor takes part of the 0.6 V headroom and degenerates the
+# sink, because the kit's nfet_01v8 is too noisy to meet the share alone.
+set spec(sink.device) nfet_01v8
+set spec(sink.l_min_um) 8
+set spec(sink.vrs_v) 0.2
+set spec(sink.max_unit_fingers) 4
+set spec(sink.margin_v) 0.1
+set spec(sink.resistor) xhigh_po_1p41
+set spec(load.resistor) xhigh_po_1p41
+
+# Common-mode feedback
+# The loop crosses unity at half the pole of the sink gates, for about 60
+# degrees of phase margin with the 20 pF loads.
+set spec(cmfb.device) pfet_01v8
+set spec(cmfb.side_ua) 0.25
+set spec(cmfb.l_um) 0.5
+set spec(cmfb.fingers) 1
+set spec(cmfb.unity_ratio) 0.5
+set spec(cmfb.resistor) xhigh_po_0p35

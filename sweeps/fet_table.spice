@@ -44,7 +44,7 @@ foreach name $instances
 end
 
 * Sweep VGS at each VDS
-dc vgs 0 1.8 0.01 vds 0.3 0.9 0.6
+dc vgs 0 1.8 0.01 vds 0.1 1.3 0.2
 
 * Write one file per length
 * Geometry comes from the instance so the files name the length and width
@@ -72,7 +72,7 @@ delete all
 * Fill every slot with -1 so a point the loop missed cannot pass as a density.
 setplot new
 set results = $curplot
-let drain_points = 2
+let drain_points = 7
 let gate_points = 181
 let sample = vector(drain_points * gate_points)
 setscale sample
@@ -94,7 +94,7 @@ let drain_index = 0
 while drain_index < drain_points
   let gate_index = 0
   while gate_index < gate_points
-    let vds_now = 0.3 + drain_index * 0.6
+    let vds_now = 0.1 + drain_index * 0.2
     let vgs_now = gate_index * 0.01
     alter vds dc = vds_now
     alter vgs dc = vgs_now

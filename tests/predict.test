@@ -223,8 +223,8 @@ test predict-region {the region changes just past IC = 0.1, IC = 10 and the satu
 } -result {{weak, saturation} {moderate, saturation} {moderate, saturation} {strong, saturation} {strong, saturation} {strong, triode}}
 
 test predict-vds-outside {a drain voltage outside the table fails} -body {
-    quise::predict::lookup [quise::tables::load pfet_01v8 tt] 1 1.2 2.5e-06 768
-} -returnCodes error -match glob -result {quise: VDS 1.2 V is outside the drain voltages of * (0.3 to 0.9 V)}
+    quise::predict::lookup [quise::tables::load pfet_01v8 tt] 1 1.4 2.5e-06 768
+} -returnCodes error -match glob -result {quise: VDS 1.4 V is outside the drain voltages of * (0.1 to 1.3 V)}
 
 # Corners and rows of a limits file
 test predict-corners {every corner of the limits files is read in order} -body {

@@ -243,6 +243,10 @@ test tables-deck-1 {device lines and instance names follow the lengths} -body {
 } -result {l0p5 l8 {xl0p5 d g s s sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1
 xl2 d g s s sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1}}
 
+test tables-deck-2 {the FET lengths run from 0.5 um to 16 um, inside the kit's model bins} -body {
+    list $quise::tables::lengths [quise::tables::instance_name 16]
+} -result {{0.5 1 2 4 8 16} l16}
+
 # Loading a corner's table
 test tables-load-1 {the table of a corner loads} -setup {
     tables_scratch_clean
@@ -442,6 +446,236 @@ test tables-convert-12 {a zero gate capacitance fails} -setup {
     file delete -force $::tables_scratch
 } -returnCodes error -match glob -result {*l1.dat:3: gate capacitance is 0, so fT is undefined}
 
+# Resistor tables
+proc tables_resistor_case {case {corner tt}} {
+    tables_scratch_clean
+    file copy [tables_case $case] [file join $::tables_scratch xhigh_po_1p41_$corner.tsv]
+    return $::tables_scratch
+}
+
+test tables-res-fit-1 {a three-point table fits its hand line} -body {
+    quise::say "  res_line.tsv: misses +15, -30, +15 ohm about 1500 ohm/um * l + 120 ohm"
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    quise::say [format "  fit: %.6g ohm/um, %.6g ohm in the ends, worst miss %.4f %%" \
+        [dict get $table ohm_per_um] [dict get $table end_ohm] [expr {100 * [dict get $table worst_miss]}]]
+
+    # Expected: the misses are orthogonal to 1 and l, so the fit is the hand line
+    list [tables_close ohm_per_um 1500 [dict get $table ohm_per_um] 1e-12] \
+        [tables_close end_ohm 120 [dict get $table end_ohm] 1e-10] \
+        [tables_close worst_miss [expr {30.0 / 30090}] [dict get $table worst_miss] 1e-9] \
+        [dict get $table name] [dict get $table model] [dict get $table w_um] [dict get $table corner] \
+        [dict get $table process] [dict get $table temperature_c] [dict get $table rows]
+} -cleanup {
+    file delete -force $::tables_scratch
+} -result {1 1 1 xhigh_po_1p41 sky130_fd_pr__res_xhigh_po_1p41 1.41 tt tt 27 {{10 15135} {20 30090} {30 45135}}}
+
+test tables-res-fit-2 {a fit that misses its first row by more than 0.5 % fails naming it} -body {
+    quise::say "  res_bent_short.tsv: misses +100, -100, -100, +100 ohm, the first 0.657 %"
+    quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_bent_short.tsv]
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob \
+    -result {*xhigh_po_1p41_tt.tsv: the line 1500 ohm/um * l + 120 ohm misses l_um 10 by 0.657 %, over the 0.5 % limit}
+
+test tables-res-fit-3 {a fit that misses an inner row worst fails naming that row} -body {
+    quise::say "  res_bent_middle.tsv: misses 0, -150, +300, -150 ohm, the third 0.661 %"
+    quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_bent_middle.tsv]
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob \
+    -result {*xhigh_po_1p41_tt.tsv: the line 1500 ohm/um * l + 120 ohm misses l_um 30 by 0.661 %, over the 0.5 % limit}
+
+test tables-res-fit-4 {a table with one row fails} -body {
+    quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_one_row.tsv]
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*xhigh_po_1p41_tt.tsv has only 1 row, and a line needs at least two lengths}
+
+test tables-res-fit-5 {a repeated length fails naming the line} -body {
+    set folder [tables_resistor_case res_line.tsv]
+    set path [file join $folder xhigh_po_1p41_tt.tsv]
+    quise::write_file $path [string map {"30\t45135" "20\t45135"} [quise::read_file $path]]
+    quise::tables::load_resistor xhigh_po_1p41 tt $folder
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*xhigh_po_1p41_tt.tsv:13: l_um 20 appears twice}
+
+test tables-res-line-1 {resistance and resistor_length invert each other} -body {
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    set results {}
+    foreach length {1 2.5 100 5000} {
+        set ohms [quise::tables::resistance $table $length]
+        set back [quise::tables::resistor_length $table $ohms]
+        quise::say [format "  l %g um: %.6g ohm, back to %.10g um" $length $ohms $back]
+        lappend results [tables_close "l_um $length" $length $back 1e-12]
+    }
+
+    # Expected from the hand line
+    lappend results [tables_close "r_ohm at 100 um" 150120 [quise::tables::resistance $table 100] 1e-12] \
+        [tables_close "l_um of 30120 ohm" 20 [quise::tables::resistor_length $table 30120] 1e-12]
+} -cleanup {
+    file delete -force $::tables_scratch
+} -result {1 1 1 1 1 1}
+
+test tables-res-line-2 {a length just under 1 um fails} -body {
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    quise::tables::resistance $table 0.999
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*length 0.999 um of xhigh_po_1p41 is outside 1 to 5000 um}
+
+test tables-res-line-3 {a length just over 5000 um fails} -body {
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    quise::tables::resistance $table 5000.001
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*length 5000.001 um of xhigh_po_1p41 is outside 1 to 5000 um}
+
+test tables-res-line-4 {a length that is not a positive number fails} -body {
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    list [catch {quise::tables::resistance $table -5} negative] $negative \
+        [catch {quise::tables::resistance $table 1O0} garbled] $garbled
+} -cleanup {
+    file delete -force $::tables_scratch
+} -result {1 {quise: length '-5' of xhigh_po_1p41 is not a positive number of um} 1 {quise: length '1O0' of xhigh_po_1p41 is not a positive number of um}}
+
+test tables-res-line-5 {a resistance whose length falls just under 1 um fails} -body {
+    # 1 um is 1620 ohm on the hand line, so 1618.5 ohm needs 0.999 um
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    quise::tables::resistor_length $table 1618.5
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*xhigh_po_1p41 of 1618.5 ohm needs l = 0.999 um, outside 1 to 5000 um}
+
+test tables-res-line-6 {a resistance whose length falls just over 5000 um fails} -body {
+    # 5000 um is 7500120 ohm on the hand line, so 7501620 ohm needs 5001 um
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    quise::tables::resistor_length $table 7501620
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*xhigh_po_1p41 of 7501620 ohm needs l = 5001 um, outside 1 to 5000 um}
+
+test tables-res-line-7 {a resistance that is not a positive number fails} -body {
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    quise::tables::resistor_length $table 0
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*resistance '0' of xhigh_po_1p41 is not a positive number of ohms}
+
+test tables-res-load-1 {a missing resistor table fails naming the resistor and corner} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::load_resistor xhigh_po_0p35 tt_cold $::tables_scratch
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob \
+    -result {*there is no table of xhigh_po_0p35 at corner tt_cold (*xhigh_po_0p35_tt_cold.tsv); build it with 'make tables'}
+
+test tables-res-load-2 {a garbled resistance fails naming the line and column} -body {
+    quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_garbled.tsv]
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*xhigh_po_1p41_tt.tsv:12: column 'r_ohm' holds '30O90', which is not a number}
+
+test tables-res-load-3 {a table of another corner fails naming both} -body {
+    quise::say "  table of tt_hot copied as xhigh_po_1p41_tt.tsv"
+    quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_wrong_corner.tsv]
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob \
+    -result {*xhigh_po_1p41_tt.tsv gives corner 'tt_hot', but the table of xhigh_po_1p41 at corner tt needs 'tt'*}
+
+test tables-res-load-4 {a table at another temperature than its corner's fails naming it} -body {
+    quise::say "  res_line.tsv, which gives 27 C, copied as xhigh_po_1p41_tt_cold.tsv"
+    set folder [tables_resistor_case res_line.tsv tt_cold]
+    set path [file join $folder xhigh_po_1p41_tt_cold.tsv]
+    quise::write_file $path [string map {"# corner: tt\n" "# corner: tt_cold\n"} [quise::read_file $path]]
+    quise::tables::load_resistor xhigh_po_1p41 tt_cold $folder
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob \
+    -result {*gives temperature_c '27', but the table of xhigh_po_1p41 at corner tt_cold needs '-20'*}
+
+test tables-res-load-5 {a table of another process than its corner's fails naming it} -body {
+    set folder [tables_resistor_case res_line.tsv]
+    set path [file join $folder xhigh_po_1p41_tt.tsv]
+    quise::write_file $path [string map {"# process: tt" "# process: ss"} [quise::read_file $path]]
+    quise::tables::load_resistor xhigh_po_1p41 tt $folder
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*gives process 'ss', but * at corner tt needs 'tt'*}
+
+test tables-res-load-6 {a table of the other width fails naming the resistor} -body {
+    set folder [tables_resistor_case res_line.tsv]
+    file rename [file join $folder xhigh_po_1p41_tt.tsv] [file join $folder xhigh_po_0p35_tt.tsv]
+    quise::tables::load_resistor xhigh_po_0p35 tt $folder
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*gives resistor 'xhigh_po_1p41', but the table of xhigh_po_0p35 *}
+
+test tables-res-load-7 {an unknown resistor fails naming it} -body {
+    quise::tables::load_resistor xhigh_po_9p99 tt
+} -returnCodes error -match glob -result {*resistor 'xhigh_po_9p99' is not known (known: xhigh_po_1p41, xhigh_po_0p35)}
+
+test tables-res-deck-1 {resistor lines give each model and length its own source} -body {
+    quise::tables::resistor_lines {xhigh_po_0p35} {2 500}
+} -result {vxhigh_po_0p35_l2 top_xhigh_po_0p35_l2 0 0.1
+xxhigh_po_0p35_l2 top_xhigh_po_0p35_l2 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=2
+vxhigh_po_0p35_l500 top_xhigh_po_0p35_l500 0 0.1
+xxhigh_po_0p35_l500 top_xhigh_po_0p35_l500 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=500}
+
+test tables-res-convert-1 {a resistor data file becomes rows of length and resistance} -setup {
+    tables_scratch_clean
+} -body {
+    tables_write xhigh_po_1p41.dat "l_um r_ohm\n2.0000000000e+00 3.0023221522e+03\n2.0000000000e+01 2.9590619674e+04\n"
+    quise::tables::convert_resistors $::tables_scratch {xhigh_po_1p41} {2 20}
+} -cleanup {
+    file delete -force $::tables_scratch
+} -result {xhigh_po_1p41 {{2 3002.3222} {20 29590.62}}}
+
+test tables-res-convert-2 {a length the deck did not reach fails} -setup {
+    tables_scratch_clean
+} -body {
+    tables_write xhigh_po_1p41.dat "l_um r_ohm\n2 3002\n20 -1\n"
+    quise::tables::convert_resistors $::tables_scratch {xhigh_po_1p41} {2 20}
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*xhigh_po_1p41.dat:3: r_ohm is -1, not a positive resistance*}
+
+test tables-res-convert-3 {a row at another length than the deck set fails} -setup {
+    tables_scratch_clean
+} -body {
+    tables_write xhigh_po_1p41.dat "l_um r_ohm\n2 3002\n5 7433\n"
+    quise::tables::convert_resistors $::tables_scratch {xhigh_po_1p41} {2 20}
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*xhigh_po_1p41.dat:3: length 5 um, but the deck set 20 um there}
+
+test tables-res-convert-4 {a resistor without its data file fails} -setup {
+    tables_scratch_clean
+} -body {
+    quise::tables::convert_resistors $::tables_scratch {xhigh_po_0p35} {2 20}
+} -cleanup {
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob -result {*no xhigh_po_0p35.dat was written; see *ngspice.log}
+
+test tables-run-1 {a device outside the kit's model bins is named from the log} -setup {
+    tables_scratch_clean
+} -body {
+    quise::say "  log of a pfet_01v8 run with an instance of l = 32 um"
+    set log [tables_write ngspice.log [join [list "" "Error on line 1137 or its substitute:" \
+        "  m.xl32.msky130_fd_pr__pfet_01v8 d g s s xl32:pshort_model l=    3.200000000000000e+01     w=    6.000000000000000e+00     ad=    0" \
+        "could not find a valid modelname" "    Simulation interrupted due to error!"] \n]]
+    dict set quise::tables::runs binless [dict create kind fet log $log status "ngspice exited with code 1" \
+        folder $::tables_scratch instances {l32} seconds 0.1]
+    quise::tables::finish_run binless 2
+} -cleanup {
+    dict unset quise::tables::runs binless
+    file delete -force $::tables_scratch
+} -returnCodes error -match glob \
+    -result {*no model bin of the kit covers m.xl32.msky130_fd_pr__pfet_01v8 (l 32 um, w 6 um) (ngspice could not find a valid modelname at *ngspice.log:4)}
+
+
 test tables-kit-1 {the kit nokit is refused by name} -body {
     quise::kit_root nokit
 } -returnCodes error -match glob -result {*kit 'nokit' is not supported*}
@@ -568,6 +802,79 @@ test tables-spice-3 {pfet noise and fT match a lone device on a 1 kohm load with
 } -cleanup {
     file delete -force $folder
 } -result {1 1 1 1}
+
+test tables-spice-4 {the weak-inversion plateau and gm/ID solve hold at every length and corner} -body {
+    set checked 0
+    dict for {corner settings} [quise::corners::all] {
+        foreach device {pfet_01v8 nfet_01v8} {
+            set table [quise::tables::load $device $corner]
+            foreach l [quise::tables::lengths $table] {
+                foreach vds [quise::tables::drain_voltages $table $l] {
+                    set weak [quise::tables::weak_gm_id $table $l $vds]
+                    set point [quise::tables::solve $table $l $vds gm_id [expr {$weak / 2.0}]]
+                    incr checked
+                }
+            }
+            quise::say [format "  %s at %s, l %s um, vds %s V: plateau %.4g /V, half of it at vgs %.4g V" \
+                $device $corner $l $vds $weak [dict get $point vgs_v]]
+        }
+    }
+    list [quise::tables::lengths [quise::tables::load pfet_01v8 tt]] $checked
+} -result {{0.5 1 2 4 8 16} 588}
+
+# Resistor tables built by 'make tables'
+testConstraint resistorTableBuilt [file isfile [quise::tables::path xhigh_po_1p41 tt]]
+
+test tables-res-spice-1 {a 100 um xhigh_po_1p41 at tt matches the kit's formula within 1 %} -constraints {
+    resistorTableBuilt
+} -body {
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt]
+    set simulated [quise::tables::resistance $table 100]
+
+    # Hand value from sky130_fd_pr__res_xhigh_po in the kit's
+    # libs.tech/combined/continuous/models_resistors.spice, which the combined
+    # library's sky130_fd_pr__res_xhigh_po_1p41 calls with w = 1.41. The
+    # libs.ref file of that name builds on sky130_fd_pr__res_xhigh_po__base
+    # instead, but the library that the decks load does not include it.
+    # Sheet resistance 2000 ohm/sq from parameters_res_nom.spice, and
+    # sw_polycd is 0 at tt. Both parts have tnom 25 C, and the body tc1 is
+    # -1.47e-3 - 5e-7 * 2000.
+    set w 1.41
+    set l 100.0
+    set celsius [dict get $table temperature_c]
+    set weff [expr {$w - 0.056}]
+    set leff [expr {$l - 0.0592}]
+    set body [expr {2000.0 * $leff / $weff}]
+    set head [expr {188.2 / ($weff + 1.41)}]
+    set step [expr {$celsius - 25.0}]
+    set body_hand [expr {$body * (1 + (-1.47e-3 - 5e-7 * 2000.0) * $step + 2.7e-6 * $step ** 2)}]
+    set head_hand [expr {$head * (1 - 4.3e-4 * $step - 1.3e-5 * $step ** 2)}]
+    set hand [expr {$body_hand + 2 * $head_hand}]
+
+    # ngspice makes the body a behavioural source, since its value depends on
+    # v(t1, t2), and drops the body's tc1 and tc2, so it gives the body at 25 C.
+    set untempered [expr {$body + 2 * $head_hand}]
+    quise::say [format "  body %.6g ohm, heads 2 x %.6g ohm, at %g C" $body_hand $head_hand $celsius]
+    quise::say [format "  with the body left at 25 C, as ngspice evaluates it: %.7g ohm (%.3f %% from the table)" \
+        $untempered [expr {100 * ($simulated - $untempered) / $untempered}]]
+    tables_close "r_ohm of l 100 um" $hand $simulated 0.01
+} -result 1
+
+test tables-res-spice-2 {every corner's built resistor tables load and fit their lines} -constraints {
+    resistorTableBuilt
+} -body {
+    set loaded 0
+    dict for {corner settings} [quise::corners::all] {
+        foreach resistor {xhigh_po_1p41 xhigh_po_0p35} {
+            set table [quise::tables::load_resistor $resistor $corner]
+            quise::say [format "  %s at %s (%s, %s C): %.6g ohm/um, %.5g ohm in the ends, worst miss %.3f %%" \
+                $resistor $corner [dict get $table process] [dict get $table temperature_c] \
+                [dict get $table ohm_per_um] [dict get $table end_ohm] [expr {100 * [dict get $table worst_miss]}]]
+            incr loaded
+        }
+    }
+    set loaded
+} -result 14
 
 # Report and stop when run alone
 if {$tables_alone} {

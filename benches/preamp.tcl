@@ -1,0 +1,233 @@
+#!/usr/bin/env tclsh
+# Preamplifier testbenches
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root quise main.tcl]
+source [file join $root benches lib.tcl]
+
+namespace eval preamp {
+    variable benches {op ac noise thd}
+    variable signal_hz 1000
+    variable signal_periods 4
+    variable thd_peak_v 0.005
+    variable offset_v 0.003
+}
+
+# Name a device's operating-point value inside the cell
+proc preamp::probe {size name key} {
+    return "@m.xdut.x[string tolower $name].msky130_fd_pr__[dict get $size $name.type]\[$key\]"
+}
+
+# Name a cell net as the testbench sees it
+proc preamp::node {size net} {
+    if {$net in [dict get $size ports]} {
+        return $net
+    }
+    return "xdut.$net"
+}
+
+proc preamp::voltage {size net} {
+    return "v([node $size $net])"
+}
+
+# Write the prints of the operating point
+proc preamp::op_prints {size} {
+    set lines [list "print -i(vdut)"]
+    foreach name {M5 M9A M9B M3 M4} {
+        lappend lines "print [probe $size $name id]"
+    }
+    foreach name {M5 M3 M4} {
+        lappend lines "print [probe $size $name vdsat]"
+    }
+    foreach net {outp outn vdd tail s3 s4 sa sb gate} {
+        lappend lines "print [voltage $size $net]"
+    }
+    return $lines
+}
+
+# Work out the operating-point figures from the printed values
+#
+# The sinks and the CMFB sides report the worse of their two devices.
+proc preamp::op_figures {size values log} {
+    set get [list printed $values]
+    foreach net {outp outn vdd tail s3 s4 sa sb gate} {
+        set v($net) [{*}$get [voltage $size $net] $log]
+    }
+    foreach name {M5 M9A M9B M3 M4} {
+        set id($name) [expr {abs([{*}$get [probe $size $name id] $log])}]
+    }
+    foreach name {M5 M3 M4} {
+        set vdsat($name) [expr {abs([{*}$get [probe $size $name vdsat] $log])}]
+    }
+    set swing [dict get $size swing_v]
+    set sink_vds [list [expr {$v(outn) - $v(s3)}] [expr {$v(outp) - $v(s4)}]]
+    set sink_room [list [expr {[lindex $sink_vds 0] - $swing - $vdsat(M3)}] \
+        [expr {[lindex $sink_vds 1] - $swing - $vdsat(M4)}]]
+    set tail_vsd [expr {$v(vdd) - $v(tail)}]
+    return [dict create \
+        supply_ua [expr {[{*}$get -i(vdut) $log] * 1e6}] \
+        branch_ua [expr {($id(M5) + $id(M9A) + $id(M9B)) * 1e6}] \
+        tail_ua [expr {$id(M5) * 1e6}] \
+        cmfb_ua [expr {($id(M9A) + $id(M9B)) * 1e6}] \
+        sink_ua [expr {($id(M3) + $id(M4)) / 2.0 * 1e6}] \
+        out_cm_v [expr {($v(outp) + $v(outn)) / 2.0}] \
+        offset_mv [expr {($v(outp) - $v(outn)) * 1e3}] \
+        tail_vsd_v $tail_vsd \
+        tail_vdsat_v $vdsat(M5) \
+        tail_headroom_v [expr {$tail_vsd - $vdsat(M5)}] \
+        sink_vds_v [tcl::mathfunc::min {*}$sink_vds] \
+        sink_vdsat_v [expr {max($vdsat(M3), $vdsat(M4))}] \
+        sink_headroom_v [tcl::mathfunc::min {*}$sink_room] \
+        source_drop_v [expr {max($v(s3), $v(s4))}] \
+        cmfb_tail_vsd_v [expr {$v(vdd) - max($v(sa), $v(sb))}] \
+        gate_v $v(gate)]
+}
+
+# Work out gain and rejection at the signal frequency
+proc preamp::ac_figures {size values log} {
+    set differential [printed $values adm $log]
+    set common [printed $values acm $log]
+    set upper [printed $values upper_hz $log]
+    if {$differential <= 0} {
+        quise::fail "$log: differential gain $differential is not positive"
+    }
+    if {$common <= 0} {
+        quise::fail "$log: common-mode gain $common is not positive, so no rejection can be given"
+    }
+    set divider [expr {[dict get $size load_pf] / ([dict get $size load_pf] + [dict get $size node_pf])}]
+    set gain_db [expr {20.0 * log10($differential)}]
+    return [dict create \
+        gain_db $gain_db \
+        g1_db [expr {$gain_db + 20.0 * log10($divider)}] \
+        cmrr_db [expr {20.0 * log10($differential / $common)}] \
+        upper_hz $upper]
+}
+
+# Stand a noisy ngspice resistor beside each kit resistor
+#
+# The kit's poly resistor bodies carry no thermal noise in ngspice, so each
+# gets a plain resistor of the same value whose noise current is copied across
+# it. The value comes from a replica of the kit resistor at the same corner.
+proc preamp::noise_generators {size} {
+    set lines {}
+    set values {}
+    set alters {}
+    foreach name [dict get $size resistors] {
+        set tag [string tolower $name]
+        lassign [dict get $size $name.nets] first second
+        lappend lines \
+            "xrep_$tag rep_$tag 0 0 sky130_fd_pr__res_[dict get $size $name.model] l=[dict get $size $name.l]" \
+            "vrep_$tag rep_$tag 0 0.1" \
+            "rgen_$tag gen_$tag 0 1e15" \
+            "vgen_$tag gen_$tag 0 0" \
+            "fgen_$tag [node $size $first] [node $size $second] vgen_$tag 1"
+        lappend values "let r_$tag = -0.1 / i(vrep_$tag)" "print r_$tag"
+        lappend alters "alter rgen_$tag = \$&r_$tag"
+    }
+    return [list [join $lines \n] [join $values \n] [join $alters \n]]
+}
+
+# Work out the input noise and its parts
+proc preamp::noise_figures {size values log} {
+    set total [printed $values noise_v2 $log]
+    set fets [printed $values fet_noise_v2 $log]
+    set pair [printed $values pair_noise_v2 $log]
+    foreach {name value} [list noise_v2 $total fet_noise_v2 $fets pair_noise_v2 $pair] {
+        if {$value <= 0} {
+            quise::fail "$log: $name is $value, not a positive noise"
+        }
+    }
+    return [dict create \
+        noise_uv2 [expr {$total * 1e12}] \
+        noise_uvrms [expr {sqrt($total) * 1e6}] \
+        fet_noise_uv2 [expr {$fets * 1e12}] \
+        pair_noise_uv2 [expr {$pair * 1e12}] \
+        load_noise_uv2 [expr {($total - $pair) * 1e12}]]
+}
+
+proc preamp::thd_figures {folder} {
+    variable signal_hz
+    variable signal_periods
+    set result {}
+    foreach {figure file} {thd_pct thd.dat thd_offset_pct thd_offset.dat} {
+        set wave [quise::measure::read_wave [file join $folder $file]]
+        dict set result $figure [quise::measure::thd $wave $signal_hz $signal_periods 10]
+    }
+    return $result
+}
+
+# Fill and run one testbench
+proc preamp::run {bench} {
+    variable benches
+    variable signal_hz
+    variable signal_periods
+    variable thd_peak_v
+    variable offset_v
+    if {$bench ni $benches} {
+        quise::fail "no preamplifier bench '$bench' (benches: [join $benches {, }])"
+    }
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    set folder [setting SIGNOFF_DIR]
+    set size_file [file join $::root build size eng_preamp.tcl]
+    set size [quise::read_settings $size_file size]
+
+    # Fill the fixture with this bench's differential drive
+    set drive [expr {$bench eq "thd" ? "dc 0 sin(0 $thd_peak_v $signal_hz)" : "dc 0 ac 1"}]
+    set fixture [file join $folder preamp_fixture.spice]
+    set template [quise::read_file [file join $::root benches preamp_fixture.spice]]
+    quise::write_file $fixture [fill_deck $template [dict merge $size [dict create dm_source $drive]] \
+        $header $netlist {}]
+
+    # Fill the bench's own deck
+    set prints {}
+    set extra [dict create folder $folder fixture $fixture generators "" generator_values "" generator_alters "" \
+        signal_hz $signal_hz offset_v $offset_v \
+        settle_s [expr {2.0 / $signal_hz}] \
+        stop_s [expr {(2.0 + $signal_periods) / $signal_hz}]]
+    switch -- $bench {
+        op { set prints [op_prints $size] }
+        noise {
+            lassign [noise_generators $size] lines values alters
+            dict set extra generators $lines
+            dict set extra generator_values $values
+            dict set extra generator_alters $alters
+            set terms [lmap name {M1 M2} {
+                string cat "onoise.m.xdut.xpair.x[string tolower $name].msky130_fd_pr__[dict get $size $name.type] ^ 2"
+            }]
+            lappend prints "let running = integ(([join $terms { + }]) / gain_squared)" \
+                "let pair_noise_v2 = running\[length(running) - 1\]" "print pair_noise_v2"
+        }
+    }
+    set template [quise::read_file [file join $::root benches preamp_$bench.spice]]
+    set deck [file join $folder preamp_$bench.spice]
+    quise::write_file $deck [fill_deck $template [dict merge $size $extra] $header $netlist $prints]
+
+    # Keep the messages apart, because they can land inside a printed line
+    set log [file join $folder preamp_$bench.log]
+    set messages [file join $folder preamp_$bench.messages]
+    set ngspice [quise::need_tool ngspice]
+    if {[catch {exec $ngspice -b $deck > $log 2> $messages} message]} {
+        quise::fail "ngspice failed on $deck: $message; see $log and $messages"
+    }
+    printed_values $messages
+    set values [printed_values $log]
+    switch -- $bench {
+        op { return [op_figures $size $values $log] }
+        ac { return [ac_figures $size $values $log] }
+        noise { return [noise_figures $size $values $log] }
+        thd { return [thd_figures $folder] }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        set figures [preamp::run [lindex $argv 0]]
+        dict for {name value} $figures {
+            quise::say [format "%s = %.6g" $name $value]
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

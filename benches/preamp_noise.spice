@@ -1,0 +1,37 @@
+Preamplifier input noise
+
+.include @HEADER@
+.include @NETLIST@
+.include @FIXTURE@
+
+* Noise generators for the kit resistors, open until their values are set
+@GENERATORS@
+
+.control
+set num_threads=1
+op
+set operating = $curplot
+@GENERATOR_VALUES@
+
+* The devices alone
+* Integrate the spectra here, because ngspice's own integral turns to nan
+* for a source that the symmetry keeps out of the differential output.
+noise v(outp,outn) vdm lin 471 @BAND_LOW_HZ@ @BAND_HIGH_HZ@ 1
+setplot previous
+let gain_squared = (onoise_spectrum / inoise_spectrum) ^ 2
+let running = integ(inoise_spectrum ^ 2)
+let fet_noise_v2 = running[length(running) - 1]
+print fet_noise_v2
+@PRINTS@
+
+* The devices and the resistors
+setplot $operating
+@GENERATOR_ALTERS@
+noise v(outp,outn) vdm lin 471 @BAND_LOW_HZ@ @BAND_HIGH_HZ@
+setplot previous
+let running = integ(inoise_spectrum ^ 2)
+let noise_v2 = running[length(running) - 1]
+print noise_v2
+.endc
+
+.end

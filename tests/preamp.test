@@ -1,0 +1,277 @@
+# Preamplifier sizing and testbench tests
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches preamp.tcl]
+set spec_file [file join $root spec eng_frontend.tcl]
+set spec [quise::read_settings $spec_file spec]
+
+# Size once per change list, since each sizing reads every corner's table
+proc size_with {changes} {
+    if {![dict exists $::sized $changes]} {
+        dict set ::sized $changes [quise::size::eng_preamp [dict merge $::spec $changes] eng_frontend.tcl]
+    }
+    return [dict get $::sized $changes]
+}
+set sized {}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Sizing
+
+test preamp-size-report {the sizing holds G1, the load share and the budget at every corner} -body {
+    puts "preamp: sizing from spec/eng_frontend.tcl"
+    set size [size_with {}]
+    set corners [lmap key [dict keys $size g1_db.*] {string range $key 6 end}]
+    set result {}
+    foreach corner $corners {
+        puts "  $corner: G1 [dict get $size g1_db.$corner] dB, load [dict get $size load_noise_uv2.$corner] uV^2,\
+            [dict get $size current_ua.$corner] uA"
+        lappend result [expr {abs([dict get $size g1_db.$corner] - 20.0) <= 0.8
+            && [dict get $size load_noise_uv2.$corner] <= 2.0
+            && [dict get $size current_ua.$corner] <= 7.6}]
+    }
+    list [llength $corners] [lsort -unique $result] [dict get $size M5.units] [dict get $size M3.units] \
+        [dict get $size M12.units]
+} -result {7 1 20 10 1}
+
+test preamp-size-nominal-g1 {G1 at the nominal corner is the target} -body {
+    set size [size_with {}]
+    puts "  G1 at tt [dict get $size g1_db.tt] dB for a 20 dB target"
+    expr {abs([dict get $size g1_db.tt] - 20.0) < 0.01}
+} -result 1
+
+test preamp-units-whole {a current that is a whole number of units passes} -body {
+    quise::size::units 5.0 0.25 "the tail current" spec
+} -result 20
+
+test preamp-units-fraction {a current just off a whole number of units fails} -body {
+    puts "preamp: 5.1 uA of tail in 0.25 uA units"
+    quise::size::units 5.1 0.25 "the tail current" spec
+} -returnCodes error -result {quise: spec: the tail current of 5.1 uA is not a whole number of 0.25 uA units}
+
+test preamp-plan-mismatch {a branch total that is not tail plus CMFB fails} -body {
+    puts "preamp: preamp.current_ua set to 6.0 uA"
+    size_with {preamp.current_ua 6.0}
+} -returnCodes error -match glob -result {quise: eng_frontend.tcl: the tail (5.0 uA) and the two CMFB sides (0.25 uA each)*not the 6.0 uA*}
+
+test preamp-missing-entry {a spec without the sink's resistor drop fails and names it} -body {
+    puts "preamp: dropping sink.vrs_v"
+    quise::size::eng_preamp [dict remove $spec sink.vrs_v] eng_frontend.tcl
+} -returnCodes error -result {quise: eng_frontend.tcl has no entry 'sink.vrs_v'}
+
+test preamp-fingers-whole {a fractional finger count fails} -body {
+    puts "preamp: bias.fingers 1.5"
+    size_with {bias.fingers 1.5}
+} -returnCodes error -result {quise: eng_frontend.tcl: 'bias.fingers' must be a whole number, not '1.5'}
+
+test preamp-budget-over {a budget just under the hottest corner's current fails} -body {
+    set size [size_with {}]
+    set hottest 0.0
+    dict for {key value} $size {
+        if {[string match current_ua.* $key]} {
+            set hottest [expr {max($hottest, $value)}]
+        }
+    }
+    puts "  hottest corner draws $hottest uA; budget set 0.5 % under it"
+    size_with [list preamp.hot_current_ua [format %.4g [expr {$hottest * 0.995}]]]
+} -returnCodes error -match glob -result {quise: preamplifier current * exceeds the * uA budget}
+
+test preamp-noise-share-over {a load share just under the predicted worst fails} -body {
+    set size [size_with {}]
+    set worst 0.0
+    dict for {key value} $size {
+        if {[string match load_noise_uv2.* $key]} {
+            set worst [expr {max($worst, $value)}]
+        }
+    }
+    puts "  worst load noise $worst uV^2; share set 1 % under it"
+    set result [size_with [list preamp.noise_uv2 [format %.4g [expr {$worst * 0.99}]]]]
+    # A smaller share moves the sink to a larger size, or fails if none is left
+    expr {[dict get $result M3.w] * [dict get $result M3.l] > [dict get $size M3.w] * [dict get $size M3.l]}
+} -result 1
+
+# Beta multiplier
+
+test preamp-multiplier-hand {the multiplier resistor is ln K times the mean 1/(gm/ID) over the current} -body {
+    set size [size_with {}]
+    set table [quise::predict::table pfet_01v8 tt]
+    set current [expr {[dict get $size multiplier.id_ua] * 1e-6}]
+    set l [dict get $size multiplier.l]
+    set w [dict get $size multiplier.w]
+    set k [dict get $size multiplier.k]
+    # The two devices sit an e-fold ln K apart in current density, so take
+    # 1/(gm/ID) at both ends and average, as the trapezoid rule does
+    set small [quise::predict::lookup $table $l 0.9 $current $w]
+    set wide [quise::predict::lookup $table $l 0.9 $current [expr {$w * $k}]]
+    set inverse [expr {(1.0 / [dict get $small gm_id] + 1.0 / [dict get $wide gm_id]) / 2.0}]
+    set hand [expr {log($k) * $inverse / $current}]
+    set tool [dict get $size multiplier.ohm]
+    puts "  gm/ID [format %.2f [dict get $small gm_id]] and [format %.2f [dict get $wide gm_id]] /V at\
+        [dict get $size multiplier.id_ua] uA: ln K <ID/gm> / I [format %.4g $hand] ohm, tool [format %.4g $tool] ohm"
+    near $tool $hand 0.03
+} -result 1
+
+test preamp-multiplier-balance {the solved current balances the loop} -body {
+    set size [size_with {}]
+    set table [quise::predict::table pfet_01v8 tt]
+    set l [dict get $size multiplier.l]
+    set w [dict get $size multiplier.w]
+    set k [dict get $size multiplier.k]
+    set resistance [dict get $size multiplier.ohm]
+    set current [quise::size::multiplier_current $table $l $w $k $resistance 0.25e-6]
+    set small [quise::predict::lookup $table $l 0.9 $current $w]
+    set wide [quise::predict::lookup $table $l 0.9 $current [expr {$w * $k}]]
+    set drop [expr {[dict get $small vgs_v] - [dict get $wide vgs_v]}]
+    puts "  [format %.4g $current] A: gate difference [format %.5g $drop] V, I R [format %.5g [expr {$current * $resistance}]] V"
+    near $drop [expr {$current * $resistance}] 1e-4
+} -result 1
+
+test preamp-multiplier-no-root {a resistor too small for any current in the bracket fails} -body {
+    puts "preamp: multiplier with 1 ohm"
+    quise::size::multiplier_current [quise::predict::table pfet_01v8 tt] 1 78 8 1.0 0.25e-6
+} -returnCodes error -match glob -result {quise: the beta multiplier of 1 ohm has no current between*}
+
+# Noise of the load
+
+test preamp-load-noise-hand {sink and R_L noise follow the hand formulas} -body {
+    puts "preamp: a sink of gm 20 uS, 80 kohm, degeneration 2.6, 4e-25 A^2/Hz thermal, no flicker"
+    set sink [dict create gm_s 20e-6 degeneration 2.6 thermal_a2_hz 4e-25 flicker_a2_hz 0.0 \
+        flicker_reference_hz 1 flicker_slope 1.0]
+    lassign [quise::size::load_noise $sink 80e3 440e3 50e-6 27 300 5000] sink_v2 load_v2
+    set kt [expr {1.380649e-23 * 300.15}]
+    set resistor [expr {4.0 * $kt / 80e3 * (20e-6 * 80e3) ** 2}]
+    set hand_sink [expr {2.0 * (4e-25 + $resistor) * 4700 / 2.6 ** 2 / (50e-6) ** 2}]
+    set hand_load [expr {16.0 * $kt * 4700 / ((50e-6) ** 2 * 440e3)}]
+    puts "  sinks [format %.4g $sink_v2] V^2 (hand [format %.4g $hand_sink]),\
+        R_L [format %.4g $load_v2] V^2 (hand [format %.4g $hand_load])"
+    list [near $sink_v2 $hand_sink 1e-9] [near $load_v2 $hand_load 1e-9]
+} -result {1 1}
+
+test preamp-noise-gain-common {a common-mode device passes none of its noise} -body {
+    quise::predict::noise_gain {common_mode 1} {gm_s 1e-6} {} tt 0.5
+} -result 0.0
+
+test preamp-noise-gain-plain {a plain device passes all of its noise} -body {
+    quise::predict::noise_gain {} {gm_s 1e-6} {} tt 0.5
+} -result 1.0
+
+test preamp-noise-gain-degenerated {a degenerated sink passes 1 / (1 + n gm R)^2} -body {
+    set size [size_with {}]
+    set table [quise::predict::table nfet_01v8 tt]
+    set device [dict create l [dict get $size M3.l] degeneration [dict get $size M3.degeneration]]
+    set point [quise::predict::lookup $table [dict get $size M3.l] 0.4 2.5e-6 [dict get $size M3.w]]
+    set gain [quise::predict::noise_gain $device $point $table tt 0.4]
+    set n [quise::size::slope_n $table [dict get $size M3.l] 0.4]
+    lassign [dict get $size M3.degeneration] resistor length
+    set resistance [quise::tables::resistance [quise::predict::resistor $resistor tt] $length]
+    set hand [expr {1.0 / (1.0 + $n * [dict get $point gm_s] * $resistance) ** 2}]
+    puts "  n [format %.3f $n], gm [format %.4g [dict get $point gm_s]] S, R [format %.4g $resistance] ohm:\
+        gain [format %.4g $gain], hand [format %.4g $hand]"
+    near $gain $hand 1e-9
+} -result 1
+
+# Testbench figures
+
+proc op_values {m3_vdsat m4_vdsat} {
+    set size [size_with {}]
+    set values {}
+    foreach {name value} [list -i(vdut) 5.5e-6 \
+            [preamp::probe $size M5 id] 5e-6 [preamp::probe $size M9A id] 0.25e-6 [preamp::probe $size M9B id] 0.25e-6 \
+            [preamp::probe $size M3 id] 2.5e-6 [preamp::probe $size M4 id] 2.5e-6 \
+            [preamp::probe $size M5 vdsat] -0.1 [preamp::probe $size M3 vdsat] $m3_vdsat [preamp::probe $size M4 vdsat] $m4_vdsat \
+            v(outp) 0.61 v(outn) 0.59 v(vdd) 1.8 v(xdut.tail) 1.4 v(xdut.s3) 0.2 v(xdut.s4) 0.21 \
+            v(xdut.sa) 1.5 v(xdut.sb) 1.52 v(xdut.gate) 0.8] {
+        dict set values [string tolower $name] $value
+    }
+    return $values
+}
+
+test preamp-op-figures {the operating point gives the branch current, common mode and headroom} -body {
+    puts "preamp: op figures from made-up prints"
+    set figures [preamp::op_figures [size_with {}] [op_values 0.07 0.06] op.log]
+    lmap key {supply_ua branch_ua out_cm_v offset_mv tail_vsd_v tail_headroom_v cmfb_tail_vsd_v} {
+        format %.4g [dict get $figures $key]
+    }
+} -result {5.5 5.5 0.6 20 0.4 0.3 0.28}
+
+test preamp-op-sink-worse-first {the sink headroom is the worse sink's when M3 is worse} -body {
+    set figures [preamp::op_figures [size_with {}] [op_values 0.09 0.06] op.log]
+    format %.4g [dict get $figures sink_headroom_v]
+} -result 0.275
+
+test preamp-op-sink-worse-second {the sink headroom is the worse sink's when M4 is worse} -body {
+    set figures [preamp::op_figures [size_with {}] [op_values 0.06 0.09] op.log]
+    format %.4g [dict get $figures sink_headroom_v]
+} -result 0.285
+
+test preamp-op-missing {an operating point without a sink's saturation voltage fails} -body {
+    set size [size_with {}]
+    preamp::op_figures $size [dict remove [op_values 0.07 0.06] [string tolower [preamp::probe $size M4 vdsat]]] op.log
+} -returnCodes error -match glob -result {quise: op.log does not print @m.xdut.xm4.*vdsat*}
+
+test preamp-ac-figures {gain, G1 with the divider and the rejection at 1 kHz} -body {
+    puts "preamp: ac figures for a gain of 10.5 and a common-mode gain of 1e-4"
+    set figures [preamp::ac_figures [size_with {}] {adm 10.5 acm 1e-4 upper_hz 3e4} ac.log]
+    lmap key {gain_db g1_db cmrr_db upper_hz} {format %.4f [dict get $figures $key]}
+} -result {20.4238 20.0000 100.4238 30000.0000}
+
+test preamp-ac-no-common {a common-mode gain of zero fails instead of giving a rejection} -body {
+    preamp::ac_figures [size_with {}] {adm 10.5 acm 0 upper_hz 3e4} ac.log
+} -returnCodes error -result {quise: ac.log: common-mode gain 0 is not positive, so no rejection can be given}
+
+test preamp-ac-garbled {a gain printed as text fails} -body {
+    preamp::ac_figures [size_with {}] {adm ten acm 1e-4 upper_hz 3e4} ac.log
+} -returnCodes error -result {quise: ac.log prints adm as 'ten', which is not a number}
+
+test preamp-noise-figures {the load share is the total less the pair} -body {
+    set figures [preamp::noise_figures [size_with {}] {noise_v2 5e-12 fet_noise_v2 4e-12 pair_noise_v2 3.5e-12} noise.log]
+    lmap key {noise_uv2 noise_uvrms fet_noise_uv2 pair_noise_uv2 load_noise_uv2} {format %.4g [dict get $figures $key]}
+} -result {5 2.236 4 3.5 1.5}
+
+test preamp-noise-negative {a negative integrated noise fails} -body {
+    preamp::noise_figures [size_with {}] {noise_v2 -5e-12 fet_noise_v2 4e-12 pair_noise_v2 3.5e-12} noise.log
+} -returnCodes error -result {quise: noise.log: noise_v2 is -5e-12, not a positive noise}
+
+test preamp-noise-generators {every kit resistor gets a generator across its own nets} -body {
+    set size [size_with {}]
+    lassign [preamp::noise_generators $size] lines values alters
+    puts "  [llength [split $lines \n]] generator lines for [llength [dict get $size resistors]] resistors"
+    list [regexp -line {^fgen_rl1 outn xdut.cm vgen_rl1 1$} $lines] \
+        [regexp -line {^fgen_rd xdut.sa xdut.sb vgen_rd 1$} $lines] \
+        [llength [split $alters \n]] [llength [dict get $size resistors]]
+} -result {1 1 7 7}
+
+test preamp-fill-unfilled {a testbench with a placeholder left over fails} -body {
+    fill_deck "x @NO_SUCH_KEY@" {} header netlist {}
+} -returnCodes error -result {quise: testbench has an unfilled placeholder @NO_SUCH_KEY@}
+
+test preamp-bench-unknown {an unknown bench name fails} -body {
+    preamp::run dc
+} -returnCodes error -result {quise: no preamplifier bench 'dc' (benches: op, ac, noise, thd)}
+
+# The tool's G1 against the ac testbench at tt
+test preamp-g1-against-ac {the tool's G1 at tt is within 0.3 dB of the ac testbench} -body {
+    set size [size_with {}]
+    set folder [makeDirectory preamp_ac_run]
+    set header [file join $folder header.spice]
+    set kit [file join [quise::kit_root] libs.tech ngspice sky130.lib.spice]
+    quise::write_file $header ".lib $kit tt\n.temp 27\n.param vdd=1.8\n"
+    set netlist [file join $root build netlist eng_preamp.spice]
+    puts "preamp: ac testbench at tt on $netlist"
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_NETLIST) $netlist
+    set env(SIGNOFF_DIR) $folder
+    set figures [preamp::run ac]
+    set simulated [dict get $figures g1_db]
+    puts "  G1 [dict get $size g1_db.tt] dB from the tool, [format %.3f $simulated] dB simulated"
+    expr {abs($simulated - [dict get $size g1_db.tt]) < 0.3}
+} -cleanup {
+    unset -nocomplain env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST) env(SIGNOFF_DIR)
+    removeDirectory preamp_ac_run
+} -result 1
+
+cleanupTests
