@@ -47,3 +47,11 @@ proc printed {values name log} {
     }
     return $value
 }
+
+# Give the settings that the preamplifier fixture needs beside the size report
+#
+# Each bench may change the differential drive, the offset source or the
+# nodes added to the cell's instance.
+proc fixture_settings {{changes {}}} {
+    return [dict merge {dm_source {dc 0 ac 1} off_source {dc 0} dut_extra {}} $changes]
+}

@@ -6,7 +6,7 @@ source [file join $root quise main.tcl]
 source [file join $root benches lib.tcl]
 
 namespace eval preamp {
-    variable benches {op ac noise thd}
+    variable benches {op ac noise thd cmfb}
     variable signal_hz 1000
     variable signal_periods 4
     variable thd_peak_v 0.005
@@ -145,15 +145,89 @@ proc preamp::noise_figures {size values log} {
         load_noise_uv2 [expr {($total - $pair) * 1e12}]]
 }
 
+# Break the CMFB loop at the gate of M7 in a copy of the netlist
+#
+# A large inductor carries the operating point to the gate and a large
+# capacitor brings the test signal in through an added port, so the loop
+# is driven where its only load is a gate.
+proc preamp::break_loop {netlist folder size} {
+    set lines [split [quise::read_file $netlist] \n]
+    set inside 0
+    set done 0
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [lindex $words 1] eq "eng_preamp"} {
+            set inside 1
+            lappend result "$line inject"
+            continue
+        }
+        if {$inside && [string tolower [lindex $words 0]] eq "xm7"} {
+            if {[lindex $words 2] ne "cm"} {
+                quise::fail "$netlist: XM7 has its gate on '[lindex $words 2]', not on cm"
+            }
+            lappend result [join [lreplace $words 2 2 cm_loop] " "]
+            incr done
+            continue
+        }
+        if {$inside && $keyword eq ".ends"} {
+            lappend result "lbreak cm cm_loop 1g" "cinject cm_loop inject 1"
+            set inside 0
+        }
+        lappend result $line
+    }
+    if {$done != 1} {
+        quise::fail "$netlist: found $done gates of XM7 in eng_preamp to break the CMFB loop at, not one"
+    }
+    set target [file join $folder broken.spice]
+    quise::write_file $target "[join $result \n]\n"
+    return $target
+}
+
+# Work out the CMFB loop's crossover and phase margin
+proc preamp::cmfb_figures {values log} {
+    set unity [printed $values unity_hz $log]
+    set phase [printed $values phase_deg $log]
+    set low [printed $values low_gain_db $log]
+    if {$low <= 0} {
+        quise::fail "$log: the CMFB loop gain at low frequency is $low dB, so it has no crossover"
+    }
+    return [dict create cmfb_unity_hz $unity cmfb_margin_deg [expr {180.0 + $phase}] cmfb_gain_db $low]
+}
+
+# Measure distortion without and then with the electrode offset
+#
+# The record holds both halves, so the first is cut off where the offset
+# steps in.
 proc preamp::thd_figures {folder} {
     variable signal_hz
     variable signal_periods
-    set result {}
-    foreach {figure file} {thd_pct thd.dat thd_offset_pct thd_offset.dat} {
-        set wave [quise::measure::read_wave [file join $folder $file]]
-        dict set result $figure [quise::measure::thd $wave $signal_hz $signal_periods 10]
+    set wave [quise::measure::read_wave [file join $folder thd.dat]]
+    set half_s [expr {(2.0 + $signal_periods) / $signal_hz}]
+    set first [lmap point $wave {
+        if {[lindex $point 0] > $half_s} break
+        set point
+    }]
+    return [dict create \
+        thd_pct [quise::measure::thd $first $signal_hz $signal_periods 10] \
+        thd_offset_pct [quise::measure::thd $wave $signal_hz $signal_periods 10]]
+}
+
+# Refuse an operating point away from the sized one
+#
+# ngspice can settle with a sink's source at some 1e8 V, where the kit's
+# poly resistor body has grown with the voltage across it, and every figure
+# from there would be wrong.
+proc preamp::check_op {size values log} {
+    set target [dict get $size out_cm_v]
+    foreach net {outp outn} {
+        set value [printed $values v($net) $log]
+        if {abs($value - $target) > 0.2} {
+            quise::fail [format "%s: %s sits at %.4g V, more than 0.2 V from the sized %.3g V,\
+                so the operating point is not the amplifier's" $log $net $value $target]
+        }
     }
-    return $result
 }
 
 # Fill and run one testbench
@@ -174,17 +248,23 @@ proc preamp::run {bench} {
 
     # Fill the fixture with this bench's differential drive
     set drive [expr {$bench eq "thd" ? "dc 0 sin(0 $thd_peak_v $signal_hz)" : "dc 0 ac 1"}]
+    set half_s [expr {(2.0 + $signal_periods) / $signal_hz}]
+    set offset [expr {$bench eq "thd" ? "dc 0 pwl(0 0 $half_s 0 [expr {$half_s + 1e-6}] $offset_v)" : "dc 0"}]
     set fixture [file join $folder preamp_fixture.spice]
     set template [quise::read_file [file join $::root benches preamp_fixture.spice]]
-    quise::write_file $fixture [fill_deck $template [dict merge $size [dict create dm_source $drive]] \
-        $header $netlist {}]
+    set extra_node ""
+    if {$bench eq "cmfb"} {
+        set netlist [break_loop $netlist $folder $size]
+        set extra_node inject
+    }
+    quise::write_file $fixture [fill_deck $template [dict merge $size [fixture_settings [dict create \
+        dm_source $drive off_source $offset dut_extra $extra_node]]] $header $netlist {}]
 
     # Fill the bench's own deck
     set prints {}
     set extra [dict create folder $folder fixture $fixture generators "" generator_values "" generator_alters "" \
         signal_hz $signal_hz offset_v $offset_v \
-        settle_s [expr {2.0 / $signal_hz}] \
-        stop_s [expr {(2.0 + $signal_periods) / $signal_hz}]]
+        stop_s [expr {2.0 * $half_s}]]
     switch -- $bench {
         op { set prints [op_prints $size] }
         noise {
@@ -212,11 +292,13 @@ proc preamp::run {bench} {
     }
     printed_values $messages
     set values [printed_values $log]
+    check_op $size $values $log
     switch -- $bench {
         op { return [op_figures $size $values $log] }
         ac { return [ac_figures $size $values $log] }
         noise { return [noise_figures $size $values $log] }
         thd { return [thd_figures $folder] }
+        cmfb { return [cmfb_figures $values $log] }
     }
 }
 

@@ -6,6 +6,8 @@ Preamplifier gain and common-mode rejection
 
 .control
 set num_threads=1
+op
+print v(outp) v(outn)
 
 * Differential drive
 ac dec 40 10 10meg

@@ -28,11 +28,11 @@ xmnc bias nb vss vss sky130_fd_pr__@MULTIPLIER.MIRROR_DEVICE@ w=@MULTIPLIER.MIRR
 * Differential drive dm, common-mode drive cm and a dc offset off.
 vdm dm 0 @DM_SOURCE@
 vcm cm 0 dc 0 ac 0
-voff off 0 dc 0
+voff off 0 @OFF_SOURCE@
 binp inp 0 v = v(ref) + 0.5 * (v(dm) + v(off)) + v(cm)
 binn inn 0 v = v(ref) - 0.5 * (v(dm) + v(off)) + v(cm)
 
-xdut inp inn outp outn cmref bias vdd vss eng_preamp
+xdut inp inn outp outn cmref bias vdd vss @DUT_EXTRA@ eng_preamp
 
 * Start the operating point near the sized one
 * The kit's poly resistor bodies vary with the voltage across them, and from a

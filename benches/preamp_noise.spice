@@ -10,6 +10,7 @@ Preamplifier input noise
 .control
 set num_threads=1
 op
+print v(outp) v(outn)
 set operating = $curplot
 @GENERATOR_VALUES@
 

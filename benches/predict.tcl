@@ -48,7 +48,7 @@ proc main {block} {
     if {[dict exists $fixtures $cell]} {
         set fixture [file join $folder [dict get $fixtures $cell]]
         set text [quise::read_file [file join $::root benches [dict get $fixtures $cell]]]
-        quise::write_file $fixture [fill_deck $text [dict merge $size {dm_source {dc 0 ac 1}}] $header $netlist {}]
+        quise::write_file $fixture [fill_deck $text [dict merge $size [fixture_settings]] $header $netlist {}]
         dict set size fixture $fixture
     }
 

@@ -73,8 +73,9 @@ proc quise::size::finger_width {table} {
 
 # Predict a degenerated sink at one corner
 #
-# The drain noise of the FET and the thermal noise of its source resistor
-# both reach the drain divided by 1 + n gm R.
+# The drain noise of the FET reaches the drain divided by 1 + n gm R, where
+# n gm is gm + gmb with the body at vss, and the source resistor's noise
+# current reaches it times n gm R over the same.
 proc quise::size::sink_at {table l w current resistance vds} {
     set point [quise::predict::lookup $table $l [clamp_vds $vds] $current $w]
     set n [slope_n $table $l $vds]
@@ -93,7 +94,7 @@ proc quise::size::load_noise {sink resistance r_load gm_input celsius low high} 
     set kt [expr {$::quise::boltzmann * ($celsius + 273.15)}]
     set band [expr {$high - $low}]
     set fet [band_noise $sink $low $high]
-    set gm_r [expr {[dict get $sink gm_s] * $resistance}]
+    set gm_r [expr {[dict get $sink n] * [dict get $sink gm_s] * $resistance}]
     set resistor [expr {4.0 * $kt / $resistance * $band * $gm_r ** 2}]
     set sink_v2 [expr {2.0 * ($fet + $resistor) / [dict get $sink degeneration] ** 2 / $gm_input ** 2}]
     set load_v2 [expr {16.0 * $kt * $band / ($gm_input ** 2 * $r_load)}]
@@ -341,7 +342,9 @@ proc quise::size::eng_preamp {spec source} {
     set side_id [expr {$cmfb_side_ua * 1e-6}]
     set cmfb_nominal [quise::predict::table $cmfb_device $nominal]
     set cmfb_w [expr {$cmfb_fingers * [finger_width $cmfb_nominal]}]
-    set diode_length [quise::tables::resistor_length [quise::predict::resistor $cmfb_resistor $nominal] \
+    # The diodes' resistors are of the sinks' type, so that the mirror ratio
+    # holds whatever the poly width does
+    set diode_length [quise::tables::resistor_length [quise::predict::resistor $sink_resistor $nominal] \
         [expr {$r_source * $sink_ratio}]]
     set load_pf [expr {2.0 * ($next_cc_pf + $next_node_pf)}]
     set cmfb_points {}
@@ -350,7 +353,7 @@ proc quise::size::eng_preamp {spec source} {
         set scale [dict get $scales $corner]
         set celsius [quise::tables::corner_setting $corner temperature]
         set sink [dict get $sink_points $corner]
-        set r_diode [quise::tables::resistance [quise::predict::resistor $cmfb_resistor $corner] $diode_length]
+        set r_diode [quise::tables::resistance [quise::predict::resistor $sink_resistor $corner] $diode_length]
         set current [expr {$side_id * $scale}]
         set table [quise::predict::table $sink_device $corner]
         set gate_v [expr {$current * $r_diode + [dict get $sink vgs_v]}]
@@ -430,8 +433,8 @@ proc quise::size::eng_preamp {spec source} {
             RL2 $load_resistor {cm outp vss} $load_length \
             RS3 $sink_resistor {s3 vss vss} $source_length \
             RS4 $sink_resistor {s4 vss vss} $source_length \
-            RS12 $cmfb_resistor {s12 vss vss} $diode_length \
-            RS13 $cmfb_resistor {s13 vss vss} $diode_length \
+            RS12 $sink_resistor {s12 vss vss} $diode_length \
+            RS13 $sink_resistor {s13 vss vss} $diode_length \
             RD $cmfb_resistor {sa sb vss} $degeneration_length] {
         lappend resistors $name
         dict set result $name.model $model

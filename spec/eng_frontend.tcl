@@ -63,11 +63,13 @@ set spec(sink.resistor) xhigh_po_1p41
 set spec(load.resistor) xhigh_po_1p41
 
 # Common-mode feedback
-# The loop crosses unity at half the pole of the sink gates, for about 60
-# degrees of phase margin with the 20 pF loads.
+# The loop crosses unity at the pole of the sink gates with the 20 pF loads.
+# The tool takes the whole gate capacitance for that pole, though the sinks'
+# degenerated sources bootstrap most of it, so the loop bench shows more
+# margin than the tool's 45 degrees.
 set spec(cmfb.device) pfet_01v8
 set spec(cmfb.side_ua) 0.25
 set spec(cmfb.l_um) 0.5
 set spec(cmfb.fingers) 1
-set spec(cmfb.unity_ratio) 0.5
+set spec(cmfb.unity_ratio) 1.0
 set spec(cmfb.resistor) xhigh_po_0p35

@@ -6,7 +6,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root quise util.tcl]
 source [file join $root quise measure.tcl]
 set cases [file join $root tests cases]
-set tclsh [info nameofexecutable]
 set pi [expr {acos(-1.0)}]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] quise_measure_[pid]]

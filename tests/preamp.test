@@ -138,13 +138,15 @@ test preamp-multiplier-no-root {a resistor too small for any current in the brac
 # Noise of the load
 
 test preamp-load-noise-hand {sink and R_L noise follow the hand formulas} -body {
-    puts "preamp: a sink of gm 20 uS, 80 kohm, degeneration 2.6, 4e-25 A^2/Hz thermal, no flicker"
-    set sink [dict create gm_s 20e-6 degeneration 2.6 thermal_a2_hz 4e-25 flicker_a2_hz 0.0 \
+    puts "preamp: a sink of gm 20 uS, n 1.3, 80 kohm, 4e-25 A^2/Hz thermal, no flicker"
+    set degeneration [expr {1.0 + 1.3 * 20e-6 * 80e3}]
+    set sink [dict create gm_s 20e-6 n 1.3 degeneration $degeneration thermal_a2_hz 4e-25 flicker_a2_hz 0.0 \
         flicker_reference_hz 1 flicker_slope 1.0]
     lassign [quise::size::load_noise $sink 80e3 440e3 50e-6 27 300 5000] sink_v2 load_v2
+    # The resistor's noise current reaches the drain as (gm + gmb) R / (1 + (gm + gmb) R)
     set kt [expr {1.380649e-23 * 300.15}]
-    set resistor [expr {4.0 * $kt / 80e3 * (20e-6 * 80e3) ** 2}]
-    set hand_sink [expr {2.0 * (4e-25 + $resistor) * 4700 / 2.6 ** 2 / (50e-6) ** 2}]
+    set resistor [expr {4.0 * $kt / 80e3 * (1.3 * 20e-6 * 80e3) ** 2}]
+    set hand_sink [expr {2.0 * (4e-25 + $resistor) * 4700 / $degeneration ** 2 / (50e-6) ** 2}]
     set hand_load [expr {16.0 * $kt * 4700 / ((50e-6) ** 2 * 440e3)}]
     puts "  sinks [format %.4g $sink_v2] V^2 (hand [format %.4g $hand_sink]),\
         R_L [format %.4g $load_v2] V^2 (hand [format %.4g $hand_load])"
@@ -245,33 +247,138 @@ test preamp-noise-generators {every kit resistor gets a generator across its own
         [llength [split $alters \n]] [llength [dict get $size resistors]]
 } -result {1 1 7 7}
 
+test preamp-check-op-good {an operating point near the sized common mode passes} -body {
+    preamp::check_op [size_with {}] {v(outp) 0.61 v(outn) 0.59} op.log
+} -result {}
+
+test preamp-check-op-off {an output far from the sized common mode fails} -body {
+    puts "preamp: outn at 1.755 V"
+    preamp::check_op [size_with {}] {v(outp) 0.61 v(outn) 1.755} op.log
+} -returnCodes error -result {quise: op.log: outn sits at 1.755 V, more than 0.2 V from the sized 0.6 V, so the operating point is not the amplifier's}
+
+test preamp-thd-halves {the first half reads without the offset's harmonic and the whole with it} -body {
+    set folder [makeDirectory preamp_thd]
+    set lines {}
+    set pi [expr {acos(-1.0)}]
+    # Pure sine up to 6 ms, then 2 % second harmonic
+    for {set step 0} {$step <= 12000} {incr step} {
+        set time [expr {$step * 1e-6}]
+        set phase [expr {2.0 * $pi * 1000.0 * $time}]
+        set value [expr {0.05 * sin($phase) + ($time > 6e-3 ? 0.001 * sin(2.0 * $phase) : 0.0)}]
+        lappend lines [format "%.10e %.10e" $time $value]
+    }
+    quise::write_file [file join $folder thd.dat] "[join $lines \n]\n"
+    set figures [preamp::thd_figures $folder]
+    puts [format "  first half %.4g %%, second half %.4g %%" [dict get $figures thd_pct] [dict get $figures thd_offset_pct]]
+    list [expr {[dict get $figures thd_pct] < 1e-3}] [near [dict get $figures thd_offset_pct] 2.0 1e-3]
+} -cleanup {
+    removeDirectory preamp_thd
+} -result {1 1}
+
+test preamp-thd-missing {a bench folder without the waveform fails} -body {
+    set folder [makeDirectory preamp_thd_empty]
+    preamp::thd_figures $folder
+} -cleanup {
+    removeDirectory preamp_thd_empty
+} -returnCodes error -match glob -result {quise: *thd.dat*}
+
 test preamp-fill-unfilled {a testbench with a placeholder left over fails} -body {
     fill_deck "x @NO_SUCH_KEY@" {} header netlist {}
 } -returnCodes error -result {quise: testbench has an unfilled placeholder @NO_SUCH_KEY@}
 
 test preamp-bench-unknown {an unknown bench name fails} -body {
     preamp::run dc
-} -returnCodes error -result {quise: no preamplifier bench 'dc' (benches: op, ac, noise, thd)}
+} -returnCodes error -result {quise: no preamplifier bench 'dc' (benches: op, ac, noise, thd, cmfb)}
 
-# The tool's G1 against the ac testbench at tt
+test preamp-cmfb-figures {the margin is 180 degrees plus the phase at crossover} -body {
+    set figures [preamp::cmfb_figures {unity_hz 2e4 phase_deg -110 low_gain_db 40} cmfb.log]
+    lmap key {cmfb_unity_hz cmfb_margin_deg cmfb_gain_db} {dict get $figures $key}
+} -result {2e4 70.0 40}
+
+test preamp-cmfb-no-gain {a loop without gain at low frequency fails} -body {
+    preamp::cmfb_figures {unity_hz 2e4 phase_deg -110 low_gain_db -3} cmfb.log
+} -returnCodes error -result {quise: cmfb.log: the CMFB loop gain at low frequency is -3 dB, so it has no crossover}
+
+test preamp-cmfb-break {the loop is broken at the gate of M7 and nowhere else} -body {
+    set folder [makeDirectory preamp_break]
+    set netlist [file join $folder cell.spice]
+    quise::write_file $netlist ".subckt eng_preamp inp inn outp outn cmref bias vdd vss\nXM7 d7 cm sa sa nfet w=1 l=1\nXM8 gate cmref sb sb nfet w=1 l=1\n.ends eng_preamp\n"
+    set text [quise::read_file [preamp::break_loop $netlist $folder {}]]
+    list [regexp -line {^\.subckt eng_preamp .* vss inject$} $text] [regexp -line {^XM7 d7 cm_loop sa sa} $text] \
+        [regexp -line {^XM8 gate cmref sb sb} $text] [regexp -line {^lbreak cm cm_loop 1g$} $text]
+} -cleanup {
+    removeDirectory preamp_break
+} -result {1 1 1 1}
+
+test preamp-cmfb-no-gate {a netlist whose M7 is not on cm fails} -body {
+    set folder [makeDirectory preamp_break]
+    set netlist [file join $folder cell.spice]
+    quise::write_file $netlist ".subckt eng_preamp inp inn outp outn cmref bias vdd vss\nXM7 d7 cmref sa sa nfet w=1 l=1\n.ends eng_preamp\n"
+    preamp::break_loop $netlist $folder {}
+} -cleanup {
+    removeDirectory preamp_break
+} -returnCodes error -match glob -result {quise: *XM7 has its gate on 'cmref', not on cm}
+
+# The tool's predictions against the testbenches at tt
+proc run_at_tt {bench} {
+    set folder [makeDirectory preamp_${bench}_run]
+    set header [file join $folder header.spice]
+    set kit [file join [quise::kit_root] libs.tech combined sky130.lib.spice]
+    quise::write_file $header ".lib $kit tt\n.temp 27\n.param vdd=1.8\n"
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) [file join $::root build netlist eng_preamp.spice]
+    set ::env(SIGNOFF_DIR) $folder
+    puts "preamp: $bench testbench at tt on build/netlist/eng_preamp.spice"
+    set figures [preamp::run $bench]
+    unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR)
+    removeDirectory preamp_${bench}_run
+    return $figures
+}
+
 test preamp-g1-against-ac {the tool's G1 at tt is within 0.3 dB of the ac testbench} -body {
     set size [size_with {}]
-    set folder [makeDirectory preamp_ac_run]
-    set header [file join $folder header.spice]
-    set kit [file join [quise::kit_root] libs.tech ngspice sky130.lib.spice]
-    quise::write_file $header ".lib $kit tt\n.temp 27\n.param vdd=1.8\n"
-    set netlist [file join $root build netlist eng_preamp.spice]
-    puts "preamp: ac testbench at tt on $netlist"
-    set env(SIGNOFF_HEADER) $header
-    set env(SIGNOFF_NETLIST) $netlist
-    set env(SIGNOFF_DIR) $folder
-    set figures [preamp::run ac]
-    set simulated [dict get $figures g1_db]
+    set simulated [dict get [run_at_tt ac] g1_db]
     puts "  G1 [dict get $size g1_db.tt] dB from the tool, [format %.3f $simulated] dB simulated"
     expr {abs($simulated - [dict get $size g1_db.tt]) < 0.3}
-} -cleanup {
-    unset -nocomplain env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST) env(SIGNOFF_DIR)
-    removeDirectory preamp_ac_run
 } -result 1
+
+test preamp-op-against-tool {current, tail and sink voltages at tt against the op testbench} -body {
+    set size [size_with {}]
+    set figures [run_at_tt op]
+    # The tables have the body at the source, so the tool sees the pair's
+    # source about 0.1 V low and the tail's drop that much too large
+    set pairs [list \
+        current [dict get $size current_ua.tt] [dict get $figures branch_ua] 0.1 \
+        tail_vsd [dict get $size tail_vsd_v.tt] [dict get $figures tail_vsd_v] 0.3 \
+        sink_vds [dict get $size sink_vds_v.tt] [dict get $figures sink_vds_v] 0.1 \
+        sink_drop [dict get $size sink_drop_v] [dict get $figures source_drop_v] 0.05]
+    set result {}
+    foreach {name tool simulated tolerance} $pairs {
+        puts [format "  %-9s tool %.4g, simulated %.4g" $name $tool $simulated]
+        lappend result [near $tool $simulated $tolerance]
+    }
+    set result
+} -result {1 1 1 1}
+
+test preamp-noise-against-tool {the load's noise at tt against the noise testbench} -body {
+    set size [size_with {}]
+    set figures [run_at_tt noise]
+    puts [format "  load noise tool %.4g uV^2, simulated %.4g uV^2; total tool %.4g, simulated %.4g" \
+        [dict get $size load_noise_uv2.tt] [dict get $figures load_noise_uv2] \
+        [dict get $size noise_uv2.tt] [dict get $figures noise_uv2]]
+    list [near [dict get $size load_noise_uv2.tt] [dict get $figures load_noise_uv2] 0.2] \
+        [near [dict get $size noise_uv2.tt] [dict get $figures noise_uv2] 0.2]
+} -result {1 1}
+
+test preamp-cmfb-against-tool {the CMFB crossover at tt against the loop testbench, margin on the safe side} -body {
+    set size [size_with {}]
+    set figures [run_at_tt cmfb]
+    puts [format "  unity tool %.4g Hz, simulated %.4g Hz; margin tool %.3g, simulated %.3g degrees" \
+        [dict get $size cmfb_unity_hz.tt] [dict get $figures cmfb_unity_hz] \
+        [dict get $size cmfb_margin_deg.tt] [dict get $figures cmfb_margin_deg]]
+    list [near [dict get $size cmfb_unity_hz.tt] [dict get $figures cmfb_unity_hz] 0.25] \
+        [expr {[dict get $size cmfb_margin_deg.tt] <= [dict get $figures cmfb_margin_deg]}] \
+        [expr {[dict get $figures cmfb_margin_deg] < 2.0 * [dict get $size cmfb_margin_deg.tt]}]
+} -result {1 1 1}
 
 cleanupTests
