@@ -2,8 +2,8 @@ QUISE user guide
 ================
 
 QUISE sizes the recording front end of an ENG channel for cuff electrodes from gm/ID tables of
-the SKY130 1.8 V devices, and draws each cell in Magic. This guide covers the input pair, which is
-the first cell built. The rest of the front end follows the thesis Implantable System for
+the SKY130 1.8 V devices, and draws each cell in Magic. This guide covers the input pair and the
+preamplifier built around it. The rest of the front end follows the thesis Implantable System for
 Peripheral Nerve Stimulation and Recording (section 4.1).
 
 Input pair
@@ -35,6 +35,62 @@ takes ``inp`` and drives ``dp``, M2 takes ``inn`` and drives ``dn``, and both so
      - supply
      - p-substrate ring
 
+Preamplifier
+------------
+
+The preamplifier ``eng_preamp`` is the circuit of the thesis Fig. 4.4 (section 4.1.1). The pair
+cell ``eng_pair`` is fed from a PMOS tail M5 and loaded by the NMOS current sinks M3 and M4. The
+gain resistor R_L is split into two equal halves RL1 and RL2 between the outputs, and their
+midpoint ``cm`` carries the output common mode to a CMFB amplifier, which holds it at the 0.60 V
+of ``cmref`` through the sink gates. M1 drives ``outn`` and M2 drives ``outp``, so ``outp`` rises
+with ``inp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - electrode contacts, DC coupled to the pair gates
+   * - outp, outn
+     - output
+     - differential output, 0.60 V common mode, into the coupling capacitors of the next stage
+   * - cmref
+     - input
+     - 0.60 V reference of the output common mode
+   * - bias
+     - input
+     - reference current of 0.25 uA at 27 C, drawn out of the pin by the bias block
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+Every current is a whole number of 0.25 uA units mirrored from the diode M6 (pfet_01v8, 6 um by
+8 um): 20 units in the tail M5 and one in each of the CMFB tails M9A and M9B. Each sink M3 and M4
+is ten units of the NMOS diode M12 (nfet_01v8, 6 um by 8 um) with a source resistor, and M12 is
+fed by the CMFB pair. The sinks therefore carry ten times the current of the CMFB side that feeds
+M12, and the loop settles where the CMFB pair is balanced.
+
+The sinks are degenerated because the kit's nfet_01v8 is too noisy to meet the load's noise share
+on its own within the 0.6 V below the outputs. Undegenerated, a sink of 8 um length at a gm/ID of
+5 /V gives about 1.8 uV squared of thermal and 35 uV squared of flicker noise at the input. The
+source resistor RS3 (or RS4) of 80 kohm takes 0.2 V at 27 C, and it divides the FET's drain noise
+by (1 + n gm R)^2, where n gm stands for gm + gmb with the body at ``vss``. The sinks then run in
+moderate inversion rather than strong, and most of their noise is the resistor's own.
+
+The CMFB amplifier is a PMOS pair with a tail on each side, M7 on ``cm`` and M8 on ``cmref``, and
+a resistor RD between the two sources. M8 drives the diode M12, and M13 is its twin on the drain
+of M7. The sink gates are a large capacitance, because the sinks are long, so the loop is made slow
+on purpose: RD lowers the pair's transconductance until the loop crosses unity at the pole of the
+sink gates with the 20 pF loads of the next stage. The CMFB devices carry only common mode, so
+their noise stays out of the differential output.
+
+The source resistors of M12 and M13 are of the sinks' own type (xhigh_po_1p41), so the 1:10 ratio
+holds whatever the poly width does. All resistors are xhigh_po, and their third terminal is on
+``vss``.
+
 Device tables
 -------------
 
@@ -42,9 +98,13 @@ Device tables
 (tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold and ff_hot), which gives 14 tables in
 ``build/tables/DEVICE_CORNER.tsv``. Each table comes from one ngspice run of
 ``sweeps/fet_table.spice``, which loads the models once and holds one 6 um finger at each length
-(0.5, 1, 2, 4 and 8 um). The runs go in parallel, one ngspice thread each, up to ``QUISE_JOBS``
-at a time (the machine's core count by default). ``make`` rebuilds them when one is missing or
-older than the deck, the tool or the limits file. They are never committed.
+(0.5, 1, 2, 4, 8 and 16 um). The kit's models of both devices end at a length of 20.2 um. The
+runs go in parallel, one ngspice thread each, up to ``QUISE_JOBS`` at a time (the machine's core
+count by default). ``make`` rebuilds them when one is missing or older than the deck, the tool or
+the limits file. They are never committed.
+
+Every device that the tool sizes is drawn from fingers of the tables' 6 um width, because the
+noise and threshold of a narrower finger differ from the table's.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +114,7 @@ older than the deck, the tool or the limits file. They are never committed.
      - Content
    * - l_um, vds_v, vgs_v
      - um, V
-     - sweep point; |VGS| from 0 to 1.8 V in 10 mV steps, |VDS| of 0.3 and 0.9 V
+     - sweep point; |VGS| from 0 to 1.8 V in 10 mV steps, |VDS| from 0.1 to 1.3 V in 0.2 V steps
    * - id_a_per_um
      - A/um
      - drain current per um of width
@@ -83,9 +143,22 @@ sources appear as per-device output densities. A table that lacks a column, or w
 another device, corner, process or temperature than the limits file gives, is refused with a
 message that names it.
 
+The same command characterises the two poly resistors xhigh_po_1p41 and xhigh_po_0p35 at every
+corner, in one run of ``sweeps/res_table.spice`` per corner, with 0.1 V across lengths from 2 to
+2000 um. ``build/tables/RESISTOR_CORNER.tsv`` holds the resistance of each length, and the tool
+fits a line of ohms per um and end resistance to it, refusing a fit that misses a row by more than
+0.5 %.
+
+Note that ngspice turns the kit's resistor body into a behavioural element, because its value
+depends on the voltage across it. That element has no thermal noise and loses the body's
+temperature coefficients (tc1 of -2.47e-3 per K), so the tables and every simulation here see an
+xhigh_po resistor that is flat over temperature within 0.01 %. The noise testbenches add the
+missing noise (see Preamplifier testbenches), but nothing restores the temperature coefficient.
+
 The table build was timed on 2026-12-22 with ``tclsh sweeps/time_tables.tcl``, which builds all
-14 tables both ways into ``build/timing/``: as above, and with one ngspice process per length
-(70 runs, each loading the models). Nearly all of a run is the model load.
+14 FET tables both ways into ``build/timing/``: as above, and with one ngspice process per length
+(70 runs, each loading the models). That timing was taken with the earlier grid of five lengths
+and two drain voltages. Nearly all of a run is the model load.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +227,95 @@ The figures below were written by ``quise size eng_pair`` to ``build/size/eng_pa
      - 1.6 to 2.1 uV squared
 
 The pair is set by its offset budget, and its noise stays well inside its share at every corner.
+
+``quise/quise size eng_preamp`` sizes the pair as above and then the rest of the preamplifier from
+the same targets and tables, in this order.
+
+#. The currents are scaled to each corner as a beta multiplier would scale them. Its pfets run at
+   the pair's current density and length, K = 8 apart, with an xhigh_po resistor. Only then does
+   gm1 = I (gm/ID) follow 1 / R, so that G1 = gm1 R_L / 2 is a resistor ratio. At the pair's
+   inversion coefficient of 0.004 the gm/ID of the kit's pfet barely follows 1 / T, so a current
+   of n UT ln K / R would not hold G1 in its window. The tool solves the multiplier's current at
+   each corner from the tables, where the difference of the two gate voltages equals I R.
+#. The bias unit (M6, M9A, M9B and each unit of M5) is one 6 um finger of 8 um length. The tail's
+   VSD must exceed its saturation voltage by 0.1 V at every corner.
+#. The sinks are searched over every table length from 8 um up and over units of one to four
+   fingers. The smallest gate area wins whose sinks and R_L together meet the 2.0 uV squared
+   share at every corner, and whose VDS keeps 0.1 V beyond the saturation voltage and the 25 mV
+   output swing.
+#. R_L is set at tt, so that gm1 (R_L / 2 in parallel with the output resistance) times the
+   divider Cc / (Cc + C_node) of the next stage (20 pF and 1 pF) gives G1 = 20 dB. The
+   preamplifier's own gain is therefore 20.4 dB.
+#. The CMFB pair is one finger of 0.5 um length each, in weak inversion, so that its VSG leaves
+   its tails about 0.3 V. RD is set so that the loop crosses unity at the pole of the sink gates,
+   worst over the corners.
+
+The sizing stops with a message when a branch current is not a whole number of units, when the
+current of the tail and the CMFB exceeds 7.6 uA (the 5.5 uA branch budget at 85 C) at a corner,
+when G1 leaves 20 dB +- 0.8 dB at a corner, when the load's noise exceeds its share at a corner,
+or when the tail has no headroom.
+
+The figures below were written by ``quise size eng_preamp`` to ``build/size/eng_preamp.tcl``
+during ``.ci/run`` on a clean clone on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current at tt
+   * - M5 (tail)
+     - 20 units of 6 um by 8 um
+     - 5.0 uA
+   * - M6, M9A, M9B (bias diode, CMFB tails)
+     - 6 um by 8 um
+     - 0.25 uA each
+   * - M7, M8 (CMFB pair)
+     - 6 um by 0.5 um, each in its own n-well on its source
+     - 0.25 uA each
+   * - M3, M4 (sinks)
+     - 10 units of 6 um by 8 um, gm/ID 21 /V
+     - 2.5 uA each
+   * - M12, M13 (CMFB diodes)
+     - 6 um by 8 um
+     - 0.25 uA each
+   * - RL1, RL2
+     - xhigh_po_1p41, 149.09 um, 220 kohm each
+     -
+   * - RS3, RS4
+     - xhigh_po_1p41, 54.13 um, 80 kohm each
+     -
+   * - RS12, RS13
+     - xhigh_po_1p41, 541.57 um, 800 kohm each
+     -
+   * - RD
+     - xhigh_po_0p35, 389.65 um, 2.87 Mohm
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Predicted at
+     - G1 (dB)
+     - input noise (uV squared)
+     - of which sinks and R_L
+     - tail and CMFB current (uA)
+     - CMFB unity (kHz) and margin
+   * - tt
+     - 20.00
+     - 4.73
+     - 1.25
+     - 5.50
+     - 22.7, 47.6 degrees
+   * - worst corner
+     - 20.22 (tt_cold, ss_cold)
+     - 5.20 (ss_hot)
+     - 1.34 (hot corners)
+     - 5.82 (ss_hot)
+     - 22.6, 45.0 degrees (tt_hot, ss_hot)
+
+The tool's margin treats the whole gate capacitance of the sinks as the load of the pole, though
+their degenerated sources bootstrap most of their Cgs. The loop testbench shows about 73 degrees.
 
 Predictions
 -----------
@@ -226,6 +388,70 @@ The following limits of the predictions are known.
   inversion. At the pair's 3.3 nA/um at tt it gives 0.53 of 2qID for the pfet and 1.84 for the
   nfet. The predictions follow the model, which the sign-off also simulates, so the noise error
   stays small. The two hand-calculation cases that show it are listed in ``tests/misses``.
+
+The ``predict_preamp`` bench runs the same comparison on the preamplifier's schematic, with the
+testbench fixture below, for all twelve devices. The tool refers each device's noise to the input
+through gm1, with none of it for the devices of the common-mode path (M5, M6, M9A, M9B, M7, M8,
+M12 and M13) and the sinks' divided by (1 + n gm R)^2. The kit resistors are noiseless in ngspice,
+so both sides of this comparison leave them out.
+
+Preamplifier testbenches
+------------------------
+
+``benches/preamp.tcl BENCH`` runs one testbench of the preamplifier (``op``, ``ac``, ``noise``,
+``thd`` or ``cmfb``) on the netlist that ``signoff`` hands it, and prints its figures as
+``name = value``. Each deck in ``benches/preamp_BENCH.spice`` includes the fixture
+``benches/preamp_fixture.spice``, which the bench fills from the size report.
+
+The fixture loads each output with 20 pF to a 1.25 V source, as the coupling capacitors of the next
+stage load it while ``fast`` holds the high-pass nodes at ``hpref``. The inputs sit at ``ref``
+(0.45 V) with a differential drive, a common-mode drive and an offset source. ``cmref`` is an ideal
+0.60 V source. The bias current comes from a beta multiplier of kit devices, sized by the tool
+as in the sizing above, which stands in for the bias block and has a supply of its own, so that
+the cell's supply current is read apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - op
+     - operating point
+     - ``supply_ua``, ``branch_ua`` (tail and CMFB), ``out_cm_v``, ``offset_mv``, ``tail_vsd_v``,
+       ``tail_headroom_v``, ``sink_vds_v`` and ``sink_headroom_v`` (worse sink, VDS less VDSAT
+       and the 25 mV swing), ``cmfb_tail_vsd_v``
+   * - ac
+     - ac, differential then common-mode drive
+     - ``gain_db`` at 1 kHz at the outputs, ``g1_db`` with the Cc divider, ``cmrr_db`` at 1 kHz,
+       ``upper_hz``
+   * - noise
+     - noise from 300 Hz to 5 kHz
+     - ``noise_uv2`` at the input, ``pair_noise_uv2``, ``load_noise_uv2`` (all but the pair),
+       ``fet_noise_uv2`` (devices alone)
+   * - thd
+     - transient of 12 ms with a 1 us step
+     - ``thd_pct`` at 5 mV peak and 1 kHz, ``thd_offset_pct`` with a 3 mV electrode offset
+   * - cmfb
+     - ac with the CMFB loop broken at the gate of M7
+     - ``cmfb_unity_hz``, ``cmfb_margin_deg``, ``cmfb_gain_db`` at 10 Hz
+
+The noise bench integrates the input-referred spectrum itself, because ngspice's own integral turns
+to nan for a source that the symmetry keeps out of the differential output. It also puts back the
+thermal noise of the kit resistors. For each one it measures a replica of the same size at the
+same corner and places a plain ngspice resistor of that value in a loop of its own, whose noise
+current an F-source copies across the kit resistor.
+
+The thd bench steps the offset in halfway through, so that both figures share one operating
+point, and measures each over four whole periods with ``quise::measure::thd`` (``quise/measure.tcl``),
+which resamples the record and sums harmonics 2 to 10. The cmfb bench copies the netlist, moves the
+gate of M7 to a node fed from ``cm`` through 1 GH and from an added port through 1 F, and reads
+the loop gain as -v(cm) / v(gate).
+
+Every bench starts the operating point from the sized voltages with ``.nodeset``. From a poor
+first guess ngspice can settle at a point where a sink's source sits near 1e8 V, because the kit's
+resistor body grows with the voltage across it. Each of the five benches also fails when an output
+sits more than 0.2 V from 0.60 V, so that no figure comes from such a point.
 
 Layout
 ------

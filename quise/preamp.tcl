@@ -240,7 +240,7 @@ proc quise::size::eng_preamp {spec source} {
     set r_source [expr {$sink_vrs_v / $sink_id}]
     set sink_nominal [quise::predict::table $sink_device $nominal]
     set r_load_estimate [expr {2.0 * pow(10.0, $preamp_g1_db / 20.0) / [dict get $gm_input $nominal]}]
-    set source_length [quise::tables::resistor_length [quise::predict::resistor $sink_resistor $nominal] $r_source]
+    set source_length [round_up [quise::tables::resistor_length [quise::predict::resistor $sink_resistor $nominal] $r_source] 0.01]
     set best {}
     set closest {}
     foreach l [quise::tables::lengths $sink_nominal] {
@@ -311,7 +311,7 @@ proc quise::size::eng_preamp {spec source} {
     if {$r_half <= 0} {
         quise::fail "the pair's output conductance alone holds G1 below [format %g $preamp_g1_db] dB"
     }
-    set load_length [quise::tables::resistor_length [quise::predict::resistor $load_resistor $nominal] $r_half]
+    set load_length [round_up [quise::tables::resistor_length [quise::predict::resistor $load_resistor $nominal] $r_half] 0.01]
 
     # Predict G1 and the load noise at every corner
     set g1 {}
@@ -344,8 +344,8 @@ proc quise::size::eng_preamp {spec source} {
     set cmfb_w [expr {$cmfb_fingers * [finger_width $cmfb_nominal]}]
     # The diodes' resistors are of the sinks' type, so that the mirror ratio
     # holds whatever the poly width does
-    set diode_length [quise::tables::resistor_length [quise::predict::resistor $sink_resistor $nominal] \
-        [expr {$r_source * $sink_ratio}]]
+    set diode_length [round_up [quise::tables::resistor_length [quise::predict::resistor $sink_resistor $nominal] \
+        [expr {$r_source * $sink_ratio}]] 0.01]
     set load_pf [expr {2.0 * ($next_cc_pf + $next_node_pf)}]
     set cmfb_points {}
     set r_degeneration 0.0
@@ -379,7 +379,7 @@ proc quise::size::eng_preamp {spec source} {
     if {$r_degeneration <= 0} {
         quise::fail "the CMFB loop needs no degeneration, which the netlist does not allow for"
     }
-    set degeneration_length [quise::tables::resistor_length [quise::predict::resistor $cmfb_resistor $nominal] $r_degeneration]
+    set degeneration_length [round_up [quise::tables::resistor_length [quise::predict::resistor $cmfb_resistor $nominal] $r_degeneration] 0.01]
     foreach corner $corners {
         set r_corner [quise::tables::resistance [quise::predict::resistor $cmfb_resistor $corner] $degeneration_length]
         set gm [dict get $cmfb_points $corner input gm_s]
@@ -439,7 +439,7 @@ proc quise::size::eng_preamp {spec source} {
         lappend resistors $name
         dict set result $name.model $model
         dict set result $name.nets $nets
-        dict set result $name.l [format %.6g [round_up $length 0.01]]
+        dict set result $name.l [format %.6g $length]
         dict set result $name.ohm [format %.5g [quise::tables::resistance \
             [quise::predict::resistor $model $nominal] [dict get $result $name.l]]]
     }
