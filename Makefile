@@ -14,7 +14,8 @@ ifeq ($(strip $(CORNERS)),)
 $(error no [[corner]] names were read from $(LIMITS))
 endif
 TABLES := $(foreach corner,$(CORNERS),build/tables/pfet_01v8_$(corner).tsv build/tables/nfet_01v8_$(corner).tsv \
-  build/tables/xhigh_po_1p41_$(corner).tsv build/tables/xhigh_po_0p35_$(corner).tsv)
+  build/tables/xhigh_po_1p41_$(corner).tsv build/tables/xhigh_po_0p35_$(corner).tsv \
+  build/tables/xhigh_po_5p73_$(corner).tsv)
 
 .PHONY: all tables size netlist symbols layout check-layout test tools clean
 .DELETE_ON_ERROR:

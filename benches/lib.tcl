@@ -50,8 +50,60 @@ proc printed {values name log} {
 
 # Give the settings that the preamplifier fixture needs beside the size report
 #
-# Each bench may change the differential drive, the offset source or the
-# nodes added to the cell's instance.
-proc fixture_settings {{changes {}}} {
-    return [dict merge {dm_source {dc 0 ac 1} off_source {dc 0} dut_extra {}} $changes]
+# Each bench may change the differential drive, the offset source, the nodes
+# added to the cell's instance or the state of the next stage.
+proc fixture_settings {size {changes {}}} {
+    set result [dict merge {dm_source {dc 0 ac 1} off_source {dc 0} dut_extra {} load fast} $changes]
+    dict set result load_lines [next_stage $size [dict get $result load]]
+    return $result
+}
+
+# Write the next stage as the preamplifier outputs see it
+#
+# With fast asserted the coupling capacitors sit on hpref. While it records,
+# each sits on its high-pass node, which has its own capacitance to ground
+# and the pseudo-resistor of the highest cut-off setting to hpref.
+proc next_stage {size state} {
+    set cc [dict get $size load_pf]
+    switch -- $state {
+        fast {
+            return "cload_p outp hpref ${cc}p\ncload_n outn hpref ${cc}p"
+        }
+        record {
+            set node [dict get $size node_pf]
+            set resistance [dict get $size pseudo_resistor_ohm]
+            set lines {}
+            foreach side {p n} {
+                lappend lines "cload_$side out$side hp_$side ${cc}p" "cnode_$side hp_$side 0 ${node}p" \
+                    "rpseudo_$side hp_$side hpref $resistance"
+            }
+            return [join $lines \n]
+        }
+        default {
+            quise::fail "the next stage has no state '$state' (states: fast, record)"
+        }
+    }
+}
+
+# Put back the temperature coefficients of the kit's poly resistor bodies
+#
+# ngspice keeps each body at its value at tnom, so the length of every
+# xhigh_po instance is scaled by the body's factor at the run's temperature.
+# The model's 0.06 um length offset is scaled with it, which moves each
+# resistor here by less than 0.01 %.
+proc correct_resistors {text celsius source} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {sky130_fd_pr__res_(xhigh_po_[0-9a-z]+)} $line -> name]} {
+            if {![regexp -nocase {\ml=([-+0-9.eE]+)\M} $line -> length]} {
+                quise::fail "$source:$number: resistor line has no length on it: $line"
+            }
+            set factor [quise::tables::body_factor [string tolower $name] $celsius]
+            regsub -nocase {\ml=[-+0-9.eE]+\M} $line "l=[format %.6g [expr {$length * $factor}]]" line
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
 }

@@ -64,6 +64,10 @@ proc preamp::op_figures {size values log} {
     set sink_room [list [expr {[lindex $sink_vds 0] - $swing - $vdsat(M3)}] \
         [expr {[lindex $sink_vds 1] - $swing - $vdsat(M4)}]]
     set tail_vsd [expr {$v(vdd) - $v(tail)}]
+    set gain [{*}$get adm $log]
+    if {$gain <= 0} {
+        quise::fail "$log: differential gain $gain is not positive, so the offset cannot be referred to the input"
+    }
     return [dict create \
         supply_ua [expr {[{*}$get -i(vdut) $log] * 1e6}] \
         branch_ua [expr {($id(M5) + $id(M9A) + $id(M9B)) * 1e6}] \
@@ -72,6 +76,7 @@ proc preamp::op_figures {size values log} {
         sink_ua [expr {($id(M3) + $id(M4)) / 2.0 * 1e6}] \
         out_cm_v [expr {($v(outp) + $v(outn)) / 2.0}] \
         offset_mv [expr {($v(outp) - $v(outn)) * 1e3}] \
+        input_offset_mv [expr {($v(outp) - $v(outn)) * 1e3 / $gain}] \
         tail_vsd_v $tail_vsd \
         tail_vdsat_v $vdsat(M5) \
         tail_headroom_v [expr {$tail_vsd - $vdsat(M5)}] \
@@ -231,22 +236,60 @@ proc preamp::check_op {size values log} {
 }
 
 # Fill and run one testbench
+#
+# The cmfb bench runs once for each state of the next stage and reports the
+# worse margin.
 proc preamp::run {bench} {
     variable benches
+    if {$bench ni $benches} {
+        quise::fail "no preamplifier bench '$bench' (benches: [join $benches {, }])"
+    }
+    if {$bench ne "cmfb"} {
+        return [run_state $bench fast]
+    }
+    set states {}
+    foreach state {record fast} {
+        dict set states $state [run_state $bench $state]
+    }
+    return [worse_loop $states]
+}
+
+# Pick the state of the next stage that leaves the CMFB loop the least margin
+proc preamp::worse_loop {states} {
+    set worst ""
+    set result {}
+    dict for {state figures} $states {
+        dict for {name value} $figures {
+            dict set result ${name}_$state $value
+        }
+        if {$worst eq "" || [dict get $figures cmfb_margin_deg] < [dict get $states $worst cmfb_margin_deg]} {
+            set worst $state
+        }
+    }
+    if {$worst eq ""} {
+        quise::fail "no state of the next stage was run"
+    }
+    return [dict merge [dict get $states $worst] $result]
+}
+
+proc preamp::run_state {bench state} {
     variable signal_hz
     variable signal_periods
     variable thd_peak_v
     variable offset_v
-    if {$bench ni $benches} {
-        quise::fail "no preamplifier bench '$bench' (benches: [join $benches {, }])"
-    }
     set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
-    set folder [setting SIGNOFF_DIR]
+    set folder [file join [setting SIGNOFF_DIR] $state]
+    file mkdir $folder
+    set celsius [setting SIGNOFF_TEMP]
     set size_file [file join $::root build size eng_preamp.tcl]
     set size [quise::read_settings $size_file size]
 
-    # Fill the fixture with this bench's differential drive
+    # Copy the cells with the resistors at the run's temperature
+    set given [setting SIGNOFF_NETLIST]
+    set netlist [file join $folder cells_at_temperature.spice]
+    quise::write_file $netlist [correct_resistors [quise::read_file $given] $celsius $given]
+
+    # Fill the fixture with this bench's drive and the next stage's state
     set drive [expr {$bench eq "thd" ? "dc 0 sin(0 $thd_peak_v $signal_hz)" : "dc 0 ac 1"}]
     set half_s [expr {(2.0 + $signal_periods) / $signal_hz}]
     set offset [expr {$bench eq "thd" ? "dc 0 pwl(0 0 $half_s 0 [expr {$half_s + 1e-6}] $offset_v)" : "dc 0"}]
@@ -257,8 +300,9 @@ proc preamp::run {bench} {
         set netlist [break_loop $netlist $folder $size]
         set extra_node inject
     }
-    quise::write_file $fixture [fill_deck $template [dict merge $size [fixture_settings [dict create \
-        dm_source $drive off_source $offset dut_extra $extra_node]]] $header $netlist {}]
+    set text [fill_deck $template [dict merge $size [fixture_settings $size [dict create \
+        dm_source $drive off_source $offset dut_extra $extra_node load $state]]] $header $netlist {}]
+    quise::write_file $fixture [correct_resistors $text $celsius $fixture]
 
     # Fill the bench's own deck
     set prints {}
@@ -269,7 +313,7 @@ proc preamp::run {bench} {
         op { set prints [op_prints $size] }
         noise {
             lassign [noise_generators $size] lines values alters
-            dict set extra generators $lines
+            dict set extra generators [correct_resistors $lines $celsius "the noise generators"]
             dict set extra generator_values $values
             dict set extra generator_alters $alters
             set terms [lmap name {M1 M2} {

@@ -9,15 +9,14 @@ vref ref 0 @REF_V@
 vcmref cmref 0 @OUT_CM_V@
 vhpref hpref 0 @HPREF_V@
 
-* Next stage, its coupling capacitors held at hpref as with fast asserted
-cload_p outp hpref @LOAD_PF@p
-cload_n outn hpref @LOAD_PF@p
+* Next stage, its coupling capacitors and high-pass nodes
+@LOAD_LINES@
 
 * Beta multiplier at the pair's current density, in place of the bias block
 * The wide device sits in a well of its own, and a nodeset starts the loop
 * away from its zero-current state.
 xmba pa pa vdd_bench vdd_bench sky130_fd_pr__@MULTIPLIER.DEVICE@ w=@MULTIPLIER.W@ l=@MULTIPLIER.L@
-xmbb nb pa rb rb sky130_fd_pr__@MULTIPLIER.DEVICE@ w=@MULTIPLIER.W@ l=@MULTIPLIER.L@ m=@MULTIPLIER.K@
+xmbb nb pa rb rb sky130_fd_pr__@MULTIPLIER.DEVICE@ w=@MULTIPLIER.W@ l=@MULTIPLIER.L@ m=@MULTIPLIER.K@ mult=@MULTIPLIER.K@
 xrb vdd_bench rb vss sky130_fd_pr__res_@MULTIPLIER.RESISTOR@ l=@MULTIPLIER.R_L@
 xmna pa nb vss vss sky130_fd_pr__@MULTIPLIER.MIRROR_DEVICE@ w=@MULTIPLIER.MIRROR_W@ l=@MULTIPLIER.MIRROR_L@
 xmnb nb nb vss vss sky130_fd_pr__@MULTIPLIER.MIRROR_DEVICE@ w=@MULTIPLIER.MIRROR_W@ l=@MULTIPLIER.MIRROR_L@

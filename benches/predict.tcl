@@ -43,12 +43,18 @@ proc main {block} {
         lappend prints "print $expression"
     }
 
-    # Fill the cell's testbench fixture, where it has one
+    # Fill the cell's testbench fixture, where it has one, with the resistors
+    # at the run's temperature
     set fixtures {eng_preamp preamp_fixture.spice}
     if {[dict exists $fixtures $cell]} {
+        set celsius [setting SIGNOFF_TEMP]
+        set corrected [file join $folder cells_at_temperature.spice]
+        quise::write_file $corrected [correct_resistors [quise::read_file $netlist] $celsius $netlist]
+        set netlist $corrected
         set fixture [file join $folder [dict get $fixtures $cell]]
         set text [quise::read_file [file join $::root benches [dict get $fixtures $cell]]]
-        quise::write_file $fixture [fill_deck $text [dict merge $size [fixture_settings]] $header $netlist {}]
+        set text [fill_deck $text [dict merge $size [fixture_settings $size]] $header $netlist {}]
+        quise::write_file $fixture [correct_resistors $text $celsius $fixture]
         dict set size fixture $fixture
     }
 

@@ -125,3 +125,72 @@ Second review of the plan
      - Both boost sources are disabled while the sampling switch is open, and a settling case
        disconnects the 4 pF, steps the input and reconnects it.
      - Not built yet (step 8). Listed under the ADC driver's pending row.
+
+Review of the preamplifier as built
+-----------------------------------
+
+The preamplifier departs from the plan in four ways: degenerated sinks in moderate inversion, a
+split-tail CMFB pair with a new 0.60 V input ``cmref``, a reference current drawn out of the cell,
+and a stand-in beta multiplier whose pfets run at the pair's current density. One reviewer who had
+no part in the design read these against the plan, the limits and the built netlist, and ran small
+ngspice decks of its own. The reviewer found the four departures sound, with the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - ngspice makes the kit's xhigh_po body a behavioural element, which drops its tc1 and tc2.
+       Every resistor reads the same at -20, 27 and 85 C, against 1.122 and 0.866 of the 27 C
+       value in the kit's model. The branch current at 85 C read about 17 % low, and the high-pass
+       corner of the next stage would read about 15 % low at 85 C.
+     - high
+     - The tool reads tc1, tc2 and tnom of the body from the kit and scales each fitted line. The
+       testbenches scale every xhigh_po length by the same factor at the run's temperature.
+     - Tests tables-body-factor-kit and preamp-correct-simulated; the preamp_current goal at 85 C.
+       The front end's own decks must apply the same scaling (listed in the user guide).
+   * - 14
+     - The CMFB loop was checked only with the 20 pF loads that ``fast`` presents. While recording,
+       each output sees 20 pF in series with 1 pF, and the margin fell to 34 to 40 degrees.
+     - medium
+     - A 16 pF MIM capacitor on each output, RD set for the lighter load, and the loop bench run
+       in both states of the next stage, reporting the worse margin.
+     - The preamp_cmfb_margin goal of 45 degrees at every corner.
+   * - 15
+     - The netlists repeated kit FETs with ``m`` alone, and the kit draws mismatch from ``mult``,
+       so each repeated device carried the mismatch of one finger in schematic simulations. The
+       pair's offset read about 3.4 mV sigma instead of 0.3 mV.
+     - medium
+     - Every repeated FET carries ``mult`` equal to ``m``. Netgen's LVS of the pair passes with it.
+     - Test netlist-mult; the mismatch rows of the preamplifier.
+   * - 16
+     - The output common mode was held only at the corners. A 1 % mismatch between the CMFB tails
+       and the tail moved it by about 8 mV, and 40 samples put it outside 0.60 V +- 30 mV.
+     - low
+     - Bias units of two 6 um fingers of 16 um length, and twice the CMFB gain through the output
+       capacitors. The 3-sigma input offset was also over 1 mV, so the sinks' source resistors
+       were made wide (xhigh_po_5p73).
+     - The preamp_out_cm_low_mc, preamp_out_cm_high_mc and preamp_offset_mc goals.
+   * - 17
+     - The tool's tail headroom is about 0.1 V optimistic, because the tables have the body at the
+       source and the pair's n-well is at ``vdd``.
+     - low
+     - Not changed in the tables. The op bench holds the simulated tail VSD to 0.25 V.
+     - The preamp_tail_vsd goal; test preamp-op-against-tool.
+   * - 18
+     - The new ``cmref`` tap costs the bias block nothing if left unbuffered (it drives only gates),
+       but the bias block must copy the stand-in multiplier, because G1 stays flat only with it.
+     - low
+     - Written as a rule for the bias block.
+     - Not built yet: listed in the user guide under Blocks not built yet.
+   * - 19
+     - The sinks' source resistors carry 2.5 uA, and the kit models no flicker noise for xhigh_po.
+       The reviewer could not settle whether poly flicker noise adds to the load's share.
+     - low
+     - None. The kit gives no data to bound it.
+     - Not covered. Named in the closing note of the preamplifier.

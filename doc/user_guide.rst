@@ -67,8 +67,9 @@ with ``inp``.
      - supply
      - 1.8 V and ground
 
-Every current is a whole number of 0.25 uA units mirrored from the diode M6 (pfet_01v8, 6 um by
-8 um): 20 units in the tail M5 and one in each of the CMFB tails M9A and M9B. Each sink M3 and M4
+Every current is a whole number of 0.25 uA units mirrored from the diode M6 (pfet_01v8, two
+6 um fingers of 16 um length): 20 units in the tail M5 and one in each of the CMFB tails M9A and
+M9B. Each sink M3 and M4
 is ten units of the NMOS diode M12 (nfet_01v8, 6 um by 8 um) with a source resistor, and M12 is
 fed by the CMFB pair. The sinks therefore carry ten times the current of the CMFB side that feeds
 M12, and the loop settles where the CMFB pair is balanced.
@@ -78,18 +79,29 @@ on its own within the 0.6 V below the outputs. Undegenerated, a sink of 8 um len
 5 /V gives about 1.8 uV squared of thermal and 35 uV squared of flicker noise at the input. The
 source resistor RS3 (or RS4) of 80 kohm takes 0.2 V at 27 C, and it divides the FET's drain noise
 by (1 + n gm R)^2, where n gm stands for gm + gmb with the body at ``vss``. The sinks then run in
-moderate inversion rather than strong, and most of their noise is the resistor's own.
+moderate inversion rather than strong, and most of their noise is the resistor's own. Because the
+resistor sets each sink's current, it is drawn wide (xhigh_po_5p73), so that its mismatch adds
+little to the input offset.
 
 The CMFB amplifier is a PMOS pair with a tail on each side, M7 on ``cm`` and M8 on ``cmref``, and
 a resistor RD between the two sources. M8 drives the diode M12, and M13 is its twin on the drain
 of M7. The sink gates are a large capacitance, because the sinks are long, so the loop is made slow
 on purpose: RD lowers the pair's transconductance until the loop crosses unity at the pole of the
-sink gates with the 20 pF loads of the next stage. The CMFB devices carry only common mode, so
-their noise stays out of the differential output.
+sink gates. The common-mode load changes with the next stage. While ``fast`` holds the high-pass
+nodes, each output sees the 20 pF coupling capacitor, and while the channel records it sees that
+capacitor in series with the 1 pF at the node. A 16 pF MIM capacitor from each output to ``vss``
+(CO1, CO2) keeps the lighter load within a factor of 2.3 of the heavier, and RD is set for the
+lighter one. The CMFB devices carry only common mode, so their noise stays out of the differential
+output.
 
-The source resistors of M12 and M13 are of the sinks' own type (xhigh_po_1p41), so the 1:10 ratio
-holds whatever the poly width does. All resistors are xhigh_po, and their third terminal is on
-``vss``.
+All resistors are xhigh_po, and their third terminal is on ``vss``. Note that the ratio of M12's
+source resistor (xhigh_po_1p41, 800 kohm) to the sinks' (xhigh_po_5p73, 80 kohm) moves with the
+width bias of the poly, which the corners of the limits file do not vary. The CMFB loop takes up
+such an error as a shift of the output common mode.
+
+Each repeated FET in the netlists carries ``mult`` equal to ``m``. The kit's FET models draw their
+mismatch from ``mult`` and ignore ``m``, so a device repeated with ``m`` alone would carry the
+mismatch of a single finger in the schematic simulations.
 
 Device tables
 -------------
@@ -151,9 +163,12 @@ fits a line of ohms per um and end resistance to it, refusing a fit that misses 
 
 Note that ngspice turns the kit's resistor body into a behavioural element, because its value
 depends on the voltage across it. That element has no thermal noise and loses the body's
-temperature coefficients (tc1 of -2.47e-3 per K), so the tables and every simulation here see an
-xhigh_po resistor that is flat over temperature within 0.01 %. The noise testbenches add the
-missing noise (see Preamplifier testbenches), but nothing restores the temperature coefficient.
+temperature coefficients, so ngspice shows an xhigh_po resistor that is flat over temperature
+within 0.01 %. The tool therefore scales the body's part of each fitted line (the ohms per um) by
+1 + tc1 (T - tnom) + tc2 (T - tnom)^2, with tc1, tc2 and tnom read from the kit's model of the
+body (tc1 of -2.47e-3 per K at the nominal sheet resistance, tnom of 25 C). The resistor then
+falls to 0.866 of its 27 C value at 85 C and rises to 1.122 at -20 C. The testbenches put the
+same factor back and add the missing noise (see Preamplifier testbenches).
 
 The table build was timed on 2026-12-22 with ``tclsh sweeps/time_tables.tcl``, which builds all
 14 FET tables both ways into ``build/timing/``: as above, and with one ngspice process per length
@@ -237,8 +252,8 @@ the same targets and tables, in this order.
    inversion coefficient of 0.004 the gm/ID of the kit's pfet barely follows 1 / T, so a current
    of n UT ln K / R would not hold G1 in its window. The tool solves the multiplier's current at
    each corner from the tables, where the difference of the two gate voltages equals I R.
-#. The bias unit (M6, M9A, M9B and each unit of M5) is one 6 um finger of 8 um length. The tail's
-   VSD must exceed its saturation voltage by 0.1 V at every corner.
+#. The bias unit (M6, M9A, M9B and each unit of M5) is two 6 um fingers of 16 um length. The
+   tail's VSD must exceed its saturation voltage by 0.1 V at every corner.
 #. The sinks are searched over every table length from 8 um up and over units of one to four
    fingers. The smallest gate area wins whose sinks and R_L together meet the 2.0 uV squared
    share at every corner, and whose VDS keeps 0.1 V beyond the saturation voltage and the 25 mV
@@ -247,8 +262,9 @@ the same targets and tables, in this order.
    divider Cc / (Cc + C_node) of the next stage (20 pF and 1 pF) gives G1 = 20 dB. The
    preamplifier's own gain is therefore 20.4 dB.
 #. The CMFB pair is one finger of 0.5 um length each, in weak inversion, so that its VSG leaves
-   its tails about 0.3 V. RD is set so that the loop crosses unity at the pole of the sink gates,
-   worst over the corners.
+   its tails about 0.3 V. RD is set so that the loop crosses unity at the pole of the sink gates
+   with the lighter of the two loads, worst over the corners. The output capacitors are square MIM
+   plates of the value in ``spec/eng_frontend.tcl``, sized from the kit's capacitance per area.
 
 The sizing stops with a message when a branch current is not a whole number of units, when the
 current of the tail and the CMFB exceeds 7.6 uA (the 5.5 uA branch budget at 85 C) at a corner,
@@ -265,10 +281,10 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
      - Size
      - Current at tt
    * - M5 (tail)
-     - 20 units of 6 um by 8 um
+     - 20 units of 12 um by 16 um
      - 5.0 uA
    * - M6, M9A, M9B (bias diode, CMFB tails)
-     - 6 um by 8 um
+     - 12 um by 16 um
      - 0.25 uA each
    * - M7, M8 (CMFB pair)
      - 6 um by 0.5 um, each in its own n-well on its source
@@ -280,16 +296,19 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
      - 6 um by 8 um
      - 0.25 uA each
    * - RL1, RL2
-     - xhigh_po_1p41, 149.09 um, 220 kohm each
+     - xhigh_po_1p41, 149.83 um, 220 kohm each
      -
    * - RS3, RS4
-     - xhigh_po_1p41, 54.13 um, 80 kohm each
+     - xhigh_po_5p73, 228 um, 80 kohm each
      -
    * - RS12, RS13
-     - xhigh_po_1p41, 541.57 um, 800 kohm each
+     - xhigh_po_1p41, 544.25 um, 800 kohm each
      -
    * - RD
-     - xhigh_po_0p35, 389.65 um, 2.87 Mohm
+     - xhigh_po_0p35, 515.59 um, 3.78 Mohm
+     -
+   * - CO1, CO2
+     - cap_mim_m3_1, 89.3 um by 89.3 um, 16 pF each
      -
 
 .. list-table::
@@ -300,22 +319,22 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
      - input noise (uV squared)
      - of which sinks and R_L
      - tail and CMFB current (uA)
-     - CMFB unity (kHz) and margin
+     - CMFB unity (kHz) and margin, lighter load
    * - tt
      - 20.00
      - 4.73
      - 1.25
      - 5.50
-     - 22.7, 47.6 degrees
+     - 22.1, 48.3 degrees
    * - worst corner
-     - 20.22 (tt_cold, ss_cold)
-     - 5.20 (ss_hot)
-     - 1.34 (hot corners)
-     - 5.82 (ss_hot)
-     - 22.6, 45.0 degrees (tt_hot, ss_hot)
+     - 20.17 (hot corners, ss_cold, ff_cold)
+     - 4.79 (ss_hot)
+     - 1.20 (hot corners)
+     - 6.80 (ss_hot)
+     - 25.5, 45.5 degrees (hot corners)
 
 The tool's margin treats the whole gate capacitance of the sinks as the load of the pole, though
-their degenerated sources bootstrap most of their Cgs. The loop testbench shows about 73 degrees.
+their degenerated sources bootstrap most of their Cgs. The loop testbench shows about 75 degrees.
 
 Predictions
 -----------
@@ -403,12 +422,20 @@ Preamplifier testbenches
 ``name = value``. Each deck in ``benches/preamp_BENCH.spice`` includes the fixture
 ``benches/preamp_fixture.spice``, which the bench fills from the size report.
 
-The fixture loads each output with 20 pF to a 1.25 V source, as the coupling capacitors of the next
-stage load it while ``fast`` holds the high-pass nodes at ``hpref``. The inputs sit at ``ref``
+The fixture loads each output as the next stage will. With ``fast`` asserted, which every bench
+uses, the 20 pF coupling capacitor sits on a 1.25 V source for ``hpref``. While recording, which
+the cmfb bench runs as well, the capacitor sits on a high-pass node with 1 pF to ground and the
+pseudo-resistor of the highest cut-off setting (58 Mohm) to ``hpref``. The inputs sit at ``ref``
 (0.45 V) with a differential drive, a common-mode drive and an offset source. ``cmref`` is an ideal
-0.60 V source. The bias current comes from a beta multiplier of kit devices, sized by the tool
-as in the sizing above, which stands in for the bias block and has a supply of its own, so that
-the cell's supply current is read apart.
+0.60 V source. The bias current comes from a beta multiplier of kit devices, sized by the tool as
+in the sizing above, which stands in for the bias block and has a supply of its own, so that the
+cell's supply current is read apart.
+
+Before a deck runs, the bench copies the cells and the fixture and scales the length of every
+xhigh_po instance by its body's temperature factor at the run's temperature (``SIGNOFF_TEMP``),
+relative to the kit's tnom. This puts back the temperature coefficient that ngspice drops. The
+model's 0.06 um length offset is scaled with the rest, which moves each resistor here by less than
+0.01 %.
 
 .. list-table::
    :header-rows: 1
@@ -417,10 +444,11 @@ the cell's supply current is read apart.
      - Analysis
      - Figures
    * - op
-     - operating point
-     - ``supply_ua``, ``branch_ua`` (tail and CMFB), ``out_cm_v``, ``offset_mv``, ``tail_vsd_v``,
-       ``tail_headroom_v``, ``sink_vds_v`` and ``sink_headroom_v`` (worse sink, VDS less VDSAT
-       and the 25 mV swing), ``cmfb_tail_vsd_v``
+     - operating point, and ac at 1 kHz
+     - ``supply_ua``, ``branch_ua`` (tail and CMFB), ``out_cm_v``, ``offset_mv`` at the output and
+       ``input_offset_mv`` referred through the gain, ``tail_vsd_v``, ``tail_headroom_v``,
+       ``sink_vds_v`` and ``sink_headroom_v`` (worse sink, VDS less VDSAT and the 25 mV swing),
+       ``cmfb_tail_vsd_v``
    * - ac
      - ac, differential then common-mode drive
      - ``gain_db`` at 1 kHz at the outputs, ``g1_db`` with the Cc divider, ``cmrr_db`` at 1 kHz,
@@ -433,8 +461,9 @@ the cell's supply current is read apart.
      - transient of 12 ms with a 1 us step
      - ``thd_pct`` at 5 mV peak and 1 kHz, ``thd_offset_pct`` with a 3 mV electrode offset
    * - cmfb
-     - ac with the CMFB loop broken at the gate of M7
-     - ``cmfb_unity_hz``, ``cmfb_margin_deg``, ``cmfb_gain_db`` at 10 Hz
+     - ac with the CMFB loop broken at the gate of M7, recording and with ``fast``
+     - ``cmfb_unity_hz``, ``cmfb_margin_deg``, ``cmfb_gain_db`` at 10 Hz of the state with the
+       smaller margin, and each state's own with ``_record`` or ``_fast`` added
 
 The noise bench integrates the input-referred spectrum itself, because ngspice's own integral turns
 to nan for a source that the symmetry keeps out of the differential output. It also puts back the
@@ -473,11 +502,64 @@ Sign-off
 --------
 
 ``signoff run signoff/eng_frontend.toml`` runs DRC, LVS and extraction of the pair, the
-``predict`` bench at every corner, and three planted faults. The layout check must catch
-``missing_guard_ring`` and ``missing_dummy``. ``swapped_np_tables`` makes the tool read the nfet
-table for pfet devices and the reverse, which must fail ``gm_error_pct`` (in the run above its gm
-errors ran from 12.3 % to 48.5 %). The other specification rows of the front end have no benches
-yet, so they stand in ``signoff/pending`` and the run ends ``SIGNOFF OPEN``.
+``predict`` bench at every corner on the extracted pair, and three planted faults. The layout check
+must catch ``missing_guard_ring`` and ``missing_dummy``. ``swapped_np_tables`` makes the tool read
+the nfet table for pfet devices and the reverse, which must fail ``gm_error_pct`` (in the run
+above its gm errors ran from 12.3 % to 48.5 %).
+
+The preamplifier has no layout yet, so it is listed as a cell with ``layout = ""`` and its
+figures are judged on its schematic. Its budgets stand as stretch rows of
+``signoff/eng_frontend.toml`` with ``cell = "eng_preamp"``, which sign-off measures on the
+schematic at every corner, or over 40 fixed-seed mismatch samples at tt. Each is held by a goal on
+the row's figure, so a miss fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+   * - preamp_g1_low, preamp_g1_high, and both over mismatch
+     - ``preamp_ac.g1_db``
+     - 19.2 to 20.8 dB
+   * - preamp_cmrr, and over mismatch
+     - ``preamp_ac.cmrr_db``
+     - at least 80 dB
+   * - preamp_noise
+     - ``preamp_noise.noise_uv2``
+     - at most 12.2 uV squared (the pair's 10.2 and the load's 2.0)
+   * - preamp_load_noise
+     - ``preamp_noise.load_noise_uv2``
+     - at most 2.0 uV squared
+   * - preamp_current
+     - ``preamp_op.branch_ua``
+     - at most 7.6 uA (the 5.5 uA branch at 85 C)
+   * - preamp_out_cm_low, preamp_out_cm_high, and both over mismatch
+     - ``preamp_op.out_cm_v``
+     - 0.57 to 0.63 V
+   * - preamp_offset_mc
+     - ``preamp_op.input_offset_mv``
+     - 3 sigma at most 1 mV
+   * - preamp_tail_vsd
+     - ``preamp_op.tail_vsd_v``
+     - at least 0.25 V
+   * - preamp_sink_headroom
+     - ``preamp_op.sink_headroom_v``
+     - at least 0.1 V
+   * - preamp_cmfb_margin
+     - ``preamp_cmfb.cmfb_margin_deg``
+     - at least 45 degrees
+   * - preamp_gm_error, preamp_noise_error
+     - ``predict_preamp.gm_error_pct``, ``noise_error_pct``
+     - at most 10 % and 25 %
+
+The distortion rows (``preamp_thd.thd_pct`` and ``thd_offset_pct``) are printed without a goal,
+because the plan gives the preamplifier no share of the THD limit. The figures of the run are in
+``doc/preamp_report.rst``. The other specification rows of the front end have no benches yet, so
+they stand in ``signoff/pending`` and the run ends ``SIGNOFF OPEN``.
+
+The committed symbols in ``xschem/`` must equal the ones that ``make symbols`` writes into
+``build/xschem/``, which the ``rebuilt`` check compares.
 
 Blocks not built yet
 --------------------
@@ -494,3 +576,16 @@ Each stands in ``signoff/pending`` until then.
 * Both boost sources of the ADC driver must be disabled while the ADC's sampling switch is open,
   so that they cannot hunt against each other on the wiring capacitance alone. A settling case
   disconnects the 4 pF load, steps the input and reconnects it.
+
+The preamplifier adds these rules for the blocks around it.
+
+* The bias block must copy the testbenches' stand-in multiplier: pfet_01v8 of 1 um length at the
+  pair's current density (78 um and 8 times 78 um) with 256 um of xhigh_po_1p41, because G1 stays
+  within its window over temperature only with that multiplier. It must also give ``cmref``
+  (0.60 V) as a fourth tap of its divider, which can stay unbuffered because it drives only gates,
+  and it must sink 0.25 uA out of the preamplifier's ``bias`` pin. That current is already counted
+  in the preamplifier's supply.
+* Every deck of the front end must scale its xhigh_po lengths for the body's temperature
+  coefficients, as the preamplifier's testbenches do, and must add the thermal noise of the kit
+  resistors. Otherwise ngspice reads the supply current about 17 % low and the high-pass corner
+  about 15 % low at 85 C, and leaves the resistors' noise out.

@@ -33,9 +33,9 @@ proc quise::netlist::pair_text {size source} {
     set geometry "w=[quise::netlist::number $finger_w] l=[quise::netlist::number $l]"
     set lines [list "* $block, written by quise netlist $block from $source" \
         ".subckt $block $ports" \
-        "XM1 dp inp tail vdd $device $geometry m=$fingers" \
-        "XM2 dn inn tail vdd $device $geometry m=$fingers" \
-        "XMD vdd vdd vdd vdd $device $geometry m=$dummy_fingers" \
+        "XM1 dp inp tail vdd $device $geometry [quise::netlist::multiple $fingers]" \
+        "XM2 dn inn tail vdd $device $geometry [quise::netlist::multiple $fingers]" \
+        "XMD vdd vdd vdd vdd $device $geometry [quise::netlist::multiple $dummy_fingers]" \
         ".ends $block"]
     return "[join $lines \n]\n"
 }
@@ -45,7 +45,7 @@ proc quise::netlist::pair_text {size source} {
 # The pair comes first, from its own size report, so that the file stands
 # alone in a testbench.
 proc quise::netlist::preamp_text {size source pair pair_source} {
-    quise::netlist::require $size {block ports instances cell_devices resistors} $source
+    quise::netlist::require $size {block ports instances cell_devices resistors capacitors} $source
     foreach key {w l} pair_key {w_total l} {
         if {![dict exists $pair $pair_key] || ![dict exists $size M1.$key]
                 || abs([dict get $pair $pair_key] - [dict get $size M1.$key]) > 1e-6} {
@@ -72,7 +72,7 @@ proc quise::netlist::preamp_text {size source pair pair_source} {
         set line "X$name [dict get $size $name.nets] sky130_fd_pr__[dict get $size $name.type]\
             w=[quise::netlist::number $width] l=[quise::netlist::number [dict get $size $name.l]]"
         if {$units > 1} {
-            append line " m=$units"
+            append line " [quise::netlist::multiple $units]"
         }
         lappend lines $line
     }
@@ -81,8 +81,21 @@ proc quise::netlist::preamp_text {size source pair pair_source} {
         lappend lines "X$name [dict get $size $name.nets] sky130_fd_pr__res_[dict get $size $name.model]\
             l=[quise::netlist::number [dict get $size $name.l]]"
     }
+    foreach name [dict get $size capacitors] {
+        quise::netlist::require $size [list $name.model $name.nets $name.w $name.l] $source
+        lappend lines "X$name [dict get $size $name.nets] sky130_fd_pr__[dict get $size $name.model]\
+            w=[quise::netlist::number [dict get $size $name.w]] l=[quise::netlist::number [dict get $size $name.l]]"
+    }
     lappend lines ".ends $block"
     return "[join $lines \n]\n"
+}
+
+# Repeat a kit device
+#
+# The kit's FET models take their mismatch from mult and ignore m, so a device
+# repeated with m alone would carry the mismatch of one finger.
+proc quise::netlist::multiple {count} {
+    return "m=$count mult=$count"
 }
 
 proc quise::netlist::number {value} {

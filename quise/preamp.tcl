@@ -101,6 +101,20 @@ proc quise::size::load_noise {sink resistance r_load gm_input celsius low high} 
     return [list $sink_v2 $load_v2]
 }
 
+# Read the MIM capacitance per um^2 and its edge shrink from the kit
+proc quise::size::mim_constants {} {
+    set path [file join [quise::kit_root] libs.tech combined continuous parameters_cap_nom.spice]
+    set text [quise::read_file $path]
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+        # The value opens a braced expression, matched as \x7b
+        if {![regexp -line [format {^\.param\s+%s\s*=\s*\x7b(%s)\+} $name $number] $text -> value($name)]} {
+            quise::fail "$path has no nominal value of $name"
+        }
+    }
+    return [list [expr {$value(sw_cap_mim_ca)}] [expr {$value(sw_cap_mim_dw) * 1e6}]]
+}
+
 # Add the output conductances of the pair and a degenerated sink
 proc quise::size::output_conductance {pair_point sink_point} {
     return [expr {[dict get $pair_point gds_s] + [dict get $sink_point gds_s] / [dict get $sink_point degeneration]}]
@@ -129,11 +143,13 @@ proc quise::size::add_device {name type nets l w id vds {extra {}}} {
 # divider of the next stage, and the CMFB pair is degenerated so that its
 # loop crosses unity below the pole of the sink gates.
 proc quise::size::eng_preamp {spec source} {
-    foreach key {pair.device bias.mirror_device bias.device sink.device cmfb.device bias.resistor sink.resistor load.resistor cmfb.resistor} {
+    foreach key {pair.device bias.mirror_device bias.device sink.device cmfb.device bias.resistor sink.resistor
+            load.resistor cmfb.resistor cmfb.diode_resistor} {
         set [string map {. _} $key] [spec_value $spec $key $source]
     }
     foreach key {preamp.g1_db preamp.g1_window_db preamp.ref_v preamp.out_cm_v preamp.swing_v
-            preamp.noise_uv2 preamp.current_ua preamp.hot_current_ua next.cc_pf next.node_pf next.hpref_v
+            preamp.noise_uv2 preamp.current_ua preamp.hot_current_ua preamp.out_cap_pf next.cc_pf next.node_pf
+            next.hpref_v next.hp_hz
             bias.unit_ua bias.l_um bias.fingers bias.k bias.mirror_l_um bias.mirror_fingers tail.margin_v
             sink.l_min_um sink.vrs_v sink.max_unit_fingers sink.margin_v
             cmfb.side_ua cmfb.l_um cmfb.fingers cmfb.unity_ratio
@@ -342,18 +358,18 @@ proc quise::size::eng_preamp {spec source} {
     set side_id [expr {$cmfb_side_ua * 1e-6}]
     set cmfb_nominal [quise::predict::table $cmfb_device $nominal]
     set cmfb_w [expr {$cmfb_fingers * [finger_width $cmfb_nominal]}]
-    # The diodes' resistors are of the sinks' type, so that the mirror ratio
-    # holds whatever the poly width does
-    set diode_length [round_up [quise::tables::resistor_length [quise::predict::resistor $sink_resistor $nominal] \
+    set diode_length [round_up [quise::tables::resistor_length [quise::predict::resistor $cmfb_diode_resistor $nominal] \
         [expr {$r_source * $sink_ratio}]] 0.01]
-    set load_pf [expr {2.0 * ($next_cc_pf + $next_node_pf)}]
+    # The common mode is loaded least while the next stage records, when each
+    # output sees its own capacitor and Cc in series with the node
+    set load_pf [expr {2.0 * ($preamp_out_cap_pf + $next_cc_pf * $next_node_pf / ($next_cc_pf + $next_node_pf))}]
     set cmfb_points {}
     set r_degeneration 0.0
     foreach corner $corners {
         set scale [dict get $scales $corner]
         set celsius [quise::tables::corner_setting $corner temperature]
         set sink [dict get $sink_points $corner]
-        set r_diode [quise::tables::resistance [quise::predict::resistor $sink_resistor $corner] $diode_length]
+        set r_diode [quise::tables::resistance [quise::predict::resistor $cmfb_diode_resistor $corner] $diode_length]
         set current [expr {$side_id * $scale}]
         set table [quise::predict::table $sink_device $corner]
         set gate_v [expr {$current * $r_diode + [dict get $sink vgs_v]}]
@@ -395,7 +411,8 @@ proc quise::size::eng_preamp {spec source} {
         instances {XPAIR} XPAIR.cell eng_pair XPAIR.nets {inp inn outn outp tail vdd vss} \
         band_low_hz $low band_high_hz $high input_devices {M1 M2} corner $nominal \
         g1_target_db $preamp_g1_db ref_v $preamp_ref_v out_cm_v $preamp_out_cm_v swing_v $preamp_swing_v \
-        load_pf $next_cc_pf node_pf $next_node_pf hpref_v $next_hpref_v]
+        load_pf $next_cc_pf node_pf $next_node_pf hpref_v $next_hpref_v \
+        pseudo_resistor_ohm [format %.4g [expr {1.0 / (2.0 * acos(-1) * $next_hp_hz * ($next_cc_pf + $next_node_pf) * 1e-12)}]]]
     set devices {}
     set pair_point [dict get $pair_points $nominal]
     set tail_point [dict get $tail_points $nominal]
@@ -433,8 +450,8 @@ proc quise::size::eng_preamp {spec source} {
             RL2 $load_resistor {cm outp vss} $load_length \
             RS3 $sink_resistor {s3 vss vss} $source_length \
             RS4 $sink_resistor {s4 vss vss} $source_length \
-            RS12 $sink_resistor {s12 vss vss} $diode_length \
-            RS13 $sink_resistor {s13 vss vss} $diode_length \
+            RS12 $cmfb_diode_resistor {s12 vss vss} $diode_length \
+            RS13 $cmfb_diode_resistor {s13 vss vss} $diode_length \
             RD $cmfb_resistor {sa sb vss} $degeneration_length] {
         lappend resistors $name
         dict set result $name.model $model
@@ -444,6 +461,20 @@ proc quise::size::eng_preamp {spec source} {
             [quise::predict::resistor $model $nominal] [dict get $result $name.l]]]
     }
     dict set result resistors $resistors
+
+    # Size the output capacitors as square MIM plates
+    lassign [mim_constants] density shrink
+    set side [round_up [expr {sqrt($preamp_out_cap_pf * 1e-12 / $density) - $shrink}] 0.01]
+    set capacitors {}
+    foreach {name nets} {CO1 {outn vss} CO2 {outp vss}} {
+        lappend capacitors $name
+        dict set result $name.model cap_mim_m3_1
+        dict set result $name.nets $nets
+        dict set result $name.w [format %.6g $side]
+        dict set result $name.l [format %.6g $side]
+        dict set result $name.pf [format %.4g [expr {$density * ($side + $shrink) ** 2 * 1e12}]]
+    }
+    dict set result capacitors $capacitors
 
     # Describe the multiplier that the testbenches stand in for the bias with
     set mirror_table [quise::predict::table $bias_mirror_device $nominal]

@@ -474,11 +474,10 @@ proc quise::predict::flatten {path circuits cell prefix mapping} {
                 quise::fail "$path: FET $name has no $key"
             }
         }
+        # Only m repeats a kit FET; mult sets the spread of its mismatch
         set count 1.0
-        foreach key {m mult} {
-            if {[dict exists $parameters $key]} {
-                set count [expr {$count * [spice_number [dict get $parameters $key]]}]
-            }
+        if {[dict exists $parameters m]} {
+            set count [spice_number [dict get $parameters m]]
         }
         lappend result [dict create \
             name [expr {$prefix eq "" ? $name : "$prefix.$name"}] \

@@ -33,8 +33,9 @@ namespace eval quise::tables {
 
     # Resistors, their sweep and the range of their lines
     variable resistors {
-        xhigh_po_1p41 {model sky130_fd_pr__res_xhigh_po_1p41 w_um 1.41}
-        xhigh_po_0p35 {model sky130_fd_pr__res_xhigh_po_0p35 w_um 0.35}
+        xhigh_po_1p41 {model sky130_fd_pr__res_xhigh_po_1p41 w_um 1.41 body sky130_fd_pr__res_xhigh_po}
+        xhigh_po_0p35 {model sky130_fd_pr__res_xhigh_po_0p35 w_um 0.35 body sky130_fd_pr__res_xhigh_po}
+        xhigh_po_5p73 {model sky130_fd_pr__res_xhigh_po_5p73 w_um 5.73 body sky130_fd_pr__res_xhigh_po}
     }
     variable resistor_columns {l_um r_ohm}
     variable resistor_lengths {2 5 20 100 500 2000}
@@ -1045,9 +1046,56 @@ proc quise::tables::load_resistor {resistor corner {folder ""}} {
         quise::fail [format "%s: the line %.6g ohm/um * l + %.6g ohm misses l_um %s by %.3f %%, over the %g %% limit" \
             $path $slope $intercept $worst_l [expr {100 * $worst}] [expr {100 * $resistor_fit_limit}]]
     }
+
+    # Put back the body's temperature coefficients, which ngspice drops
+    set factor [body_factor $resistor $temperature]
     return [dict create name $resistor model $model w_um $width corner $corner process $process \
-        temperature_c $temperature ohm_per_um $slope end_ohm $intercept rows $points \
-        path $path worst_miss $worst]
+        temperature_c $temperature ohm_per_um [expr {$slope * $factor}] end_ohm $intercept rows $points \
+        path $path worst_miss $worst simulated_ohm_per_um $slope body_factor $factor]
+}
+
+# Read the temperature coefficients of a poly resistor's body from the kit
+#
+# The body's value depends on the voltage across it, so ngspice makes it a
+# behavioural element, which keeps the model's value at tnom and ignores its
+# tc1 and tc2 (the kit writes tc1 with the sheet resistance in it).
+proc quise::tables::body_coefficients {resistor {folder ""}} {
+    variable body_cache
+    set body [resistor_setting $resistor body]
+    if {$folder eq ""} {
+        set folder [file join [quise::kit_root] libs.tech combined continuous]
+    }
+    if {[info exists body_cache] && [dict exists $body_cache $folder $body]} {
+        return [dict get $body_cache $folder $body]
+    }
+    set models [file join $folder models_resistors.spice]
+    set text [quise::read_file $models]
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp [format {\.subckt\s+%s\s(.*?)\.ends\s+%s} $body $body] $text -> block]} {
+        quise::fail "$models has no subcircuit $body"
+    }
+    # The braces of the kit's expression are matched as \x7b and \x7d
+    set pattern [format {\.model\s+resbody\s+r\s+tc1\s*=\s*\x7b(%s)-(%s)\*(\w+)\x7d\s+tc2\s*=\s*(%s)\s+tnom\s*=\s*(%s)} \
+        $number $number $number $number]
+    if {![regexp $pattern $block -> tc1 slope parameter tc2 tnom]} {
+        quise::fail "$models: the body model of $body is not in the form\
+            '.model resbody r tc1 = (A-B*PARAMETER) tc2 = C tnom = D'"
+    }
+    set parameters [file join $folder parameters_res_nom.spice]
+    if {![regexp -line [format {^\.param\s+%s\s*=\s*\x7b(%s)\+} $parameter $number] \
+            [quise::read_file $parameters] -> sheet]} {
+        quise::fail "$parameters has no nominal value of $parameter"
+    }
+    set result [dict create tc1 [expr {$tc1 - $slope * $sheet}] tc2 [expr {double($tc2)}] tnom [expr {double($tnom)}]]
+    dict set body_cache $folder $body $result
+    return $result
+}
+
+# Scale a body resistance from tnom to a temperature
+proc quise::tables::body_factor {resistor celsius} {
+    set coefficients [body_coefficients $resistor]
+    set delta [expr {$celsius - [dict get $coefficients tnom]}]
+    return [expr {1.0 + [dict get $coefficients tc1] * $delta + [dict get $coefficients tc2] * $delta ** 2}]
 }
 
 # Fit r = slope * l + intercept by least squares over points of l and r

@@ -32,9 +32,11 @@ set spec(preamp.swing_v) 0.025
 set spec(preamp.noise_uv2) 2.0
 set spec(preamp.current_ua) 5.5
 set spec(preamp.hot_current_ua) 7.6
+set spec(preamp.out_cap_pf) 16
 set spec(next.cc_pf) 20
 set spec(next.node_pf) 1.0
 set spec(next.hpref_v) 1.25
+set spec(next.hp_hz) 130
 
 # Bias mirrors
 # Each unit carries the reference current. The currents follow a beta
@@ -42,8 +44,8 @@ set spec(next.hpref_v) 1.25
 # drawn from fingers of the tables' width.
 set spec(bias.device) pfet_01v8
 set spec(bias.unit_ua) 0.25
-set spec(bias.l_um) 8
-set spec(bias.fingers) 1
+set spec(bias.l_um) 16
+set spec(bias.fingers) 2
 set spec(bias.resistor) xhigh_po_1p41
 set spec(bias.k) 8
 set spec(bias.mirror_device) nfet_01v8
@@ -53,17 +55,19 @@ set spec(tail.margin_v) 0.1
 
 # Current sinks
 # A source resistor takes part of the 0.6 V headroom and degenerates the
-# sink, because the kit's nfet_01v8 is too noisy to meet the share alone.
+# sink, because the kit's nfet_01v8 is too noisy to meet the share alone. The
+# resistor sets the sink's current, so it is wide to hold the offset down.
 set spec(sink.device) nfet_01v8
 set spec(sink.l_min_um) 8
 set spec(sink.vrs_v) 0.2
 set spec(sink.max_unit_fingers) 4
 set spec(sink.margin_v) 0.1
-set spec(sink.resistor) xhigh_po_1p41
+set spec(sink.resistor) xhigh_po_5p73
 set spec(load.resistor) xhigh_po_1p41
 
 # Common-mode feedback
-# The loop crosses unity at the pole of the sink gates with the 20 pF loads.
+# The loop crosses unity at the pole of the sink gates with the least load,
+# the output capacitors and the next stage's Cc in series with its node.
 # The tool takes the whole gate capacitance for that pole, though the sinks'
 # degenerated sources bootstrap most of it, so the loop bench shows more
 # margin than the tool's 45 degrees.
@@ -73,3 +77,4 @@ set spec(cmfb.l_um) 0.5
 set spec(cmfb.fingers) 1
 set spec(cmfb.unity_ratio) 1.0
 set spec(cmfb.resistor) xhigh_po_0p35
+set spec(cmfb.diode_resistor) xhigh_po_1p41

@@ -39,4 +39,28 @@ test netlist-missing-size {a missing size file fails} -body {
     quise::netlist::write eng_pair [file join $cases no_such_size.tcl]
 } -returnCodes error -match glob -result {quise: *no_such_size.tcl is missing}
 
+
+test netlist-mult {every repeated kit FET carries mult equal to m, so its mismatch is that of its fingers} -body {
+    puts "netlist: m and mult of every repeated device of the pair and the preamplifier"
+    set size [quise::read_settings [file join $cases eng_pair_size.tcl] size]
+    set text [quise::netlist::pair_text $size eng_pair_size.tcl]
+    set preamp [file join $root build netlist eng_preamp.spice]
+    if {[file isfile $preamp]} {
+        append text [quise::read_file $preamp]
+    }
+    set checked 0
+    set bad {}
+    foreach line [split $text \n] {
+        if {![regexp {sky130_fd_pr__[np]fet_01v8} $line]} continue
+        set m [expr {[regexp {\mm=(\S+)} $line -> value] ? $value : 1}]
+        set mult [expr {[regexp {\mmult=(\S+)} $line -> value] ? $value : 1}]
+        incr checked
+        if {$m != $mult} {
+            lappend bad $line
+        }
+    }
+    puts "  $checked FET lines checked"
+    list [expr {$checked >= 3}] $bad
+} -result {1 {}}
+
 cleanupTests

@@ -186,7 +186,7 @@ proc op_values {m3_vdsat m4_vdsat} {
             [preamp::probe $size M3 id] 2.5e-6 [preamp::probe $size M4 id] 2.5e-6 \
             [preamp::probe $size M5 vdsat] -0.1 [preamp::probe $size M3 vdsat] $m3_vdsat [preamp::probe $size M4 vdsat] $m4_vdsat \
             v(outp) 0.61 v(outn) 0.59 v(vdd) 1.8 v(xdut.tail) 1.4 v(xdut.s3) 0.2 v(xdut.s4) 0.21 \
-            v(xdut.sa) 1.5 v(xdut.sb) 1.52 v(xdut.gate) 0.8] {
+            v(xdut.sa) 1.5 v(xdut.sb) 1.52 v(xdut.gate) 0.8 adm 10.0] {
         dict set values [string tolower $name] $value
     }
     return $values
@@ -195,10 +195,14 @@ proc op_values {m3_vdsat m4_vdsat} {
 test preamp-op-figures {the operating point gives the branch current, common mode and headroom} -body {
     puts "preamp: op figures from made-up prints"
     set figures [preamp::op_figures [size_with {}] [op_values 0.07 0.06] op.log]
-    lmap key {supply_ua branch_ua out_cm_v offset_mv tail_vsd_v tail_headroom_v cmfb_tail_vsd_v} {
+    lmap key {supply_ua branch_ua out_cm_v offset_mv input_offset_mv tail_vsd_v tail_headroom_v cmfb_tail_vsd_v} {
         format %.4g [dict get $figures $key]
     }
-} -result {5.5 5.5 0.6 20 0.4 0.3 0.28}
+} -result {5.5 5.5 0.6 20 2 0.4 0.3 0.28}
+
+test preamp-op-no-gain {an operating point whose gain reads zero fails} -body {
+    preamp::op_figures [size_with {}] [dict replace [op_values 0.07 0.06] adm 0] op.log
+} -returnCodes error -result {quise: op.log: differential gain 0 is not positive, so the offset cannot be referred to the input}
 
 test preamp-op-sink-worse-first {the sink headroom is the worse sink's when M3 is worse} -body {
     set figures [preamp::op_figures [size_with {}] [op_values 0.09 0.06] op.log]
@@ -282,6 +286,63 @@ test preamp-thd-missing {a bench folder without the waveform fails} -body {
     removeDirectory preamp_thd_empty
 } -returnCodes error -match glob -result {quise: *thd.dat*}
 
+test preamp-worse-loop-first {the record state is reported when its margin is the smaller} -body {
+    set figures [preamp::worse_loop {record {cmfb_margin_deg 60 cmfb_unity_hz 2e4} fast {cmfb_margin_deg 80 cmfb_unity_hz 7e3}}]
+    lmap key {cmfb_margin_deg cmfb_unity_hz cmfb_margin_deg_record cmfb_margin_deg_fast} {dict get $figures $key}
+} -result {60 2e4 60 80}
+
+test preamp-worse-loop-second {the fast state is reported when its margin is the smaller} -body {
+    set figures [preamp::worse_loop {record {cmfb_margin_deg 80 cmfb_unity_hz 2e4} fast {cmfb_margin_deg 60 cmfb_unity_hz 7e3}}]
+    lmap key {cmfb_margin_deg cmfb_unity_hz} {dict get $figures $key}
+} -result {60 7e3}
+
+test preamp-worse-loop-none {no state at all fails} -body {
+    preamp::worse_loop {}
+} -returnCodes error -result {quise: no state of the next stage was run}
+
+test preamp-next-stage-record {while recording, each output sees Cc, its node and the pseudo-resistor} -body {
+    set lines [next_stage [size_with {}] record]
+    list [regexp -line {^cload_p outp hp_p 20p$} $lines] [regexp -line {^cnode_n hp_n 0 1.0p$} $lines] \
+        [regexp -line {^rpseudo_p hp_p hpref 5.83e\+07$} $lines]
+} -result {1 1 1}
+
+test preamp-next-stage-unknown {an unknown state of the next stage fails} -body {
+    next_stage [size_with {}] blank
+} -returnCodes error -result {quise: the next stage has no state 'blank' (states: fast, record)}
+
+test preamp-correct-length {a kit resistor's length is scaled by its body factor at the run's temperature} -body {
+    set text "XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41 l=100\nXM1 d g s b sky130_fd_pr__nfet_01v8 w=6 l=8"
+    set lines [split [correct_resistors $text 85 case] \n]
+    regexp {l=(\S+)} [lindex $lines 0] -> length
+    puts "  l=100 at 85 C becomes l=$length"
+    list [near $length [expr {100 * [quise::tables::body_factor xhigh_po_1p41 85]}] 1e-5] [lindex $lines 1]
+} -result {1 {XM1 d g s b sky130_fd_pr__nfet_01v8 w=6 l=8}}
+
+test preamp-correct-no-length {a kit resistor line without a length fails} -body {
+    correct_resistors "XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41" 85 case
+} -returnCodes error -result {quise: case:1: resistor line has no length on it: XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41}
+
+test preamp-correct-simulated {a corrected kit resistor reads 0.866 of its 27 C value at 85 C in ngspice} -body {
+    set folder [makeDirectory preamp_resistor]
+    set kit [file join [quise::kit_root] libs.tech combined sky130.lib.spice]
+    set values {}
+    foreach celsius {27 85} {
+        set line [correct_resistors "xr a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=100" $celsius case]
+        set deck [file join $folder r$celsius.spice]
+        quise::write_file $deck "resistor at $celsius C\n.lib $kit tt\n.temp $celsius\n$line\nva a 0 0.1\n.control\nset num_threads=1\nop\nprint -0.1/i(va)\n.endc\n.end\n"
+        set output [exec [quise::need_tool ngspice] -b $deck 2>@1]
+        if {![regexp {=\s*([-+0-9.eE]+)} [lindex [regexp -all -inline -line {^-0.1/i\(va\).*$} $output] end] -> ohms]} {
+            error "ngspice printed no resistance at $celsius C"
+        }
+        lappend values $ohms
+    }
+    set ratio [expr {[lindex $values 1] / [lindex $values 0]}]
+    puts [format "  %.6g ohm at 27 C, %.6g ohm at 85 C, ratio %.4f" {*}$values $ratio]
+    near $ratio 0.866 0.01
+} -cleanup {
+    removeDirectory preamp_resistor
+} -result 1
+
 test preamp-fill-unfilled {a testbench with a placeholder left over fails} -body {
     fill_deck "x @NO_SUCH_KEY@" {} header netlist {}
 } -returnCodes error -result {quise: testbench has an unfilled placeholder @NO_SUCH_KEY@}
@@ -328,9 +389,10 @@ proc run_at_tt {bench} {
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) [file join $::root build netlist eng_preamp.spice]
     set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_TEMP) 27
     puts "preamp: $bench testbench at tt on build/netlist/eng_preamp.spice"
     set figures [preamp::run $bench]
-    unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR)
+    unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR) ::env(SIGNOFF_TEMP)
     removeDirectory preamp_${bench}_run
     return $figures
 }

@@ -226,6 +226,16 @@ test predict-vds-outside {a drain voltage outside the table fails} -body {
     quise::predict::lookup [quise::tables::load pfet_01v8 tt] 1 1.4 2.5e-06 768
 } -returnCodes error -match glob -result {quise: VDS 1.4 V is outside the drain voltages of * (0.1 to 1.3 V)}
 
+test predict-mult-count {a FET repeated with m and mult counts m times, not m times mult} -body {
+    set folder [makeDirectory predict_mult]
+    set netlist [file join $folder mult.spice]
+    quise::write_file $netlist ".subckt cell d g s b\nX1 d g s b sky130_fd_pr__pfet_01v8 w=6 l=8 m=20 mult=20\n.ends cell\n"
+    puts "predict: one FET line with m=20 mult=20"
+    dict get [lindex [quise::predict::fets $netlist cell] 0] count
+} -cleanup {
+    removeDirectory predict_mult
+} -result 20.0
+
 # Corners and rows of a limits file
 test predict-corners {every corner of the limits files is read in order} -body {
     dict keys [quise::corners::all]

@@ -15,6 +15,14 @@ if {$tables_alone && "-verbose" ni $::argv} {
     configure -verbose {start pass body error}
 }
 
+# Load the hand-line case with its slope as written, before the body's
+# temperature coefficients scale it
+proc tables_hand_line {} {
+    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    dict set table ohm_per_um [dict get $table simulated_ohm_per_um]
+    return $table
+}
+
 proc tables_case {name} {
     return [file join $::tables_here cases $name]
 }
@@ -460,14 +468,17 @@ test tables-res-fit-1 {a three-point table fits its hand line} -body {
         [dict get $table ohm_per_um] [dict get $table end_ohm] [expr {100 * [dict get $table worst_miss]}]]
 
     # Expected: the misses are orthogonal to 1 and l, so the fit is the hand line
-    list [tables_close ohm_per_um 1500 [dict get $table ohm_per_um] 1e-12] \
+    # The body's temperature coefficients scale the slope that ngspice gives
+    list [tables_close simulated_ohm_per_um 1500 [dict get $table simulated_ohm_per_um] 1e-12] \
+        [tables_close ohm_per_um [expr {1500 * [quise::tables::body_factor xhigh_po_1p41 27]}] \
+            [dict get $table ohm_per_um] 1e-12] \
         [tables_close end_ohm 120 [dict get $table end_ohm] 1e-10] \
         [tables_close worst_miss [expr {30.0 / 30090}] [dict get $table worst_miss] 1e-9] \
         [dict get $table name] [dict get $table model] [dict get $table w_um] [dict get $table corner] \
         [dict get $table process] [dict get $table temperature_c] [dict get $table rows]
 } -cleanup {
     file delete -force $::tables_scratch
-} -result {1 1 1 xhigh_po_1p41 sky130_fd_pr__res_xhigh_po_1p41 1.41 tt tt 27 {{10 15135} {20 30090} {30 45135}}}
+} -result {1 1 1 1 xhigh_po_1p41 sky130_fd_pr__res_xhigh_po_1p41 1.41 tt tt 27 {{10 15135} {20 30090} {30 45135}}}
 
 test tables-res-fit-2 {a fit that misses its first row by more than 0.5 % fails naming it} -body {
     quise::say "  res_bent_short.tsv: misses +100, -100, -100, +100 ohm, the first 0.657 %"
@@ -501,7 +512,7 @@ test tables-res-fit-5 {a repeated length fails naming the line} -body {
 } -returnCodes error -match glob -result {*xhigh_po_1p41_tt.tsv:13: l_um 20 appears twice}
 
 test tables-res-line-1 {resistance and resistor_length invert each other} -body {
-    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    set table [tables_hand_line]
     set results {}
     foreach length {1 2.5 100 5000} {
         set ohms [quise::tables::resistance $table $length]
@@ -541,7 +552,7 @@ test tables-res-line-4 {a length that is not a positive number fails} -body {
 
 test tables-res-line-5 {a resistance whose length falls just under 1 um fails} -body {
     # 1 um is 1620 ohm on the hand line, so 1618.5 ohm needs 0.999 um
-    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    set table [tables_hand_line]
     quise::tables::resistor_length $table 1618.5
 } -cleanup {
     file delete -force $::tables_scratch
@@ -549,7 +560,7 @@ test tables-res-line-5 {a resistance whose length falls just under 1 um fails} -
 
 test tables-res-line-6 {a resistance whose length falls just over 5000 um fails} -body {
     # 5000 um is 7500120 ohm on the hand line, so 7501620 ohm needs 5001 um
-    set table [quise::tables::load_resistor xhigh_po_1p41 tt [tables_resistor_case res_line.tsv]]
+    set table [tables_hand_line]
     quise::tables::resistor_length $table 7501620
 } -cleanup {
     file delete -force $::tables_scratch
@@ -615,7 +626,7 @@ test tables-res-load-6 {a table of the other width fails naming the resistor} -b
 
 test tables-res-load-7 {an unknown resistor fails naming it} -body {
     quise::tables::load_resistor xhigh_po_9p99 tt
-} -returnCodes error -match glob -result {*resistor 'xhigh_po_9p99' is not known (known: xhigh_po_1p41, xhigh_po_0p35)}
+} -returnCodes error -match glob -result {*resistor 'xhigh_po_9p99' is not known (known: xhigh_po_1p41, xhigh_po_0p35, xhigh_po_5p73)}
 
 test tables-res-deck-1 {resistor lines give each model and length its own source} -body {
     quise::tables::resistor_lines {xhigh_po_0p35} {2 500}
@@ -879,6 +890,29 @@ test tables-res-spice-2 {every corner's built resistor tables load and fit their
 # Report and stop when run alone
 if {$tables_alone} {
     set failed $::tcltest::numTests(Failed)
-    cleanupTests
+    # Temperature coefficients of the resistor body, read from the kit
+test tables-body-coefficients {tc1 takes the sheet resistance in, as the kit writes it} -body {
+    puts "tables: body coefficients from tests/cases/kit_body_good"
+    set coefficients [quise::tables::body_coefficients xhigh_po_1p41 [tables_case kit_body_good]]
+    list [format %.4g [dict get $coefficients tc1]] [dict get $coefficients tc2] [dict get $coefficients tnom]
+} -result {-0.002 2e-6 25.0}
+
+test tables-body-garbled {a body model not in the kit's form fails} -body {
+    quise::tables::body_coefficients xhigh_po_1p41 [tables_case kit_body_garbled]
+} -returnCodes error -match glob -result {quise: *models_resistors.spice: the body model of sky130_fd_pr__res_xhigh_po is not in the form*}
+
+test tables-body-missing {a kit folder without the resistor models fails} -body {
+    quise::tables::body_coefficients xhigh_po_1p41 [tables_case no_such_kit]
+} -returnCodes error -match glob -result {quise: *models_resistors.spice*}
+
+test tables-body-factor-kit {the kit's body falls to 0.866 of its 27 C value at 85 C and rises to 1.122 at -20 C} -body {
+    set base [quise::tables::body_factor xhigh_po_1p41 27]
+    set hot [expr {[quise::tables::body_factor xhigh_po_1p41 85] / $base}]
+    set cold [expr {[quise::tables::body_factor xhigh_po_1p41 -20] / $base}]
+    puts [format "  R(85 C) / R(27 C) %.4f, R(-20 C) / R(27 C) %.4f" $hot $cold]
+    list [format %.3f $hot] [format %.3f $cold]
+} -result {0.866 1.122}
+
+cleanupTests
     exit [expr {$failed > 0}]
 }

@@ -3,18 +3,20 @@
 QUISE sizes, draws and checks the recording front end of an implantable nerve-signal (ENG)
 channel for cuff electrodes on SKY130 1.8 V devices. It is a plain Tcl tool. It builds gm/ID
 tables of pfet_01v8 and nfet_01v8 with ngspice, solves device sizes from the design targets in
-`spec/`, writes SPICE netlists, and draws every cell in Magic with its own Tcl generators.
+`spec/`, writes SPICE netlists and xschem symbols, and draws every cell in Magic with its own Tcl
+generators.
 
 The circuit follows the thesis Implantable System for Peripheral Nerve Stimulation and Recording
-(chapter 4). The first cell is the PMOS input pair of the preamplifier, `eng_pair`, a
-common-centroid array with dummies and guard rings.
+(chapter 4). The first cell drawn is the PMOS input pair of the preamplifier, `eng_pair`, a
+common-centroid array with dummies and guard rings. The preamplifier around it, `eng_preamp`, is
+sized and simulated on its schematic, and has no layout yet.
 
 ## Setting up
 
 On a machine with the tools below, two commands do everything:
 
 ```
-make        # build tables, sizes, netlists and layouts of the default design from source
+make        # build tables, sizes, netlists, symbols and layouts of the default design from source
 make test   # run the tests; the last line reads 'tests: N passed, N failed, N listed misses'
 ```
 
@@ -29,7 +31,8 @@ below and prints the open items in `signoff/pending`.
 | tool | used for |
 |---|---|
 | tclsh 8.6 with tcltest | the sizing tool and its tests |
-| ngspice 45 | gm/ID tables and benches |
+| ngspice 45 | gm/ID and resistor tables, testbenches |
+| xschem | reading the written symbols in the symbol tests |
 | Magic 8.3 with the sky130A tech files | layout generators, the layout check, extraction |
 | netgen | LVS, called by `signoff` |
 | GNU make, patch | the build, and planted faults |
@@ -50,10 +53,13 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 
 | command | reads | writes |
 |---|---|---|
-| `quise/quise tables ?CORNER ...?` | `sweeps/fet_table.spice`, corners of `signoff/*.limits.toml` | `build/tables/DEVICE_CORNER.tsv` |
-| `quise/quise size eng_pair` | `spec/eng_frontend.tcl`, tables | `build/size/eng_pair.tcl` |
-| `quise/quise predict eng_pair ?--corner C --op FILE?` | sizes, tables, an operating point | gm, gds, noise and region of each device |
-| `quise/quise netlist eng_pair` | sizes | `build/netlist/eng_pair.spice` |
+| `quise/quise tables ?CORNER ...?` | `sweeps/fet_table.spice`, `sweeps/res_table.spice`, corners of `signoff/*.limits.toml` | `build/tables/DEVICE_CORNER.tsv` |
+| `quise/quise size BLOCK` | `spec/eng_frontend.tcl`, tables | `build/size/BLOCK.tcl` (eng_pair, eng_preamp) |
+| `quise/quise predict BLOCK ?--corner C --op FILE?` | sizes, tables, an operating point | gm, gds, noise and region of each device |
+| `quise/quise netlist BLOCK` | sizes | `build/netlist/BLOCK.spice` |
+| `quise/quise symbol BLOCK ?FOLDER?` | `build/netlist/BLOCK.spice` | `FOLDER/BLOCK.sym` (default `xschem/`) |
+| `make symbols` | netlists | `build/xschem/*.sym`, which must equal the committed `xschem/*.sym` |
+| `tclsh benches/preamp.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the preamplifier's op, ac, noise, thd or cmfb testbench |
 | `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag` |
 | `make check-layout` | `build/mag/eng_pair.mag` | a pass or fail message |
 
@@ -61,5 +67,6 @@ Nothing under `build/` is committed.
 
 ## Documents
 
-The user guide is `doc/user_guide.rst`. The findings of the design review, with the tests and
-runs that cover them, are in `doc/design_review.rst`.
+The user guide is `doc/user_guide.rst`. The findings of the design reviews, with the tests and
+runs that cover them, are in `doc/design_review.rst`. The preamplifier's simulated figures are in
+`doc/preamp_report.rst`.
