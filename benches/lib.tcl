@@ -36,6 +36,22 @@ proc printed_values {log} {
     return $values
 }
 
+# Run a deck beside its log and return the log and the values it printed
+#
+# The messages go to a file of their own, because they can land inside a
+# printed line, and an error among them fails the run.
+proc run_deck {deck} {
+    set stem [file rootname $deck]
+    set log $stem.log
+    set messages $stem.messages
+    set ngspice [quise::need_tool ngspice]
+    if {[catch {exec $ngspice -b $deck > $log 2> $messages} message]} {
+        quise::fail "ngspice failed on $deck: $message; see $log and $messages"
+    }
+    printed_values $messages
+    return [list $log [printed_values $log]]
+}
+
 proc printed {values name log} {
     set name [string tolower $name]
     if {![dict exists $values $name]} {

@@ -327,15 +327,7 @@ proc preamp::run_state {bench state} {
     set deck [file join $folder preamp_$bench.spice]
     quise::write_file $deck [fill_deck $template [dict merge $size $extra] $header $netlist $prints]
 
-    # Keep the messages apart, because they can land inside a printed line
-    set log [file join $folder preamp_$bench.log]
-    set messages [file join $folder preamp_$bench.messages]
-    set ngspice [quise::need_tool ngspice]
-    if {[catch {exec $ngspice -b $deck > $log 2> $messages} message]} {
-        quise::fail "ngspice failed on $deck: $message; see $log and $messages"
-    }
-    printed_values $messages
-    set values [printed_values $log]
+    lassign [run_deck $deck] log values
     check_op $size $values $log
     switch -- $bench {
         op { return [op_figures $size $values $log] }

@@ -62,15 +62,7 @@ proc main {block} {
     set template [quise::read_file [file join $::root benches predict_$cell.spice]]
     set deck [file join $folder predict_$cell.spice]
     quise::write_file $deck [fill_deck $template $size $header $netlist $prints]
-    # Keep the messages apart, because they can land inside a printed line
-    set log [file join $folder predict_$cell.log]
-    set messages [file join $folder predict_$cell.messages]
-    set ngspice [quise::need_tool ngspice]
-    if {[catch {exec $ngspice -b $deck > $log 2> $messages} message]} {
-        quise::fail "ngspice failed on $deck: $message; see $log and $messages"
-    }
-    printed_values $messages
-    set values [printed_values $log]
+    lassign [run_deck $deck] log values
 
     # Sum the fingers and keep the operating point beside the deck
     set simulated {}

@@ -12,11 +12,6 @@ namespace eval quise::size {
 proc quise::size::multiplier_current {table l width k resistance guess} {
     set low [expr {$guess / 20.0}]
     set high [expr {$guess * 20.0}]
-    proc excess {table l width k resistance current} {
-        set small [quise::predict::lookup $table $l 0.9 $current $width]
-        set wide [quise::predict::lookup $table $l 0.9 $current [expr {$width * $k}]]
-        return [expr {[dict get $small vgs_v] - [dict get $wide vgs_v] - $current * $resistance}]
-    }
     if {[excess $table $l $width $k $resistance $low] < 0 || [excess $table $l $width $k $resistance $high] > 0} {
         quise::fail [format "the beta multiplier of %.4g ohm has no current between %.3g and %.3g A in %s" \
             $resistance $low $high [dict get $table path]]
@@ -30,6 +25,13 @@ proc quise::size::multiplier_current {table l width k resistance guess} {
         }
     }
     return [expr {sqrt($low * $high)}]
+}
+
+# Give the gate-voltage difference of the multiplier's devices less I R
+proc quise::size::excess {table l width k resistance current} {
+    set small [quise::predict::lookup $table $l 0.9 $current $width]
+    set wide [quise::predict::lookup $table $l 0.9 $current [expr {$width * $k}]]
+    return [expr {[dict get $small vgs_v] - [dict get $wide vgs_v] - $current * $resistance}]
 }
 
 # Keep a drain voltage inside the tables
@@ -83,6 +85,15 @@ proc quise::size::sink_at {table l w current resistance vds} {
     dict set point n $n
     dict set point degeneration $degeneration
     return $point
+}
+
+# Predict a sink with its source resistor at one corner, its drain at the
+# output common mode
+proc quise::size::sink_corner {device resistor length l w current corner out_v} {
+    set resistance [quise::tables::resistance [quise::predict::resistor $resistor $corner] $length]
+    set drop [expr {$current * $resistance}]
+    set sink [sink_at [quise::predict::table $device $corner] $l $w $current $resistance [expr {$out_v - $drop}]]
+    return [dict merge $sink [dict create vds_v [expr {$out_v - $drop}] drop_v $drop resistance $resistance]]
 }
 
 proc quise::size::band_noise {point low high} {
@@ -269,12 +280,10 @@ proc quise::size::eng_preamp {spec source} {
             set worst_noise 0.0
             set worst_room 1e9
             foreach corner $corners {
-                set scale [dict get $scales $corner]
-                set table [quise::predict::table $sink_device $corner]
-                set resistance [quise::tables::resistance [quise::predict::resistor $sink_resistor $corner] $source_length]
-                set current [expr {$sink_id * $scale}]
-                set drop [expr {$current * $resistance}]
-                set sink [sink_at $table $l $w $current $resistance [expr {$preamp_out_cm_v - $drop}]]
+                set sink [sink_corner $sink_device $sink_resistor $source_length $l $w \
+                    [expr {$sink_id * [dict get $scales $corner]}] $corner $preamp_out_cm_v]
+                set resistance [dict get $sink resistance]
+                set drop [dict get $sink drop_v]
                 set celsius [quise::tables::corner_setting $corner temperature]
                 set r_load [expr {$r_load_estimate * [quise::tables::resistance [quise::predict::resistor $load_resistor $corner] 100.0] \
                     / [quise::tables::resistance [quise::predict::resistor $load_resistor $nominal] 100.0]}]
@@ -311,16 +320,8 @@ proc quise::size::eng_preamp {spec source} {
     set own_gain [expr {pow(10.0, $preamp_g1_db / 20.0) / $divider}]
     set sink_points {}
     foreach corner $corners {
-        set scale [dict get $scales $corner]
-        set table [quise::predict::table $sink_device $corner]
-        set resistance [quise::tables::resistance [quise::predict::resistor $sink_resistor $corner] $source_length]
-        set current [expr {$sink_id * $scale}]
-        set drop [expr {$current * $resistance}]
-        set sink [sink_at $table $sink_l $sink_w $current $resistance [expr {$preamp_out_cm_v - $drop}]]
-        dict set sink vds_v [expr {$preamp_out_cm_v - $drop}]
-        dict set sink drop_v $drop
-        dict set sink resistance $resistance
-        dict set sink_points $corner $sink
+        dict set sink_points $corner [sink_corner $sink_device $sink_resistor $source_length $sink_l $sink_w \
+            [expr {$sink_id * [dict get $scales $corner]}] $corner $preamp_out_cm_v]
     }
     set g_out [output_conductance [dict get $pair_points $nominal] [dict get $sink_points $nominal]]
     set r_half [expr {1.0 / ([dict get $gm_input $nominal] / $own_gain - $g_out)}]

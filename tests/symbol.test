@@ -106,9 +106,9 @@ test symbol-preamp-pins {the preamplifier symbol has its ports as pins in order,
     {vdd inout top} {vss inout bottom}}
 
 test symbol-preamp-xschem {xschem netlists an instance of the preamplifier symbol in port order} -body {
-    set netlist [file join $cases symbol_eng_preamp.spice]
-    set ports [quise::symbol::ports $netlist eng_preamp]
-    set symbol [quise::symbol::write eng_preamp [file join $scratch preamp] $netlist]
+    puts "symbol: writing eng_preamp from build/netlist/eng_preamp.spice"
+    set ports [quise::symbol::ports [quise::netlist::path eng_preamp] eng_preamp]
+    set symbol [quise::symbol::write eng_preamp [file join $scratch preamp]]
     list [expr {$ports eq $preamp_ports}] [symbol_round_trip $symbol $ports]
 } -result {1 8}
 
@@ -116,6 +116,12 @@ test symbol-committed {the committed pair symbol is the one the tool writes now}
     puts "symbol: comparing xschem/eng_pair.sym with a fresh symbol"
     set fresh [quise::symbol::write eng_pair [file join $scratch committed]]
     string equal [quise::read_file [file join $root xschem eng_pair.sym]] [quise::read_file $fresh]
+} -result 1
+
+test symbol-committed-preamp {the committed preamplifier symbol is the one the tool writes now} -body {
+    puts "symbol: comparing xschem/eng_preamp.sym with a fresh symbol"
+    set fresh [quise::symbol::write eng_preamp [file join $scratch committed]]
+    string equal [quise::read_file [file join $root xschem eng_preamp.sym]] [quise::read_file $fresh]
 } -result 1
 
 test symbol-swapped {a symbol with inp and inn exchanged is reported as a mismatch} -body {
