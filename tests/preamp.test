@@ -230,6 +230,22 @@ test preamp-op-sink-worse-second {the sink headroom is the worse sink's when M4 
     format %.4g [dict get $figures sink_headroom_v]
 } -result 0.285
 
+test preamp-op-swapped {the worse of each pair is picked with the two devices' values exchanged} -body {
+    puts "preamp: op figures with the sinks' sources and the CMFB sources exchanged"
+    set size [size_with {}]
+    set values [op_values 0.07 0.06]
+    foreach {first second} {v(xdut.s3) v(xdut.s4) v(xdut.sa) v(xdut.sb)} {
+        set value [dict get $values $first]
+        dict set values $first [dict get $values $second]
+        dict set values $second $value
+    }
+    set original [preamp::op_figures $size [op_values 0.07 0.06] op.log]
+    set swapped [preamp::op_figures $size $values op.log]
+    lmap key {source_drop_v cmfb_tail_vsd_v sink_vdsat_v} {
+        expr {[format %.6g [dict get $original $key]] == [format %.6g [dict get $swapped $key]]}
+    }
+} -result {1 1 1}
+
 test preamp-op-missing {an operating point without a sink's saturation voltage fails} -body {
     set size [size_with {}]
     preamp::op_figures $size [dict remove [op_values 0.07 0.06] [string tolower [preamp::probe $size M4 vdsat]]] op.log
