@@ -69,14 +69,14 @@ with ``inp``.
 
 Every current is a whole number of 0.25 uA units mirrored from the diode M6 (pfet_01v8, two
 6 um fingers of 16 um length): 20 units in the tail M5 and one in each of the CMFB tails M9A and
-M9B. Each sink M3 and M4
-is ten units of the NMOS diode M12 (nfet_01v8, 6 um by 8 um) with a source resistor, and M12 is
-fed by the CMFB pair. The sinks therefore carry ten times the current of the CMFB side that feeds
+M9B. Each sink M3 and M4 is ten units of the NMOS diode M12 (nfet_01v8, 6 um by 8 um) with a
+source resistor, and M12 is fed by the CMFB pair. The sinks therefore carry ten times the current of the CMFB side that feeds
 M12, and the loop settles where the CMFB pair is balanced.
 
 The sinks are degenerated because the kit's nfet_01v8 is too noisy to meet the load's noise share
-on its own within the 0.6 V below the outputs. Undegenerated, a sink of 8 um length at a gm/ID of
-5 /V gives about 1.8 uV squared of thermal and 35 uV squared of flicker noise at the input. The
+on its own within the 0.6 V below the outputs. Worked by hand from the tt tables, an undegenerated
+pair of sinks of 8 um length at a gm/ID of 5 /V would add about 1.8 uV squared of thermal and 35 to
+60 uV squared of flicker noise at the input (at a VDS of 0.3 and 0.9 V), against a share of 2.0. The
 source resistor RS3 (or RS4) of 80 kohm takes 0.2 V at 27 C, and it divides the FET's drain noise
 by (1 + n gm R)^2, where n gm stands for gm + gmb with the body at ``vss``. The sinks then run in
 moderate inversion rather than strong, and most of their noise is the resistor's own. Because the
@@ -90,7 +90,7 @@ on purpose: RD lowers the pair's transconductance until the loop crosses unity a
 sink gates. The common-mode load changes with the next stage. While ``fast`` holds the high-pass
 nodes, each output sees the 20 pF coupling capacitor, and while the channel records it sees that
 capacitor in series with the 1 pF at the node. A 16 pF MIM capacitor from each output to ``vss``
-(CO1, CO2) keeps the lighter load within a factor of 2.3 of the heavier, and RD is set for the
+(CO1, CO2) keeps the lighter load within a factor of 2.1 of the heavier, and RD is set for the
 lighter one. The CMFB devices carry only common mode, so their noise stays out of the differential
 output.
 
