@@ -112,7 +112,8 @@ proc correct_resistors {text celsius source} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp -nocase {sky130_fd_pr__res_(xhigh_po_[0-9a-z]+)} $line -> name]} {
+        # A kit resistor with no known body fails in body_factor rather than passing unscaled
+        if {[regexp -nocase {sky130_fd_pr__res_(\w+)} $line -> name]} {
             if {![regexp -nocase {\ml=([-+0-9.eE]+)\M} $line -> length]} {
                 quise::fail "$source:$number: resistor line has no length on it: $line"
             }

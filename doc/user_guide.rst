@@ -74,7 +74,7 @@ source resistor, and M12 is fed by the CMFB pair. The sinks therefore carry ten 
 M12, and the loop settles where the CMFB pair is balanced.
 
 The sinks are degenerated because the kit's nfet_01v8 is too noisy to meet the load's noise share
-on its own within the 0.6 V below the outputs. Worked by hand from the tt tables, an undegenerated
+on its own within the 0.6 V below the outputs. Computed from the tt tables, an undegenerated
 pair of sinks of 8 um length at a gm/ID of 5 /V would add about 1.8 uV squared of thermal and 35 to
 60 uV squared of flicker noise at the input (at a VDS of 0.3 and 0.9 V), against a share of 2.0. The
 source resistor RS3 (or RS4) of 80 kohm takes 0.2 V at 27 C, and it divides the FET's drain noise

@@ -354,6 +354,10 @@ test preamp-correct-no-length {a kit resistor line without a length fails} -body
     correct_resistors "XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41" 85 case
 } -returnCodes error -result {quise: case:1: resistor line has no length on it: XR1 a b vss sky130_fd_pr__res_xhigh_po_1p41}
 
+test preamp-correct-unknown {a kit resistor whose body the tool does not know fails} -body {
+    correct_resistors "XR1 a b vss sky130_fd_pr__res_high_po_0p35 l=10" 85 case
+} -returnCodes error -match glob -result {quise: resistor 'high_po_0p35' is not known*}
+
 test preamp-correct-simulated {a corrected kit resistor reads 0.866 of its 27 C value at 85 C in ngspice} -body {
     set folder [makeDirectory preamp_resistor]
     set kit [file join [quise::kit_root] libs.tech combined sky130.lib.spice]
