@@ -17,7 +17,7 @@ TABLES := $(foreach corner,$(CORNERS),build/tables/pfet_01v8_$(corner).tsv build
   build/tables/xhigh_po_1p41_$(corner).tsv build/tables/xhigh_po_0p35_$(corner).tsv \
   build/tables/xhigh_po_5p73_$(corner).tsv)
 
-.PHONY: all tables size netlist symbols layout check-layout test tools clean
+.PHONY: all tables size netlist symbols layout check-layout check-hpcore test tools clean
 .DELETE_ON_ERROR:
 
 all: tables size netlist symbols layout
@@ -35,7 +35,7 @@ $(TABLES) &: sweeps/fet_table.spice sweeps/res_table.spice quise/tables.tcl quis
 	$(QUISE) tables
 
 # Size the blocks
-size: build/size/eng_pair.tcl build/size/eng_preamp.tcl
+size: build/size/eng_pair.tcl build/size/eng_preamp.tcl build/size/eng_hpcore.tcl
 
 build/size/eng_pair.tcl: spec/eng_frontend.tcl quise/size.tcl quise/predict.tcl quise/corners.tcl $(TABLES)
 	$(QUISE) size eng_pair
@@ -43,8 +43,12 @@ build/size/eng_pair.tcl: spec/eng_frontend.tcl quise/size.tcl quise/predict.tcl 
 build/size/eng_preamp.tcl: spec/eng_frontend.tcl quise/size.tcl quise/preamp.tcl quise/predict.tcl quise/corners.tcl $(TABLES)
 	$(QUISE) size eng_preamp
 
+build/size/eng_hpcore.tcl: spec/eng_frontend.tcl quise/size.tcl quise/preamp.tcl quise/hpcore.tcl quise/predict.tcl \
+  quise/corners.tcl $(TABLES)
+	$(QUISE) size eng_hpcore
+
 # Write the netlists
-netlist: build/netlist/eng_pair.spice build/netlist/eng_preamp.spice
+netlist: build/netlist/eng_pair.spice build/netlist/eng_preamp.spice build/netlist/eng_hpcore.spice
 
 build/netlist/eng_pair.spice: build/size/eng_pair.tcl quise/netlist.tcl
 	$(QUISE) netlist eng_pair
@@ -52,12 +56,19 @@ build/netlist/eng_pair.spice: build/size/eng_pair.tcl quise/netlist.tcl
 build/netlist/eng_preamp.spice: build/size/eng_preamp.tcl build/size/eng_pair.tcl quise/netlist.tcl
 	$(QUISE) netlist eng_preamp
 
+build/netlist/eng_hpcore.spice: build/size/eng_hpcore.tcl quise/netlist.tcl
+	$(QUISE) netlist eng_hpcore
+
 # Write the schematic symbols
 # The committed copies in xschem/ are checked against these by sign-off.
-symbols: build/xschem/eng_pair.sym build/xschem/eng_preamp.sym
+symbols: build/xschem/eng_pair.sym build/xschem/eng_preamp.sym build/xschem/eng_hpcore.sym
 
 build/xschem/%.sym: build/netlist/%.spice quise/symbol.tcl
 	$(QUISE) symbol $* build/xschem
+
+# Check the high-pass corner of the built core at tt
+check-hpcore: build/netlist/eng_hpcore.spice build/size/eng_hpcore.tcl | tools
+	tclsh benches/hpcore.tcl check
 
 # Draw the layouts
 layout: build/mag/eng_pair.mag

@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root quise main.tcl]
 source [file join $root benches lib.tcl]
+source [file join $root benches hpcore.tcl]
 
 proc main {block} {
     set header [setting SIGNOFF_HEADER]
@@ -45,16 +46,19 @@ proc main {block} {
 
     # Fill the cell's testbench fixture, where it has one, with the resistors
     # at the run's temperature
-    set fixtures {eng_preamp preamp_fixture.spice}
-    if {[dict exists $fixtures $cell]} {
+    if {$cell in {eng_preamp eng_hpcore}} {
         set celsius [setting SIGNOFF_TEMP]
         set corrected [file join $folder cells_at_temperature.spice]
         quise::write_file $corrected [correct_resistors [quise::read_file $netlist] $celsius $netlist]
         set netlist $corrected
-        set fixture [file join $folder [dict get $fixtures $cell]]
-        set text [quise::read_file [file join $::root benches [dict get $fixtures $cell]]]
-        set text [fill_deck $text [dict merge $size [fixture_settings $size]] $header $netlist {}]
-        quise::write_file $fixture [correct_resistors $text $celsius $fixture]
+        if {$cell eq "eng_hpcore"} {
+            set fixture [hpcore::write_fixture $size $folder $header $netlist]
+        } else {
+            set fixture [file join $folder preamp_fixture.spice]
+            set text [quise::read_file [file join $::root benches preamp_fixture.spice]]
+            set text [fill_deck $text [dict merge $size [fixture_settings $size]] $header $netlist {}]
+            quise::write_file $fixture [correct_resistors $text $celsius $fixture]
+        }
         dict set size fixture $fixture
     }
 
@@ -81,29 +85,63 @@ proc main {block} {
     set op [quise::predict::sum_fingers [dict get $matched devices] $simulated $voltages $devices]
     set op_file [file join $folder op.tsv]
     quise::write_file $op_file [quise::predict::format_op $op]
-    set op [quise::predict::read_op $op_file [dict keys $devices]]
+    set op [quise::predict::read_op $op_file [dict keys $devices] [quise::predict::role_names $devices]]
 
     # Predict at the simulated bias and compare
     set prediction [quise::predict::block $size $source $corner $op]
     set gm [quise::predict::compare_gm [dict get $prediction devices] $op $bound]
+
+    # Compare the pseudo-resistors' noise alone in the high-pass core
+    if {$cell eq "eng_hpcore"} {
+        return [list $gm $prediction {*}[pseudo_resistor_noise $size $source $corner $values $log $celsius]]
+    }
+
     # Square the total, which ngspice gives in volts rms
     set noise_rms [printed $values inoise_total $log]
-    return [list $gm $prediction [expr {$noise_rms ** 2}]]
+    set noise_line [format "input noise %.4g uV^2 predicted, %.4g uV^2 simulated" \
+        [expr {[dict get $prediction noise_v2] * 1e12}] [expr {$noise_rms ** 2 * 1e12}]]
+    return [list $gm $prediction [dict get $prediction noise_v2] [expr {$noise_rms ** 2}] $noise_line]
+}
+
+# Hold the size report's pseudo-resistor noise against 4kT gds in ngspice
+#
+# Both are at the preamplifier input, referred through G1. The rest of the
+# cell's devices are left out, because the size report predicts only the
+# pseudo-resistors' share.
+proc pseudo_resistor_noise {size source corner values log celsius} {
+    hpcore::check_op $size $values $log
+    set key noise_uv2.$corner
+    if {![dict exists $size $key]} {
+        quise::fail "$source has no entry '$key'"
+    }
+    set predicted [dict get $size $key]
+    if {![quise::tables::is_number $predicted] || $predicted <= 0} {
+        quise::fail "$source: '$key' must be a positive number, not '$predicted'"
+    }
+    set figures [hpcore::noise_figures $size $values $log $celsius]
+    set simulated [dict get $figures noise_uv2]
+    set line [format "pseudo-resistor noise %.4g uV^2 predicted, %.4g uV^2 simulated as 4kT gds\
+        (the kit's channel noise gives %.4g uV^2), at the input through G1 = %g" \
+        $predicted $simulated [dict get $figures kit_noise_uv2] [dict get $size g1]]
+    return [list [expr {$predicted * 1e-12}] [expr {$simulated * 1e-12}] $line]
 }
 
 if {[catch {
     set block [expr {$argc > 0 ? [lindex $argv 0] : "eng_pair"}]
-    lassign [main $block] gm prediction simulated_noise
+    lassign [main $block] gm prediction predicted_noise simulated_noise noise_line
     foreach line [dict get $gm lines] {
         quise::say "predict: $line"
     }
     foreach line [quise::predict::report $prediction] {
         quise::say "predict: $line"
     }
-    set predicted_noise [dict get $prediction noise_v2]
+    if {[llength [dict get $gm leaking]] > 0} {
+        quise::fail "devices out of their predicted state: [join [dict get $gm leaking] {, }] (an off device must\
+            carry under [format %g [expr {$quise::predict::off_current_a * 1e9}]] nA, a logic device that is on\
+            must hold under [format %g [expr {$quise::predict::rail_vds_v * 1e3}]] mV across it)"
+    }
     set noise_error [quise::predict::noise_error $predicted_noise $simulated_noise]
-    quise::say [format "predict: input noise %.4g uV^2 predicted, %.4g uV^2 simulated" \
-        [expr {$predicted_noise * 1e12}] [expr {$simulated_noise * 1e12}]]
+    quise::say "predict: $noise_line"
     quise::say [format "gm_error_pct = %.3f" [dict get $gm gm_error_pct]]
     quise::say [format "noise_error_pct = %.3f" $noise_error]
 } message]} {

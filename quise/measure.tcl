@@ -164,3 +164,115 @@ proc quise::measure::thd {wave f0 periods {count 10}} {
     }
     return [distortion $amplitudes]
 }
+
+# Find the high-pass corner below the level at the top of the sweep
+proc quise::measure::hp_corner {response} {
+
+    # Check the points
+    if {[catch {llength $response}]} {
+        quise::fail "the response '$response' is not a list of points"
+    }
+    set number 0
+    set last ""
+    foreach point $response {
+        incr number
+        if {[catch {llength $point} size] || $size != 2
+                || ![is_finite [lindex $point 0]] || ![is_finite [lindex $point 1]]} {
+            quise::fail "point $number of the response is '$point', not a frequency and a magnitude"
+        }
+        lassign $point frequency magnitude
+        if {$frequency <= 0} {
+            quise::fail [format "point %d of the response is at %.6g Hz, which is not a positive frequency" $number $frequency]
+        }
+        if {$last ne "" && $frequency <= $last} {
+            quise::fail [format "point %d of the response is at %.6g Hz, which does not follow %.6g Hz" $number $frequency $last]
+        }
+        if {$magnitude < 0} {
+            quise::fail [format "the response is %.6g at %.6g Hz, and a magnitude cannot be negative" $magnitude $frequency]
+        }
+        set last $frequency
+    }
+    if {$number < 2} {
+        quise::fail "the response holds $number [expr {$number == 1 ? "point" : "points"}], too few to find a corner"
+    }
+
+    # Take the passband from the top of the sweep
+    lassign [lindex $response end] top reference
+    if {$reference <= 0} {
+        quise::fail [format "the response is %.6g at %.6g Hz, the top of the sweep, so it has no passband level" $reference $top]
+    }
+    set target [expr {$reference / sqrt(2.0)}]
+
+    # Scan down for the first point under the target
+    for {set index [expr {$number - 2}]} {$index >= 0} {incr index -1} {
+        if {[lindex $response $index 1] < $target} {
+            break
+        }
+    }
+    if {$index < 0} {
+        quise::fail [format "the response never falls 3 dB below its level at %.6g Hz, so its corner lies below the sweep, which starts at %.6g Hz" \
+            $top [lindex $response 0 0]]
+    }
+
+    # Interpolate in log frequency and dB
+    lassign [lindex $response $index] frequency0 magnitude0
+    lassign [lindex $response $index+1] frequency1 magnitude1
+    if {$magnitude0 == 0} {
+        quise::fail [format "the response is 0 at %.6g Hz, next to its corner, so it cannot be taken to dB" $frequency0]
+    }
+    set x0 [expr {log10($frequency0)}]
+    set x1 [expr {log10($frequency1)}]
+    set y0 [expr {20.0 * log10($magnitude0)}]
+    set y1 [expr {20.0 * log10($magnitude1)}]
+    set y [expr {20.0 * log10($target)}]
+    return [expr {10.0 ** ($x0 + ($x1 - $x0) * ($y - $y0) / ($y1 - $y0))}]
+}
+
+proc quise::measure::check_corners {corners} {
+    if {[catch {llength $corners}]} {
+        quise::fail "'$corners' is not a list of settings and corners"
+    }
+    foreach pair $corners {
+        if {[catch {llength $pair} size] || $size != 2} {
+            quise::fail "'$pair' is not a setting name and a corner"
+        }
+        lassign $pair name value
+        if {![is_finite $value] || $value <= 0} {
+            quise::fail "setting $name has a corner of '$value', not a positive frequency"
+        }
+    }
+}
+
+# Take the least ratio between neighbouring settings, lowest code first
+proc quise::measure::setting_steps {corners} {
+    check_corners $corners
+    if {[llength $corners] < 2} {
+        quise::fail "fewer than two settings given ('$corners'), so there is no step between settings"
+    }
+    set step_ratio ""
+    set out_of_order {}
+    foreach below [lrange $corners 0 end-1] above [lrange $corners 1 end] {
+        set ratio [expr {double([lindex $above 1]) / [lindex $below 1]}]
+        if {$step_ratio eq "" || $ratio < $step_ratio} {
+            set step_ratio $ratio
+        }
+        if {[lindex $above 1] <= [lindex $below 1]} {
+            lappend out_of_order [list [lindex $below 0] [lindex $above 0]]
+        }
+    }
+    return [dict create step_ratio $step_ratio out_of_order $out_of_order]
+}
+
+proc quise::measure::highest_corner {corners} {
+    check_corners $corners
+    if {[llength $corners] == 0} {
+        quise::fail "no setting given, so there is no highest corner"
+    }
+    set highest [lindex $corners 0]
+    foreach pair [lrange $corners 1 end] {
+        if {[lindex $pair 1] > [lindex $highest 1]} {
+            set highest $pair
+        }
+    }
+    return $highest
+}

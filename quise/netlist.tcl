@@ -56,8 +56,25 @@ proc quise::netlist::preamp_text {size source pair pair_source} {
     }
     set block [dict get $size block]
     set lines [list "* $block, written by quise netlist $block from $source and $pair_source" \
-        [string trimright [quise::netlist::pair_text $pair $pair_source] \n] \
-        "" ".subckt $block [dict get $size ports]"]
+        [string trimright [quise::netlist::pair_text $pair $pair_source] \n] ""]
+    lappend lines {*}[quise::netlist::cell_lines $size $source]
+    return "[join $lines \n]\n"
+}
+
+# Write a cell with no subcircuit of its own inside
+proc quise::netlist::cell_text {size source} {
+    quise::netlist::require $size {block} $source
+    set block [dict get $size block]
+    set lines [list "* $block, written by quise netlist $block from $source"]
+    lappend lines {*}[quise::netlist::cell_lines $size $source]
+    return "[join $lines \n]\n"
+}
+
+# Write the subcircuit of a sized cell: instances, FETs, resistors, capacitors
+proc quise::netlist::cell_lines {size source} {
+    quise::netlist::require $size {block ports instances cell_devices resistors capacitors} $source
+    set block [dict get $size block]
+    set lines [list ".subckt $block [dict get $size ports]"]
     foreach name [dict get $size instances] {
         quise::netlist::require $size [list $name.cell $name.nets] $source
         lappend lines "$name [dict get $size $name.nets] [dict get $size $name.cell]"
@@ -87,7 +104,7 @@ proc quise::netlist::preamp_text {size source pair pair_source} {
             w=[quise::netlist::number [dict get $size $name.w]] l=[quise::netlist::number [dict get $size $name.l]]"
     }
     lappend lines ".ends $block"
-    return "[join $lines \n]\n"
+    return $lines
 }
 
 # Repeat a kit device
@@ -114,6 +131,7 @@ proc quise::netlist::write {block {size_file ""}} {
             set pair [quise::read_settings $pair_file size]
             set text [quise::netlist::preamp_text $size [file tail $size_file] $pair [file tail $pair_file]]
         }
+        eng_hpcore { set text [quise::netlist::cell_text $size [file tail $size_file]] }
         default { quise::fail "no netlist writer for block '$block'" }
     }
     set target [quise::netlist::path $block]

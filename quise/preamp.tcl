@@ -146,6 +146,49 @@ proc quise::size::add_device {name type nets l w id vds {extra {}}} {
     }
 }
 
+# Size the input pair and a beta multiplier at its current density
+#
+# The multiplier's devices share the pair's gm/ID, so its current keeps
+# gm1 R_L and G1 flat over temperature. Every branch that takes its current
+# scales with it from corner to corner.
+proc quise::size::multiplier {spec source} {
+    foreach key {bias.unit_ua bias.k pair.tail_ua} {
+        set [string map {. _} $key] [number $spec $key $source]
+    }
+    set bias_resistor [spec_value $spec bias.resistor $source]
+    set corners [dict keys [quise::corners::all]]
+    set nominal [lindex $corners 0]
+    set pair [eng_pair $spec $source]
+    set pair_l [dict get $pair l]
+    set pair_w [dict get $pair w_total]
+    set pair_id [expr {$pair_tail_ua * 1e-6 / 2.0}]
+    set pair_type [spec_value $spec pair.device $source]
+
+    # Size the devices and the resistor at the nominal corner
+    set unit_id [expr {$bias_unit_ua * 1e-6}]
+    set multiplier_table [quise::predict::table $pair_type $nominal]
+    set finger [finger_width $multiplier_table]
+    set multiplier_w [expr {max(1, round($unit_id / ($pair_id / $pair_w) / $finger)) * $finger}]
+    set small [quise::predict::lookup $multiplier_table $pair_l 0.9 $unit_id $multiplier_w]
+    set wide [quise::predict::lookup $multiplier_table $pair_l 0.9 $unit_id [expr {$multiplier_w * $bias_k}]]
+    set r_multiplier [expr {([dict get $small vgs_v] - [dict get $wide vgs_v]) / $unit_id}]
+    set multiplier_length [round_up [quise::tables::resistor_length \
+        [quise::predict::resistor $bias_resistor $nominal] $r_multiplier] 0.01]
+    set r_multiplier [quise::tables::resistance [quise::predict::resistor $bias_resistor $nominal] $multiplier_length]
+    set nominal_id [multiplier_current $multiplier_table $pair_l $multiplier_w $bias_k $r_multiplier $unit_id]
+
+    # Scale the current to each corner
+    set scales {}
+    foreach corner $corners {
+        set table [quise::predict::table $pair_type $corner]
+        set resistance [quise::tables::resistance [quise::predict::resistor $bias_resistor $corner] $multiplier_length]
+        dict set scales $corner [expr {[multiplier_current $table $pair_l $multiplier_w $bias_k $resistance $unit_id] / $nominal_id}]
+    }
+    return [dict create pair $pair pair_l $pair_l pair_w $pair_w pair_id $pair_id pair_type $pair_type \
+        multiplier_w $multiplier_w r_multiplier $r_multiplier multiplier_length $multiplier_length \
+        nominal_id $nominal_id scales $scales]
+}
+
 # Size the preamplifier around the input pair
 #
 # The currents come from one PMOS reference unit. The sinks are degenerated
@@ -187,36 +230,12 @@ proc quise::size::eng_preamp {spec source} {
     set side_units [units $cmfb_side_ua $bias_unit_ua "a CMFB side current" $source]
     set sink_ratio [units [expr {$pair_tail_ua / 2.0}] $cmfb_side_ua "a sink current" $source]
 
-    # Size the pair as for the pair alone
-    set pair [eng_pair $spec $source]
-    set pair_l [dict get $pair l]
-    set pair_w [dict get $pair w_total]
-    set pair_id [expr {$pair_tail_ua * 1e-6 / 2.0}]
-    set pair_type [spec_value $spec pair.device $source]
-
-    # Size a beta multiplier at the pair's current density
-    # Its devices then share the pair's gm/ID, so its current keeps gm1 R_L and
-    # G1 flat over temperature.
+    # Size the pair and the beta multiplier that sets its current
+    set multiplier [multiplier $spec $source]
+    dict with multiplier {}
     set unit_id [expr {$bias_unit_ua * 1e-6}]
-    set multiplier_table [quise::predict::table $pair_type $nominal]
-    set finger [finger_width $multiplier_table]
-    set multiplier_w [expr {max(1, round($unit_id / ($pair_id / $pair_w) / $finger)) * $finger}]
-    set small [quise::predict::lookup $multiplier_table $pair_l 0.9 $unit_id $multiplier_w]
-    set wide [quise::predict::lookup $multiplier_table $pair_l 0.9 $unit_id [expr {$multiplier_w * $bias_k}]]
-    set r_multiplier [expr {([dict get $small vgs_v] - [dict get $wide vgs_v]) / $unit_id}]
-    set multiplier_length [round_up [quise::tables::resistor_length \
-        [quise::predict::resistor $bias_resistor $nominal] $r_multiplier] 0.01]
-    set r_multiplier [quise::tables::resistance [quise::predict::resistor $bias_resistor $nominal] $multiplier_length]
-    set nominal_id [multiplier_current $multiplier_table $pair_l $multiplier_w $bias_k $r_multiplier $unit_id]
-
-    # Scale the currents to each corner with the multiplier
-    set scales {}
     foreach corner $corners {
-        set table [quise::predict::table $pair_type $corner]
-        set resistance [quise::tables::resistance [quise::predict::resistor $bias_resistor $corner] $multiplier_length]
-        set scale [expr {[multiplier_current $table $pair_l $multiplier_w $bias_k $resistance $unit_id] / $nominal_id}]
-        dict set scales $corner $scale
-        set hot [expr {$preamp_current_ua * $scale}]
+        set hot [expr {$preamp_current_ua * [dict get $scales $corner]}]
         if {$hot > $preamp_hot_current_ua * 1.0001} {
             quise::fail [format "preamplifier current %.3g uA at %s exceeds the %g uA budget" \
                 $hot $corner $preamp_hot_current_ua]

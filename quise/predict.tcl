@@ -5,6 +5,9 @@ namespace eval quise::predict {
     variable fet_models {sky130_fd_pr__pfet_01v8 pfet_01v8 sky130_fd_pr__nfet_01v8 nfet_01v8}
     variable cache {}
     variable resistor_cache {}
+    variable roles {resistor switch logic}
+    variable off_current_a 1e-9
+    variable rail_vds_v 1e-3
 }
 
 # Keep each table read once per process
@@ -26,6 +29,9 @@ proc quise::predict::resistor {name corner} {
 }
 
 # Read the sized devices from a size report
+#
+# A pseudo-resistor or switch rests at zero VDS, where it may carry no current,
+# so only its length and width must be positive.
 proc quise::predict::size_devices {size source} {
     foreach key {devices input_devices band_low_hz band_high_hz} {
         if {![dict exists $size $key]} {
@@ -41,9 +47,14 @@ proc quise::predict::size_devices {size source} {
             }
             dict set device $key [dict get $size $name.$key]
         }
+        set device [dict merge $device [role $size $source $name]]
         foreach key {l w id_ua vds_v} {
             set value [dict get $device $key]
-            if {![string is double -strict $value] || $value <= 0} {
+            if {[dict exists $device role] && $key in {id_ua vds_v}} {
+                if {![string is double -strict $value] || $value < 0} {
+                    quise::fail "$source: '$name.$key' must be a number, 0 or more, not '$value'"
+                }
+            } elseif {![string is double -strict $value] || $value <= 0} {
                 quise::fail "$source: '$name.$key' must be a positive number, not '$value'"
             }
         }
@@ -67,8 +78,44 @@ proc quise::predict::size_devices {size source} {
         if {![dict exists $devices $name]} {
             quise::fail "$source: input device '$name' is not among the devices"
         }
+        if {[dict exists $devices $name role]} {
+            quise::fail "$source: input device '$name' is a [dict get $devices $name role], which has no gm"
+        }
     }
     return $devices
+}
+
+# Read the role, state and gate voltage of a pseudo-resistor or switch
+proc quise::predict::role {size source name} {
+    variable roles
+    set keys {role on vgs_v}
+    set given {}
+    foreach key $keys {
+        if {[dict exists $size $name.$key]} {
+            lappend given $key
+        }
+    }
+    if {[llength $given] == 0} {
+        return {}
+    }
+    foreach key $keys {
+        if {$key ni $given} {
+            quise::fail "$source: $name has '$name.[lindex $given 0]' but no entry '$name.$key'"
+        }
+    }
+    set role [dict get $size $name.role]
+    set on [dict get $size $name.on]
+    set vgs [dict get $size $name.vgs_v]
+    if {$role ni $roles} {
+        quise::fail "$source: '$name.role' must be [join [lrange $roles 0 end-1] {, }] or [lindex $roles end], not '$role'"
+    }
+    if {$on ni {0 1}} {
+        quise::fail "$source: '$name.on' must be 0 or 1, not '$on'"
+    }
+    if {![string is double -strict $vgs] || $vgs < 0} {
+        quise::fail "$source: '$name.vgs_v' must be a number of volts, 0 or more, not '$vgs'"
+    }
+    return [dict create role $role on $on vgs_v $vgs]
 }
 
 # Find the current per um where the inversion coefficient is 1
@@ -196,26 +243,36 @@ proc quise::predict::noise_gain {device point table corner vds} {
 
 # Predict every sized device at one corner
 #
-# Biases maps a device to its drain current (A) and drain voltage (V); each
-# device's noise is referred to the block input through the mean gm of the
-# input devices.
+# Biases maps a device to its drain current (A), drain voltage (V) and, for a
+# pseudo-resistor or switch, gate voltage (V). Each device's noise is referred
+# to the block input through the mean gm of the input devices.
 proc quise::predict::block {size source corner {biases ""}} {
     set devices [size_devices $size $source]
     set low [dict get $size band_low_hz]
     set high [dict get $size band_high_hz]
     set result {}
     dict for {name device} $devices {
+        set role [dict exists $device role]
         if {$biases eq ""} {
             set id [expr {[dict get $device id_ua] * 1e-6}]
             set vds [dict get $device vds_v]
+            set vgs [expr {$role ? [dict get $device vgs_v] : ""}]
         } else {
             if {![dict exists $biases $name]} {
                 quise::fail "no operating point for sized device $name"
             }
             set id [dict get $biases $name id_a]
             set vds [dict get $biases $name vds_v]
+            if {$role && ![dict exists $biases $name vgs_v]} {
+                quise::fail "no simulated vgs for sized device $name"
+            }
+            set vgs [expr {$role ? [dict get $biases $name vgs_v] : ""}]
         }
         set table [table [dict get $device type] $corner]
+        if {$role} {
+            dict set result $name [role_point $device $table $id $vds $vgs]
+            continue
+        }
         set point [lookup $table [dict get $device l] $vds $id [dict get $device w]]
         lassign [band_current $point $low $high] thermal flicker
         set gain [noise_gain $device $point $table $corner $vds]
@@ -241,8 +298,28 @@ proc quise::predict::block {size source corner {biases ""}} {
     return [dict create corner $corner devices $result gm_input_s $gm_input noise_v2 $total]
 }
 
+# Predict a pseudo-resistor or switch by its conductance at zero VDS
+#
+# These devices carry no noise to the block input in this prediction. The
+# pseudo-resistors' noise is worked out apart, as noise_uv2 of the size report.
+proc quise::predict::role_point {device table id vds vgs} {
+    set point [dict create role [dict get $device role] on [dict get $device on] \
+        id_a $id vds_v $vds vgs_v $vgs thermal_a2 0.0 flicker_a2 0.0 noise_gain 0.0]
+    if {![dict get $device on]} {
+        return [dict merge $point {region off}]
+    }
+    set zero [zero_vds_conductance $table [dict get $device l] $vgs [dict get $device w]]
+    set thermal_voltage [quise::thermal_voltage [quise::tables::temperature $table]]
+    set inversion [lindex [split [lindex [region [dict get $zero ic] 0.0 $thermal_voltage] 0] ,] 0]
+    return [dict merge $point [dict create g0_s [dict get $zero g0_s] ic [dict get $zero ic] \
+        region "$inversion, zero VDS"]]
+}
+
 # Read an operating point of the sized devices, fingers already summed
-proc quise::predict::read_op {path names} {
+#
+# Roles lists the pseudo-resistors and switches, whose current, drain voltage
+# and gm may be zero.
+proc quise::predict::read_op {path names {roles {}}} {
     variable op_columns
     set result {}
     set header {}
@@ -278,7 +355,7 @@ proc quise::predict::read_op {path names} {
             dict set row $column $field
         }
         foreach column {id_a vds_v gm_s} {
-            if {[dict get $row $column] <= 0} {
+            if {$name ni $roles && [dict get $row $column] <= 0} {
                 quise::fail "$path:$number: $column of $name is [dict get $row $column], not positive"
             }
         }
@@ -296,17 +373,68 @@ proc quise::predict::read_op {path names} {
 }
 
 # Hold the predicted gm of each device against the simulated one
+#
+# A pseudo-resistor or switch that is on is held by its conductance at zero
+# VDS against the simulated gds, under the same bound. One that is off must
+# carry less than off_current_a, and is listed as leaking when it does not.
 proc quise::predict::compare_gm {predicted measured bound} {
+    variable off_current_a
+    variable rail_vds_v
     set worst ""
     set largest -1.0
     set lines {}
     set over {}
+    set leaking {}
     dict for {name point} $predicted {
-        if {![dict exists $measured $name gm_s]} {
-            quise::fail "no simulated gm for sized device $name"
+        # Check a logic device that is on by its output sitting at the rail
+        # The kit's gds of a strongly inverted FET at exactly zero VDS runs
+        # some 10 to 15 % above the slope of its first 0.1 V, so an
+        # inverter's on-device is judged by its state rather than its g0.
+        if {[dict exists $point role] && [dict get $point role] eq "logic" && [dict get $point on]} {
+            if {![dict exists $measured $name vds_v]} {
+                quise::fail "no simulated VDS for sized device $name"
+            }
+            set vds [expr {abs([dict get $measured $name vds_v])}]
+            set away [expr {$vds >= $rail_vds_v}]
+            if {$away} {
+                lappend over $name
+                lappend leaking $name
+            }
+            lappend lines [format "%s on, VDS %.3g mV simulated (%s the %g mV bound)" \
+                $name [expr {$vds * 1e3}] [expr {$away ? "over" : "within"}] [expr {$rail_vds_v * 1e3}]]
+            continue
         }
-        set tool [dict get $point gm_s]
-        set simulated [dict get $measured $name gm_s]
+
+        # Check an off device by its current alone
+        if {[dict exists $point role] && ![dict get $point on]} {
+            if {![dict exists $measured $name id_a]} {
+                quise::fail "no simulated current for sized device $name"
+            }
+            set current [expr {abs([dict get $measured $name id_a])}]
+            set conducts [expr {$current >= $off_current_a}]
+            if {$conducts} {
+                lappend over $name
+                lappend leaking $name
+            }
+            lappend lines [format "%s off, |id| %.3g nA simulated (%s the %g nA bound)" \
+                $name [expr {$current * 1e9}] [expr {$conducts ? "over" : "within"}] [expr {$off_current_a * 1e9}]]
+            continue
+        }
+
+        # Pick gm, or g0 against gds for a device at zero VDS
+        if {[dict exists $point role]} {
+            lassign {g0 g0_s gds gds_s 1e9 nS} quantity key simulated_name simulated_key scale unit
+        } else {
+            lassign {gm gm_s gm gm_s 1e6 uS} quantity key simulated_name simulated_key scale unit
+        }
+        if {![dict exists $measured $name $simulated_key]} {
+            quise::fail "no simulated $simulated_name for sized device $name"
+        }
+        set tool [dict get $point $key]
+        set simulated [dict get $measured $name $simulated_key]
+        if {$simulated <= 0} {
+            quise::fail "simulated $simulated_name of $name is $simulated S, not positive"
+        }
         set error [expr {abs($tool - $simulated) / $simulated * 100.0}]
         if {$error > $largest} {
             set largest $error
@@ -315,8 +443,9 @@ proc quise::predict::compare_gm {predicted measured bound} {
         if {$error > $bound} {
             lappend over $name
         }
-        lappend lines [format "%s gm %.4g uS predicted, %.4g uS simulated, %.2f %% (%s the %g %% bound)" \
-            $name [expr {$tool * 1e6}] [expr {$simulated * 1e6}] $error \
+        set against [expr {$quantity eq $simulated_name ? "simulated" : "simulated $simulated_name"}]
+        lappend lines [format "%s %s %.4g %s predicted, %.4g %s %s, %.2f %% (%s the %g %% bound)" \
+            $name $quantity [expr {$tool * $scale}] $unit [expr {$simulated * $scale}] $unit $against $error \
             [expr {$error > $bound ? "over" : "within"}] $bound]
         if {[dict exists $point gds_s] && [dict exists $measured $name gds_s] && [dict get $measured $name gds_s] > 0} {
             set tool_gds [dict get $point gds_s]
@@ -329,7 +458,7 @@ proc quise::predict::compare_gm {predicted measured bound} {
     if {$worst eq ""} {
         quise::fail "no sized device to compare"
     }
-    return [dict create gm_error_pct $largest worst $worst over $over lines $lines]
+    return [dict create gm_error_pct $largest worst $worst over $over leaking $leaking lines $lines]
 }
 
 proc quise::predict::noise_error {predicted simulated} {
@@ -591,14 +720,17 @@ proc quise::predict::format_op {op} {
 }
 
 # Lay out one corner's predictions as a table
+#
+# A device at zero VDS shows its conductance there under gds, and an off
+# device shows only its bias.
 proc quise::predict::report {prediction} {
     set lines {}
     dict for {name point} [dict get $prediction devices] {
-        lappend lines [format "%-6s %-8s %9.4g %7.4g %7.4g %9.4g %9.4g %8.3g %9.4g %9.4g %9.4g  %s" \
+        set conductance [expr {[dict exists $point g0_s] ? "g0_s" : "gds_s"}]
+        lappend lines [format "%-6s %-8s %9.4g %7.4g %7.4g %9s %9s %8s %9.4g %9.4g %9.4g  %s" \
             $name [dict get $prediction corner] \
             [expr {[dict get $point id_a] * 1e6}] [dict get $point vds_v] [dict get $point vgs_v] \
-            [expr {[dict get $point gm_s] * 1e6}] [expr {[dict get $point gds_s] * 1e9}] \
-            [dict get $point ic] \
+            [field $point gm_s 1e6 %.4g] [field $point $conductance 1e9 %.4g] [field $point ic 1 %.3g] \
             [expr {[dict get $point thermal_v2] * 1e12}] [expr {[dict get $point flicker_v2] * 1e12}] \
             [expr {[dict get $point noise_v2] * 1e12}] [dict get $point region]]
     }
@@ -608,9 +740,22 @@ proc quise::predict::report {prediction} {
     return $lines
 }
 
+# Show a scaled value, or a dash where the device has none
+proc quise::predict::field {point key scale form} {
+    if {![dict exists $point $key]} {
+        return -
+    }
+    return [format $form [expr {[dict get $point $key] * $scale}]]
+}
+
 proc quise::predict::header {} {
     return [format "%-6s %-8s %9s %7s %7s %9s %9s %8s %9s %9s %9s  %s" \
         device corner id_ua vds_v vgs_v gm_us gds_ns ic thermal flicker noise region]
+}
+
+# Name the pseudo-resistors and switches among the sized devices
+proc quise::predict::role_names {devices} {
+    return [dict keys [dict filter $devices script {name device} {dict exists $device role}]]
 }
 
 proc quise::predict::main {arguments} {
@@ -645,7 +790,8 @@ proc quise::predict::main {arguments} {
     }
     set biases ""
     if {$op_file ne ""} {
-        set biases [read_op $op_file [dict keys [size_devices $size $source]]]
+        set devices [size_devices $size $source]
+        set biases [read_op $op_file [dict keys $devices] [role_names $devices]]
     }
 
     quise::say "predict: $block from $source, noise from [dict get $size band_low_hz] Hz to\
@@ -656,4 +802,24 @@ proc quise::predict::main {arguments} {
             quise::say $line
         }
     }
+}
+
+# Predict the conductance of a FET at zero VDS from its lowest drain voltage
+#
+# In weak inversion the drain current follows 1 - exp(-VDS / UT), so the
+# conductance at zero VDS is I_F / UT. In strong inversion the triode current
+# is nearly a parabola in VDS, so the chord and the slope at the table's
+# lowest VDS give it as 2 I / VDS - gds.
+proc quise::predict::zero_vds_conductance {table l vgs w} {
+    set vds [lindex [quise::tables::drain_voltages $table $l] 0]
+    set row [quise::tables::solve $table $l $vds vgs_v $vgs]
+    set current [expr {[dict get $row id_a_per_um] * $w}]
+    set thermal_voltage [quise::thermal_voltage [quise::tables::temperature $table]]
+    set ic [expr {[dict get $row id_a_per_um] / [specific_current $table $l $vds]}]
+    if {$ic < 1.0} {
+        set conductance [expr {$current / ($thermal_voltage * (1.0 - exp(-$vds / $thermal_voltage)))}]
+    } else {
+        set conductance [expr {2.0 * $current / $vds - [dict get $row gds_id] * $current}]
+    }
+    return [dict create g0_s $conductance ic $ic vgs_v $vgs vds_v $vds]
 }

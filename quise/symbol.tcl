@@ -84,7 +84,7 @@ proc quise::symbol::direction {port} {
     if {$port in {vdd vss}} {
         return inout
     }
-    if {[string match out* $port] || $port in {dp dn tail}} {
+    if {[string match out* $port] || $port in {dp dn tail hpp hpn}} {
         return out
     }
     return in

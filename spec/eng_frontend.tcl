@@ -78,3 +78,47 @@ set spec(cmfb.fingers) 1
 set spec(cmfb.unity_ratio) 1.0
 set spec(cmfb.resistor) xhigh_po_0p35
 set spec(cmfb.diode_resistor) xhigh_po_1p41
+
+# High-pass core
+# Each cut-off setting is the nominal corner of its hpsel code at tt, 27 C,
+# with Cc and the node of the next stage. The highest setting is held well
+# below the 300 Hz limit, because no corner varies Rp or the MIM.
+set spec(hp.cutoff_hz) {0 40 1 60 2 90 3 130}
+set spec(hp.corner_max_hz) 220
+set spec(hp.n) 10
+set spec(hp.d) 1
+set spec(hp.bias_na) 35
+set spec(hp.current_ua) 0.8
+set spec(hp.gate_min_v) 0.25
+set spec(hp.noise_uv2) 1.5
+set spec(hp.device) pfet_01v8
+set spec(hp.l_um) 8
+set spec(hp.pr_l_um) 16
+set spec(hp.pr_fingers) 1
+set spec(hp.mirror_device) nfet_01v8
+set spec(hp.mirror_l_um) 8
+set spec(hp.mirror_fingers) 1
+set spec(hp.resistor) xhigh_po_0p35
+
+# Amplifier of the pseudo-resistor bias
+# Its loop crosses well below the poles of MP1, MP2 and the mirror, whose
+# gates are large, and below the pole of the ladder into the well of MP1 at
+# the lowest setting. The bias block sinks its tail current into ibias.
+set spec(amp.device) nfet_01v8
+set spec(amp.load_device) pfet_01v8
+set spec(amp.l_um) 8
+set spec(amp.output_l_um) 1
+set spec(amp.fingers) 2
+set spec(amp.load_fingers) 2
+set spec(amp.tail_na) 10
+set spec(amp.unity_hz) 3000
+
+# Switches and their inverters
+# Each is one finger of the tables' width, so that its on-resistance in the
+# ladder is predicted from the same devices.
+set spec(switch.device) pfet_01v8
+set spec(switch.n_device) nfet_01v8
+set spec(switch.w_um) 6
+set spec(switch.l_um) 0.5
+set spec(switch.n_w_um) 6
+set spec(switch.p_w_um) 6

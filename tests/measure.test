@@ -1,4 +1,4 @@
-# Distortion measurement tests
+# Distortion and corner measurement tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -37,6 +37,21 @@ proc distorted {amplitude second third {duration 5e-3}} {
 
 proc relative {value expected} {
     return [expr {abs($value / $expected - 1.0)}]
+}
+
+# Sample a first-order high-pass from 1 Hz to 1 MHz at 100 points a decade
+proc highpass {corner {passband 0.95}} {
+    set response {}
+    for {set point 0} {$point <= 600} {incr point} {
+        set frequency [expr {10.0 ** ($point / 100.0)}]
+        set ratio [expr {$frequency / $corner}]
+        lappend response [list $frequency [expr {$passband * $ratio / sqrt(1.0 + $ratio ** 2)}]]
+    }
+    return $response
+}
+
+proc flat {level} {
+    lmap point [highpass 1.0] {list [lindex $point 0] $level}
 }
 
 # Measurement
@@ -202,6 +217,167 @@ test measure-short {a record of 10 points fails} -body {
     quise::measure::read_wave [file join $cases thd_short.txt]
 } -returnCodes error -match glob -result {quise: *thd_short.txt holds 10 points, fewer than 16}
 
+# High-pass corner
+test measure-hp-302 {a 302 Hz first-order corner reads above 300 Hz and within 0.3 %} -body {
+    set corner [quise::measure::hp_corner [highpass 302.0]]
+    puts "  302 Hz high-pass, passband 0.95: corner [format %.4f $corner] Hz"
+    list [expr {$corner > 300.0}] [expr {[relative $corner 302.0] < 3e-3}]
+} -result {1 1}
+
+test measure-hp-298 {a 298 Hz first-order corner reads below 300 Hz and within 0.3 %} -body {
+    set corner [quise::measure::hp_corner [highpass 298.0]]
+    puts "  298 Hz high-pass, passband 0.95: corner [format %.4f $corner] Hz"
+    list [expr {$corner < 300.0}] [expr {[relative $corner 298.0] < 3e-3}]
+} -result {1 1}
+
+test measure-hp-130 {a 130 Hz first-order corner reads within 0.3 %} -body {
+    set corner [quise::measure::hp_corner [highpass 130.0]]
+    puts "  130 Hz high-pass, passband 0.95: corner [format %.4f $corner] Hz"
+    expr {[relative $corner 130.0] < 3e-3}
+} -result 1
+
+test measure-hp-flat {a flat response never falls 3 dB and fails} -body {
+    puts "  response of 0.5 from 1 Hz to 1 MHz"
+    quise::measure::hp_corner [flat 0.5]
+} -returnCodes error -result {quise: the response never falls 3 dB below its level at 1e+06 Hz, so its corner lies below the sweep, which starts at 1 Hz}
+
+test measure-hp-not-quite-3db {a flat response whose first point is 0.7072 of the top fails} -body {
+    set response [flat 1.0]
+    lset response 0 1 0.7072
+    puts "  flat response, 0.7072 at 1 Hz"
+    quise::measure::hp_corner $response
+} -returnCodes error -match glob -result {quise: the response never falls 3 dB below *}
+
+test measure-hp-just-3db {a flat response whose first point is 0.7070 of the top reads a corner between the first two points} -body {
+    set response [flat 1.0]
+    lset response 0 1 0.7070
+    set corner [quise::measure::hp_corner $response]
+    puts "  flat response, 0.7070 at 1 Hz: corner [format %.5f $corner] Hz"
+    expr {$corner > 1.0 && $corner < [lindex $response 1 0]}
+} -result 1
+
+test measure-hp-rising {a response that rises to the top of the sweep reads its corner 3 dB under the top} -body {
+    # Below a 1 GHz corner the response rises at 20 dB a decade, so it
+    # is 3 dB under its top at 1 MHz / sqrt(2) to well within 1 %
+    set corner [quise::measure::hp_corner [highpass 1e9]]
+    set expected [expr {1e6 / sqrt(2.0)}]
+    puts "  1 GHz high-pass swept to 1 MHz: corner [format %.1f $corner] Hz, expected [format %.1f $expected] Hz"
+    expr {[relative $corner $expected] < 0.01}
+} -result 1
+
+test measure-hp-bad-response {a response with a zero top, a negative or zero magnitude, a bad frequency or too few points fails} -body {
+    set good [highpass 302.0]
+    set responses [list \
+        [lreplace $good end end [list [lindex $good end 0] 0.0]] \
+        [lreplace $good 10 10 [list [lindex $good 10 0] -0.1]] \
+        [lreplace $good 250 250 [list [lindex $good 250 0] 0.0]] \
+        [lreplace $good 0 0 {0.0 0.1}] \
+        [lreplace $good 5 5 {1.0 0.1}] \
+        [lreplace $good 20 20 {1.5 abc}] \
+        [lrange $good end end] \
+        [list 1 2 3]]
+    set messages {}
+    foreach response $responses {
+        catch {quise::measure::hp_corner $response} message
+        puts "  $message"
+        lappend messages $message
+    }
+    set messages
+} -result {{quise: the response is 0 at 1e+06 Hz, the top of the sweep, so it has no passband level}\
+    {quise: the response is -0.1 at 1.25893 Hz, and a magnitude cannot be negative}\
+    {quise: the response is 0 at 316.228 Hz, next to its corner, so it cannot be taken to dB}\
+    {quise: point 1 of the response is at 0 Hz, which is not a positive frequency}\
+    {quise: point 6 of the response is at 1 Hz, which does not follow 1.09648 Hz}\
+    {quise: point 21 of the response is '1.5 abc', not a frequency and a magnitude}\
+    {quise: the response holds 1 point, too few to find a corner}\
+    {quise: point 1 of the response is '1', not a frequency and a magnitude}}
+
+# High-pass response files
+test measure-hp-read {a written high-pass response reads back to the same corner} -body {
+    set response [highpass 302.0]
+    set path [file join $scratch hp.dat]
+    quise::write_file $path [join [lmap point $response {format " %.8e  %.8e " {*}$point}] \n]\n
+    set corner [quise::measure::hp_corner [quise::measure::read_wave $path]]
+    puts "  [file tail $path]: corner [format %.4f $corner] Hz"
+    expr {[relative $corner [quise::measure::hp_corner $response]] < 1e-6}
+} -result 1
+
+test measure-hp-garbled {an ac file with a word for a magnitude fails and is named} -body {
+    puts "  reading tests/cases/hp_garbled.dat"
+    quise::measure::hp_corner [quise::measure::read_wave [file join $cases hp_garbled.dat]]
+} -returnCodes error -match glob -result {quise: *hp_garbled.dat:9: '1.20226443e+00  magnitude' is not a time and a value}
+
+test measure-hp-missing {a missing ac file fails} -body {
+    puts "  reading tests/cases/hp_none.dat"
+    quise::measure::hp_corner [quise::measure::read_wave [file join $cases hp_none.dat]]
+} -returnCodes error -match glob -result {quise: *hp_none.dat is missing}
+
+# Cut-off settings
+test measure-steps-in-order {corners of 40, 60, 90 and 130 Hz step by at least 1.444} -body {
+    set steps [quise::measure::setting_steps {{code0 40} {code1 60} {code2 90} {code3 130}}]
+    puts "  least step [format %.6f [dict get $steps step_ratio]], out of order '[dict get $steps out_of_order]'"
+    list [expr {[relative [dict get $steps step_ratio] [expr {130.0 / 90.0}]] < 1e-12}] [dict get $steps out_of_order]
+} -result {1 {}}
+
+test measure-steps-swapped {corners of 40, 90, 60 and 130 Hz report the middle step out of order} -body {
+    set steps [quise::measure::setting_steps {{code0 40} {code1 90} {code2 60} {code3 130}}]
+    puts "  least step [format %.6f [dict get $steps step_ratio]], out of order '[dict get $steps out_of_order]'"
+    list [expr {[relative [dict get $steps step_ratio] [expr {60.0 / 90.0}]] < 1e-12}] [dict get $steps out_of_order]
+} -result {1 {{code1 code2}}}
+
+test measure-steps-equal {a setting whose corner equals the one below is out of order, one just above is not} -body {
+    set equal [quise::measure::setting_steps {{code0 60} {code1 60}}]
+    set above [quise::measure::setting_steps {{code0 60} {code1 60.001}}]
+    puts "  60 then 60 Hz: out of order '[dict get $equal out_of_order]',\
+        60 then 60.001 Hz: out of order '[dict get $above out_of_order]'"
+    list [dict get $equal step_ratio] [dict get $equal out_of_order] [dict get $above out_of_order]
+} -result {1.0 {{code0 code1}} {}}
+
+test measure-steps-bad {a zero, negative or non-number corner fails and names its setting} -body {
+    set messages {}
+    foreach corners {
+        {{code0 40} {code1 0} {code2 90} {code3 130}}
+        {{code0 40} {code1 60} {code2 -90} {code3 130}}
+        {{code0 40} {code1 60} {code2 90} {code3 abc}}
+        {{code0 40} {code1}}
+    } {
+        catch {quise::measure::setting_steps $corners} message
+        puts "  $message"
+        lappend messages $message
+    }
+    set messages
+} -result {{quise: setting code1 has a corner of '0', not a positive frequency}\
+    {quise: setting code2 has a corner of '-90', not a positive frequency}\
+    {quise: setting code3 has a corner of 'abc', not a positive frequency}\
+    {quise: 'code1' is not a setting name and a corner}}
+
+test measure-steps-one {one setting has no step and fails} -body {
+    puts "  one setting at 40 Hz"
+    quise::measure::setting_steps {{code0 40}}
+} -returnCodes error -result {quise: fewer than two settings given ('{code0 40}'), so there is no step between settings}
+
+test measure-highest-order-1 {the higher of two corners is picked when it comes second} -body {
+    set highest [quise::measure::highest_corner {{code0 130} {code1 302}}]
+    puts "  130 then 302 Hz: highest $highest"
+    set highest
+} -result {code1 302}
+
+test measure-highest-order-2 {the higher of two corners is picked when it comes first} -body {
+    set highest [quise::measure::highest_corner {{code0 302} {code1 130}}]
+    puts "  302 then 130 Hz: highest $highest"
+    set highest
+} -result {code0 302}
+
+test measure-highest-empty {no settings fail} -body {
+    puts "  empty list of settings"
+    quise::measure::highest_corner {}
+} -returnCodes error -result {quise: no setting given, so there is no highest corner}
+
+test measure-highest-bad {a non-number corner fails and names its setting} -body {
+    puts "  corner 'open' for code1"
+    quise::measure::highest_corner {{code0 130} {code1 open}}
+} -returnCodes error -result {quise: setting code1 has a corner of 'open', not a positive frequency}
+
 # Post script
 test measure-ngspice-fourier {the THD agrees with ngspice's fourier on the same waveform} -body {
     set ngspice [quise::need_tool ngspice]
@@ -232,6 +408,30 @@ fourier 1k v(out)
         and harmonics 2 to 9, [format %.6g $longer] % over 4 periods and harmonics 2 to 10"
     list [expr {$spice >= 1.0 && $spice <= 5.0}] [expr {[relative $tcl $spice] < 0.05}]
 } -result {1 1}
+
+test measure-ngspice-hp {the corner of an RC high-pass swept in ngspice reads within 0.3 % of 1 / (2 pi R C)} -body {
+    set ngspice [quise::need_tool ngspice]
+    set response_file [file join $scratch rc.dat]
+    set deck [file join $scratch rc.spice]
+    quise::write_file $deck [string map [list @RESPONSE@ $response_file] {* rc high-pass corner
+vin in 0 dc 0 ac 1
+c1 in hpp 1n
+r1 hpp 0 527k
+vref hpn 0 0
+.control
+set num_threads=1
+ac dec 100 1 1meg
+let h = mag(v(hpp) - v(hpn))
+wrdata @RESPONSE@ h
+.endc
+.end
+}]
+    exec $ngspice -b $deck > [file join $scratch rc.messages] 2>@1
+    set corner [quise::measure::hp_corner [quise::measure::read_wave $response_file]]
+    set expected [expr {1.0 / (2.0 * $pi * 527e3 * 1e-9)}]
+    puts "  ngspice RC high-pass: corner [format %.4f $corner] Hz, 1 / (2 pi R C) [format %.4f $expected] Hz"
+    expr {[relative $corner $expected] < 3e-3}
+} -result 1
 
 file delete -force $scratch
 cleanupTests

@@ -236,6 +236,133 @@ test predict-mult-count {a FET repeated with m and mult counts m times, not m ti
     removeDirectory predict_mult
 } -result 20.0
 
+# Pseudo-resistors and switches
+proc role_size {{changes {}}} {
+    return [dict merge [quise::read_settings [predict_case hpcore_role_size.tcl] size] $changes]
+}
+
+test predict-role-read {a pseudo-resistor and an off switch read with zero current and VDS} -body {
+    set devices [quise::predict::size_devices [role_size] hpcore_role_size.tcl]
+    puts "predict: MPR [dict get $devices MPR role] on [dict get $devices MPR on], MS [dict get $devices MS role] on [dict get $devices MS on]"
+    list [dict get $devices MPR role] [dict get $devices MS on] [quise::predict::role_names $devices]
+} -result {resistor 0 {MPR MS}}
+
+test predict-role-saturated-zero {a saturated device at zero VDS still fails} -body {
+    quise::predict::size_devices [role_size {M1.vds_v 0}] hpcore_role_size.tcl
+} -returnCodes error -result {quise: hpcore_role_size.tcl: 'M1.vds_v' must be a positive number, not '0'}
+
+test predict-role-garbled-role {a role that is not resistor, switch or logic fails} -body {
+    quise::predict::size_devices [role_size {MPR.role resister}] hpcore_role_size.tcl
+} -returnCodes error -result {quise: hpcore_role_size.tcl: 'MPR.role' must be resistor, switch or logic, not 'resister'}
+
+test predict-role-garbled-on {a state other than 0 or 1 fails} -body {
+    quise::predict::size_devices [role_size {MS.on yes}] hpcore_role_size.tcl
+} -returnCodes error -result {quise: hpcore_role_size.tcl: 'MS.on' must be 0 or 1, not 'yes'}
+
+test predict-role-garbled-vgs {a gate voltage that is not a number fails} -body {
+    quise::predict::size_devices [role_size {MPR.vgs_v 0.78V}] hpcore_role_size.tcl
+} -returnCodes error -result {quise: hpcore_role_size.tcl: 'MPR.vgs_v' must be a number of volts, 0 or more, not '0.78V'}
+
+test predict-role-missing-vgs {a role without a gate voltage fails} -body {
+    quise::predict::size_devices [dict remove [role_size] MS.vgs_v] hpcore_role_size.tcl
+} -returnCodes error -result {quise: hpcore_role_size.tcl: MS has 'MS.role' but no entry 'MS.vgs_v'}
+
+test predict-role-block {an on pseudo-resistor gets g0 and an off switch only its bias, both without noise} -body {
+    set prediction [quise::predict::block [role_size] hpcore_role_size.tcl tt]
+    set lines [quise::predict::report $prediction]
+    foreach line $lines {
+        puts "  $line"
+    }
+    set devices [dict get $prediction devices]
+    list [llength $lines] [dict get $devices MPR region] [dict exists $devices MPR g0_s] \
+        [dict get $devices MS region] [dict exists $devices MS g0_s] \
+        [dict get $devices MPR noise_v2] [dict get $devices MS noise_v2]
+} -result {5 {weak, zero VDS} 1 off 0 0.0 0.0}
+
+test predict-role-op {zero current, VDS and gm pass for a role device and fail for any other} -body {
+    set op [quise::predict::read_op [predict_case hpcore_role_op.tsv] {M1 M2 MPR MS} {MPR MS}]
+    puts "predict: MS id [dict get $op MS id_a] A, MPR vds [dict get $op MPR vds_v] V"
+    list [dict get $op MS id_a] \
+        [catch {quise::predict::read_op [predict_case hpcore_role_op.tsv] {M1 M2 MPR MS} {MPR}} message] $message
+} -match glob -result {0.000000e+00 1 {quise: *hpcore_role_op.tsv:5: id_a of MS is 0.000000e+00, not positive}}
+
+# An off switch beside a pair device matched exactly
+proc off_case {current} {
+    set predicted [dict create M1 {gm_s 5e-05} MS {role switch on 0}]
+    set measured [dict create M1 {gm_s 5e-05} MS [list id_a $current]]
+    set result [quise::predict::compare_gm $predicted $measured 10]
+    puts "  [lindex [dict get $result lines] end]"
+    return [list [dict get $result over] [dict get $result leaking]]
+}
+
+test predict-off-within {an off device at 0.9 nA passes} -body {
+    off_case -0.9e-09
+} -result {{} {}}
+
+test predict-off-over {an off device at 1.1 nA fails} -body {
+    off_case -1.1e-09
+} -result {MS MS}
+
+# An inverter's on-device with the given simulated VDS beside a saturated one
+proc logic_case {vds} {
+    set predicted [dict create MIN {role logic on 1 g0_s 2.8e-03} MA1 {gm_s 1e-6}]
+    set measured [dict create MIN [list id_a 0 vds_v $vds gds_s 3.2e-03 gm_s 0] MA1 {gm_s 1e-6 id_a 1e-8}]
+    set result [quise::predict::compare_gm $predicted $measured 10]
+    list [dict get $result over] [dict get $result leaking] [format %.3g [dict get $result gm_error_pct]]
+}
+
+test predict-logic-within {an inverter's on-device 0.9 mV from its rail passes, and its g0 is not bounded} -body {
+    logic_case -0.9e-03
+} -result {{} {} 0}
+
+test predict-logic-over {an inverter's on-device 1.1 mV from its rail fails} -body {
+    logic_case 1.1e-03
+} -result {MIN MIN 0}
+
+# Two pseudo-resistors with the given simulated gds against a predicted 16 nS each
+proc g0_pair {first second} {
+    set predicted [dict create MPRP {role resistor on 1 g0_s 1.6e-08} MPRN {role resistor on 1 g0_s 1.6e-08}]
+    set measured [dict create MPRP [list gds_s $first gm_s 0] MPRN [list gds_s $second gm_s 0]]
+    set result [quise::predict::compare_gm $predicted $measured 10]
+    foreach line [dict get $result lines] {
+        puts "  $line"
+    }
+    return [list [format %.1f [dict get $result gm_error_pct]] [dict get $result worst] [dict get $result over]]
+}
+
+test predict-g0-worst-1 {the larger g0 error is reported, first device worse} -body {
+    g0_pair [expr {1.6e-08 / 1.12}] [expr {1.6e-08 / 1.03}]
+} -result {12.0 MPRP MPRP}
+
+test predict-g0-worst-2 {the larger g0 error is reported, second device worse} -body {
+    g0_pair [expr {1.6e-08 / 1.03}] [expr {1.6e-08 / 1.12}]
+} -result {12.0 MPRN MPRN}
+
+test predict-g0-no-gds {an on device without a simulated gds fails} -body {
+    quise::predict::compare_gm [dict create MPR {role resistor on 1 g0_s 1.6e-08}] [dict create MPR {gm_s 0}] 10
+} -returnCodes error -result {quise: no simulated gds for sized device MPR}
+
+test predict-zero-vds-ngspice {g0 of a pfet in weak inversion agrees with ngspice's gds at VDS = 0} -body {
+    set folder [makeDirectory predict_zero_vds]
+    set header [file join $folder header.spice]
+    set kit [file join [quise::kit_root] libs.tech combined sky130.lib.spice]
+    quise::write_file $header ".lib $kit tt\n.temp 27\n"
+    set deck [file join $folder zero_vds.spice]
+    set text [quise::read_file [predict_case hpcore_zero_vds.spice]]
+    quise::write_file $deck [string map [list @HEADER@ $header @VGS_V@ 0.78 @W@ 6 @L@ 16] $text]
+    set output [exec [quise::need_tool ngspice] -b $deck 2> [file join $folder zero_vds.messages]]
+    if {![regexp {\[gds\]\s*=\s*([-+0-9.eE]+)} $output -> simulated]} {
+        error "ngspice printed no gds; see $deck"
+    }
+    set tool [quise::predict::zero_vds_conductance [quise::tables::load pfet_01v8 tt] 16 0.78 6]
+    set error [expr {abs([dict get $tool g0_s] / $simulated - 1.0) * 100.0}]
+    puts [format "  W 6 um L 16 um VGS 0.78 V: IC %.3g, g0 %.4g nS predicted, gds %.4g nS in ngspice, %.2f %%" \
+        [dict get $tool ic] [expr {[dict get $tool g0_s] * 1e9}] [expr {$simulated * 1e9}] $error]
+    list [expr {[dict get $tool ic] < 0.1}] [expr {$error < 5.0}]
+} -cleanup {
+    removeDirectory predict_zero_vds
+} -result {1 1}
+
 # Corners and rows of a limits file
 test predict-corners {every corner of the limits files is read in order} -body {
     dict keys [quise::corners::all]
