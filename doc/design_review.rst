@@ -26,8 +26,9 @@ First review of the plan
      - high
      - The high-pass nodes and the MP1 source sit at hpref (1.25 V), which puts the gate at
        0.25 V or more at ss, -20 C. The DDA first pair is NMOS.
-     - Not built yet (step 4 of the plan): op bench gate goal of 0.15 V and the ac bench check
-       that the four corners are distinct and in order.
+     - The hpcore_gate goal on the op bench (0.360 V at ss_cold, the lowest) and the hpcore_steps
+       goal on the ac bench (smallest step 1.41, ss_cold), in the sign-off run of ``.ci/run`` on
+       2026-12-22. The front end's ``hp_corner_hz`` rows are not built yet.
    * - 2
      - Every branch copying the beta multiplier current (xhigh_po, tc1 near -2.5e-3 per K) grows
        by 1.38 from 27 C to 85 C, so a 14.6 uA budget becomes 20.1 uA, and 23.7 uA with the
@@ -65,13 +66,17 @@ First review of the plan
      - high
      - Cc is 20 pF with its top plate on the node, the cut-off settings are 40, 60, 90 and
        130 Hz, and the pseudo-resistors have their own noise share.
-     - Not built yet (step 4): noise_uvrms rows at the highest setting, gain_db rows.
+     - The hpcore_noise goal (at most 1.20 uV squared at ss_hot) and the hpcore_divider goal
+       (-0.42 to -0.49 dB) in the sign-off run of ``.ci/run`` on 2026-12-22. The front end's
+       noise_uvrms and gain_db rows are not built yet.
    * - 7
      - Equation 4.34 of the thesis assumes n UT in the drain term. With the well at the source
        the conductance of MPR at zero Vds is I_F / UT, so the equation overstates R_PR by n.
      - medium
      - R_PR is coded with 1/n taken from the tables.
-     - Not built yet (step 4): one hand check of R_PR against a simulated corner frequency.
+     - Test hpcore-hand-rpr in ``make test`` of ``.ci/run`` on 2026-12-22: the tool's 58.30 Mohm
+       with n = 2.132 against 59.48 Mohm from the simulated corner at tt (2.0 % under), and
+       124.3 Mohm without 1/n (109 % over, outside the test's 15 %).
    * - 8
      - Equation 4.36 needs strong inversion, so an NMOS comparator works only above 0.96 V and a
        PMOS one only below 0.32 V at ss, -20 C, and the last 0.51 V of a falling step settles on
@@ -194,3 +199,66 @@ ngspice decks of its own. The reviewer found the four departures sound, with the
      - low
      - None. The kit gives no data to bound it.
      - Not covered. Named in the closing note of the preamplifier.
+
+Review of the high-pass core as built
+-------------------------------------
+
+The high-pass core departs from the plan in its details: MP2 rather than MP1 is the PMOS diode of
+the Fig. 4.7 bias, the amplifier drives ``vbp`` through a PMOS MP0 with a Miller capacitor, n is
+about 2.1 rather than 1.3, and the highest setting is held to 220 Hz. One reviewer who had no part
+in the design read the core against the plan, the thesis, the sized netlist and the benches, and
+ran ngspice decks of its own. The reviewer found the arrangement sound, with no stable state but
+the intended one and the one with no current, and gave the findings below. A seventh, that the
+figures quoted to it came from an older netlist, changed nothing in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The bias amplifier's loop was stepped only at the highest setting. At the lowest, the ladder
+       into ``s1`` makes a pole that the well of MP1 lowers. At ss_cold, 1 pF on ``s1`` gave 49
+       degrees and 14.5 % overshoot, and 2 pF gave 32 %, over the 20 % goal.
+     - medium
+     - The amplifier's tail went from 31 nA to 10 nA and its unity gain from 10 kHz to 3 kHz,
+       with CM at 6.8 pF. The op bench steps ``hpref`` at the highest and the lowest
+       setting, with an estimated 1 pF on ``s1`` and 0.5 pF on ``vbp``.
+     - The hpcore_overshoot goal at every corner (0 % in the sign-off run of ``.ci/run`` on
+       2026-12-22). The extracted core is not built yet.
+   * - 21
+     - The kit's pfet near zero VDS is more linear than a device in weak inversion with its well on
+       the source. With each MPR replaced by G0 UT (exp(v / UT) - 1), the distortion is 0.128 %
+       at tt and 0.156 % at ss_cold, against 0.027 % and 0.040 % with the kit's device.
+     - medium
+     - The thd bench runs a second time with that law in each MPR and the goal holds its figure.
+       The kit's figure is printed beside it.
+     - The hpcore_thd goal of 0.2 %; test hpcore-thd-hand against the hand HD3 of x^2 / 24.
+   * - 22
+     - The noise is divided by G1 squared and not by G1 times the Cc divider. At ff_hot with the
+       resistors and the MIM low, which no corner runs, the noise reads 1.70 uV squared.
+     - low
+     - None for the divider, because G1 is defined from the pair gates to the high-pass node with
+       the divider in it, so the node's noise over G1 squared is the input's. The passives' low
+       corner is left to the crossings study.
+     - Not covered. Listed under release:study:crossings in ``signoff/pending``.
+   * - 23
+     - At ngspice's default gmin of 1e-12 S, the gmin across MP1's junctions leaks some 47 pA into
+       the bias loop, so a dead start wakes within 20 ms in simulation. With 1e-15 S the loop
+       stays dead for 100 ms at tt and ss_cold, with ``s1`` above ``hpref`` and MP0 off.
+     - medium
+     - Written as a rule for the start-up bench, which must run at a gmin of 1e-15 S or less and
+       bring ``s1`` below ``hpref``.
+     - Not built yet: listed in the user guide under Blocks not built yet and under
+       release:cell:eng_frontend in ``signoff/pending``.
+   * - 24
+     - The core's own parasitics take the Cc divider to about -0.49 dB at tt, against the
+       -0.42 dB that G1 carries for 1 pF on the node.
+     - low
+     - Not changed. G1 under mismatch keeps 0.37 dB above its low bound after the difference.
+     - The hpcore_divider goal of -0.6 dB; the front end's gain_db rows, not built yet.
+

@@ -2,8 +2,8 @@ QUISE user guide
 ================
 
 QUISE sizes the recording front end of an ENG channel for cuff electrodes from gm/ID tables of
-the SKY130 1.8 V devices, and draws each cell in Magic. This guide covers the input pair and the
-preamplifier built around it. The rest of the front end follows the thesis Implantable System for
+the SKY130 1.8 V devices, and draws each cell in Magic. This guide covers the input pair, the
+preamplifier built around it and the high-pass core of the capacitively coupled stage. The rest of the front end follows the thesis Implantable System for
 Peripheral Nerve Stimulation and Recording (section 4.1).
 
 Input pair
@@ -102,6 +102,70 @@ such an error as a shift of the output common mode.
 Each repeated FET in the netlists carries ``mult`` equal to ``m``. The kit's FET models draw their
 mismatch from ``mult`` and ignore ``m``, so a device repeated with ``m`` alone would carry the
 mismatch of a single finger in the schematic simulations.
+
+High-pass core
+--------------
+
+The high-pass core ``eng_hpcore`` couples each preamplifier output through a 20 pF MIM capacitor
+(CCP, CCN, top plate on the node) onto a high-pass node, ``hpp`` or ``hpn``, which a PMOS
+pseudo-resistor (MPRP, MPRN) ties to ``hpref``. Each side is a first-order high-pass whose corner
+is set by the pseudo-resistor's conductance at zero VDS. The DDA that reads the two nodes is not
+built yet, and the testbenches load each node with the 1 pF of its input.
+
+The pseudo-resistors are biased by the circuit of the thesis Fig. 4.7 (section 4.1.2). MP1 and
+MP2 (pfet_01v8, each in its own n-well on its source) share the gate ``g``, which also drives both
+MPRs. MP2 is diode connected and carries N = 10 times the current of MP1, because the NMOS diode
+MN1 on MP1's drain is mirrored by MN2 (ten units) into ``g``. The ladder resistor Rp between
+``vbp`` and MP1's source ``s1`` carries the current of MP1 and that of MN3 (D = 1 unit), so its
+drop equals the gate voltage step of MP1 and MP2, n UT ln N. An amplifier holds ``s1`` at
+``hpref``: the NMOS pair MA1 and MA2 with the PMOS mirror MA3 and MA4 drives the gate of MP0,
+which feeds ``vbp``, and the MIM capacitor CM from its gate to ``vbp`` compensates the loop. The
+pseudo-resistors then see the gate-source voltage of MP1 with their source and well on ``hpref``.
+
+Note that MP2, not MP1, is the PMOS diode. With MP1 as the diode and MN3 mirrored from MP2's
+branch, a prototype in ngspice found a second stable state with ``g`` and ``s1`` at 0 V and MP2
+carrying some 140 uA, because MN3 then pulls ``s1`` down in proportion to MP2's current. In the
+built arrangement MN3 follows MP1's own current, and the review of the built core found no state
+other than the intended one and the one with no current.
+
+The cut-off register selects one of four taps of Rp. The ladder is four sections of
+xhigh_po_0p35 from ``s1`` (RP0 to RP3), and a tree of PMOS switches with their wells on ``vbp``
+connects ``vbp`` to the tap of the code: ``hpsel1`` picks a pair of taps (MS4, MS5) and ``hpsel0``
+one tap of the pair (MS0 to MS3). ``fast`` ties both high-pass nodes to ``hpref`` through the PMOS
+switches MFP and MFN, whose wells are on ``hpref``. Each logic input drives the core's own
+inverters, two for each ``hpsel`` bit and one for ``fast``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - preamplifier outputs ``outp`` and ``outn``, 0.60 V at rest
+   * - hpp, hpn
+     - output
+     - high-pass nodes, at ``hpref`` at rest, into the DDA's first pair
+   * - hpref
+     - input
+     - 1.25 V reference of the high-pass nodes and of MP1's source
+   * - hpsel1, hpsel0
+     - input
+     - the two bits of ``hpsel[1:0]``, code 0 for the lowest corner (40 Hz), 3 for the highest
+       (130 Hz), at 1.8 V CMOS levels
+   * - fast
+     - input
+     - 1 ties the high-pass nodes to ``hpref``
+   * - ibias
+     - input
+     - 10 nA sunk from the bias block into the amplifier's NMOS diode MA6
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+The bus ``hpsel[1:0]`` is written as two ports, because ngspice reads a node name with brackets
+in it as an indexed vector.
 
 Device tables
 -------------
@@ -336,6 +400,108 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
 The tool's margin treats the whole gate capacitance of the sinks as the load of the pole, though
 their degenerated sources bootstrap most of their Cgs. The loop testbench shows about 75 degrees.
 
+Sizing the high-pass core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``quise/quise size eng_hpcore`` solves the core from the ``hp.*``, ``amp.*`` and ``switch.*``
+entries of ``spec/eng_frontend.tcl``. ``hp.cutoff_hz`` pairs each ``hpsel`` code with its nominal
+corner at tt and 27 C, and the tool stops with a message that names the entry when a code is not
+0 to 3, is missing or given twice, or when the corners do not rise with the code.
+
+The thesis gives R_PR as equation 4.34. With the well on the source, the conductance of a device
+in weak inversion at zero VDS is I_F / UT rather than I_F / (n UT), so the tool codes
+
+R_PR = (L_PR / W_PR) (W_P12 / L_P12) (D + 1) Rp / (n ln N)
+
+with n read from the tables as the gate voltage step of MP1 and MP2 at their currents, divided by
+UT ln N. The sky130 pfet's gm/ID in this region is about 20 /V, so n is 1.9 to 2.3 rather than the
+1.3 of a textbook device, and it falls with temperature as UT rises. In the tool's prediction the
+highest corner therefore moves by less than 4 % from -20 C to 85 C. The testbenches show about
+9 % either way of tt.
+
+The tool takes MPR as one 6 um finger of 16 um length and MP1 and MP2 at 8 um length, where the
+tables show the current per um scaling as 1 / L within 0.3 %. It sets MP1's width so that its
+current at the highest setting is ``hp.bias_na`` (35 nA) and solves Rp for each code. D is taken
+as built, since MN3 with its drain on ``hpref`` carries some 8 % more than the diode MN1, and Rp
+takes in the two switches of the selected path. The amplifier runs from ``ibias`` at a 10 nA tail,
+MP0 rests at the gate voltage of the mirror, and CM sets the loop's unity gain at 3 kHz, well
+below the poles of the large devices and of the ladder into the well of MP1 at the lowest setting.
+
+The sizing stops when, at any corner, the highest setting exceeds ``hp.corner_max_hz`` (220 Hz),
+the gate of MP1 and MPR falls below ``hp.gate_min_v`` (0.25 V), the branch draws more than
+``hp.current_ua`` (0.8 uA, counting the bias input), or the pseudo-resistors' noise exceeds
+``hp.noise_uv2`` (1.5 uV squared at the input). The noise is 2 x 4kT f_hp (1/300 Hz - 1/5 kHz) /
+(2 pi C G1^2), where C is Cc with the node and G1 = 10 is the gain from the pair gates to the
+high-pass node, Cc divider included.
+
+The figures below were written by ``quise size eng_hpcore`` to ``build/size/eng_hpcore.tcl``
+during ``.ci/run`` on a clean clone on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current at tt, highest setting
+   * - MP1, MP2
+     - 39 fingers of 6 um by 8 um each
+     - 34.6 nA and 346 nA
+   * - MPRP, MPRN
+     - 6 um by 16 um
+     - 0.44 nA of I_F, 58.3 Mohm
+   * - MN1, MN2, MN3
+     - 1, 10 and 1 units of 6 um by 8 um
+     - 34.6, 346 and 37.4 nA
+   * - MA1, MA2 and MA3, MA4
+     - 2 fingers of 6 um by 8 um each
+     - 5 nA each
+   * - MA5, MA6
+     - 6 um by 8 um
+     - 10 nA each
+   * - MP0
+     - 12 fingers of 6 um by 1 um
+     - 418 nA
+   * - MS0 to MS5, MFP, MFN, inverters
+     - 6 um by 0.5 um
+     -
+   * - RP0, RP1, RP2, RP3
+     - xhigh_po_0p35 of 239.47, 97.19, 150.17 and 214.03 um (1.76, 0.71, 1.10 and 1.57 Mohm)
+     -
+   * - CCP, CCN
+     - cap_mim_m3_1, 99.85 um square, 20 pF each
+     -
+   * - CM
+     - cap_mim_m3_1, 58.25 um square, 6.8 pF
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Predicted at
+     - corners of codes 0 to 3 (Hz)
+     - n
+     - gate of MPR (V)
+     - branch (uA)
+     - noise (uV squared)
+   * - tt
+     - 40, 60, 90, 130
+     - 2.13
+     - 0.469
+     - 0.438
+     - 1.02
+   * - ss_cold
+     - 41.0, 60.3, 88.5, 125.2
+     - 2.32
+     - 0.360
+     - 0.358
+     - 0.83
+   * - tt_hot
+     - 40.0, 60.0, 90.8, 132.4
+     - 1.87
+     - 0.578
+     - 0.532
+     - 1.24
+
 Predictions
 -----------
 
@@ -414,6 +580,17 @@ through gm1, with none of it for the devices of the common-mode path (M5, M6, M9
 M12 and M13) and the sinks' divided by (1 + n gm R)^2. The kit resistors are noiseless in ngspice,
 so both sides of this comparison leave them out.
 
+The ``predict_hpcore`` bench runs the comparison on the high-pass core's schematic for all 32
+devices. Devices in saturation are compared by gm. The pseudo-resistors and the ladder and fast
+switches rest at zero VDS, so each that conducts is compared by its conductance at zero VDS
+against ngspice's gds. The tool gives that as I_F / UT in weak inversion and as 2 I / VDS - gds
+at the tables' lowest VDS in strong inversion. A switch or inverter device that the size report
+has off must carry less than 1 nA. An inverter's device that is on is judged by its output
+sitting within 1 mV of its rail rather than by its conductance, because the kit's gds of a
+strongly inverted FET at exactly zero VDS runs some 10 to 15 % above the slope of its first
+0.1 V. The bench's noise figure compares the tool's pseudo-resistor noise with 4kT gds of each
+MPR through its node, as the noise testbench below works it out.
+
 Preamplifier testbenches
 ------------------------
 
@@ -481,6 +658,68 @@ Every bench starts the operating point from the sized voltages with ``.nodeset``
 first guess ngspice can settle at a point where a sink's source sits near 1e8 V, because the kit's
 resistor body grows with the voltage across it. Each of the five benches also fails when an output
 sits more than 0.2 V from 0.60 V, so that no figure comes from such a point.
+
+High-pass core testbenches
+--------------------------
+
+``tclsh benches/hpcore.tcl BENCH`` runs one testbench of the high-pass core (``op``, ``ac``,
+``noise`` or ``thd``) on the netlist that ``signoff`` hands it. Each deck includes the fixture
+``benches/hpcore_fixture.spice``. The inputs are ideal sources at the preamplifier's 0.60 V
+output level with a differential drive, ``hpref`` is an ideal 1.25 V source, each high-pass node
+has 1 pF to ground for the DDA's input, and the logic inputs sit at 0 or 1.8 V. The bias input
+sinks 10 nA times the stand-in multiplier's predicted scale at the run's corner, from a supply of
+its own. Every bench runs at the highest setting, except the ac bench, which runs all four. As for
+the preamplifier, the xhigh_po lengths are scaled for the run's temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - op
+     - operating point, then a 10 mV step of ``hpref`` at the highest and at the lowest setting,
+       with an estimated 1 pF of n-well on ``s1`` and 0.5 pF of wiring on ``vbp``
+     - ``supply_ua`` (the cell and its bias input), ``gate_v``, ``mp1_na``, ``mp2_na``,
+       ``mn3_na``, ``amp_na``, ``source_error_mv``, ``rp_v``, ``rest_mv`` (the node farther from
+       ``hpref``), ``overshoot_pct`` (the worse setting)
+   * - ac
+     - ac from 1 Hz to 1 MHz at 100 points a decade, at each code
+     - ``hp_0_hz`` to ``hp_3_hz``, ``hp_corner_hz`` (the highest), ``step_ratio`` (the smallest
+       ratio of a code's corner to the one below), ``divider_db`` (the passband at 1 MHz)
+   * - noise
+     - noise, then ac with a test current into each node, from 300 Hz to 5 kHz
+     - ``noise_uv2`` (4kT gds of each MPR through its node's transimpedance, over G1^2),
+       ``kit_noise_uv2`` (ngspice's own), ``pseudo_resistor_mohm``
+   * - thd
+     - transient of 14 ms with a 1 us step, 25 mV peak on each input at 1 kHz, twice
+     - ``thd_pct`` with each MPR replaced by the weak-inversion law, ``kit_thd_pct`` with the
+       kit's device
+
+The corner of each setting is measured by ``quise::measure::hp_corner``. It takes the response at
+the top of the sweep as the passband and finds the highest frequency where the response is 3 dB
+below it, interpolating in log frequency and dB. A response that never falls 3 dB fails. A node
+tied to ``hpref`` rises all the way to the top of the sweep and reads as a corner just below
+1 MHz.
+
+The pseudo-resistor's channel sits at equilibrium at zero VDS, so its noise is 4kT gds. The kit's
+model gives about 0.7 of that, so the noise bench holds the 4kT gds figure and prints the kit's
+beside it. In the same way, the kit's pfet near zero VDS is more linear than a device in weak
+inversion with its well on the source, whose current is G0 UT (exp(v / UT) - 1). The thd bench
+therefore runs a second time with each MPR replaced by a B-source of that law, with the
+conductance that the kit gives it, and holds that figure. It is three to five times the kit's.
+
+Each bench fails when a high-pass node is more than 0.1 V from ``hpref``, when the gate of MPR is
+within 0.3 V of ``hpref`` (the bias loop then carries no current) or when ``s1`` is more than
+20 mV from ``hpref``. In ngspice's hspice mode, which sign-off uses, some mismatch samples
+otherwise settled with ``s1`` near 4 V and ``vbp`` below ground. The fixture therefore starts the
+loop from the sized voltages and lowers gmin to 1e-14 S, which brought all 47 runs of the ac bench
+to the intended point.
+
+``make check-hpcore`` runs the ac bench at tt on the built netlist with the kit's own tt corner
+and fails when the highest corner is over ``hp.corner_max_hz``. The planted fault
+``shorted_pseudo_resistor`` ties the drain of each MPR to its source in the netlist writer, and
+this check must catch it.
 
 Layout
 ------
@@ -553,9 +792,55 @@ the row's figure, so a miss fails the run.
      - ``predict_preamp.gm_error_pct``, ``noise_error_pct``
      - at most 10 % and 25 %
 
+The high-pass core is listed the same way, with its own stretch rows and goals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+   * - hpcore_gate
+     - ``hpcore_op.gate_v``
+     - at least 0.15 V
+   * - hpcore_current
+     - ``hpcore_op.supply_ua``
+     - at most 0.8 uA (the branch at 85 C, with its bias input)
+   * - hpcore_overshoot
+     - ``hpcore_op.overshoot_pct``
+     - at most 20 %
+   * - hpcore_corner, and over mismatch
+     - ``hpcore_ac.hp_corner_hz``
+     - at most 220 Hz
+   * - hpcore_steps
+     - ``hpcore_ac.step_ratio``
+     - at least 1.2
+   * - hpcore_divider
+     - ``hpcore_ac.divider_db``
+     - at least -0.6 dB
+   * - hpcore_noise
+     - ``hpcore_noise.noise_uv2``
+     - at most 1.5 uV squared
+   * - hpcore_thd
+     - ``hpcore_thd.thd_pct``
+     - at most 0.2 %
+   * - hpcore_gm_error, hpcore_noise_error
+     - ``predict_hpcore.gm_error_pct``, ``noise_error_pct``
+     - at most 10 % and 25 %
+
+The highest setting is held at 220 Hz rather than the 300 Hz of the specification's row, because
+the corners of the limits file vary neither the resistors nor the MIM. The plan's spread of 1.18
+for Rp and 1.12 for the MIM would take 220 Hz to about 290 Hz. The review ran the core once at
+ff_hot with both low, and the highest setting read 180 Hz.
+
+Sign-off cannot plant a fault against a goal, nor against a stretch row, which judges nothing in
+a fault run. The fault ``shorted_pseudo_resistor`` is therefore caught by ``make check-hpcore``
+and its message. It is to move to the ``hp_corner_hz`` row once the front end exists as one cell.
+
 The distortion rows (``preamp_thd.thd_pct`` and ``thd_offset_pct``) are printed without a goal,
 because the plan gives the preamplifier no share of the THD limit. The figures of the run are in
-``doc/preamp_report.rst``. The other specification rows of the front end have no benches yet, so
+``doc/preamp_report.rst``, and those of the high-pass core in ``doc/hpcore_report.rst``. The
+other specification rows of the front end have no benches yet, so
 they stand in ``signoff/pending`` and the run ends ``SIGNOFF OPEN``.
 
 The committed symbols in ``xschem/`` must equal the ones that ``make symbols`` writes into
@@ -585,6 +870,17 @@ The preamplifier adds these rules for the blocks around it.
   (0.60 V) as a fourth tap of its divider, which can stay unbuffered because it drives only gates,
   and it must sink 0.25 uA out of the preamplifier's ``bias`` pin. That current is already counted
   in the preamplifier's supply.
+* The start-up bench of the pseudo-resistor bias must run at a gmin of 1e-15 S or less. In the
+  review's decks, at ngspice's default of 1e-12 S the gmin across the junctions of MP1's 39
+  fingers leaked some 47 pA into the loop, and every dead start woke within 20 ms. With 1e-15 S
+  the loop stayed dead for 100 ms at tt and ss_cold. In the dead state ``s1`` floats above ``hpref``, so the amplifier
+  holds MP0 off, and the start-up circuit must bring ``s1`` below ``hpref``, for example by a
+  current into ``n1`` that MN3 copies.
+* The bias block must sink 10 nA out of the high-pass core's ``ibias`` pin, following the beta
+  multiplier. That current is counted in the core's 0.8 uA branch.
+* G1 carries a Cc divider of -0.42 dB for 1 pF on each high-pass node, while the core's own
+  parasitics take it to about -0.49 dB at tt. G1 under mismatch keeps 0.37 dB above its low
+  bound, and the front end's ``gain_db`` rows will show the whole chain.
 * Every deck of the front end must scale its xhigh_po lengths for the body's temperature
   coefficients, as the preamplifier's testbenches do, and must add the thermal noise of the kit
   resistors. Otherwise ngspice reads the supply current about 17 % low and the high-pass corner

@@ -8,8 +8,9 @@ generators.
 
 The circuit follows the thesis Implantable System for Peripheral Nerve Stimulation and Recording
 (chapter 4). The first cell drawn is the PMOS input pair of the preamplifier, `eng_pair`, a
-common-centroid array with dummies and guard rings. The preamplifier around it, `eng_preamp`, is
-sized and simulated on its schematic, and has no layout yet.
+common-centroid array with dummies and guard rings. The preamplifier around it, `eng_preamp`, and
+the high-pass core of the capacitively coupled stage, `eng_hpcore`, are sized and simulated on
+their schematics, and have no layout yet.
 
 ## Setting up
 
@@ -54,12 +55,14 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | command | reads | writes |
 |---|---|---|
 | `quise/quise tables ?CORNER ...?` | `sweeps/fet_table.spice`, `sweeps/res_table.spice`, corners of `signoff/*.limits.toml` | `build/tables/DEVICE_CORNER.tsv` |
-| `quise/quise size BLOCK` | `spec/eng_frontend.tcl`, tables | `build/size/BLOCK.tcl` (eng_pair, eng_preamp) |
+| `quise/quise size BLOCK` | `spec/eng_frontend.tcl`, tables | `build/size/BLOCK.tcl` (eng_pair, eng_preamp, eng_hpcore) |
 | `quise/quise predict BLOCK ?--corner C --op FILE?` | sizes, tables, an operating point | gm, gds, noise and region of each device |
 | `quise/quise netlist BLOCK` | sizes | `build/netlist/BLOCK.spice` |
 | `quise/quise symbol BLOCK ?FOLDER?` | `build/netlist/BLOCK.spice` | `FOLDER/BLOCK.sym` (default `xschem/`) |
 | `make symbols` | netlists | `build/xschem/*.sym`, which must equal the committed `xschem/*.sym` |
 | `tclsh benches/preamp.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the preamplifier's op, ac, noise, thd or cmfb testbench |
+| `tclsh benches/hpcore.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the high-pass core's op, ac, noise or thd testbench |
+| `make check-hpcore` | `build/netlist/eng_hpcore.spice` | the high-pass core's highest corner at tt, failing over 220 Hz |
 | `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag` |
 | `make check-layout` | `build/mag/eng_pair.mag` | a pass or fail message |
 
@@ -68,5 +71,5 @@ Nothing under `build/` is committed.
 ## Documents
 
 The user guide is `doc/user_guide.rst`. The findings of the design reviews, with the tests and
-runs that cover them, are in `doc/design_review.rst`. The preamplifier's simulated figures are in
-`doc/preamp_report.rst`.
+runs that cover them, are in `doc/design_review.rst`. The simulated figures of the preamplifier
+and of the high-pass core are in `doc/preamp_report.rst` and `doc/hpcore_report.rst`.
