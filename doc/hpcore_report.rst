@@ -129,8 +129,8 @@ worst, because the tables have the body at the source. The tool's pseudo-resisto
 to 15.2 % over the simulated 4kT gds figure, because the tool takes its own predicted corner and
 leaves out the node's pole in the band.
 
-Distortion by hand
-------------------
+Distortion against the formula
+------------------------------
 
 With each pseudo-resistor following G0 UT (exp(v / UT) - 1), the difference of the two sides gives
 HD3 of x^2 / 24 at x = v / UT, and the node passes the third harmonic's current in the ratio

@@ -167,7 +167,6 @@ proc quise::measure::thd {wave f0 periods {count 10}} {
 
 # Find the high-pass corner below the level at the top of the sweep
 proc quise::measure::hp_corner {response} {
-
     # Check the points
     if {[catch {llength $response}]} {
         quise::fail "the response '$response' is not a list of points"

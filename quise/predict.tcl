@@ -386,38 +386,29 @@ proc quise::predict::compare_gm {predicted measured bound} {
     set over {}
     set leaking {}
     dict for {name point} $predicted {
-        # Check a logic device that is on by its output sitting at the rail
+        # Check an off device by its current, and a logic device that is on
+        # by its output sitting at the rail
         # The kit's gds of a strongly inverted FET at exactly zero VDS runs
         # some 10 to 15 % above the slope of its first 0.1 V, so an
         # inverter's on-device is judged by its state rather than its g0.
-        if {[dict exists $point role] && [dict get $point role] eq "logic" && [dict get $point on]} {
-            if {![dict exists $measured $name vds_v]} {
-                quise::fail "no simulated VDS for sized device $name"
-            }
-            set vds [expr {abs([dict get $measured $name vds_v])}]
-            set away [expr {$vds >= $rail_vds_v}]
-            if {$away} {
-                lappend over $name
-                lappend leaking $name
-            }
-            lappend lines [format "%s on, VDS %.3g mV simulated (%s the %g mV bound)" \
-                $name [expr {$vds * 1e3}] [expr {$away ? "over" : "within"}] [expr {$rail_vds_v * 1e3}]]
-            continue
-        }
-
-        # Check an off device by its current alone
+        set state ""
         if {[dict exists $point role] && ![dict get $point on]} {
-            if {![dict exists $measured $name id_a]} {
-                quise::fail "no simulated current for sized device $name"
+            lassign [list off id_a current "|id|" $off_current_a 1e9 nA] state key what label bound scale unit
+        } elseif {[dict exists $point role] && [dict get $point role] eq "logic"} {
+            lassign [list on vds_v VDS VDS $rail_vds_v 1e3 mV] state key what label bound scale unit
+        }
+        if {$state ne ""} {
+            if {![dict exists $measured $name $key]} {
+                quise::fail "no simulated $what for sized device $name"
             }
-            set current [expr {abs([dict get $measured $name id_a])}]
-            set conducts [expr {$current >= $off_current_a}]
-            if {$conducts} {
+            set value [expr {abs([dict get $measured $name $key])}]
+            set outside [expr {$value >= $bound}]
+            if {$outside} {
                 lappend over $name
                 lappend leaking $name
             }
-            lappend lines [format "%s off, |id| %.3g nA simulated (%s the %g nA bound)" \
-                $name [expr {$current * 1e9}] [expr {$conducts ? "over" : "within"}] [expr {$off_current_a * 1e9}]]
+            lappend lines [format "%s %s, %s %.3g %s simulated (%s the %g %s bound)" $name $state $label \
+                [expr {$value * $scale}] $unit [expr {$outside ? "over" : "within"}] [expr {$bound * $scale}] $unit]
             continue
         }
 

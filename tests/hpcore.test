@@ -108,7 +108,7 @@ test hpcore-noise-hand {the noise share follows 2 x 4kT f_hp (1/300 - 1/5000) / 
     set kt [expr {1.380649e-23 * (85 + 273.15)}]
     set hz [dict get $size hz.tt_hot.3]
     set hand [expr {2.0 * 4.0 * $kt * $hz * (1.0 / 300 - 1.0 / 5000) / (2.0 * acos(-1) * 21e-12 * 100.0) * 1e12}]
-    puts [format "  tt_hot: tool %.4g uV^2, by hand %.4g uV^2 at %.4g Hz" [dict get $size noise_uv2.tt_hot] $hand $hz]
+    puts [format "  tt_hot: tool %.4g uV^2, from the formula %.4g uV^2 at %.4g Hz" [dict get $size noise_uv2.tt_hot] $hand $hz]
     near [dict get $size noise_uv2.tt_hot] $hand 0.005
 } -result 1
 
@@ -318,7 +318,7 @@ test hpcore-thd-hand {the weak-inversion law's distortion at tt meets the hand e
     set figures [run_at_tt thd]
     set x [expr {0.025 * 20.0 / 21.0 / [quise::thermal_voltage 27]}]
     set hand [expr {$x ** 2 / 24.0 * $corner / 3000.0 * 100.0}]
-    puts [format "  THD %.4g %% with the law, %.4g %% with the kit's MPR, %.4g %% by hand at %.4g Hz" \
+    puts [format "  THD %.4g %% with the law, %.4g %% with the kit's MPR, %.4g %% from the formula at %.4g Hz" \
         [dict get $figures thd_pct] [dict get $figures kit_thd_pct] $hand $corner]
     near [dict get $figures thd_pct] $hand 0.2
 } -result 1
