@@ -2,7 +2,10 @@
 
 namespace eval quise::predict {
     variable op_columns {device id_a vds_v vgs_v gm_s gds_s}
-    variable fet_models {sky130_fd_pr__pfet_01v8 pfet_01v8 sky130_fd_pr__nfet_01v8 nfet_01v8}
+    variable fet_models {
+        sky130_fd_pr__pfet_01v8 pfet_01v8 sky130_fd_pr__nfet_01v8 nfet_01v8
+        sky130_fd_pr__pfet_01v8_lvt pfet_01v8_lvt
+    }
     variable cache {}
     variable resistor_cache {}
     variable roles {resistor switch logic}
@@ -61,7 +64,7 @@ proc quise::predict::size_devices {size source} {
         if {[llength [dict get $device nets]] != 4} {
             quise::fail "$source: '$name.nets' must give drain, gate, source and body"
         }
-        foreach key {common_mode degeneration} {
+        foreach key {common_mode degeneration after_gain} {
             if {[dict exists $size $name.$key]} {
                 dict set device $key [dict get $size $name.$key]
             }
@@ -223,11 +226,14 @@ proc quise::predict::band_current {point low high} {
 
 # Find how much of a device's drain noise reaches the output
 #
-# A device in the common-mode path moves both outputs alike, and a
-# degenerated one passes its drain noise divided by (1 + n gm R) squared.
+# A device in the common-mode path moves both outputs alike, one behind the
+# first stage's gain is left out, and a degenerated one passes its drain
+# noise divided by (1 + n gm R) squared.
 proc quise::predict::noise_gain {device point table corner vds} {
-    if {[dict exists $device common_mode] && [dict get $device common_mode]} {
-        return 0.0
+    foreach key {common_mode after_gain} {
+        if {[dict exists $device $key] && [dict get $device $key]} {
+            return 0.0
+        }
     }
     if {![dict exists $device degeneration]} {
         return 1.0
@@ -245,7 +251,7 @@ proc quise::predict::noise_gain {device point table corner vds} {
 #
 # Biases maps a device to its drain current (A), drain voltage (V) and, for a
 # pseudo-resistor or switch, gate voltage (V). Each device's noise is referred
-# to the block input through the mean gm of the input devices.
+# to the block input through the mean effective gm of the input devices.
 proc quise::predict::block {size source corner {biases ""}} {
     set devices [size_devices $size $source]
     set low [dict get $size band_low_hz]
@@ -281,9 +287,10 @@ proc quise::predict::block {size source corner {biases ""}} {
     }
 
     # Refer the noise to the input
+    # A degenerated input device counts with its effective gm.
     set gm_sum 0.0
     foreach name [dict get $size input_devices] {
-        set gm_sum [expr {$gm_sum + [dict get $result $name gm_s]}]
+        set gm_sum [expr {$gm_sum + [dict get $result $name gm_s] * sqrt([dict get $result $name noise_gain])}]
     }
     set gm_input [expr {$gm_sum / [llength [dict get $size input_devices]]}]
     set total 0.0
@@ -393,22 +400,22 @@ proc quise::predict::compare_gm {predicted measured bound} {
         # inverter's on-device is judged by its state rather than its g0.
         set state ""
         if {[dict exists $point role] && ![dict get $point on]} {
-            lassign [list off id_a current "|id|" $off_current_a 1e9 nA] state key what label bound scale unit
+            lassign [list off id_a current "|id|" $off_current_a 1e9 nA] state key what label limit scale unit
         } elseif {[dict exists $point role] && [dict get $point role] eq "logic"} {
-            lassign [list on vds_v VDS VDS $rail_vds_v 1e3 mV] state key what label bound scale unit
+            lassign [list on vds_v VDS VDS $rail_vds_v 1e3 mV] state key what label limit scale unit
         }
         if {$state ne ""} {
             if {![dict exists $measured $name $key]} {
                 quise::fail "no simulated $what for sized device $name"
             }
             set value [expr {abs([dict get $measured $name $key])}]
-            set outside [expr {$value >= $bound}]
+            set outside [expr {$value >= $limit}]
             if {$outside} {
                 lappend over $name
                 lappend leaking $name
             }
             lappend lines [format "%s %s, %s %.3g %s simulated (%s the %g %s bound)" $name $state $label \
-                [expr {$value * $scale}] $unit [expr {$outside ? "over" : "within"}] [expr {$bound * $scale}] $unit]
+                [expr {$value * $scale}] $unit [expr {$outside ? "over" : "within"}] [expr {$limit * $scale}] $unit]
             continue
         }
 

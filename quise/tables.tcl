@@ -10,7 +10,7 @@ namespace eval quise::tables {
         sample vds_v vgs_v low_hz high_hz thermal_a2_hz flicker_low_a2_hz flicker_high_a2_hz
     }
 
-    # The kit bins pfet_01v8 and nfet_01v8 only up to L = 20.2 um, and ngspice
+    # The kit bins its 1.8 V FETs only up to L = 20.2 um, and ngspice
     # refuses a longer device, so 16 um is the longest length here.
     variable lengths {0.5 1 2 4 8 16}
     variable finger_width_um 6
@@ -28,6 +28,10 @@ namespace eval quise::tables {
         nfet_01v8 {
             model sky130_fd_pr__nfet_01v8 source_v 0
             gate_nodes {g s} drain_nodes {dd s}
+        }
+        pfet_01v8_lvt {
+            model sky130_fd_pr__pfet_01v8_lvt source_v 1.8
+            gate_nodes {s g} drain_nodes {s dd}
         }
     }
 
@@ -54,8 +58,11 @@ proc quise::tables::path {device corner {folder ""}} {
     return [file join $folder ${device}_$corner.tsv]
 }
 
-proc quise::tables::build {{corners {}} {devices {pfet_01v8 nfet_01v8}} {resistors ""}} {
+proc quise::tables::build {{corners {}} {devices ""} {resistors ""}} {
     variable lengths
+    if {$devices eq ""} {
+        set devices [dict keys $quise::tables::devices]
+    }
     if {[llength $corners] == 0} {
         set corners [dict keys [quise::corners::all]]
     }

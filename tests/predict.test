@@ -55,6 +55,16 @@ test predict-gm-missing {a sized device without a simulated gm fails} -body {
     quise::predict::compare_gm [dict create M1 {gm_s 5e-05}] [dict create M2 {gm_s 5e-05}] 10
 } -returnCodes error -result {quise: no simulated gm for sized device M1}
 
+test predict-gm-after-off {a device after one that is off is still judged against the gm bound} -body {
+    set predicted [dict create MS {role switch on 0} M1 {gm_s 5e-05}]
+    set measured [dict create MS {id_a 1e-12} M1 [list gm_s [expr {5e-05 / 1.05}]]]
+    set result [quise::predict::compare_gm $predicted $measured 10]
+    foreach line [dict get $result lines] {
+        puts "  $line"
+    }
+    list [dict get $result over] [string match "*within the 10 % bound*" [lindex [dict get $result lines] 1]]
+} -result {{} 1}
+
 test predict-noise-error {the noise error is taken against the simulated noise} -body {
     list [format %.1f [quise::predict::noise_error 12.5e-12 10e-12]] \
         [format %.1f [quise::predict::noise_error 7.5e-12 10e-12]]
@@ -142,12 +152,12 @@ test predict-match-untabled {a kit FET of a type without a table fails} -body {
     set path [file join [tcltest::temporaryDirectory] lvt.spice]
     set channel [open $path w]
     puts $channel "* lvt case\n.subckt eng_pair inp inn dp dn tail vdd vss"
-    puts $channel "X0 dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1\nR0 dp dn 1k\n.ends eng_pair"
+    puts $channel "X0 dp inp tail vdd sky130_fd_pr__nfet_01v8_lvt w=6 l=1\nR0 dp dn 1k\n.ends eng_pair"
     close $channel
     quise::predict::fets $path eng_pair
 } -cleanup {
     file delete [file join [tcltest::temporaryDirectory] lvt.spice]
-} -returnCodes error -match glob -result {quise: *lvt.spice: FET x0 is a sky130_fd_pr__pfet_01v8_lvt, which has no table}
+} -returnCodes error -match glob -result {quise: *lvt.spice: FET x0 is a sky130_fd_pr__nfet_01v8_lvt, which has no table}
 
 test predict-match-no-cell {a netlist without the cell fails} -body {
     quise::predict::fets [predict_case pair_split.spice] eng_preamp
