@@ -39,13 +39,20 @@ proc printed_values {log} {
 # Run a deck beside its log and return the log and the values it printed
 #
 # The messages go to a file of their own, because they can land inside a
-# printed line, and an error among them fails the run.
+# printed line, and an error among them fails the run. ngspice runs in the
+# deck's folder, because the kit's BSIM4 models write their parameter
+# warnings (bsim4v5.out) into the working folder.
 proc run_deck {deck} {
+    set deck [file normalize $deck]
     set stem [file rootname $deck]
     set log $stem.log
     set messages $stem.messages
     set ngspice [quise::need_tool ngspice]
-    if {[catch {exec $ngspice -b $deck > $log 2> $messages} message]} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec $ngspice -b $deck > $log 2> $messages} message]
+    cd $here
+    if {$failed} {
         quise::fail "ngspice failed on $deck: $message; see $log and $messages"
     }
     printed_values $messages
@@ -123,4 +130,104 @@ proc correct_resistors {text celsius source} {
         lappend lines $line
     }
     return [join $lines \n]
+}
+
+# Name a cell net as the testbench sees it
+proc cell_node {size net} {
+    if {$net in [dict get $size ports]} {
+        return $net
+    }
+    return "xdut.$net"
+}
+
+# Stand a noisy ngspice resistor beside each kit resistor
+#
+# The kit's poly resistor bodies carry no thermal noise in ngspice, so each
+# gets a plain resistor of the same value whose noise current is copied across
+# it. The value comes from a replica of the kit resistor at the same corner.
+proc noise_generators {size} {
+    set lines {}
+    set values {}
+    set alters {}
+    foreach name [dict get $size resistors] {
+        set tag [string tolower $name]
+        lassign [dict get $size $name.nets] first second
+        lappend lines \
+            "xrep_$tag rep_$tag 0 0 sky130_fd_pr__res_[dict get $size $name.model] l=[dict get $size $name.l]" \
+            "vrep_$tag rep_$tag 0 0.1" \
+            "rgen_$tag gen_$tag 0 1e15" \
+            "vgen_$tag gen_$tag 0 0" \
+            "fgen_$tag [cell_node $size $first] [cell_node $size $second] vgen_$tag 1"
+        lappend values "let r_$tag = -0.1 / i(vrep_$tag)" "print r_$tag"
+        lappend alters "alter rgen_$tag = \$&r_$tag"
+    }
+    return [list [join $lines \n] [join $values \n] [join $alters \n]]
+}
+
+# Stand the noise generators beside the kit resistors of one cell of a chain
+#
+# The resistors take the instance's name in front of their own and their
+# nets the bench's names, given for each port in nodes, so noise_generators
+# can serve several cells in one deck.
+proc instance_noise_generators {size instance nodes} {
+    set renamed [dict create ports {} resistors {}]
+    foreach name [dict get $size resistors] {
+        set nets {}
+        foreach net [dict get $size $name.nets] {
+            if {$net ni [dict get $size ports]} {
+                lappend nets $instance.$net
+            } elseif {[dict exists $nodes $net]} {
+                lappend nets [dict get $nodes $net]
+            } else {
+                quise::fail "$instance: port $net of [dict get $size block] is not given a node of the bench"
+            }
+        }
+        set tag ${instance}_$name
+        dict lappend renamed resistors $tag
+        dict set renamed $tag.model [dict get $size $name.model]
+        dict set renamed $tag.l [dict get $size $name.l]
+        dict set renamed $tag.nets $nets
+        dict set renamed ports [lsort -unique [concat [dict get $renamed ports] $nets]]
+    }
+    return [noise_generators $renamed]
+}
+
+# Break a loop at one device's gate in a copy of the netlist
+#
+# A large inductor carries the operating point to the gate and a large
+# capacitor brings the test signal in through an added port, inject, so the
+# loop is driven where its only load is a gate.
+proc break_loop {netlist folder cell instance gate} {
+    set lines [split [quise::read_file $netlist] \n]
+    set inside 0
+    set done 0
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            lappend result "$line inject"
+            continue
+        }
+        if {$inside && $keyword eq $instance} {
+            if {[lindex $words 2] ne $gate} {
+                quise::fail "$netlist: [string toupper $instance] has its gate on '[lindex $words 2]', not on $gate"
+            }
+            lappend result [join [lreplace $words 2 2 ${gate}_loop] " "]
+            incr done
+            continue
+        }
+        if {$inside && $keyword eq ".ends"} {
+            lappend result "lbreak $gate ${gate}_loop 1g" "cinject ${gate}_loop inject 1"
+            set inside 0
+        }
+        lappend result $line
+    }
+    if {$done != 1} {
+        quise::fail "$netlist: found $done gates of [string toupper $instance] in $cell to break the loop at, not one"
+    }
+    set target [file join $folder broken.spice]
+    quise::write_file $target "[join $result \n]\n"
+    return $target
 }

@@ -18,16 +18,8 @@ proc preamp::probe {size name key} {
     return "@m.xdut.x[string tolower $name].msky130_fd_pr__[dict get $size $name.type]\[$key\]"
 }
 
-# Name a cell net as the testbench sees it
-proc preamp::node {size net} {
-    if {$net in [dict get $size ports]} {
-        return $net
-    }
-    return "xdut.$net"
-}
-
 proc preamp::voltage {size net} {
-    return "v([node $size $net])"
+    return "v([cell_node $size $net])"
 }
 
 # Write the prints of the operating point
@@ -108,30 +100,6 @@ proc preamp::ac_figures {size values log} {
         upper_hz $upper]
 }
 
-# Stand a noisy ngspice resistor beside each kit resistor
-#
-# The kit's poly resistor bodies carry no thermal noise in ngspice, so each
-# gets a plain resistor of the same value whose noise current is copied across
-# it. The value comes from a replica of the kit resistor at the same corner.
-proc preamp::noise_generators {size} {
-    set lines {}
-    set values {}
-    set alters {}
-    foreach name [dict get $size resistors] {
-        set tag [string tolower $name]
-        lassign [dict get $size $name.nets] first second
-        lappend lines \
-            "xrep_$tag rep_$tag 0 0 sky130_fd_pr__res_[dict get $size $name.model] l=[dict get $size $name.l]" \
-            "vrep_$tag rep_$tag 0 0.1" \
-            "rgen_$tag gen_$tag 0 1e15" \
-            "vgen_$tag gen_$tag 0 0" \
-            "fgen_$tag [node $size $first] [node $size $second] vgen_$tag 1"
-        lappend values "let r_$tag = -0.1 / i(vrep_$tag)" "print r_$tag"
-        lappend alters "alter rgen_$tag = \$&r_$tag"
-    }
-    return [list [join $lines \n] [join $values \n] [join $alters \n]]
-}
-
 # Work out the input noise and its parts
 proc preamp::noise_figures {size values log} {
     set total [printed $values noise_v2 $log]
@@ -148,46 +116,6 @@ proc preamp::noise_figures {size values log} {
         fet_noise_uv2 [expr {$fets * 1e12}] \
         pair_noise_uv2 [expr {$pair * 1e12}] \
         load_noise_uv2 [expr {($total - $pair) * 1e12}]]
-}
-
-# Break the CMFB loop at the gate of M7 in a copy of the netlist
-#
-# A large inductor carries the operating point to the gate and a large
-# capacitor brings the test signal in through an added port, so the loop
-# is driven where its only load is a gate.
-proc preamp::break_loop {netlist folder size} {
-    set lines [split [quise::read_file $netlist] \n]
-    set inside 0
-    set done 0
-    set result {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt" && [lindex $words 1] eq "eng_preamp"} {
-            set inside 1
-            lappend result "$line inject"
-            continue
-        }
-        if {$inside && [string tolower [lindex $words 0]] eq "xm7"} {
-            if {[lindex $words 2] ne "cm"} {
-                quise::fail "$netlist: XM7 has its gate on '[lindex $words 2]', not on cm"
-            }
-            lappend result [join [lreplace $words 2 2 cm_loop] " "]
-            incr done
-            continue
-        }
-        if {$inside && $keyword eq ".ends"} {
-            lappend result "lbreak cm cm_loop 1g" "cinject cm_loop inject 1"
-            set inside 0
-        }
-        lappend result $line
-    }
-    if {$done != 1} {
-        quise::fail "$netlist: found $done gates of XM7 in eng_preamp to break the CMFB loop at, not one"
-    }
-    set target [file join $folder broken.spice]
-    quise::write_file $target "[join $result \n]\n"
-    return $target
 }
 
 # Work out the CMFB loop's crossover and phase margin
@@ -297,7 +225,7 @@ proc preamp::run_state {bench state} {
     set template [quise::read_file [file join $::root benches preamp_fixture.spice]]
     set extra_node ""
     if {$bench eq "cmfb"} {
-        set netlist [break_loop $netlist $folder $size]
+        set netlist [break_loop $netlist $folder eng_preamp xm7 cm]
         set extra_node inject
     }
     set text [fill_deck $template [dict merge $size [fixture_settings $size [dict create \

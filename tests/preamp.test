@@ -276,7 +276,7 @@ test preamp-noise-negative {a negative integrated noise fails} -body {
 
 test preamp-noise-generators {every kit resistor gets a generator across its own nets} -body {
     set size [size_with {}]
-    lassign [preamp::noise_generators $size] lines values alters
+    lassign [noise_generators $size] lines values alters
     puts "  [llength [split $lines \n]] generator lines for [llength [dict get $size resistors]] resistors"
     list [regexp -line {^fgen_rl1 outn xdut.cm vgen_rl1 1$} $lines] \
         [regexp -line {^fgen_rd xdut.sa xdut.sb vgen_rd 1$} $lines] \
@@ -400,7 +400,7 @@ test preamp-cmfb-break {the loop is broken at the gate of M7 and nowhere else} -
     set folder [makeDirectory preamp_break]
     set netlist [file join $folder cell.spice]
     quise::write_file $netlist ".subckt eng_preamp inp inn outp outn cmref bias vdd vss\nXM7 d7 cm sa sa nfet w=1 l=1\nXM8 gate cmref sb sb nfet w=1 l=1\n.ends eng_preamp\n"
-    set text [quise::read_file [preamp::break_loop $netlist $folder {}]]
+    set text [quise::read_file [break_loop $netlist $folder eng_preamp xm7 cm]]
     list [regexp -line {^\.subckt eng_preamp .* vss inject$} $text] [regexp -line {^XM7 d7 cm_loop sa sa} $text] \
         [regexp -line {^XM8 gate cmref sb sb} $text] [regexp -line {^lbreak cm cm_loop 1g$} $text]
 } -cleanup {
@@ -411,7 +411,7 @@ test preamp-cmfb-no-gate {a netlist whose M7 is not on cm fails} -body {
     set folder [makeDirectory preamp_break]
     set netlist [file join $folder cell.spice]
     quise::write_file $netlist ".subckt eng_preamp inp inn outp outn cmref bias vdd vss\nXM7 d7 cmref sa sa nfet w=1 l=1\n.ends eng_preamp\n"
-    preamp::break_loop $netlist $folder {}
+    break_loop $netlist $folder eng_preamp xm7 cm
 } -cleanup {
     removeDirectory preamp_break
 } -returnCodes error -match glob -result {quise: *XM7 has its gate on 'cmref', not on cm}
