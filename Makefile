@@ -14,6 +14,7 @@ ifeq ($(strip $(CORNERS)),)
 $(error no [[corner]] names were read from $(LIMITS))
 endif
 TABLES := $(foreach corner,$(CORNERS),build/tables/pfet_01v8_$(corner).tsv build/tables/nfet_01v8_$(corner).tsv \
+  build/tables/pfet_01v8_lvt_$(corner).tsv \
   build/tables/xhigh_po_1p41_$(corner).tsv build/tables/xhigh_po_0p35_$(corner).tsv \
   build/tables/xhigh_po_5p73_$(corner).tsv)
 
@@ -35,7 +36,7 @@ $(TABLES) &: sweeps/fet_table.spice sweeps/res_table.spice quise/tables.tcl quis
 	$(QUISE) tables
 
 # Size the blocks
-size: build/size/eng_pair.tcl build/size/eng_preamp.tcl build/size/eng_hpcore.tcl
+size: build/size/eng_pair.tcl build/size/eng_preamp.tcl build/size/eng_hpcore.tcl build/size/eng_dda.tcl
 
 build/size/eng_pair.tcl: spec/eng_frontend.tcl quise/size.tcl quise/predict.tcl quise/corners.tcl $(TABLES)
 	$(QUISE) size eng_pair
@@ -47,8 +48,13 @@ build/size/eng_hpcore.tcl: spec/eng_frontend.tcl quise/size.tcl quise/preamp.tcl
   quise/corners.tcl $(TABLES)
 	$(QUISE) size eng_hpcore
 
+build/size/eng_dda.tcl: spec/eng_frontend.tcl quise/size.tcl quise/preamp.tcl quise/dda.tcl quise/predict.tcl \
+  quise/corners.tcl $(TABLES)
+	$(QUISE) size eng_dda
+
 # Write the netlists
-netlist: build/netlist/eng_pair.spice build/netlist/eng_preamp.spice build/netlist/eng_hpcore.spice
+netlist: build/netlist/eng_pair.spice build/netlist/eng_preamp.spice build/netlist/eng_hpcore.spice \
+  build/netlist/eng_dda.spice
 
 build/netlist/eng_pair.spice: build/size/eng_pair.tcl quise/netlist.tcl
 	$(QUISE) netlist eng_pair
@@ -59,9 +65,12 @@ build/netlist/eng_preamp.spice: build/size/eng_preamp.tcl build/size/eng_pair.tc
 build/netlist/eng_hpcore.spice: build/size/eng_hpcore.tcl quise/netlist.tcl
 	$(QUISE) netlist eng_hpcore
 
+build/netlist/eng_dda.spice: build/size/eng_dda.tcl quise/netlist.tcl
+	$(QUISE) netlist eng_dda
+
 # Write the schematic symbols
 # The committed copies in xschem/ are checked against these by sign-off.
-symbols: build/xschem/eng_pair.sym build/xschem/eng_preamp.sym build/xschem/eng_hpcore.sym
+symbols: build/xschem/eng_pair.sym build/xschem/eng_preamp.sym build/xschem/eng_hpcore.sym build/xschem/eng_dda.sym
 
 build/xschem/%.sym: build/netlist/%.spice quise/symbol.tcl
 	$(QUISE) symbol $* build/xschem
@@ -80,3 +89,12 @@ test: | tools
 
 clean:
 	rm -rf build
+
+# Run the signal chain at three corners
+# Each corner runs in build/chain/CORNER, and the figures of all are printed at the end.
+CHAIN_CORNERS := tt ss_cold ff_hot
+
+.PHONY: chain
+chain: build/size/eng_preamp.tcl build/size/eng_hpcore.tcl build/size/eng_dda.tcl \
+  build/netlist/eng_preamp.spice build/netlist/eng_hpcore.spice build/netlist/eng_dda.spice | tools
+	tclsh benches/chain.tcl $(CHAIN_CORNERS)

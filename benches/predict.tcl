@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root quise main.tcl]
 source [file join $root benches lib.tcl]
 source [file join $root benches hpcore.tcl]
+source [file join $root benches dda.tcl]
 
 proc main {block} {
     set header [setting SIGNOFF_HEADER]
@@ -46,13 +47,15 @@ proc main {block} {
 
     # Fill the cell's testbench fixture, where it has one, with the resistors
     # at the run's temperature
-    if {$cell in {eng_preamp eng_hpcore}} {
+    if {$cell in {eng_preamp eng_hpcore eng_dda}} {
         set celsius [setting SIGNOFF_TEMP]
         set corrected [file join $folder cells_at_temperature.spice]
         quise::write_file $corrected [correct_resistors [quise::read_file $netlist] $celsius $netlist]
         set netlist $corrected
         if {$cell eq "eng_hpcore"} {
             set fixture [hpcore::write_fixture $size $folder $header $netlist]
+        } elseif {$cell eq "eng_dda"} {
+            set fixture [dda::write_fixture $size $folder $header $netlist]
         } else {
             set fixture [file join $folder preamp_fixture.spice]
             set text [quise::read_file [file join $::root benches preamp_fixture.spice]]

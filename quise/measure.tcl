@@ -275,3 +275,30 @@ proc quise::measure::highest_corner {corners} {
     }
     return $highest
 }
+
+# Pick the setting with the least or greatest figure, the first on a tie
+proc quise::measure::worst_setting {values pick} {
+    if {$pick ni {least greatest}} {
+        quise::fail "'$pick' is not least or greatest"
+    }
+    if {[catch {dict size $values} count] || [llength $values] % 2} {
+        quise::fail "'$values' is not a list of settings and figures"
+    }
+    if {$count == 0} {
+        quise::fail "no setting given, so there is no worst"
+    }
+    if {$count * 2 != [llength $values]} {
+        quise::fail "a setting is given twice in '$values'"
+    }
+    set worst {}
+    foreach {name value} $values {
+        if {![is_finite $value]} {
+            quise::fail "setting $name has the figure '$value', not a number"
+        }
+        if {$worst eq "" || ($pick eq "least" && $value < [lindex $worst 1])
+                || ($pick eq "greatest" && $value > [lindex $worst 1])} {
+            set worst [list $name $value]
+        }
+    }
+    return $worst
+}

@@ -131,7 +131,7 @@ proc quise::netlist::write {block {size_file ""}} {
             set pair [quise::read_settings $pair_file size]
             set text [quise::netlist::preamp_text $size [file tail $size_file] $pair [file tail $pair_file]]
         }
-        eng_hpcore { set text [quise::netlist::cell_text $size [file tail $size_file]] }
+        eng_hpcore - eng_dda { set text [quise::netlist::cell_text $size [file tail $size_file]] }
         default { quise::fail "no netlist writer for block '$block'" }
     }
     set target [quise::netlist::path $block]

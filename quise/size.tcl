@@ -4,7 +4,7 @@ namespace eval quise::size {}
 
 proc quise::size::spec_path {block} {
     switch -- $block {
-        eng_pair - eng_preamp - eng_hpcore { set name eng_frontend }
+        eng_pair - eng_preamp - eng_hpcore - eng_dda { set name eng_frontend }
         default { quise::fail "no sizing for block '$block'" }
     }
     return [file join $::quise::root spec $name.tcl]

@@ -1,0 +1,34 @@
+DDA input noise
+
+.include @HEADER@
+.include @NETLIST@
+.include @FIXTURE@
+
+* Noise generators for the kit resistors, open until their values are set
+@GENERATORS@
+
+.control
+set num_threads=1
+op
+print v(out) v(xdut.x) v(xdut.y)
+set operating = $curplot
+@GENERATOR_VALUES@
+
+* The devices alone
+noise v(out) vdm lin 471 @BAND_LOW_HZ@ @BAND_HIGH_HZ@
+setplot previous
+let running = integ(inoise_spectrum ^ 2)
+let fet_noise_v2 = running[length(running) - 1]
+print fet_noise_v2
+
+* The devices and the resistors
+setplot $operating
+@GENERATOR_ALTERS@
+noise v(out) vdm lin 471 @BAND_LOW_HZ@ @BAND_HIGH_HZ@
+setplot previous
+let running = integ(inoise_spectrum ^ 2)
+let noise_v2 = running[length(running) - 1]
+print noise_v2
+.endc
+
+.end
