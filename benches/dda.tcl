@@ -52,6 +52,9 @@ proc dda::op_prints {size} {
     foreach name {MTA MTB MA1 MA2 MB1 MB2} {
         lappend lines "print [probe $size $name vdsat]"
     }
+    foreach name {MA1 MB1} {
+        lappend lines "print [probe $size $name id]" "print [probe $size $name gm]" "print [probe $size $name gmbs]"
+    }
     foreach net {x y ta tb sa1 sa2 sb1 sb2} {
         lappend lines "print v(xdut.$net)"
     }
@@ -78,6 +81,20 @@ proc dda::op_figures {size values log} {
     }
     set pair_room [list [expr {$v(y) - $v(sa1) - $vdsat(MA1)}] [expr {$v(x) - $v(sa2) - $vdsat(MA2)}] \
         [expr {$v(x) - $v(sb1) - $vdsat(MB1)}] [expr {$v(y) - $v(sb2) - $vdsat(MB2)}]]
+
+    # Work out each pair's gm/ID with its source resistor, from the drop across it
+    set ratios {}
+    foreach name {MA1 MB1} source {sa1 sb1} tail {ta tb} {
+        set current [expr {abs([{*}$get [probe $size $name id] $log])}]
+        set gm [{*}$get [probe $size $name gm] $log]
+        set gmb [{*}$get [probe $size $name gmbs] $log]
+        if {$current <= 0 || $gm <= 0} {
+            quise::fail "$log: $name carries $current A with a gm of $gm S, so its gm/ID cannot be taken"
+        }
+        set resistance [expr {($v($source) - $v($tail)) / $current}]
+        lappend ratios $name [expr {$gm / (1.0 + ($gm + $gmb) * $resistance) / $current}]
+    }
+    lassign [quise::measure::worst_setting $ratios greatest] worst pair_gm_id
     return [dict create \
         supply_ua [expr {([{*}$get -i(vdut) $log] + $id(MD)) * 1e6}] \
         cell_supply_ua [expr {[{*}$get -i(vdut) $log] * 1e6}] \
@@ -89,6 +106,7 @@ proc dda::op_figures {size values log} {
         tail_a_headroom_v [expr {$v(ta) - $vdsat(MTA)}] \
         tail_b_headroom_v [expr {$v(tb) - $vdsat(MTB)}] \
         pair_headroom_v [tcl::mathfunc::min {*}$pair_room] \
+        pair_gm_id $pair_gm_id \
         first_stage_v [expr {($v(x) + $v(y)) / 2.0}]]
 }
 

@@ -44,7 +44,11 @@ First review of the plan
      - high
      - Half of the DDA Miller capacitor switches with the gain tap, so GBW / G2 is constant.
        The ac bench prints the lower corner of both gain settings.
-     - Not built yet (step 4): lp_corner_hz rows over both gain settings.
+     - The dda_lp goal (lowest upper corner 45.7 kHz, ss_cold) and the dda_unity_low and
+       dda_margin_spread goals (crossover at 46 dB 0.93 to 0.95 of that at 40 dB, margins within
+       1.0 degree) in the sign-off run of ``.ci/run`` on 2026-12-22; ``make chain`` gives a lowest
+       upper corner of 27.9 kHz over both settings at ss_cold. The front end's lp_corner_hz rows
+       are not built yet.
    * - 4
      - ref and mid taken from a resistor string carrying the PTAT current move from 0.76 V to
        1.07 V between -20 C and 85 C, so the output crest clips at 85 C and the trough comes
@@ -59,7 +63,11 @@ First review of the plan
      - high
      - The DDA pairs run at gm/ID of at most 12 per volt, GBW is at least 260 kHz at the 40 dB
        setting, and the offset tolerance is 3 mV.
-     - Not built yet (step 4): thd_pct rows at the highest cut-off setting.
+     - The dda_gm_id goal (at most 11.6 /V, cold corners), the dda_gbw and dda_loop_gain goals
+       (GBW 338 kHz or more, loop gain 29.0 dB or more at 1 kHz) and the dda_thd goal (0.068 % at
+       most at full scale) in the sign-off run of ``.ci/run`` on 2026-12-22; ``make chain`` gives
+       0.064 % at 5 mV peak and the highest cut-off setting (ss_cold). The front end's thd_pct
+       rows are not built yet.
    * - 6
      - With Cc = 5 pF the two pseudo-resistors add 2.6 uVrms at 85 C, for a total of 5.05 uVrms
        with the passives low, and each 1 pF at the node costs 1.6 dB of gain.
@@ -262,3 +270,78 @@ figures quoted to it came from an older netlist, changed nothing in the design.
      - Not changed. G1 under mismatch keeps 0.37 dB above its low bound after the difference.
      - The hpcore_divider goal of -0.6 dB; the front end's gain_db rows, not built yet.
 
+Review of the DDA as built
+--------------------------
+
+The DDA departs from the plan in five ways. Its noise share is 3.6 uV squared rather than 0.5. Its
+NMOS pairs run in weak inversion with source resistors that bring each pair's gm/ID to 12 /V or
+less. Its mirror load, output device and switches are pfet_01v8_lvt, which the tables now cover.
+Each pair's body is its tail, for a p-well of its own in a deep n-well. The loose half of the
+Miller capacitor is held on ``vss`` at the 46 dB setting. Two reviewers who had no part in the
+design, the second checking the first's fixes, read it against the plan and the limits and ran
+ngspice decks of their own at the seven corners and at crossings of the passives against the
+transistors and of a 1.71 V supply. Neither found a stable state other than the intended one, a
+floating node or a junction forward-biased in operation. Their findings and the share are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The plan's 0.5 uV squared for the DDA cannot be met at 3.0 uA with both pairs at gm/ID of
+       12 /V or less. The four input devices' thermal and flicker noise, the load and the
+       divider give 2.2 to 2.8 uV squared at the front end's input in ngspice.
+     - medium
+     - The share is 3.6 uV squared, so the plan's total becomes 17.3 uV squared (4.16 uVrms)
+       against the 5 uVrms row. The reviewers found it affordable, the simulated chain being near
+       9.2 uV squared at the worst crossing they ran. The plan's own budget table still lists 0.5.
+     - The dda_noise goal (2.79 uV squared at most, ss_hot) in the sign-off run of ``.ci/run`` on
+       2026-12-22; ``make chain`` gives 2.91 uVrms at most. At G1 0.8 dB low the share would read
+       3.9, which only the front end's noise_uvrms rows, not built yet, will see.
+   * - 26
+     - With the resistors and MIMs high against ss at -20 C, which no corner varies, GBW fell to
+       222 kHz against 260 kHz, and after a first fix still 1.5 % short, because the tool's
+       gm_eff / (2 pi Cc) ran some 10 % above the bench's crossover over the feedback factor.
+     - medium
+     - The tool sizes Cc with the MIM 12 % and the resistors 18 % high, and reads GBW as the bench
+       does, with the finite gain of MO, the second pole and the zero. It now predicts GBW within
+       1 % of the bench at tt.
+     - Tests dda-gbw-against-loop and dda-check-gbw; the dda_gbw goal. The crossing itself is run
+       only by the reviewers and is listed under release:study:crossings.
+   * - 27
+     - The tool held gm / (1 + n gm R) with the slope factor n of 1.43, where ngspice gives
+       (gm + gmb) / gm of 1.25, so the pairs read 12.9 /V in simulation against the 12 /V limit.
+     - low
+     - The tables carry gmb, the resistor is sized from gm + gmb at 5 % under the limit, and the
+       op bench reads the pairs' gm/ID from the operating point.
+     - Tests dda-degeneration-hand and tables-spice-1 (gmb against ngspice within 2 %); the
+       dda_gm_id goal (11.6 /V at most).
+   * - 28
+     - The margin falls under 60 degrees with more than about 7 pF on ``out`` at ff, 85 C with the
+       passives low, and the user guide first claimed 10 pF.
+     - medium
+     - The port table gives the 2 pF that the benches load ``out`` with.
+     - The DDA benches at 2 pF. The ADC driver's input is not built yet.
+   * - 29
+     - The 2.5 Mohm divider loads MO, so the open-loop gain is about 58 dB, and the loop gain at
+       1 kHz at 46 dB read 27.5 to 27.9 dB at the corners and 27.0 dB at ff_hot with the passives
+       high, under the 27.96 dB (25) that the plan gives for the 40 dB setting.
+     - low
+     - The divider draws a fifth of the output sink's current (3.1 Mohm), the Miller capacitor is
+       smaller, and the tool holds the loop gain at both settings at the corners and at 40 dB with
+       the passives high. At 46 dB with the passives high it predicts 27.3 to 29.1 dB, still under
+       25 at some corners, and THD there read 0.12 % at most.
+     - The dda_loop_gain goal over both settings (29.0 dB or more). Not covered at the crossing;
+       named in the DDA report.
+   * - 30
+     - A 1 ns write to ``gain`` kicks ``out`` to about 0.5 and 1.5 V at ff_hot, and ``out``
+       settles within 5 mV in up to 19 us.
+     - low
+     - A step bench and a goal of 25 us, and a rule in the user guide not to sample for 25 us
+       after a write.
+     - The dda_gain_settle goal (17.1 us at most, ss_cold).

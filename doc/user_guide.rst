@@ -3,8 +3,9 @@ QUISE user guide
 
 QUISE sizes the recording front end of an ENG channel for cuff electrodes from gm/ID tables of
 the SKY130 1.8 V devices, and draws each cell in Magic. This guide covers the input pair, the
-preamplifier built around it and the high-pass core of the capacitively coupled stage. The rest of the front end follows the thesis Implantable System for
-Peripheral Nerve Stimulation and Recording (section 4.1).
+preamplifier built around it, and the high-pass core and the differential difference amplifier
+(DDA) of the capacitively coupled stage. The rest of the front end follows the thesis Implantable
+System for Peripheral Nerve Stimulation and Recording (section 4.1).
 
 Input pair
 ----------
@@ -109,8 +110,8 @@ High-pass core
 The high-pass core ``eng_hpcore`` couples each preamplifier output through a 20 pF MIM capacitor
 (CCP, CCN, top plate on the node) onto a high-pass node, ``hpp`` or ``hpn``, which a PMOS
 pseudo-resistor (MPRP, MPRN) ties to ``hpref``. Each side is a first-order high-pass whose corner
-is set by the pseudo-resistor's conductance at zero VDS. The DDA that reads the two nodes is not
-built yet, and the testbenches load each node with the 1 pF of its input.
+is set by the pseudo-resistor's conductance at zero VDS. The core's own testbenches load each
+node with 1 pF for the DDA's input, whose gate is sized to 0.48 pF.
 
 The pseudo-resistors are biased by the circuit of the thesis Fig. 4.7 (section 4.1.2). MP1 and
 MP2 (pfet_01v8, each in its own n-well on its source) share the gate ``g``, which also drives both
@@ -167,14 +168,85 @@ inverters, two for each ``hpsel`` bit and one for ``fast``.
 The bus ``hpsel[1:0]`` is written as two ports, because ngspice reads a node name with brackets
 in it as an indexed vector.
 
+Differential difference amplifier
+---------------------------------
+
+The second gain stage ``eng_dda`` is the differential difference amplifier of the thesis
+(section 4.1.2). Its first NMOS pair (MA1, MA2) reads the high-pass nodes ``hpp`` and ``hpn`` at
+``hpref``. Its second NMOS pair (MB1, MB2) compares the feedback tap ``fb`` with ``mid``. The drains
+of MA2 and MB1 meet at the diode ``x`` of the PMOS mirror ML1 and ML2, and those of MA1 and MB2 at
+its output ``y``, which drives the output device MO against the sink MS. The resistor string from
+``out`` to ``mid`` (RT, RM, RBT) closes the loop, so that
+
+out - mid = G2 (hpp - hpn), with G2 = 1 + R2 / R1 = 10 or 20
+
+and ``out`` rests at ``mid``. The string draws no current at rest, and at full swing it draws a
+quarter of the output sink's current.
+
+Each pair has its own tail (MTA, MTB), and each device a source resistor to its tail (RA1, RA2,
+RB1, RB2, xhigh_po_1p41). The devices run in weak inversion at a gm/ID of about 24 /V, where their
+noise per unit of gm is lowest, and the resistors bring each pair's gm/ID, gm / (1 + (gm + gmb) R)
+over the drain current, to 12 /V or less at every corner. The pair's input range is then set by
+its resistors. Each pair's body is its tail node, so the pair must be drawn in a p-well of its own
+inside a deep n-well. The two pairs then see the same body effect, and G2 stays the resistor
+ratio. With the bodies on ``vss``, the first pair's gm was 4.7 % above the second pair's at tt and
+G2 came out 0.2 dB high.
+
+The load ML1, ML2 and the output device MO are pfet_01v8_lvt. A pfet_01v8 diode drops some 1.25 V
+at ss, -20 C, which would put the first pair's drains below its sources, because the pair's gates
+sit at 1.25 V. The low-threshold diode drops 0.75 V there.
+
+The gain input switches the feedback tap and half of the Miller capacitor. At ``gain`` = 0 (40 dB)
+the tap switch MG10 joins ``fb`` to the tap ``t10``, and MCON joins the second half CC2 of the
+Miller capacitor to ``y`` beside CC1. At ``gain`` = 1 (46 dB) MG20 joins ``fb`` to ``t20``, and
+MCOFF holds CC2's free plate ``mc`` on ``vss``, where CC2 then loads ``out``. GBW doubles with
+G2, so the loop crosses unity at the same frequency and with the same margin at both settings.
+After a write to ``gain`` the switches' gate charge kicks ``out`` away from ``mid``, as far as
+0.55 V and 1.51 V at ff, 85 C, and ``out`` takes up to 18 us to come back within 5 mV (the step
+testbench below). The channel must not sample for 25 us after a write.
+MG10, MG20 and MCON are low-threshold PMOS devices with their wells on their own sources, so that
+they conduct at the taps' 0.90 V and at the 1.0 to 1.35 V of ``y`` at every corner. MCOFF is an
+NMOS, because with ``mc`` held on ``out`` instead, the plate rose up to 0.36 V above the well of
+MCON at ss, -20 C, and the junction's current into ``y`` raised the distortion at 46 dB from
+0.05 % to 0.63 % in ngspice. The inverter MGIN, MGIP gives ``gain_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - hpp, hpn
+     - input
+     - high-pass nodes, 1.25 V at rest
+   * - out
+     - output
+     - channel output, 0.90 V at rest, 0.40 to 1.40 V at full scale, into the 2 pF that the
+       testbenches load it with
+   * - mid
+     - input
+     - 0.90 V reference of the second pair and of the resistor string
+   * - gain
+     - input
+     - 0 selects G2 = 10 (40 dB in the front end), 1 selects G2 = 20 (46 dB), at 1.8 V CMOS levels
+   * - ibias
+     - input
+     - 0.2 uA sunk from the bias block into the NMOS diode MD
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
 Device tables
 -------------
 
-``quise/quise tables`` characterises pfet_01v8 and nfet_01v8 at every corner of the limits files
-(tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold and ff_hot), which gives 14 tables in
-``build/tables/DEVICE_CORNER.tsv``. Each table comes from one ngspice run of
+``quise/quise tables`` characterises pfet_01v8, nfet_01v8 and pfet_01v8_lvt at every corner of
+the limits files (tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold and ff_hot), which gives 21 tables
+in ``build/tables/DEVICE_CORNER.tsv``. Each table comes from one ngspice run of
 ``sweeps/fet_table.spice``, which loads the models once and holds one 6 um finger at each length
-(0.5, 1, 2, 4, 8 and 16 um). The kit's models of both devices end at a length of 20.2 um. The
+(0.5, 1, 2, 4, 8 and 16 um). The kit's models of these devices end at a length of 20.2 um. The
+sweep starts at a VGS of 0 V, which at ff, 85 C is already above weak inversion for a 0.5 um
+pfet_01v8_lvt (threshold 0.20 V), so its weak-inversion plateau cannot be found there and the DDA
+takes its low-threshold load from 2 um up. The
 runs go in parallel, one ngspice thread each, up to ``QUISE_JOBS`` at a time (the machine's core
 count by default). ``make`` rebuilds them when one is missing or older than the deck, the tool or
 the limits file. They are never committed.
@@ -203,6 +275,9 @@ noise and threshold of a narrower finger differ from the table's.
    * - ft_hz
      - Hz
      - gm / (2 pi Cgg)
+   * - gmb_id
+     - 1/V
+     - body transconductance over the drain current
    * - thermal_a2_hz_um
      - A^2/Hz/um
      - drain thermal noise current density
@@ -502,6 +577,116 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
      - 0.532
      - 1.24
 
+Sizing the DDA
+~~~~~~~~~~~~~~
+
+``quise/quise size eng_dda`` solves the DDA from the ``dda.*`` entries of ``spec/eng_frontend.tcl``
+in these steps.
+
+1. The currents are whole units of ``dda.unit_ua`` (0.2 uA) mirrored from MD: five units for each
+   tail and four for the output sink, 3.0 uA in all with the bias input at 27 C. They follow the
+   stand-in beta multiplier's scale from corner to corner, and the sizing stops when the total
+   exceeds ``dda.current_ua`` at 27 C or ``dda.hot_current_ua`` (4.1 uA, the branch at 85 C) at any
+   corner.
+2. For each table length from ``dda.pair_l_min_um`` up and each finger count, the pair device gets
+   the shortest source resistor that holds gm / (1 + (gm + gmb) R) over the current at every
+   corner at ``dda.gm_id_margin`` (5 %) under the 12 /V limit, with gm and gmb from the tables.
+   ngspice reads the pairs some 2 % above the tables at the cold corners, where the body sits the
+   resistor's drop below the source. Candidates whose gate capacitance
+   (gm / 2 pi fT from the tables) exceeds ``dda.input_pf`` (0.5 pF of the 1 pF that G1's divider
+   allows at each high-pass node) are dropped, and the rest are tried quietest first. A device's
+   noise is its thermal and flicker noise over gm squared plus ((gm + gmb) / gm)^2 4kT R of its
+   resistor, from 300 Hz to 5 kHz.
+3. The load is the quietest low-threshold mirror that leaves both pairs their saturation voltage
+   and ``dda.margin_v`` (0.1 V) at every corner. The output device has the load's length and
+   current density, so that ``y`` rests where ``x`` does.
+4. The string's total is the full-scale swing (0.5 V) over ``dda.divider_share`` (a fifth) of the
+   output sink's current. RT takes 9/10 of it, RM and RBT 1/20 each.
+5. The Miller capacitor is sized for a GBW of 260 kHz at the 40 dB setting at every corner, with
+   the MIM 12 % high and the resistors 18 % high, which no corner of the limits file varies. High
+   resistors lower the beta multiplier's current and raise the source resistors, so they divide
+   the effective gm by their spread. GBW is read as the bench reads it, the loop's crossover times
+   G2. Below the second pole the first stage drives Cc (1 + 1 / A2) + C_gate / A2 plus a small
+   term for the load, because MO's gain A2 of some 20 is finite, and the second pole (MO into its
+   load and Cc in series with its gate) and the right-half-plane zero (gm_MO / Cc) bend the
+   integrator near the crossover. The margin of each setting is 90
+   degrees less their phase at the crossover and must reach 60 degrees with the passives nominal
+   and low.
+6. The loop gain at 1 kHz must stay above ``dda.loop_gain`` (25) at both settings with the passives
+   nominal, and at the 40 dB setting, where the GBW is held, with them high. The open-loop gain is
+   that of the first stage into the mirror's output, where each pair device adds
+   gds / (1 + (gm + gmb) R), times that of MO into its own and the sink's conductance and the
+   string. A pair candidate that falls short is passed over for the next quietest. At the 46 dB
+   setting with the passives high the tool predicts 27.3 to 29.1 dB (23 to 29), because the
+   open-loop gain of some 58 dB limits it there, and no candidate within the node's share reaches
+   25 at every corner.
+7. The output stage must swing from 0.40 to 1.40 V with 0.1 V to spare at every corner, with the
+   string's full-scale current added to the output device at the top.
+8. The noise at the DDA's input is that of the four pair devices and their resistors, the load's
+   drain noise over the effective gm, and 4kT of RT in parallel with RM and RBT. Referred to the
+   front end's input through G1 = 10 it must stay within ``dda.noise_uv2`` (3.6 uV squared).
+
+The figures below were written by ``quise size eng_dda`` to ``build/size/eng_dda.tcl`` during
+``.ci/run`` on a clean clone on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current at tt
+   * - MA1, MA2, MB1, MB2
+     - 10 fingers of 6 um by 2 um, gm/ID 24.4 /V alone and 10.5 /V with the resistors (11.4 /V at
+       tt_cold), 0.48 pF of gate
+     - 0.5 uA each
+   * - RA1, RA2, RB1, RB2
+     - xhigh_po_1p41, 58.34 um, 85.8 kohm each
+     -
+   * - MTA, MTB, MS, MD
+     - 5, 5, 4 and 1 units of 6 um by 8 um
+     - 1.0, 1.0, 0.8 and 0.2 uA
+   * - ML1, ML2
+     - pfet_01v8_lvt, 5 fingers of 6 um by 16 um
+     - 1.0 uA each
+   * - MO
+     - pfet_01v8_lvt, 4 fingers of 6 um by 16 um
+     - 0.8 uA
+   * - MG10, MG20, MCON
+     - pfet_01v8_lvt, 6 um by 2 um
+     -
+   * - MCOFF, MGIN, MGIP
+     - 6 um by 2 um
+     -
+   * - RT, RM, RBT
+     - xhigh_po_1p41 of 1913.47, 106.28 and 106.28 um (2.81 Mohm, 156 kohm, 156 kohm)
+     -
+   * - CC1, CC2
+     - cap_mim_m3_1, 22.84 um square, 1.06 pF each
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Predicted at
+     - GBW at 40 and 46 dB (kHz)
+     - margin at 40 and 46 dB (degrees)
+     - noise at the front end's input (uV squared)
+     - current (uA)
+   * - tt
+     - 357, 669
+     - 79.5, 76.2
+     - 2.52
+     - 3.00
+   * - worst corner
+     - 342, 643 (ff_cold)
+     - 78.1, 74.4 (ff_hot)
+     - 2.84 (ss_hot)
+     - 3.71 (hot corners)
+
+With the passives high the tool predicts a GBW of 260 kHz at ff_cold and a loop gain at 1 kHz of
+28.1 dB (25.4) at the 40 dB setting, and with them low a margin of 72.7 degrees at 46 dB at
+ff_hot.
+
 Predictions
 -----------
 
@@ -590,6 +775,15 @@ sitting within 1 mV of its rail rather than by its conductance, because the kit'
 strongly inverted FET at exactly zero VDS runs some 10 to 15 % above the slope of its first
 0.1 V. The bench's noise figure compares the tool's pseudo-resistor noise with 4kT gds of each
 MPR through its node, as the noise testbench below works it out.
+
+The ``predict_dda`` bench runs the comparison on the DDA's schematic for all 17 devices, at the
+40 dB setting. The tool refers each device's noise to the input through the mean effective gm of
+the four input devices, gm / (1 + n gm R) as for the preamplifier's sinks, with none of it for the
+tails, MD, MO and MS. With the slope factor n of 1.42 in place of (gm + gmb) / gm of 1.25, that gm
+runs some 6 % under the size report's, so the bench refers the devices' noise a little high. The
+tap and Miller switches are 2 um long, so that their conductance at zero VDS, which the bench
+compares, stays within 3 % of the tables' at every corner. With 0.5 um switches MCON's error
+reached 9.9 % at ff_hot.
 
 Preamplifier testbenches
 ------------------------
@@ -720,6 +914,58 @@ to the intended point.
 and fails when the highest corner is over ``hp.corner_max_hz``. The planted fault
 ``shorted_pseudo_resistor`` ties the drain of each MPR to its source in the netlist writer, and
 this check must catch it.
+
+
+DDA testbenches
+---------------
+
+``tclsh benches/dda.tcl BENCH`` runs one testbench of the DDA (``op``, ``loop``, ``ac``, ``thd``,
+``noise`` or ``step``) on the netlist that ``signoff`` hands it. Each deck includes the fixture
+``benches/dda_fixture.spice``. The high-pass nodes are ideal sources at 1.25 V with a differential
+drive, ``mid`` is an ideal 0.90 V source, ``out`` is loaded with 2 pF for the ADC driver's input,
+and the bias input sinks 0.2 uA times the stand-in multiplier's predicted scale at the run's corner,
+from a supply of its own. The benches run at the 40 dB setting unless their figures name a gain
+level (``_0`` for 40 dB, ``_1`` for 46 dB). As for the other cells, the xhigh_po lengths are scaled
+for the run's temperature, and every bench fails when ``out`` sits more than 0.2 V from ``mid``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - op
+     - operating point
+     - ``supply_ua`` (the cell and its bias input), ``out_offset_mv`` (the distance of ``out`` from
+       ``mid``), ``out_rest_mv`` (signed), ``tail_a_headroom_v`` and ``tail_b_headroom_v`` (VDS less
+       VDSAT of each tail), ``pair_headroom_v`` (the worst input device), branch currents
+   * - loop
+     - ac from 10 Hz to 100 MHz at both settings, the loop broken at the gate of MB1
+     - ``margin_deg`` (the worse setting), ``margin_0_deg``, ``margin_1_deg``, ``gbw_0_hz`` and
+       ``gbw_1_hz`` (crossover over the measured feedback factor), ``unity_ratio`` (crossover at
+       46 dB over that at 40 dB), ``margin_spread_deg``, ``loop_1k_0_db`` and ``loop_1k_1_db``
+   * - ac
+     - closed-loop ac from 10 Hz to 10 MHz at both settings
+     - ``g2_0_db`` and ``g2_1_db`` at 1 kHz, ``lp_0_hz``, ``lp_1_hz`` and ``lp_corner_hz`` (the
+       lower), ``peaking_db``
+   * - thd
+     - transient of 5 ms with a 1 us step at each setting, driven to 0.5 V peak at ``out``
+     - ``thd_0_pct`` (50 mV peak in), ``thd_1_pct`` (25 mV peak in), ``thd_pct`` (the worse)
+   * - noise
+     - noise from 300 Hz to 5 kHz at the 40 dB setting
+     - ``noise_uv2`` referred to the front end's input through G1 = 10, ``input_noise_uv2`` at the
+       DDA's input, ``fet_noise_uv2`` and ``resistor_noise_uv2``
+   * - step
+     - transient of 500 us with a 10 ns step, ``gain`` written to 1 at 100 us and to 0 at 300 us
+       with 1 ns edges
+     - ``gain_settle_us`` (the slower write), ``settle_up_us``, ``settle_down_us``, ``kick_low_v``,
+       ``kick_high_v``
+
+The loop bench copies the netlist, moves the gate of MB1 to a node fed from ``fb`` through 1 GH
+and from an added port through 1 F, and reads the loop gain as -v(fb) / v(gate) with the
+differential drive at rest. The thd bench drives ``out`` to full scale at both settings, so the
+46 dB setting gets half the input of the 40 dB one. The noise bench puts back the kit resistors'
+thermal noise as the preamplifier's does.
 
 Layout
 ------
@@ -881,6 +1127,13 @@ The preamplifier adds these rules for the blocks around it.
 * G1 carries a Cc divider of -0.42 dB for 1 pF on each high-pass node, while the core's own
   parasitics take it to about -0.49 dB at tt. G1 under mismatch keeps 0.37 dB above its low
   bound, and the front end's ``gain_db`` rows will show the whole chain.
+* The bias block must sink 0.2 uA out of the DDA's ``ibias`` pin, following the beta multiplier,
+  and must give ``mid`` at 0.90 V from a low-impedance follower, because the DDA's string returns
+  its signal current to ``mid``. The DDA's supply counts that bias current.
+* Each DDA pair must be drawn in a p-well of its own, inside a deep n-well, with the p-well on the
+  pair's tail (``ta``, ``tb``), as the netlist's body terminals have it.
+* The ADC driver must load ``out`` with no more than the 2 pF that the DDA's testbenches use. At
+  ff, 85 C with the passives low the loop's margin falls under 60 degrees above about 7 pF.
 * Every deck of the front end must scale its xhigh_po lengths for the body's temperature
   coefficients, as the preamplifier's testbenches do, and must add the thermal noise of the kit
   resistors. Otherwise ngspice reads the supply current about 17 % low and the high-pass corner

@@ -41,7 +41,7 @@ proc quise::size::dda_targets {spec source} {
     }
     dict set targets logic_p_device [spec_value $spec switch.device $source]
     dict set targets logic_n_device [spec_value $spec switch.n_device $source]
-    foreach key {dda.g2_window_db dda.gbw_hz dda.mim_spread dda.resistor_spread dda.margin_deg dda.gm_id_max dda.current_ua dda.hot_current_ua
+    foreach key {dda.g2_window_db dda.gbw_hz dda.mim_spread dda.resistor_spread dda.loop_gain dda.loop_hz dda.margin_deg dda.gm_id_max dda.gm_id_margin dda.current_ua dda.hot_current_ua
             dda.noise_uv2 dda.mid_v dda.swing_low_v dda.swing_high_v dda.load_pf dda.input_pf dda.margin_v
             dda.unit_ua dda.tail_units dda.output_units dda.mirror_l_um dda.mirror_fingers
             dda.pair_l_min_um dda.pair_max_fingers dda.load_l_min_um dda.load_max_fingers dda.divider_share
@@ -78,23 +78,20 @@ proc quise::size::dda_targets {spec source} {
 # Each pair sits in a p-well of its own on its tail, so that the two pairs
 # see the same body effect and G2 stays a resistor ratio. For the
 # differential signal the tail is still, so the source resistor takes the
-# device to an effective transconductance of gm / (1 + (gm + gmb) R). The
-# tables carry no gmb, so two bounds are kept: gm / (1 + gm R), which no
-# device exceeds and which holds gm/ID to its limit, and gm / (1 + n gm R)
-# with the slope factor n, which none falls below and which sets GBW and
-# refers the noise. The resistor's noise reaches the gate as n^2 4kT R.
+# device to an effective transconductance of gm / (1 + (gm + gmb) R), and
+# its noise reaches the gate as ((gm + gmb) / gm)^2 4kT R. The body sits
+# only the resistor's drop below the source, so the tables' gmb holds.
 proc quise::size::degenerated_at {table l w current resistance vds celsius low high} {
     set point [quise::predict::lookup $table $l [clamp_vds $vds] $current $w]
-    set n [slope_n $table $l $vds]
     set gm [dict get $point gm_s]
-    set effective [expr {$gm / (1.0 + $n * $gm * $resistance)}]
-    set highest [expr {$gm / (1.0 + $gm * $resistance)}]
+    set body [expr {1.0 + [dict get $point gmb_s] / $gm}]
+    set effective [expr {$gm / (1.0 + $body * $gm * $resistance)}]
     set kt [expr {$::quise::boltzmann * ($celsius + 273.15)}]
     lassign [quise::predict::band_current $point $low $high] thermal flicker
-    return [dict merge $point [dict create n $n id_a $current resistance $resistance \
-        gm_eff_s $effective gm_eff_id [expr {$highest / $current}] \
+    return [dict merge $point [dict create body $body id_a $current resistance $resistance \
+        gm_eff_s $effective gm_eff_id [expr {$effective / $current}] \
         device_v2 [expr {($thermal + $flicker) / $gm ** 2}] \
-        resistor_v2 [expr {$n ** 2 * 4.0 * $kt * $resistance * ($high - $low)}] \
+        resistor_v2 [expr {$body ** 2 * 4.0 * $kt * $resistance * ($high - $low)}] \
         cgg_f [expr {$gm / (2.0 * acos(-1) * [dict get $point ft_hz])}]]]
 }
 
@@ -109,18 +106,18 @@ proc quise::size::dda_corners {targets scales} {
     return $result
 }
 
-# Size both input pairs alike
+# List the input pair candidates, quietest first
 #
 # Each length and finger count gets the source resistor that holds gm/ID at
-# the limit at its worst corner. The quietest candidate whose gate loads the
-# high-pass node by no more than input_pf wins, and the smaller gate area
-# breaks a tie.
-proc quise::size::dda_pair {targets corners vds} {
+# the limit at its worst corner. Candidates whose gate loads the high-pass
+# node by more than input_pf are dropped, and the smaller gate area goes
+# first among equally quiet ones.
+proc quise::size::dda_pairs {targets corners vds} {
     dict with targets {}
     set nominal [lindex [dict keys $corners] 0]
     set id [expr {$tail_units * $unit_ua * 1e-6 / 2.0}]
     set finger [finger_width [quise::predict::table $pair_device $nominal]]
-    set best {}
+    set candidates {}
     foreach l [quise::tables::lengths [quise::predict::table $pair_device $nominal]] {
         if {$l < $pair_l_min_um} {
             continue
@@ -131,23 +128,23 @@ proc quise::size::dda_pair {targets corners vds} {
                 continue
             }
             dict set candidate fingers $fingers
-            set noise [dict get $candidate noise_v2]
-            if {$best eq "" || $noise < [dict get $best noise_v2] * 0.999
-                    || ($noise <= [dict get $best noise_v2] * 1.001
-                        && $l * $fingers < [dict get $best l] * [dict get $best fingers])} {
-                set best $candidate
-            }
+            lappend candidates [list [format %.3e [dict get $candidate noise_v2]] [expr {$l * $fingers}] $candidate]
         }
     }
-    if {$best eq ""} {
+    if {[llength $candidates] == 0} {
         quise::fail "no pair from L $pair_l_min_um um up loads the high-pass node by $input_pf pF or less"
     }
-    return $best
+    return [lmap entry [lsort -real -index 0 [lsort -real -index 1 $candidates]] {lindex $entry 2}]
 }
 
 # Predict one pair candidate at every corner
+#
+# The resistor holds gm/ID gm_id_margin under its limit, because ngspice
+# reads the pair some 2 % above the tables at the cold corners, where the
+# body sits the resistor's drop below the source.
 proc quise::size::dda_pair_candidate {targets corners l w id vds} {
     dict with targets {}
+    set gm_id_target [expr {$gm_id_max * (1.0 - $gm_id_margin)}]
     set nominal [lindex [dict keys $corners] 0]
 
     # Find the resistor length that holds gm/ID at the limit at every corner
@@ -156,7 +153,7 @@ proc quise::size::dda_pair_candidate {targets corners l w id vds} {
         set current [expr {$id * [dict get $setting scale]}]
         set point [degenerated_at [quise::predict::table $pair_device $corner] $l $w $current 0.0 $vds \
             [dict get $setting celsius] $band_low_hz $band_high_hz]
-        set needed [expr {([dict get $point gm_id] / $gm_id_max - 1.0) / [dict get $point gm_s]}]
+        set needed [expr {([dict get $point gm_id] / $gm_id_target - 1.0) / ([dict get $point body] * [dict get $point gm_s])}]
         if {$needed > 0} {
             set length [expr {max($length, [quise::tables::resistor_length [quise::predict::resistor $resistor $corner] $needed])}]
         }
@@ -171,7 +168,7 @@ proc quise::size::dda_pair_candidate {targets corners l w id vds} {
         set resistance [quise::tables::resistance [quise::predict::resistor $resistor $corner] $length]
         set point [degenerated_at [quise::predict::table $pair_device $corner] $l $w \
             [expr {$id * [dict get $setting scale]}] $resistance $vds [dict get $setting celsius] $band_low_hz $band_high_hz]
-        if {[dict get $point gm_eff_id] > $gm_id_max * 1.001} {
+        if {[dict get $point gm_eff_id] > $gm_id_target * 1.001} {
             return ""
         }
         dict set points $corner $point
@@ -233,6 +230,8 @@ proc quise::size::dda_load_candidate {targets corners pair l w output_w} {
     dict with targets {}
     set load_id [expr {2.0 * [dict get $pair id]}]
     set output_id [expr {$output_units * $unit_ua * 1e-6}]
+    set sink_w [expr {$output_units * $mirror_fingers * [finger_width [quise::predict::table $mirror_device \
+        [lindex [dict keys $corners] 0]]]}]
     set points {}
     set worst_room 1e9
     set worst_noise 0.0
@@ -251,7 +250,9 @@ proc quise::size::dda_load_candidate {targets corners pair l w output_w} {
         set noise [expr {2.0 * ($thermal + $flicker) / [dict get $pair_point gm_eff_s] ** 2}]
         set output [quise::predict::lookup $table $l [clamp_vds [expr {[dict get $setting vdd] - $mid_v}]] \
             [expr {$output_id * $scale}] $output_w]
-        dict set points $corner [dict create load $point output $output drain_v $drain_v \
+        set sink [quise::predict::lookup [quise::predict::table $mirror_device $corner] $mirror_l_um \
+            [clamp_vds $mid_v] [expr {$output_id * $scale}] $sink_w]
+        dict set points $corner [dict create load $point output $output sink $sink drain_v $drain_v \
             pair_a_vds_v [expr {$drain_v - ($hpref_v - $drop)}] pair_b_vds_v [expr {$drain_v - ($mid_v - $drop)}] \
             noise_v2 $noise]
         set worst_room [tcl::mathfunc::min $worst_room {*}$room]
@@ -322,44 +323,102 @@ proc quise::size::dda_g2 {targets divider corner} {
 
 # Size the Miller capacitor and predict the loop of each gain setting
 #
-# GBW is held at the lower G2 at the corner with the least effective gm,
-# with the MIM and the resistors at the top of their spreads, which no
-# corner varies. High resistors lower the bias current of the beta
-# multiplier and raise the source resistors alike, so they divide the
-# effective gm by their spread. Half of
-# the capacitor leaves with the tap, so the loop crosses unity at one
-# frequency at both settings, and that half then loads out. The second
-# pole is that of the output device into its load and the Miller
-# capacitor in series with the node of its gate, and the right-half-plane
-# zero lies at its gm over the capacitor.
+# GBW, read as the loop's crossover times G2 as the loop bench reads it, is
+# held at the lower G2 at every corner with the MIM and the resistors at
+# the top of their spreads, which no corner varies. High resistors lower
+# the beta multiplier's current and raise the source resistors alike, so
+# they divide the effective gm by their spread. The capacitor starts from
+# gm_eff / (2 pi GBW) and shrinks until the crossover, pulled down by the
+# second pole, meets the target. Half of it leaves with the tap, so the
+# loop crosses unity near one frequency at both settings, and that half
+# then loads out.
 proc quise::size::dda_compensation {targets corners pair load divider} {
     dict with targets {}
     set pi [expr {acos(-1)}]
+    set current [expr {1.0 + $resistor_spread}]
+    set mim [expr {1.0 + $mim_spread}]
     set least 1e9
     dict for {corner setting} $corners {
         set least [expr {min($least, [dict get $pair points $corner gm_eff_s])}]
     }
-    lassign [mim_side [expr {$least / (2.0 * $pi * $gbw_hz * (1.0 + $mim_spread) * (1.0 + $resistor_spread)) * 1e12 / 2.0}]] side half_pf
-    set result [dict create side $side half_pf $half_pf]
-    dict for {corner setting} $corners {
-        set gm_eff [dict get $pair points $corner gm_eff_s]
-        set output [dict get $load points $corner output]
-        set gm_output [dict get $output gm_s]
-        set gate_f [expr {$gm_output / (2.0 * $pi * [dict get $output ft_hz])}]
-        set ratios [dda_g2 $targets $divider $corner]
-        foreach level {0 1} halves {2 1} {
-            set cc [expr {$halves * $half_pf * 1e-12}]
-            set load_f [expr {($load_pf + (2 - $halves) * $half_pf) * 1e-12}]
-            set gbw [expr {$gm_eff / (2.0 * $pi * $cc)}]
-            set unity [expr {$gbw / [dict get $ratios $level]}]
-            set pole [expr {$gm_output * $cc / ($gate_f * $load_f + $cc * ($gate_f + $load_f)) / (2.0 * $pi)}]
-            set zero [expr {$gm_output / (2.0 * $pi * $cc)}]
-            set margin [expr {90.0 - (atan($unity / $pole) + atan($unity / $zero)) * 180.0 / $pi}]
-            dict set result $corner $level [dict create gbw_hz $gbw unity_hz $unity pole_hz $pole zero_hz $zero \
-                margin_deg $margin g2 [dict get $ratios $level]]
+    set half [expr {$least / (2.0 * $pi * $gbw_hz * $current * $mim) / 2.0}]
+    for {set pass 0} {$pass < 20} {incr pass} {
+        lassign [mim_side [expr {$half * 1e12}]] side half_pf
+        set result [dict create side $side half_pf $half_pf]
+        set shortfall 1.0
+        dict for {corner setting} $corners {
+            foreach level {0 1} {
+                dict set result $corner $level [dda_loop $targets $pair $load $divider $corner $level $half_pf 1.0 1.0]
+                set high [dda_loop $targets $pair $load $divider $corner $level $half_pf [expr {1.0 / $current}] $mim]
+                set low [dda_loop $targets $pair $load $divider $corner $level $half_pf $current [expr {1.0 / $mim}]]
+                dict set result $corner $level high $high
+                dict set result $corner $level low $low
+                if {$level == 0} {
+                    set shortfall [expr {max($shortfall, $gbw_hz / [dict get $high gbw_hz])}]
+                }
+            }
         }
+        if {$shortfall <= 1.0} {
+            return $result
+        }
+        set half [expr {$half / $shortfall / 1.001}]
     }
-    return $result
+    quise::fail "the Miller capacitor did not settle on a GBW of $gbw_hz Hz"
+}
+
+# Predict the DDA's loop at one corner and gain level
+#
+# The open-loop gain is that of the first stage into the mirror's output,
+# where each degenerated pair device adds gds / (1 + (gm + gmb) R), and of MO into
+# its own and the sink's conductance and the resistor string. A spread of
+# the passives scales every current, and with it the gms and the
+# conductances, by current, so the gains stay, and the MIM by mim. The
+# second pole is that of MO into its load and the Miller capacitor in
+# series with the node of its gate, and the right-half-plane zero lies at
+# MO's gm over the capacitor. Below the second pole the first stage drives
+# Cc (1 + 1 / A2) + C_gate / A2 + (C_load + Cc) / (gm_MO R1), because MO's
+# gain A2 is finite, which takes some 10 % off gm_eff / (2 pi Cc).
+proc quise::size::dda_loop {targets pair load divider corner level half_pf current mim} {
+    dict with targets {}
+    set pi [expr {acos(-1)}]
+    set point [dict get $pair points $corner]
+    set gm_eff [expr {[dict get $point gm_eff_s] * $current}]
+    set pair_g [expr {[dict get $point gds_s] / (1.0 + [dict get $point body] * [dict get $point gm_s] * [dict get $point resistance])}]
+    set mirror [dict get $load points $corner load]
+    set output [dict get $load points $corner output]
+    set sink [dict get $load points $corner sink]
+    set gm_output [dict get $output gm_s]
+    set table [quise::predict::resistor $resistor $corner]
+    set string_ohm [tcl::mathop::+ {*}[lmap length [dict get $divider lengths] {quise::tables::resistance $table $length}]]
+    set first [expr {[dict get $point gm_eff_s] / ([dict get $mirror gds_s] + 2.0 * $pair_g)}]
+    set second [expr {$gm_output / ([dict get $output gds_s] + [dict get $sink gds_s] + 1.0 / $string_ohm)}]
+    set g2 [dict get [dda_g2 $targets $divider $corner] $level]
+
+    # Place the poles and the zero
+    set halves [expr {$level == 0 ? 2 : 1}]
+    set cc [expr {$halves * $half_pf * 1e-12 * $mim}]
+    set load_f [expr {($load_pf + (2 - $halves) * $half_pf * $mim) * 1e-12}]
+    set gate_f [expr {$gm_output / (2.0 * $pi * [dict get $output ft_hz])}]
+    set miller [expr {$cc * (1.0 + 1.0 / $second) + $gate_f / $second + ($load_f + $cc) * $gm_eff / ($gm_output * $current * $first)}]
+    set ideal [expr {$gm_eff / (2.0 * $pi * $miller)}]
+    set pole [expr {$gm_output * $current * $cc / ($gate_f * $load_f + $cc * ($gate_f + $load_f)) / (2.0 * $pi)}]
+    set zero [expr {$gm_output * $current / (2.0 * $pi * $cc)}]
+
+    # Find the crossover, where the pole and the zero bend the integrator
+    set unity [expr {$ideal / $g2}]
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set next [expr {$ideal / $g2 * sqrt(1.0 + ($unity / $zero) ** 2) / sqrt(1.0 + ($unity / $pole) ** 2)}]
+        if {abs($next / $unity - 1.0) < 1e-9} {
+            break
+        }
+        set unity $next
+    }
+    set open [expr {$first * $second}]
+    set dominant [expr {$ideal / $open}]
+    set loop_1k [expr {$open / $g2 / sqrt(1.0 + ($loop_hz / $dominant) ** 2)}]
+    return [dict create gbw_hz [expr {$unity * $g2}] unity_hz $unity pole_hz $pole zero_hz $zero g2 $g2 \
+        margin_deg [expr {90.0 - (atan($unity / $pole) + atan($unity / $zero)) * 180.0 / $pi}] \
+        open_db [expr {20.0 * log10($open)}] loop_1k_db [expr {20.0 * log10($loop_1k)}]]
 }
 
 # Predict the noise at the DDA input at the lower gain setting
@@ -417,66 +476,126 @@ proc quise::size::dda_switches {targets y_v} {
 
 # Size the DDA
 #
-# The input pairs are sized first at a guessed drain voltage and again at
-# the one that the chosen load leaves them. Then come the divider, the
-# output stage, the Miller capacitor and the switches, and every corner is
-# checked against the targets.
+# The input pairs are tried quietest first. Each is sized at a guessed
+# drain voltage and again at the one that its load leaves it, and the
+# first whose loop keeps its gain at the test frequency is taken. Then
+# come the output stage's check, the noise and every corner's targets.
 proc quise::size::eng_dda {spec source} {
     set targets [dda_targets $spec $source]
     set multiplier [multiplier $spec $source]
     set corners [dda_corners $targets [dict get $multiplier scales]]
-    set nominal [lindex [dict keys $corners] 0]
-
-    # Size the pairs and the load
-    set pair [dda_pair $targets $corners 0.5]
-    set load [dda_load $targets $corners $pair]
-    set vds [clamp_vds [dict get $load points $nominal pair_a_vds_v]]
-    set fingers [dict get $pair fingers]
-    set pair [dda_pair_candidate $targets $corners [dict get $pair l] [dict get $pair w] [dict get $pair id] $vds]
-    if {$pair eq ""} {
-        quise::fail "the DDA pair no longer holds gm/ID at its drain voltage of [format %.3g $vds] V"
+    set divider [dda_divider $targets]
+    set design ""
+    foreach candidate [dda_pairs $targets $corners 0.5] {
+        set design [dda_design $targets $corners $candidate $divider]
+        if {$design eq ""} {
+            continue
+        }
+        lassign [dda_least_loop [dict get $design compensation] $corners] least corner level case
+        if {$least >= 20.0 * log10([dict get $targets loop_gain])} {
+            break
+        }
+        quise::say [format "size: DDA pairs L %g um, W %g um leave %.3g dB of loop gain at %s (gain level %d, passives %s)" \
+            [dict get $candidate l] [dict get $candidate w] $least $corner $level $case]
     }
-    dict set pair fingers $fingers
-    set load_fingers [dict get $load fingers]
-    set output_fingers [dict get $load output_fingers]
-    set load [dda_load_candidate $targets $corners $pair [dict get $load l] [dict get $load w] [dict get $load output_w]]
-    if {[dict get $load room_v] < 0} {
-        quise::fail [format "the DDA load leaves the pairs %.3g V short of their headroom" [expr {-[dict get $load room_v]}]]
+    if {$design eq ""} {
+        quise::fail "no DDA pair leaves its load the headroom it needs"
     }
-    dict set load fingers $load_fingers
-    dict set load output_fingers $output_fingers
+    dict with design {}
     quise::say [format "size: DDA pairs L %g um, W %g um, source resistors %g um of %s, gate %.3g pF;\
         load L %g um, W %g um" [dict get $pair l] [dict get $pair w] [dict get $pair r_length] \
         [dict get $targets resistor] [dict get $pair cgg_pf] [dict get $load l] [dict get $load w]]
-
-    # Size the divider, check the swing and compensate
-    set divider [dda_divider $targets]
     set swing [dda_swing $targets $corners $load [dict get $divider total_ohm]]
-    set compensation [dda_compensation $targets $corners $pair $load $divider]
     set noise [dda_noise $targets $corners $pair $load $divider]
     dda_check $targets $corners $compensation $noise
     return [dda_report $targets $corners $pair $load $divider $swing $compensation $noise $multiplier]
 }
 
-# Hold every corner to the loop, gain, current and noise targets
-proc quise::size::dda_check {targets corners compensation noise} {
-    dict with targets {}
+# Size the load and the Miller capacitor around one pair candidate
+#
+# The pair is predicted again at the drain voltage that the load leaves
+# it. A candidate that then loses its gm/ID or its headroom gives nothing.
+proc quise::size::dda_design {targets corners candidate divider} {
+    set nominal [lindex [dict keys $corners] 0]
+    set load [dda_load $targets $corners $candidate]
+    set vds [clamp_vds [dict get $load points $nominal pair_a_vds_v]]
+    set pair [dda_pair_candidate $targets $corners [dict get $candidate l] [dict get $candidate w] \
+        [dict get $candidate id] $vds]
+    if {$pair eq ""} {
+        return ""
+    }
+    dict set pair fingers [dict get $candidate fingers]
+    set fingers [dict get $load fingers]
+    set output_fingers [dict get $load output_fingers]
+    set load [dda_load_candidate $targets $corners $pair [dict get $load l] [dict get $load w] [dict get $load output_w]]
+    if {[dict get $load room_v] < 0} {
+        return ""
+    }
+    dict set load fingers $fingers
+    dict set load output_fingers $output_fingers
+    return [dict create pair $pair load $load compensation [dda_compensation $targets $corners $pair $load $divider]]
+}
+
+# Find the least loop gain at the test frequency
+#
+# Both settings count with the passives nominal, and the 40 dB setting also
+# with them high, where GBW is held.
+proc quise::size::dda_least_loop {compensation corners} {
+    set least {}
     dict for {corner setting} $corners {
         foreach level {0 1} {
-            set loop [dict get $compensation $corner $level]
-            if {[dict get $loop margin_deg] < $margin_deg} {
-                quise::fail [format "the DDA loop has %.3g degrees of margin at %s with G2 = %g, under %g" \
-                    [dict get $loop margin_deg] $corner [dict get $g2 $level] $margin_deg]
+            set cases [list nominal [dict get $compensation $corner $level]]
+            if {$level == 0} {
+                lappend cases high [dict get $compensation $corner $level high]
             }
+            foreach {case loop} $cases {
+                set value [dict get $loop loop_1k_db]
+                if {$least eq "" || $value < [lindex $least 0]} {
+                    set least [list $value $corner $level $case]
+                }
+            }
+        }
+    }
+    return $least
+}
+
+# Hold every corner to the loop, gain, current and noise targets
+#
+# The margin is held with the passives nominal and low, and GBW and the
+# loop gain with them nominal and high, the loop gain with them high at the
+# 40 dB setting only.
+proc quise::size::dda_check {targets corners compensation noise} {
+    dict with targets {}
+    set cases {nominal "" low " with the passives low" high " with the passives high"}
+    dict for {corner setting} $corners {
+        foreach level {0 1} {
+            set loops [dict create nominal [dict get $compensation $corner $level] \
+                low [dict get $compensation $corner $level low] high [dict get $compensation $corner $level high]]
+            foreach case {nominal low} {
+                set loop [dict get $loops $case]
+                if {[dict get $loop margin_deg] < $margin_deg} {
+                    quise::fail [format "the DDA loop has %.3g degrees of margin at %s%s with G2 = %g, under %g" \
+                        [dict get $loop margin_deg] $corner [dict get $cases $case] [dict get $g2 $level] $margin_deg]
+                }
+            }
+            foreach case {nominal high} {
+                set loop [dict get $loops $case]
+                if {($level == 0 || $case eq "nominal") && [dict get $loop loop_1k_db] < 20.0 * log10($loop_gain)} {
+                    quise::fail [format "the DDA's loop gain at %g Hz is %.3g dB at %s%s with G2 = %g, under %g" \
+                        $loop_hz [dict get $loop loop_1k_db] $corner [dict get $cases $case] [dict get $g2 $level] \
+                        $loop_gain]
+                }
+                if {$level == 0 && [dict get $loop gbw_hz] < $gbw_hz * 0.9999} {
+                    quise::fail [format "the DDA's GBW is %.4g Hz at %s%s, under %g Hz" \
+                        [dict get $loop gbw_hz] $corner [dict get $cases $case] $gbw_hz]
+                }
+            }
+            set loop [dict get $loops nominal]
             set error_db [expr {20.0 * log10([dict get $loop g2] / [dict get $g2 $level])}]
             if {abs($error_db) > $g2_window_db} {
                 quise::fail [format "the divider gives G2 = %.4g at %s, %.3g dB from %g" \
                     [dict get $loop g2] $corner $error_db [dict get $g2 $level]]
             }
-        }
-        if {[dict get $compensation $corner 0 gbw_hz] < $gbw_hz * 0.9999} {
-            quise::fail [format "the DDA's GBW is %.4g Hz at %s, under %g Hz" \
-                [dict get $compensation $corner 0 gbw_hz] $corner $gbw_hz]
         }
         set current [expr {$planned_ua * [dict get $setting scale]}]
         if {$current > $hot_current_ua * 1.0001} {
@@ -590,9 +709,12 @@ proc quise::size::dda_report {targets corners pair load divider swing compensati
         dict set result bottom_room_v.$corner [format %.3g [dict get $swing $corner bottom_room_v]]
         foreach level {0 1} {
             set loop [dict get $compensation $corner $level]
-            foreach key {gbw_hz unity_hz margin_deg} {
+            foreach key {gbw_hz unity_hz margin_deg loop_1k_db open_db} {
                 dict set result $key.$corner.$level [format %.4g [dict get $loop $key]]
             }
+            dict set result gbw_high_hz.$corner.$level [format %.4g [dict get $loop high gbw_hz]]
+            dict set result loop_1k_high_db.$corner.$level [format %.4g [dict get $loop high loop_1k_db]]
+            dict set result margin_low_deg.$corner.$level [format %.4g [dict get $loop low margin_deg]]
         }
         dict set result noise_uv2.$corner [format %.4g [dict get $noise $corner referred_uv2]]
         dict set result input_noise_uv2.$corner [format %.4g [expr {[dict get $noise $corner total_v2] * 1e12}]]

@@ -189,6 +189,7 @@ proc quise::predict::lookup {table l vds id w} {
         gm_id [dict get $point gm_id] \
         gm_s [expr {[dict get $point gm_id] * $id}] \
         gds_s [expr {[dict get $point gds_id] * $id}] \
+        gmb_s [expr {[dict get $point gmb_id] * $id}] \
         ft_hz [dict get $point ft_hz] \
         thermal_a2_hz [expr {[dict get $point thermal_a2_hz_um] * $w}] \
         flicker_a2_hz [expr {[dict get $point flicker_a2_hz_um] * $w}] \

@@ -3,9 +3,9 @@
 namespace eval quise::tables {
     variable columns {
         l_um vds_v vgs_v id_a_per_um gm_id gds_id vth_v
-        thermal_a2_hz_um flicker_a2_hz_um flicker_slope ft_hz
+        thermal_a2_hz_um flicker_a2_hz_um flicker_slope ft_hz gmb_id
     }
-    variable deck_columns {v-sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f}
+    variable deck_columns {v-sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f gmb_s}
     variable noise_columns {
         sample vds_v vgs_v low_hz high_hz thermal_a2_hz flicker_low_a2_hz flicker_high_a2_hz
     }
@@ -531,7 +531,7 @@ proc quise::tables::convert {folder instances points} {
         # Join each dc point with its noise point
         foreach row $dc_rows {
             lassign $row number fields
-            lassign $fields sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f
+            lassign $fields sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f gmb_s
             if {$id_a <= 0} {
                 quise::fail "$data:$number: drain current is $id_a, so gm/ID is undefined"
             }
@@ -551,7 +551,8 @@ proc quise::tables::convert {folder instances points} {
                 [format %.6e [expr {$thermal / $w_um}]] \
                 [format %.6e [expr {$flicker_low / $w_um}]] \
                 [format %.6g [expr {log($flicker_low / $flicker_high) / log($high_hz / $low_hz)}]] \
-                [format %.6e [expr {$gm_s / (2 * $pi * $cgg_f)}]]]
+                [format %.6e [expr {$gm_s / (2 * $pi * $cgg_f)}]] \
+                [format %.6g [expr {$gmb_s / $id_a}]]]
             dict set widths [format %.6g $w_um] 1
         }
     }

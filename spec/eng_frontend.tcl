@@ -134,8 +134,11 @@ set spec(dda.g2_window_db) 0.3
 set spec(dda.gbw_hz) 260e3
 set spec(dda.mim_spread) 0.12
 set spec(dda.resistor_spread) 0.18
+set spec(dda.loop_gain) 25
+set spec(dda.loop_hz) 1000
 set spec(dda.margin_deg) 60
 set spec(dda.gm_id_max) 12
+set spec(dda.gm_id_margin) 0.05
 set spec(dda.current_ua) 3.0
 set spec(dda.hot_current_ua) 4.1
 set spec(dda.noise_uv2) 3.6
@@ -170,7 +173,7 @@ set spec(dda.load_device) pfet_01v8_lvt
 set spec(dda.load_l_min_um) 2
 set spec(dda.load_max_fingers) 8
 set spec(dda.resistor) xhigh_po_1p41
-set spec(dda.divider_share) 0.25
+set spec(dda.divider_share) 0.2
 set spec(dda.switch_device) pfet_01v8_lvt
 set spec(dda.switch_l_um) 2
 set spec(dda.switch_w_um) 6

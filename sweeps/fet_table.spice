@@ -40,7 +40,7 @@ save g d dd s
 foreach name $instances
   save @m.x{$name}.m@MODEL@[id] @m.x{$name}.m@MODEL@[gm]
   save @m.x{$name}.m@MODEL@[gds] @m.x{$name}.m@MODEL@[vth]
-  save @m.x{$name}.m@MODEL@[cgg]
+  save @m.x{$name}.m@MODEL@[cgg] @m.x{$name}.m@MODEL@[gmbs]
 end
 
 * Sweep VGS at each VDS
@@ -60,7 +60,8 @@ foreach name $instances
   let gds_s = @m.x{$name}.m@MODEL@[gds]
   let vth_v = abs(@m.x{$name}.m@MODEL@[vth])
   let cgg_f = abs(@m.x{$name}.m@MODEL@[cgg])
-  wrdata {$name}.dat l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f
+  let gmb_s = @m.x{$name}.m@MODEL@[gmbs]
+  wrdata {$name}.dat l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f gmb_s
 end
 
 * Clear the save list

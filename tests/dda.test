@@ -94,14 +94,22 @@ test dda-current-at {a branch budget of exactly the planned current passes the p
 } -result 3
 
 # Give the check one corner whose figures sit at the targets, with changes
+#
+# Each gain level carries the loop with the passives nominal, high and low.
 proc check_case {changes} {
     set targets [quise::size::dda_targets $::spec eng_frontend.tcl]
-    set figures [dict merge {scale 1.0 margin_0 60 margin_1 60 g2_0 10 g2_1 20 gbw 260e3 noise 3.6} $changes]
+    set figures [dict merge {scale 1.0 margin_0 60 margin_1 60 g2_0 10 g2_1 20 gbw 260e3 noise 3.6 loop 27.96
+        low_margin 60 high_loop 27.96 high_gbw 260e3} $changes]
     dict with figures {}
     set corners [dict create tt [dict create scale $scale celsius 27 vdd 1.8]]
-    set compensation [dict create tt [dict create \
-        0 [dict create margin_deg $margin_0 g2 $g2_0 gbw_hz $gbw] \
-        1 [dict create margin_deg $margin_1 g2 $g2_1 gbw_hz [expr {2 * $gbw}]]]]
+    set compensation {}
+    foreach level {0 1} margin [list $margin_0 $margin_1] g2 [list $g2_0 $g2_1] {
+        set loop [dict create margin_deg $margin g2 $g2 gbw_hz [expr {$gbw * ($level + 1)}] loop_1k_db $loop]
+        dict set loop high [dict create margin_deg 70 g2 $g2 gbw_hz [expr {$high_gbw * ($level + 1)}] \
+            loop_1k_db $high_loop]
+        dict set loop low [dict create margin_deg $low_margin g2 $g2 gbw_hz 400e3 loop_1k_db 30]
+        dict set compensation tt $level $loop
+    }
     set noise [dict create tt [dict create referred_uv2 $noise]]
     quise::size::dda_check $targets $corners $compensation $noise
 }
@@ -118,9 +126,17 @@ test dda-check-margin {a margin just under 60 degrees at either setting fails} -
     list [catch {check_case {margin_0 59.9}} first] $first [catch {check_case {margin_1 59.9}} second] $second
 } -result {1 {quise: the DDA loop has 59.9 degrees of margin at tt with G2 = 10, under 60} 1 {quise: the DDA loop has 59.9 degrees of margin at tt with G2 = 20, under 60}}
 
-test dda-check-gbw {a GBW just under 260 kHz fails} -body {
-    check_case {gbw 259.9e3}
-} -returnCodes error -result {quise: the DDA's GBW is 2.599e+05 Hz at tt, under 260000 Hz}
+test dda-check-gbw {a GBW just under 260 kHz fails, with the passives nominal or high} -body {
+    list [catch {check_case {gbw 259.9e3}} first] $first [catch {check_case {high_gbw 259.9e3}} second] $second
+} -result {1 {quise: the DDA's GBW is 2.599e+05 Hz at tt, under 260000 Hz} 1 {quise: the DDA's GBW is 2.599e+05 Hz at tt with the passives high, under 260000 Hz}}
+
+test dda-check-loop-gain {a loop gain at 1 kHz just under 25 fails, with the passives nominal or high} -body {
+    list [catch {check_case {loop 27.95}} first] $first [catch {check_case {high_loop 27.95}} second] $second
+} -result {1 {quise: the DDA's loop gain at 1000 Hz is 27.9 dB at tt with G2 = 10, under 25} 1 {quise: the DDA's loop gain at 1000 Hz is 27.9 dB at tt with the passives high with G2 = 10, under 25}}
+
+test dda-check-margin-low {a margin just under 60 degrees with the passives low fails} -body {
+    check_case {low_margin 59.9}
+} -returnCodes error -result {quise: the DDA loop has 59.9 degrees of margin at tt with the passives low with G2 = 10, under 60}
 
 test dda-check-g2 {a divider just outside 0.3 dB of its G2 fails, on either side, and one just inside passes} -body {
     list [catch {check_case {g2_0 10.352}} first] $first [catch {check_case {g2_0 10.34}}] \
@@ -136,23 +152,23 @@ test dda-input-too-small {a node share that no pair can meet stops the tool} -bo
     set targets [quise::size::dda_targets [dict merge $spec {dda.input_pf 0.01}] eng_frontend.tcl]
     set scales [dict map {key value} [dict filter $size key bias_scale.*] {set value}]
     set scales [dict create {*}[concat {*}[lmap {key value} $scales {list [string range $key 11 end] $value}]]]
-    quise::size::dda_pair $targets [quise::size::dda_corners $targets $scales] 0.5
+    quise::size::dda_pairs $targets [quise::size::dda_corners $targets $scales] 0.5
 } -returnCodes error -result {quise: no pair from L 2 um up loads the high-pass node by 0.01 pF or less}
 
-test dda-degeneration-hand {the source resistor holds gm/ID at 12 by gm / (1 + n gm R)} -body {
+test dda-degeneration-hand {the source resistor holds gm/ID at 12 by gm / (1 + (gm + gmb) R)} -body {
     set size [size_with {}]
-    set table [quise::predict::table nfet_01v8 tt]
+    set table [quise::predict::table nfet_01v8 tt_cold]
     set l [dict get $size MA1.l]
     set w [dict get $size MA1.w]
-    set id [expr {[dict get $size MA1.id_ua] * 1e-6}]
+    set id [expr {[dict get $size MA1.id_ua] * 1e-6 * [dict get $size bias_scale.tt_cold]}]
     set point [quise::predict::lookup $table $l [quise::size::clamp_vds [dict get $size MA1.vds_v]] $id $w]
-    set n [quise::size::slope_n $table $l 0.5]
-    set r [dict get $size RA1.ohm]
-    set hand [expr {[dict get $point gm_id] / (1.0 + $n * [dict get $point gm_s] * $r)}]
-    puts [format "  gm/ID %.4g alone, %.4g with %.4g ohm and n = %.3f; the tool gives %s" \
-        [dict get $point gm_id] $hand $r $n [dict get $size gm_eff_id.tt]]
-    near $hand [dict get $size gm_eff_id.tt] 0.01
-} -result 1
+    set r [quise::tables::resistance [quise::predict::resistor xhigh_po_1p41 tt_cold] [dict get $size RA1.l]]
+    set hand [expr {[dict get $point gm_id] / (1.0 + ([dict get $point gm_s] + [dict get $point gmb_s]) * $r)}]
+    puts [format "  gm/ID %.4g alone, %.4g with %.4g ohm and gmb/gm = %.3f at tt_cold; the tool gives %s" \
+        [dict get $point gm_id] $hand $r [expr {[dict get $point gmb_s] / [dict get $point gm_s]}] \
+        [dict get $size gm_eff_id.tt_cold]]
+    list [near $hand [dict get $size gm_eff_id.tt_cold] 0.01] [expr {$hand <= 12 * 1.001}]
+} -result {1 1}
 
 # Picking the worse setting
 
@@ -259,11 +275,20 @@ proc op_values {room} {
     foreach name {MTA MTB MA1 MA2 MB1 MB2} vdsat {0.1 0.1 0.05 0.05 0.05 0.05} {
         dict set values [string tolower [dda::probe $size $name vdsat]] $vdsat
     }
+    # Each pair device carries 0.5 uA with gm 10 uS and gmb 2.5 uS over 100 kohm: gm/ID 8.89 /V
+    foreach name {MA1 MB1} {
+        dict set values [string tolower [dda::probe $size $name gm]] 1e-5
+        dict set values [string tolower [dda::probe $size $name gmbs]] 2.5e-6
+        dict set values [string tolower [dda::probe $size $name id]] 0.5e-6
+    }
     # Each input device's drain sits 0.05 V plus its room above its source
     foreach net {x y ta tb sa1 sa2 sb1 sb2} value [list 1.2 1.2 0.7 0.35 \
             [expr {1.2 - 0.05 - $ma1}] [expr {1.2 - 0.05 - $ma2}] [expr {1.2 - 0.05 - $mb1}] [expr {1.2 - 0.05 - $mb2}]] {
         dict set values v(xdut.$net) $value
     }
+    # Hold each pair's source 50 mV over its tail, as 0.5 uA through 100 kohm does
+    dict set values v(xdut.ta) [expr {[dict get $values v(xdut.sa1)] - 0.05}]
+    dict set values v(xdut.tb) [expr {[dict get $values v(xdut.sb1)] - 0.05}]
     return [list $size $values]
 }
 
@@ -272,8 +297,30 @@ test dda-op-figures {the current counts the bias input, and the offset is the di
     set figures [dda::op_figures $size $values op.log]
     list [format %.4g [dict get $figures supply_ua]] [format %.4g [dict get $figures out_offset_mv]] \
         [format %.3g [dict get $figures tail_a_headroom_v]] [format %.3g [dict get $figures tail_b_headroom_v]] \
-        [format %.3g [dict get $figures pair_headroom_v]]
-} -result {3 5 0.6 0.25 0.3}
+        [format %.3g [dict get $figures pair_headroom_v]] [format %.4g [dict get $figures pair_gm_id]]
+} -result {3 5 0.7 0.7 0.3 8.889}
+
+test dda-op-gm-id-worse {the pair gm/ID held is the worse pair's, whichever it is} -body {
+    set result {}
+    foreach name {MA1 MB1} {
+        lassign [op_values {0.3 0.3 0.3 0.3}] size values
+        dict set values [string tolower [dda::probe $size $name gmbs]] 0.0
+        lappend result [format %.4g [dict get [dda::op_figures $size $values op.log] pair_gm_id]]
+    }
+    set result
+} -result {10 10}
+
+test dda-op-gm-id-limit {a pair at 12.05 /V reads above 12 and one at 11.95 /V below} -body {
+    set result {}
+    # 0.5 uA and gm 10 uS without gmb: 10 / (1 + 10 R) / 0.5 over R of 65975 and 67364 ohm
+    foreach drop {0.0329876 0.033682} {
+        lassign [op_values {0.3 0.3 0.3 0.3}] size values
+        dict set values [string tolower [dda::probe $size MA1 gmbs]] 0.0
+        dict set values v(xdut.ta) [expr {[dict get $values v(xdut.sa1)] - $drop}]
+        lappend result [format %.4g [dict get [dda::op_figures $size $values op.log] pair_gm_id]]
+    }
+    set result
+} -result {12.05 11.95}
 
 test dda-op-pair-worst {the pair headroom is the worst device's, whichever it is} -body {
     set result {}
@@ -371,12 +418,15 @@ test dda-referred-effective {the noise is referred through the pairs' effective 
         set point [dict get $prediction devices $name]
         set sum [expr {$sum + [dict get $point gm_s] * sqrt([dict get $point noise_gain])}]
     }
-    set device_gm [dict get $prediction devices MA1 gm_s]
-    puts [format "  effective gm %.4g uS against the device's %.4g uS; the size report's gm/ID with resistors %s" \
-        [expr {[dict get $prediction gm_input_s] * 1e6}] [expr {$device_gm * 1e6}] [dict get $size pair_gm_eff_id]]
+    set point [dict get $prediction devices MA1]
+    set table [quise::predict::table nfet_01v8 tt]
+    set n [quise::size::slope_n $table [dict get $size MA1.l] [dict get $point vds_v]]
+    set hand [expr {[dict get $point gm_s] / (1.0 + $n * [dict get $point gm_s] * [dict get $size RA1.ohm])}]
+    puts [format "  effective gm %.4g uS against the device's %.4g uS, %.4g uS from gm / (1 + n gm R) with n = %.3f" \
+        [expr {[dict get $prediction gm_input_s] * 1e6}] [expr {[dict get $point gm_s] * 1e6}] [expr {$hand * 1e6}] $n]
     list [near [dict get $prediction gm_input_s] [expr {$sum / 4.0}] 1e-9] \
-        [expr {[dict get $prediction gm_input_s] < 0.6 * $device_gm}] \
-        [near [expr {[dict get $prediction gm_input_s] / ([dict get $size MA1.id_ua] * 1e-6)}] [dict get $size pair_gm_eff_id] 0.05]
+        [expr {[dict get $prediction gm_input_s] < 0.6 * [dict get $point gm_s]}] \
+        [near [dict get $prediction gm_input_s] $hand 0.02]
 } -result {1 1 1}
 
 # The tool and a second calculation against the testbenches at tt

@@ -57,9 +57,9 @@ proc tables_without {column} {
 # Write the data files of one length as a two-point ngspice run would
 proc tables_run_files {{dc_changes {}} {noise_changes {}}} {
     set dc [join {
-        "v-sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f"
-        "0.5 1 6 0.9 0.5 6e-9 1.2e-7 2.4e-10 1.02 1.2e-14"
-        "0.6 1 6 0.9 0.6 6e-8 1e-6 2.4e-9 1.02 1.3e-14"
+        "v-sweep l_um w_um vds_v vgs_v id_a gm_s gds_s vth_v cgg_f gmb_s"
+        "0.5 1 6 0.9 0.5 6e-9 1.2e-7 2.4e-10 1.02 1.2e-14 3e-8"
+        "0.6 1 6 0.9 0.6 6e-8 1e-6 2.4e-9 1.02 1.3e-14 2.4e-7"
     } \n]
     set noise [join [list \
         "sample vds_v vgs_v low_hz high_hz thermal_a2_hz flicker_low_a2_hz flicker_high_a2_hz" \
@@ -85,7 +85,7 @@ test tables-read-1 {reader keeps the comments, columns, lengths and drain voltag
     list [dict get $table meta corner] [dict get $table meta temperature_c] \
         [dict get $table columns] [quise::tables::lengths $table] \
         [quise::tables::drain_voltages $table 2]
-} -result {tt 27 {l_um vds_v vgs_v id_a_per_um gm_id gds_id vth_v thermal_a2_hz_um flicker_a2_hz_um flicker_slope ft_hz} {1 2} {0.3 0.9}}
+} -result {tt 27 {l_um vds_v vgs_v id_a_per_um gm_id gds_id vth_v thermal_a2_hz_um flicker_a2_hz_um flicker_slope ft_hz gmb_id} {1 2} {0.3 0.9}}
 
 test tables-read-3 {reader keeps the noise and fT columns and the flicker reference} -body {
     set table [quise::tables::read [tables_case table_small.tsv]]
@@ -358,10 +358,11 @@ test tables-convert-1 {dc and noise points join into table rows} -setup {
         [tables_close flicker_a2_hz_um 1e-24 [lindex $first 8] 1e-5] \
         [tables_close flicker_slope 1 [lindex $first 9] 1e-5] \
         [tables_close ft_hz [expr {1.2e-7 / (2 * acos(-1) * 1.2e-14)}] [lindex $first 10] 1e-5] \
-        [tables_close flicker_slope 0.85 [lindex $second 9] 1e-5]
+        [tables_close flicker_slope 0.85 [lindex $second 9] 1e-5] \
+        [tables_close gmb_id 4 [lindex $second 11] 1e-5]
 } -cleanup {
     file delete -force $::tables_scratch
-} -result {6 {1 0.9 0.5 1.000000e-09} 1 1 1 1 1}
+} -result {6 {1 0.9 0.5 1.000000e-09} 1 1 1 1 1 1}
 
 test tables-convert-2 {a run without its noise file fails} -setup {
     tables_scratch_clean
@@ -691,7 +692,7 @@ test tables-kit-1 {the kit nokit is refused by name} -body {
     quise::kit_root nokit
 } -returnCodes error -match glob -result {*kit 'nokit' is not supported*}
 
-test tables-spice-1 {pfet table points match a direct ngspice operating point within 2 %} -setup {
+test tables-spice-1 {pfet table points (ID, gm, gmb) match a direct ngspice operating point within 2 %} -setup {
     tables_scratch_clean
     set folder $::tables_scratch
 } -body {
@@ -716,7 +717,8 @@ test tables-spice-1 {pfet table points match a direct ngspice operating point wi
     foreach vgs $points {
         incr index
         lappend lines "let id_$index = abs(@m.xcheck$index.m$model\[id\])" \
-            "let gm_$index = @m.xcheck$index.m$model\[gm\]" "print id_$index gm_$index"
+            "let gm_$index = @m.xcheck$index.m$model\[gm\]" "let gmb_$index = @m.xcheck$index.m$model\[gmbs\]" \
+            "print id_$index gm_$index gmb_$index"
     }
     lappend lines ".endc" ".end"
     set deck [file join $folder op.spice]
@@ -732,21 +734,23 @@ test tables-spice-1 {pfet table points match a direct ngspice operating point wi
     foreach vgs $points {
         incr index
         if {![regexp -line "^id_$index = (\\S+)" $output -> id]
-                || ![regexp -line "^gm_$index = (\\S+)" $output -> gm]} {
-            error "ngspice printed no id_$index or gm_$index:\n$output"
+                || ![regexp -line "^gm_$index = (\\S+)" $output -> gm]
+                || ![regexp -line "^gmb_$index = (\\S+)" $output -> gmb]} {
+            error "ngspice printed no id_$index, gm_$index or gmb_$index:\n$output"
         }
         set point [quise::tables::at $table 2 0.9 $vgs]
         set width [dict get $table meta finger_width_um]
         set table_id [expr {[dict get $point id_a_per_um] * $width}]
         set table_gm [expr {[dict get $point gm_id] * $table_id}]
         quise::say "  l 2 um, vds 0.9 V, vgs $vgs V"
+        set table_gmb [expr {[dict get $point gmb_id] * $table_id}]
         lappend results [tables_close "ID (A)" $id $table_id 0.02] \
-            [tables_close "gm (S)" $gm $table_gm 0.02]
+            [tables_close "gm (S)" $gm $table_gm 0.02] [tables_close "gmb (S)" $gmb $table_gmb 0.02]
     }
     set results
 } -cleanup {
     file delete -force $folder
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test tables-spice-2 {every corner's built table loads with that corner's settings} -body {
     set loaded 0

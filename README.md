@@ -2,15 +2,15 @@
 
 QUISE sizes, draws and checks the recording front end of an implantable nerve-signal (ENG)
 channel for cuff electrodes on SKY130 1.8 V devices. It is a plain Tcl tool. It builds gm/ID
-tables of pfet_01v8 and nfet_01v8 with ngspice, solves device sizes from the design targets in
+tables of pfet_01v8, nfet_01v8 and pfet_01v8_lvt with ngspice, solves device sizes from the design targets in
 `spec/`, writes SPICE netlists and xschem symbols, and draws every cell in Magic with its own Tcl
 generators.
 
 The circuit follows the thesis Implantable System for Peripheral Nerve Stimulation and Recording
 (chapter 4). The first cell drawn is the PMOS input pair of the preamplifier, `eng_pair`, a
 common-centroid array with dummies and guard rings. The preamplifier around it, `eng_preamp`, and
-the high-pass core of the capacitively coupled stage, `eng_hpcore`, are sized and simulated on
-their schematics, and have no layout yet.
+the capacitively coupled stage, its high-pass core `eng_hpcore` and its differential difference
+amplifier `eng_dda`, are sized and simulated on their schematics, and have no layout yet.
 
 ## Setting up
 
@@ -55,13 +55,15 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | command | reads | writes |
 |---|---|---|
 | `quise/quise tables ?CORNER ...?` | `sweeps/fet_table.spice`, `sweeps/res_table.spice`, corners of `signoff/*.limits.toml` | `build/tables/DEVICE_CORNER.tsv` |
-| `quise/quise size BLOCK` | `spec/eng_frontend.tcl`, tables | `build/size/BLOCK.tcl` (eng_pair, eng_preamp, eng_hpcore) |
+| `quise/quise size BLOCK` | `spec/eng_frontend.tcl`, tables | `build/size/BLOCK.tcl` (eng_pair, eng_preamp, eng_hpcore, eng_dda) |
 | `quise/quise predict BLOCK ?--corner C --op FILE?` | sizes, tables, an operating point | gm, gds, noise and region of each device |
 | `quise/quise netlist BLOCK` | sizes | `build/netlist/BLOCK.spice` |
 | `quise/quise symbol BLOCK ?FOLDER?` | `build/netlist/BLOCK.spice` | `FOLDER/BLOCK.sym` (default `xschem/`) |
 | `make symbols` | netlists | `build/xschem/*.sym`, which must equal the committed `xschem/*.sym` |
 | `tclsh benches/preamp.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the preamplifier's op, ac, noise, thd or cmfb testbench |
 | `tclsh benches/hpcore.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the high-pass core's op, ac, noise or thd testbench |
+| `tclsh benches/dda.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the DDA's op, loop, ac, thd, noise or step testbench |
+| `make chain` | sizes and netlists of eng_preamp, eng_hpcore and eng_dda | the signal chain's gain, corners, noise and distortion at tt, ss_cold and ff_hot, in `build/chain/` |
 | `make check-hpcore` | `build/netlist/eng_hpcore.spice` | the high-pass core's highest corner at tt, failing over 220 Hz |
 | `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag` |
 | `make check-layout` | `build/mag/eng_pair.mag` | a pass or fail message |
@@ -71,5 +73,6 @@ Nothing under `build/` is committed.
 ## Documents
 
 The user guide is `doc/user_guide.rst`. The findings of the design reviews, with the tests and
-runs that cover them, are in `doc/design_review.rst`. The simulated figures of the preamplifier
-and of the high-pass core are in `doc/preamp_report.rst` and `doc/hpcore_report.rst`.
+runs that cover them, are in `doc/design_review.rst`. The simulated figures of the preamplifier,
+the high-pass core and the DDA are in `doc/preamp_report.rst`, `doc/hpcore_report.rst` and
+`doc/dda_report.rst`, and those of the first whole signal chain in `doc/chain_report.rst`.
