@@ -31,16 +31,8 @@ proc dda::gain_v {size level} {
 }
 
 # Find the bias current of this run's corner
-#
-# The bias input follows the beta multiplier, so it takes the multiplier's
-# predicted scale at the corner. Mismatch samples run at their corner's scale.
 proc dda::bias_current {size} {
-    set corner [setting SIGNOFF_CORNER]
-    regsub {_sample_[0-9]+$} $corner {} corner
-    if {![dict exists $size bias_scale.$corner]} {
-        quise::fail "the size report gives no bias scale at corner '$corner'"
-    }
-    return [expr {[dict get $size unit_ua] * 1e-6 * [dict get $size bias_scale.$corner]}]
+    return [corner_bias $size unit_ua]
 }
 
 # Write the prints of the operating point

@@ -231,3 +231,17 @@ proc break_loop {netlist folder cell instance gate} {
     quise::write_file $target "[join $result \n]\n"
     return $target
 }
+
+# Give a cell's bias input current at this run's corner
+#
+# The bias input follows the beta multiplier, so the size report's unit
+# current (key) takes the multiplier's predicted scale at the corner.
+# Mismatch samples run at their corner's scale.
+proc corner_bias {size key} {
+    set corner [setting SIGNOFF_CORNER]
+    regsub {_sample_[0-9]+$} $corner {} corner
+    if {![dict exists $size bias_scale.$corner]} {
+        quise::fail "the size report gives no bias scale at corner '$corner'"
+    }
+    return [expr {[dict get $size $key] * 1e-6 * [dict get $size bias_scale.$corner]}]
+}
