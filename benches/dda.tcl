@@ -257,10 +257,7 @@ proc dda::write_fixture {size folder header netlist {changes {}}} {
         dict set settings gain_v [gain_v $size [dict get $settings level]]
     }
     dict set settings ibias_a [format %.6g [bias_current $size]]
-    set fixture [file join $folder dda_fixture.spice]
-    set template [quise::read_file [file join $::root benches dda_fixture.spice]]
-    quise::write_file $fixture [fill_deck $template [dict merge $size $settings] $header $netlist {}]
-    return $fixture
+    return [fill_fixture dda $size $settings $folder $header $netlist]
 }
 
 # Fill and run one testbench

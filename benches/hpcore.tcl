@@ -261,10 +261,7 @@ proc hpcore::write_fixture {size folder header netlist {changes {}}} {
     dict set settings sel1_v $sel1
     dict set settings sel0_v $sel0
     dict set settings ibias_a [format %.6g [bias_current $size]]
-    set fixture [file join $folder hpcore_fixture.spice]
-    set template [quise::read_file [file join $::root benches hpcore_fixture.spice]]
-    quise::write_file $fixture [fill_deck $template [dict merge $size $settings] $header $netlist {}]
-    return $fixture
+    return [fill_fixture hpcore $size $settings $folder $header $netlist]
 }
 
 # Fill and run one testbench at the highest setting, or every setting for ac

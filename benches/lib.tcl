@@ -245,3 +245,11 @@ proc corner_bias {size key} {
     }
     return [expr {[dict get $size $key] * 1e-6 * [dict get $size bias_scale.$corner]}]
 }
+
+# Fill a cell's testbench fixture, benches/CELL_fixture.spice, into a run folder
+proc fill_fixture {cell size settings folder header netlist} {
+    set fixture [file join $folder ${cell}_fixture.spice]
+    set template [quise::read_file [file join $::root benches ${cell}_fixture.spice]]
+    quise::write_file $fixture [fill_deck $template [dict merge $size $settings] $header $netlist {}]
+    return $fixture
+}

@@ -8,8 +8,8 @@ netlists as the front end connects them, so the preamplifier outputs drive the c
 of the core and the high-pass nodes drive the DDA inputs. The chain is non-inverting from ``inp``
 to ``out``.
 
-The figures below were made by ``make chain`` on the tree of the DDA's closing commit on
-2026-12-22, after ``make`` had rebuilt the size reports and netlists. The cells have no layout
+The figures below were made by ``make chain`` on 2026-12-22 in a working tree whose code was that
+of commit 23834c7, after ``make`` had rebuilt the size reports and netlists. The cells have no layout
 yet, so nothing here is after extraction.
 
 Testbench

@@ -335,7 +335,8 @@ floating node or a junction forward-biased in operation. Their findings and the 
      - The divider draws a fifth of the output sink's current (3.1 Mohm), the Miller capacitor is
        smaller, and the tool holds the loop gain at both settings at the corners and at 40 dB with
        the passives high. At 46 dB with the passives high it predicts 27.3 to 29.1 dB, still under
-       25 at some corners, and THD there read 0.12 % at most.
+       25 at some corners. In the reviewer's runs on the earlier sizing THD there read 0.12 % at
+       most.
      - The dda_loop_gain goal over both settings (29.0 dB or more). Not covered at the crossing;
        named in the DDA report.
    * - 30

@@ -202,8 +202,9 @@ Miller capacitor to ``y`` beside CC1. At ``gain`` = 1 (46 dB) MG20 joins ``fb`` 
 MCOFF holds CC2's free plate ``mc`` on ``vss``, where CC2 then loads ``out``. GBW doubles with
 G2, so the loop crosses unity at the same frequency and with the same margin at both settings.
 After a write to ``gain`` the switches' gate charge kicks ``out`` away from ``mid``, as far as
-0.55 V and 1.51 V at ff, 85 C, and ``out`` takes up to 18 us to come back within 5 mV (the step
-testbench below). The channel must not sample for 25 us after a write.
+0.53 V and 1.53 V at ff, 85 C, and ``out`` takes up to 17.1 us (ss_cold) to come back within
+5 mV, in the step testbench below in the sign-off run of ``.ci/run`` on 2026-12-22. The channel
+must not sample for 25 us after a write.
 MG10, MG20 and MCON are low-threshold PMOS devices with their wells on their own sources, so that
 they conduct at the taps' 0.90 V and at the 1.0 to 1.35 V of ``y`` at every corner. MCOFF is an
 NMOS, because with ``mc`` held on ``out`` instead, the plate rose up to 0.36 V above the well of
