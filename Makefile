@@ -36,7 +36,8 @@ $(TABLES) &: sweeps/fet_table.spice sweeps/res_table.spice quise/tables.tcl quis
 	$(QUISE) tables
 
 # Size the blocks
-size: build/size/eng_pair.tcl build/size/eng_preamp.tcl build/size/eng_hpcore.tcl build/size/eng_dda.tcl
+size: build/size/eng_pair.tcl build/size/eng_preamp.tcl build/size/eng_hpcore.tcl build/size/eng_dda.tcl \
+  build/size/eng_bias.tcl build/size/eng_frontend.tcl
 
 build/size/eng_pair.tcl: spec/eng_frontend.tcl quise/size.tcl quise/predict.tcl quise/corners.tcl $(TABLES)
 	$(QUISE) size eng_pair
@@ -52,9 +53,17 @@ build/size/eng_dda.tcl: spec/eng_frontend.tcl quise/size.tcl quise/preamp.tcl qu
   quise/corners.tcl $(TABLES)
 	$(QUISE) size eng_dda
 
+build/size/eng_bias.tcl: spec/eng_frontend.tcl quise/size.tcl quise/preamp.tcl quise/bias.tcl quise/predict.tcl \
+  quise/corners.tcl $(TABLES)
+	$(QUISE) size eng_bias
+
+build/size/eng_frontend.tcl: spec/eng_frontend.tcl quise/size.tcl quise/frontend.tcl build/size/eng_preamp.tcl \
+  build/size/eng_hpcore.tcl build/size/eng_dda.tcl build/size/eng_bias.tcl
+	$(QUISE) size eng_frontend
+
 # Write the netlists
 netlist: build/netlist/eng_pair.spice build/netlist/eng_preamp.spice build/netlist/eng_hpcore.spice \
-  build/netlist/eng_dda.spice
+  build/netlist/eng_dda.spice build/netlist/eng_bias.spice build/netlist/eng_frontend.spice
 
 build/netlist/eng_pair.spice: build/size/eng_pair.tcl quise/netlist.tcl
 	$(QUISE) netlist eng_pair
@@ -68,9 +77,17 @@ build/netlist/eng_hpcore.spice: build/size/eng_hpcore.tcl quise/netlist.tcl
 build/netlist/eng_dda.spice: build/size/eng_dda.tcl quise/netlist.tcl
 	$(QUISE) netlist eng_dda
 
+build/netlist/eng_bias.spice: build/size/eng_bias.tcl quise/netlist.tcl
+	$(QUISE) netlist eng_bias
+
+build/netlist/eng_frontend.spice: build/size/eng_frontend.tcl build/size/eng_pair.tcl build/size/eng_preamp.tcl \
+  build/size/eng_hpcore.tcl build/size/eng_dda.tcl build/size/eng_bias.tcl quise/netlist.tcl
+	$(QUISE) netlist eng_frontend
+
 # Write the schematic symbols
 # The committed copies in xschem/ are checked against these by sign-off.
-symbols: build/xschem/eng_pair.sym build/xschem/eng_preamp.sym build/xschem/eng_hpcore.sym build/xschem/eng_dda.sym
+symbols: build/xschem/eng_pair.sym build/xschem/eng_preamp.sym build/xschem/eng_hpcore.sym build/xschem/eng_dda.sym \
+  build/xschem/eng_bias.sym build/xschem/eng_frontend.sym
 
 build/xschem/%.sym: build/netlist/%.spice quise/symbol.tcl
 	$(QUISE) symbol $* build/xschem

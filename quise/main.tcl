@@ -1,7 +1,7 @@
 # Command-line entry
 
 set here [file dirname [file normalize [info script]]]
-foreach part {util corners tables predict size preamp hpcore dda netlist symbol measure} {
+foreach part {util corners tables predict size preamp hpcore dda bias frontend netlist symbol measure} {
     source [file join $here $part.tcl]
 }
 

@@ -119,6 +119,26 @@ proc quise::netlist::number {value} {
     return [format %.6g $value]
 }
 
+# Write the front end with every cell it holds, so that the file stands alone
+proc quise::netlist::frontend_text {size source} {
+    quise::netlist::require $size {block cells} $source
+    set lines [list "* eng_frontend, written by quise netlist eng_frontend from $source and the size reports of its cells"]
+    foreach cell [dict get $size cells] {
+        set cell_file [quise::netlist::size_path $cell]
+        set cell_size [quise::read_settings $cell_file size]
+        if {$cell eq "eng_preamp"} {
+            set pair_file [quise::netlist::size_path eng_pair]
+            set text [quise::netlist::preamp_text $cell_size [file tail $cell_file] \
+                [quise::read_settings $pair_file size] [file tail $pair_file]]
+        } else {
+            set text [quise::netlist::cell_text $cell_size [file tail $cell_file]]
+        }
+        lappend lines "" [string trimright $text \n]
+    }
+    lappend lines "" {*}[quise::netlist::cell_lines [dict merge $size {cell_devices {} resistors {} capacitors {}}] $source]
+    return "[join $lines \n]\n"
+}
+
 proc quise::netlist::write {block {size_file ""}} {
     if {$size_file eq ""} {
         set size_file [quise::netlist::size_path $block]
@@ -131,7 +151,8 @@ proc quise::netlist::write {block {size_file ""}} {
             set pair [quise::read_settings $pair_file size]
             set text [quise::netlist::preamp_text $size [file tail $size_file] $pair [file tail $pair_file]]
         }
-        eng_hpcore - eng_dda { set text [quise::netlist::cell_text $size [file tail $size_file]] }
+        eng_hpcore - eng_dda - eng_bias { set text [quise::netlist::cell_text $size [file tail $size_file]] }
+        eng_frontend { set text [quise::netlist::frontend_text $size [file tail $size_file]] }
         default { quise::fail "no netlist writer for block '$block'" }
     }
     set target [quise::netlist::path $block]

@@ -4,7 +4,7 @@ namespace eval quise::size {}
 
 proc quise::size::spec_path {block} {
     switch -- $block {
-        eng_pair - eng_preamp - eng_hpcore - eng_dda { set name eng_frontend }
+        eng_pair - eng_preamp - eng_hpcore - eng_dda - eng_bias - eng_frontend { set name eng_frontend }
         default { quise::fail "no sizing for block '$block'" }
     }
     return [file join $::quise::root spec $name.tcl]
@@ -267,6 +267,11 @@ proc quise::size::summary {size} {
             [dict get $size rows] x [dict get $size columns] units of [dict get $size unit_fingers], set by [dict get $size set_by];\
             gm/ID [dict get $size gm_id] /V at [dict get $size corner], highest IC [dict get $size ic],\
             noise [dict get $size noise_uv2] uV^2 at [dict get $size noise_corner]"]
+    }
+    if {$block eq "eng_frontend"} {
+        return [lmap instance [dict get $size instances] {
+            format "size: %-5s %s on %s" $instance [dict get $size $instance.cell] [dict get $size $instance.nets]
+        }]
     }
     set lines {}
     foreach name [dict get $size devices] {

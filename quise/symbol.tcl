@@ -80,9 +80,17 @@ proc quise::symbol::ports {path block} {
     return $ports
 }
 
-proc quise::symbol::direction {port} {
+# Give a port's direction
+#
+# The bias block drives the levels and bias currents that the other cells
+# take in, so its outputs are listed by cell.
+proc quise::symbol::direction {port {block ""}} {
+    set outputs [dict create eng_bias {ref cmref mid hpref pre_bias hp_bias dda_bias} eng_frontend {ref mid out}]
     if {$port in {vdd vss}} {
         return inout
+    }
+    if {[dict exists $outputs $block]} {
+        return [expr {$port in [dict get $outputs $block] ? "out" : "in"}]
     }
     if {[string match out* $port] || $port in {dp dn tail hpp hpn}} {
         return out
@@ -103,7 +111,7 @@ proc quise::symbol::text {block ports source} {
     set top {}
     set bottom {}
     foreach port $ports {
-        switch -- [quise::symbol::direction $port] {
+        switch -- [quise::symbol::direction $port $block] {
             in { lappend left $port }
             out { lappend right $port }
             default {
@@ -167,7 +175,7 @@ proc quise::symbol::text {block ports source} {
         lassign [dict get $places $port] side end_x end_y
         lappend boxes [format "B 5 %g %g %g %g {name=%s dir=%s pinnumber=%d}" \
             [expr {$end_x - 2.5}] [expr {$end_y - 2.5}] [expr {$end_x + 2.5}] [expr {$end_y + 2.5}] \
-            $port [quise::symbol::direction $port] $number]
+            $port [quise::symbol::direction $port $block] $number]
         switch -- $side {
             left {
                 lappend stubs "L 7 $end_x $end_y -$x $end_y {}"

@@ -177,3 +177,44 @@ set spec(dda.divider_share) 0.2
 set spec(dda.switch_device) pfet_01v8_lvt
 set spec(dda.switch_l_um) 2
 set spec(dda.switch_w_um) 6
+
+# Bias block
+# The beta multiplier is the preamplifier's own, with its current density,
+# K and resistor. The start-up is a PMOS diode from the multiplier's PMOS
+# gate to its NMOS gate, which conducts only while the two gates sit far
+# apart. Every output is a whole number of fingers of the PMOS source, whose
+# diode carries one unit in source_fingers fingers, or of the NMOS mirror.
+# The core's amplifier takes a fifth of a source finger, divided down once
+# more by an NMOS diode of hp_fingers fingers.
+set spec(bias.startup_device) pfet_01v8
+set spec(bias.startup_l_um) 8
+set spec(bias.startup_fingers) 1
+set spec(bias.startup_leak) 0.005
+set spec(bias.source_device) pfet_01v8
+set spec(bias.source_l_um) 16
+set spec(bias.source_fingers) 5
+set spec(bias.hp_fingers) 5
+
+# References
+# One divider across vdd gives ref, cmref, mid and hpref, each tap filtered
+# by a MIM. ref and hpref are single-stage followers, and ref's pair is a
+# pfet_01v8, because a low-threshold pair at 0.45 V leaves its own drain too
+# little room above the NMOS mirror at ff, 85 C. The DDA's feedback
+# divider returns its signal current into mid, so mid comes from a
+# two-stage follower whose output stays low in impedance across the band.
+set spec(refs.divider_ua) 0.2
+set spec(refs.resistor) xhigh_po_0p35
+set spec(refs.filter_pf) 2
+set spec(refs.load_pf) 2
+set spec(refs.follower_units) 1
+set spec(refs.p_device) pfet_01v8_lvt
+set spec(refs.ref_device) pfet_01v8
+set spec(refs.n_device) nfet_01v8
+set spec(refs.pair_l_um) 4
+set spec(refs.pair_fingers) 2
+set spec(refs.load_l_um) 8
+set spec(refs.margin_v) 0.1
+set spec(refs.mid_output_units) 2
+set spec(refs.mid_gbw_hz) 120e3
+set spec(refs.mid_zero_factor) 4
+set spec(refs.mid_load_pf) 5
