@@ -47,11 +47,13 @@ proc main {block} {
 
     # Fill the cell's testbench fixture, where it has one, with the resistors
     # at the run's temperature
-    if {$cell in {eng_preamp eng_hpcore eng_dda}} {
+    if {$cell in {eng_preamp eng_hpcore eng_dda eng_bias}} {
         set celsius [setting SIGNOFF_TEMP]
         set corrected [file join $folder cells_at_temperature.spice]
         quise::write_file $corrected [correct_resistors [quise::read_file $netlist] $celsius $netlist]
         set netlist $corrected
+    }
+    if {$cell in {eng_preamp eng_hpcore eng_dda}} {
         if {$cell eq "eng_hpcore"} {
             set fixture [hpcore::write_fixture $size $folder $header $netlist]
         } elseif {$cell eq "eng_dda"} {
@@ -93,6 +95,11 @@ proc main {block} {
     # Predict at the simulated bias and compare
     set prediction [quise::predict::block $size $source $corner $op]
     set gm [quise::predict::compare_gm [dict get $prediction devices] $op $bound]
+
+    # Compare gm alone in the bias block, which has no input to refer noise to
+    if {$cell eq "eng_bias"} {
+        return [list $gm $prediction]
+    }
 
     # Compare the pseudo-resistors' noise alone in the high-pass core
     if {$cell eq "eng_hpcore"} {
@@ -143,10 +150,11 @@ if {[catch {
             carry under [format %g [expr {$quise::predict::off_current_a * 1e9}]] nA, a logic device that is on\
             must hold under [format %g [expr {$quise::predict::rail_vds_v * 1e3}]] mV across it)"
     }
-    set noise_error [quise::predict::noise_error $predicted_noise $simulated_noise]
-    quise::say "predict: $noise_line"
     quise::say [format "gm_error_pct = %.3f" [dict get $gm gm_error_pct]]
-    quise::say [format "noise_error_pct = %.3f" $noise_error]
+    if {$block ne "eng_bias"} {
+        quise::say "predict: $noise_line"
+        quise::say [format "noise_error_pct = %.3f" [quise::predict::noise_error $predicted_noise $simulated_noise]]
+    }
 } message]} {
     puts stderr $message
     exit 1

@@ -280,7 +280,10 @@ proc quise::predict::block {size source corner {biases ""}} {
             dict set result $name [role_point $device $table $id $vds $vgs]
             continue
         }
-        set point [lookup $table [dict get $device l] $vds $id [dict get $device w]]
+        # Read a device in saturation above the tables' top drain voltage at
+        # that voltage, where its gm has stopped moving with VDS
+        set highest [lindex [quise::tables::drain_voltages $table [dict get $device l]] end]
+        set point [lookup $table [dict get $device l] [expr {min($vds, $highest)}] $id [dict get $device w]]
         lassign [band_current $point $low $high] thermal flicker
         set gain [noise_gain $device $point $table $corner $vds]
         dict set result $name [dict merge $point [dict create id_a $id vds_v $vds \
@@ -289,6 +292,15 @@ proc quise::predict::block {size source corner {biases ""}} {
 
     # Refer the noise to the input
     # A degenerated input device counts with its effective gm.
+    # A cell with no input, such as the bias block, is predicted without noise.
+    if {[llength [dict get $size input_devices]] == 0} {
+        dict for {name point} $result {
+            dict set result $name thermal_v2 0.0
+            dict set result $name flicker_v2 0.0
+            dict set result $name noise_v2 0.0
+        }
+        return [dict create corner $corner devices $result gm_input_s 0.0 noise_v2 0.0]
+    }
     set gm_sum 0.0
     foreach name [dict get $size input_devices] {
         set gm_sum [expr {$gm_sum + [dict get $result $name gm_s] * sqrt([dict get $result $name noise_gain])}]
