@@ -237,6 +237,110 @@ MCON at ss, -20 C, and the junction's current into ``y`` raised the distortion a
      - supply
      - 1.8 V and ground
 
+Bias block
+----------
+
+The bias block ``eng_bias`` feeds the other three cells and gives the front end its references.
+Its current comes from the preamplifier's own beta multiplier: MBA (78 um) and MBB (8 times as
+wide, with RB of xhigh_po_1p41 in its source and its well on its source) are pfet_01v8 of 1 um
+length at the input pair's current density, and the NMOS mirror MNA, MNB forces their currents
+equal. Both pfets then run in weak inversion, so the current is n UT ln 8 / RB, 0.25 uA at tt and
+27 C. It follows gm1 of the input pair, which keeps G1 flat over temperature, and it rises to
+about 1.24 times at 85 C.
+
+The zero-current state also satisfies the multiplier, so a PMOS diode MSU hangs from ``vp`` (the
+PMOS gates) down to ``vn`` (the NMOS gates), with its well on ``vp``. In the dead state ``vn``
+rests on ``vss`` and ``vp`` near ``vdd``, and MSU pours current into MNB's diode. Once the
+multiplier runs, the two gates sit 0.29 to 0.60 V apart, under MSU's threshold, and MSU carries at
+most 0.36 nA (ff, 85 C), 0.12 % of the unit, in ``quise size eng_bias``.
+
+Each output is a whole number of fingers. The NMOS mirror sinks one unit (0.25 uA) out of the
+preamplifier's ``bias`` pin, where its diode M6 takes it. The PMOS source MPR is a diode of five
+fingers carrying one unit, so each of its fingers carries 0.05 uA: four of them give the DDA's
+0.2 uA, and one more feeds an NMOS diode MNH of five fingers, whose single-finger copy MNK and the
+PMOS pair MPK, MPO give the high-pass core's 10 nA. The tails of the followers below are whole
+units of the same sources.
+
+One divider of xhigh_po_0p35 across ``vdd`` (RD4 to RD0, 9 Mohm, 0.2 uA) gives ``ref`` (0.45 V),
+``cmref`` (0.60 V), ``mid`` (0.90 V) and ``hpref`` (1.25 V). The taps are one resistor type, so
+they hold their ratio over temperature and corner, and each tap carries a 2 pF MIM to ``vss``.
+``cmref`` drives only the gates of the preamplifier's CMFB pair and stays unbuffered. ``ref`` and
+``hpref`` each come from a single-stage follower of one unit: a pfet_01v8 pair into an NMOS mirror
+for ``ref``, and an NMOS pair into a pfet_01v8_lvt mirror for ``hpref``, each with 2 pF on its
+output. A low-threshold pair at 0.45 V would leave its own drains too little room above the NMOS
+mirror at ff, 85 C.
+
+``mid`` comes from a two-stage follower. The DDA's resistor string returns its signal current,
+up to 0.16 uA at full swing, into ``mid``. A single-stage follower's output resistance is about
+1 / gm, 150 to 250 kohm at 0.5 uA, and with the string's 3.1 Mohm it would raise G2 by 5 to 8 %.
+The first stage is a pfet_01v8_lvt pair into an NMOS mirror, the second an NMOS common source MM5
+of two units against the PMOS source MM6. The Miller capacitor CMC (2.9 pF) with RZ in series
+puts the loop's crossover near 100 kHz. The ``bias_mid`` testbench below reads the margin, the
+loop gain at 1 kHz and the output impedance of ``mid`` with 5 pF and the DDA's string on it. The
+port must see no more than 5 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ref, cmref, mid, hpref
+     - output
+     - 0.45, 0.60, 0.90 and 1.25 V, taps of the divider across ``vdd``
+   * - pre_bias
+     - output
+     - one unit (0.25 uA at 27 C) sunk out of the preamplifier's ``bias`` pin
+   * - dda_bias, hp_bias
+     - output
+     - 0.2 uA and 10 nA at 27 C into the DDA's and the core's ``ibias`` diodes
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+Front end
+---------
+
+``eng_frontend`` joins the four cells: ``xpre`` (eng_preamp), ``xhp`` (eng_hpcore), ``xdda``
+(eng_dda) and ``xbias`` (eng_bias). The preamplifier's outputs ``outp`` and ``outn`` drive the
+core's coupling capacitors, the high-pass nodes ``hpp`` and ``hpn`` drive the DDA, and the bias
+block gives every level and bias current. Nothing in it is ideal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - electrode contacts, DC coupled to the input pair's gates
+   * - ref
+     - output
+     - electrode reference, 0.45 V
+   * - out
+     - output
+     - channel output, 0.90 V at rest, 0.40 to 1.40 V at full scale, into at most 2 pF
+   * - mid
+     - output
+     - 0.90 V reference for the ADC driver, into at most 5 pF with the DDA's own load
+   * - gain
+     - input
+     - 0 selects 40 dB, 1 selects 46 dB
+   * - hpsel1, hpsel0
+     - input
+     - cut-off code, 0 lowest (40 Hz) to 3 highest (130 Hz)
+   * - fast
+     - input
+     - 1 ties the high-pass nodes to ``hpref``
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+Logic inputs take 1.8 V CMOS levels. The front end draws 11.73 uA at tt and 27 C, against 11.45 uA
+summed from the cells' size reports and 12.0 uA in the plan's branch budgets, in test
+bias-against-op of ``make test``.
+
 Device tables
 -------------
 
