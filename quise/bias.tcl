@@ -45,17 +45,6 @@ proc quise::size::bias_targets {spec source} {
     return $targets
 }
 
-# Give the bias scale, temperature and supply of every corner
-proc quise::size::bias_corners {scales} {
-    set result {}
-    foreach corner [dict keys [quise::corners::all]] {
-        dict set result $corner [dict create scale [dict get $scales $corner] \
-            celsius [quise::tables::corner_setting $corner temperature] \
-            vdd [quise::tables::corner_setting $corner vdd]]
-    }
-    return $result
-}
-
 # Place the beta multiplier and its start-up at every corner
 #
 # The multiplier is the one the preamplifier was sized with. The start-up
@@ -211,7 +200,7 @@ proc quise::size::bias_mid_follower {targets corners} {
 proc quise::size::eng_bias {spec source} {
     set targets [bias_targets $spec $source]
     set multiplier [multiplier $spec $source]
-    set corners [bias_corners [dict get $multiplier scales]]
+    set corners [dda_corners $targets [dict get $multiplier scales]]
     set nominal [lindex [dict keys $corners] 0]
     set running [bias_multiplier $targets $corners $multiplier]
     set divider [bias_divider $targets [dict get $corners $nominal vdd] $nominal]
