@@ -346,3 +346,52 @@ floating node or a junction forward-biased in operation. Their findings and the 
      - A step bench and a goal of 25 us, and a rule in the user guide not to sample for 25 us
        after a write.
      - The dda_gain_settle goal (17.1 us at most, ss_cold).
+
+Review of the bias block and the front end as built
+---------------------------------------------------
+
+The bias block adds to the plan a two-stage follower for ``mid``, because the DDA's string returns
+its signal current there, and single-stage followers of one unit for ``ref`` and ``hpref``. Its
+start-up is a PMOS diode from the multiplier's PMOS gates to its NMOS gates. One reviewer who had
+no part in the design read the bias block and the front end against the plan and the limits, and
+ran ngspice decks of its own at the seven corners, at 1.71 V, with the resistors low at 85 C and
+under six mismatch samples. The multiplier matched the preamplifier's stand-in within 0.6 % at
+every corner, the front end came up from zero at every corner with both ramps, no other DC state
+was found, and each follower's loop had 83 degrees of margin or more inside the front end. The
+findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - ``mid`` is half of ``vdd`` and ``out`` carries it at unity, so supply ripple at 1 kHz reaches
+       ``out`` at 0.498 of its size and PSRR is 46 dB against the 60 dB stretch target. The tap's
+       2 pF faces 2.25 Mohm and filters nothing in the band. With an ideal ``mid`` PSRR was 72 dB,
+       and measured on ``out`` less ``mid`` it was 71 to 78 dB under mismatch.
+     - medium
+     - Not fixed. A subthreshold MOS resistor of 2 Gohm or more into the follower's input would
+       put the tap's pole under 50 Hz, but its last 100 mV would then settle over seconds after
+       power-up, so it needs a bypass switch at power-up, which the front end has no signal for
+       yet. The ADC driver may instead take ``out`` against ``mid``, which rejects the ripple.
+     - The psrr_db stretch rows, printed unmet.
+   * - 32
+     - At ss, -20 C the start-up diode sits some 0.85 V across, under its threshold, so a slow
+       ramp starts the multiplier only when ``vdd`` is near its top, and the multiplier comes up
+       as late as 1.1 ms after a 10 us ramp to 1.71 V. No row fails.
+     - low
+     - Not changed. The start-up testbench holds the time from the end of each ramp.
+     - The start-up goals.
+   * - 33
+     - The multiplier runs 2.7 % above its sized 0.25 uA at tt in ngspice, so the front end's gain
+       reads about 0.3 dB above the chain testbench's with ideal bias currents, and the core's
+       amplifier takes 11.3 nA instead of 10 nA.
+     - low
+     - The user guide gives the simulated currents beside the sized ones. The core's bias loop
+       keeps 84 degrees of margin with the real current in the reviewer's runs.
+     - The front end's gain_db rows; test bias-against-op.

@@ -244,9 +244,11 @@ The bias block ``eng_bias`` feeds the other three cells and gives the front end 
 Its current comes from the preamplifier's own beta multiplier: MBA (78 um) and MBB (8 times as
 wide, with RB of xhigh_po_1p41 in its source and its well on its source) are pfet_01v8 of 1 um
 length at the input pair's current density, and the NMOS mirror MNA, MNB forces their currents
-equal. Both pfets then run in weak inversion, so the current is n UT ln 8 / RB, 0.25 uA at tt and
-27 C. It follows gm1 of the input pair, which keeps G1 flat over temperature, and it rises to
-about 1.24 times at 85 C.
+equal. Both pfets then run in weak inversion, so the current is n UT ln 8 / RB, sized at 0.25 uA
+at tt and 27 C from the tables. ngspice gives 0.257 uA there (test bias-against-op of
+``make test``), so every current that follows it reads about 3 % above its sized value. It follows
+gm1 of the input pair, which keeps G1 flat over temperature, and it rises to about 1.24 times at
+85 C.
 
 The zero-current state also satisfies the multiplier, so a PMOS diode MSU hangs from ``vp`` (the
 PMOS gates) down to ``vn`` (the NMOS gates), with its well on ``vp``. In the dead state ``vn``
