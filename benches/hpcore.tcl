@@ -17,6 +17,7 @@ namespace eval hpcore {
     variable signal_periods 4
     variable settle_s 10e-3
     variable thd_peak_v 0.025
+    variable inject_max_pct 1.0
 }
 
 # Name a device's operating-point value inside the cell
@@ -41,10 +42,10 @@ proc hpcore::bias_current {size} {
 # Write the prints of the operating point
 proc hpcore::op_prints {size} {
     set lines [list "print -i(vdut)"]
-    foreach name {MP1 MP2 MN3 MP0 MA5 MA6} {
+    foreach name {MP1 MP2 MN3 MP0 MA5 MA6 MSA MSK MSI} {
         lappend lines "print [probe $size $name id]"
     }
-    foreach net {g s1 vbp ao} {
+    foreach net {g s1 vbp ao awake} {
         lappend lines "print v(xdut.$net)"
     }
     lappend lines "print v(hpp) v(hpn) v(hpref)"
@@ -53,18 +54,25 @@ proc hpcore::op_prints {size} {
 
 # Work out the operating-point figures from the printed values
 #
-# The rest level reports the high-pass node farther from hpref.
+# The rest level reports the high-pass node farther from hpref. A start-up
+# that still drives n1 would move MP1's current, so the run fails there.
 proc hpcore::op_figures {size values log} {
     variable step_v
+    variable inject_max_pct
     set get [list printed $values]
-    foreach name {MP1 MP2 MN3 MP0 MA5 MA6} {
+    foreach name {MP1 MP2 MN3 MP0 MA5 MA6 MSA MSK MSI} {
         set id($name) [expr {abs([{*}$get [probe $size $name id] $log])}]
     }
-    foreach net {g s1 vbp ao} {
+    foreach net {g s1 vbp ao awake} {
         set v($net) [{*}$get v(xdut.$net) $log]
     }
     foreach net {hpp hpn hpref} {
         set v($net) [{*}$get v($net) $log]
+    }
+    set inject_pct [expr {$id(MSI) / $id(MP1) * 100.0}]
+    if {$inject_pct > $inject_max_pct} {
+        quise::fail [format "%s: MSI drives %.3g nA into n1, %.3g %% of MP1's current, over %g %%" \
+            $log [expr {$id(MSI) * 1e9}] $inject_pct $inject_max_pct]
     }
     set rest [list [expr {abs($v(hpp) - $v(hpref))}] [expr {abs($v(hpn) - $v(hpref))}]]
     set overshoots {}
@@ -82,11 +90,15 @@ proc hpcore::op_figures {size values log} {
     return [dict create \
         supply_ua [expr {([{*}$get -i(vdut) $log] + $id(MA6)) * 1e6}] \
         cell_supply_ua [expr {[{*}$get -i(vdut) $log] * 1e6}] \
-        branch_ua [expr {($id(MP0) + $id(MA5)) * 1e6}] \
+        branch_ua [expr {($id(MP0) + $id(MA5) + $id(MSK)) * 1e6}] \
         mp1_na [expr {$id(MP1) * 1e9}] \
         mp2_na [expr {$id(MP2) * 1e9}] \
         mn3_na [expr {$id(MN3) * 1e9}] \
         amp_na [expr {$id(MA5) * 1e9}] \
+        start_na [expr {$id(MSK) * 1e9}] \
+        inject_pa [expr {$id(MSI) * 1e12}] \
+        inject_pct $inject_pct \
+        awake_v $v(awake) \
         gate_v $v(g) \
         source_error_mv [expr {($v(s1) - $v(hpref)) * 1e3}] \
         rp_v [expr {$v(vbp) - $v(s1)}] \

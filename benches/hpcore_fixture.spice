@@ -32,3 +32,4 @@ xdut inp inn hpp hpn hpref hpsel1 hpsel0 fast ibias vdd vss eng_hpcore
 * in its hspice mode. The benches refuse such a point all the same.
 .option gmin=1e-14
 .nodeset v(xdut.g)=@GATE_V@ v(xdut.s1)=@HPREF_V@ v(xdut.vbp)=@VBP_V@ v(xdut.n1)=@N1_V@ v(xdut.ao)=@AO_V@
++ v(xdut.awake)=@AWAKE_V@

@@ -77,6 +77,38 @@ proc quise::size::switch_resistance {table l w vbp} {
     return [expr {1.0 / [dict get [quise::predict::zero_vds_conductance $table $l $vbp $w] g0_s]}]
 }
 
+# Give the fewest fingers of MSA that hold awake at vdd
+#
+# Each finger carries its share of MP0's current. The least of the settings'
+# outputs must outrun MSK by the margin, and at the highest setting, where the
+# benches run, MSA's triode drop at MSK's current must stay within the rest
+# voltage. MSA can be no wider than MP0.
+proc quise::size::start_fingers {sink outputs top margin rest thermal_voltage output_fingers} {
+    if {[llength $outputs] == 0} {
+        quise::fail "no output current of MP0 to size MSA from"
+    }
+    foreach output [concat $outputs [list $top]] {
+        if {![string is double -strict $output] || $output <= 0} {
+            quise::fail "MP0's output current '$output' is not a positive number"
+        }
+    }
+    set least [tcl::mathfunc::min {*}$outputs]
+    set by_margin [expr {int(ceil($margin * $sink * $output_fingers / $least - 1e-9))}]
+    set forward [expr {$sink / (1.0 - exp(-$rest / $thermal_voltage))}]
+    set by_rest [expr {int(ceil($forward * $output_fingers / $top - 1e-9))}]
+    set count [expr {max(1, $by_margin, $by_rest)}]
+    if {$count > $output_fingers} {
+        quise::fail [format "MSA needs %d fingers to hold awake at vdd against %.4g nA of MSK, more than MP0's %d" \
+            $count [expr {$sink * 1e9}] $output_fingers]
+    }
+    return $count
+}
+
+# Give MSA's drop in weak-inversion triode at MSK's current
+proc quise::size::start_drop {sink forward thermal_voltage} {
+    return [expr {$thermal_voltage * log($forward / ($forward - $sink))}]
+}
+
 # Size a square MIM plate for a capacitance
 proc quise::size::mim_side {pf} {
     lassign [mim_constants] density shrink
@@ -100,7 +132,7 @@ proc quise::size::eng_hpcore {spec source} {
             hp.n hp.d hp.bias_na hp.l_um hp.pr_l_um hp.pr_fingers hp.mirror_l_um hp.mirror_fingers
             hp.current_ua hp.corner_max_hz hp.gate_min_v hp.noise_uv2
             amp.l_um amp.output_l_um amp.fingers amp.load_fingers amp.tail_na amp.unity_hz
-            bias.mirror_l_um bias.mirror_fingers
+            bias.mirror_l_um bias.mirror_fingers start.sink_l_um start.margin start.rest_mv start.inject_l_um
             switch.w_um switch.l_um switch.n_w_um switch.p_w_um} {
         set [string map {. _} $key] [number $spec $key $source]
     }
@@ -108,6 +140,13 @@ proc quise::size::eng_hpcore {spec source} {
         if {![string is integer -strict [dict get $spec $key]]} {
             quise::fail "$source: '$key' must be a whole number, not '[dict get $spec $key]'"
         }
+    }
+    if {$start_margin <= 1.0} {
+        quise::fail "$source: 'start.margin' must be above 1, so that MSA outruns MSK once the loop is up"
+    }
+    if {$start_rest_mv <= 0 || $start_rest_mv * 1e-3 >= $quise::predict::rail_vds_v} {
+        quise::fail [format "%s: 'start.rest_mv' must lie above 0 and below the %g mV that an on logic device may drop" \
+            $source [expr {$quise::predict::rail_vds_v * 1e3}]]
     }
     if {$hp_n < 2} {
         quise::fail "$source: 'hp.n' must be at least 2, so that the resistor carries a voltage"
@@ -220,9 +259,51 @@ proc quise::size::eng_hpcore {spec source} {
     set miller_pf [expr {[dict get $pair_point gm_s] / (2.0 * $pi * $amp_unity_hz) * 1e12}]
     lassign [mim_side $miller_pf] miller_side miller_pf
 
-    # Check the bias branch against its budget at every corner
+    # Size the start-up of the bias loop
+    # MSK is MA6 drawn at the start-up's own length, and each finger of MSA
+    # copies one of MP0. MSA must outrun MSK at the lowest setting, where MP0
+    # carries the least, and rest like an inverter's on-device at the highest.
     set multiplier [multiplier $spec $source]
     set scales [dict get $multiplier scales]
+    set sinks {}
+    set least_outputs {}
+    set top_outputs {}
+    set thermals {}
+    set start_fingers 1
+    foreach corner $corners {
+        set unit_corner [quise::predict::table $bias_mirror_device $corner]
+        set reference [expr {$tail_a * [dict get $scales $corner]}]
+        set diode [quise::predict::lookup $unit_corner $bias_mirror_l_um 0.5 $reference $unit_w]
+        set vdd [quise::tables::corner_setting $corner vdd]
+        set sink [expr {[dict get [quise::tables::solve $unit_corner $start_sink_l_um [clamp_vds $vdd] vgs_v \
+            [dict get $diode vgs_v]] id_a_per_um] * $unit_w}]
+        dict set sinks $corner $sink
+        set outputs [lmap code $codes {
+            set point [dict get $predictions $corner $code]
+            expr {($hp_n + [dict get $point d_built] + 1.0) * [dict get $point current_a]}
+        }]
+        set top_output [lindex $outputs [lsearch -exact $codes $top]]
+        dict set least_outputs $corner [tcl::mathfunc::min {*}$outputs]
+        dict set top_outputs $corner $top_output
+        set thermal [quise::thermal_voltage [quise::tables::temperature $unit_corner]]
+        dict set thermals $corner $thermal
+        set start_fingers [expr {max($start_fingers, [start_fingers $sink $outputs $top_output $start_margin \
+            [expr {$start_rest_mv * 1e-3}] $thermal $output_fingers])}]
+    }
+    set start_w [expr {$start_fingers * [finger_width $output_table]}]
+    set share [expr {double($start_fingers) / $output_fingers}]
+    set start_margins {}
+    set start_drops {}
+    foreach corner $corners {
+        set sink [dict get $sinks $corner]
+        dict set start_margins $corner [expr {$share * [dict get $least_outputs $corner] / $sink}]
+        dict set start_drops $corner [start_drop $sink [expr {$share * [dict get $top_outputs $corner]}] \
+            [dict get $thermals $corner]]
+    }
+    set least_margin [tcl::mathfunc::min {*}[dict values $start_margins]]
+    set worst_drop [tcl::mathfunc::max {*}[dict values $start_drops]]
+
+    # Check the bias branch against its budget at every corner
     set worst_current 0.0
     set worst_gate 10.0
     set worst_hz 0.0
@@ -230,7 +311,7 @@ proc quise::size::eng_hpcore {spec source} {
         set highest [dict get $predictions $corner $top]
         # The bias input is counted here, though the bias block draws it from vdd
         set branch [expr {(($hp_n + [dict get $highest d_built] + 1.0) * [dict get $highest current_a] \
-            + 2.0 * $tail_a * [dict get $scales $corner]) * 1e6}]
+            + 2.0 * $tail_a * [dict get $scales $corner] + [dict get $sinks $corner]) * 1e6}]
         dict set predictions $corner branch_ua $branch
         if {$branch > $hp_current_ua * 1.0001} {
             quise::fail [format "the pseudo-resistor bias draws %.3g uA at %s, over the %g uA budget" \
@@ -320,6 +401,20 @@ proc quise::size::eng_hpcore {spec source} {
         dict set result $name.units $units
     }
 
+    # Add the start-up as it rests once the loop is up
+    set sink [dict get $sinks $nominal]
+    set supply_v [quise::tables::corner_setting $nominal vdd]
+    set start_vds [dict get $start_drops $nominal]
+    set awake_v [expr {$supply_v - $start_vds}]
+    add_device MSA $amp_load_device {awake ao vdd vdd} $amp_output_l_um $start_w $sink $start_vds \
+        [list role logic on 1 vgs_v [format %.4g [expr {$supply_v - $da_v}]]]
+    add_device MSK $bias_mirror_device {awake ibias vss vss} $start_sink_l_um $unit_w $sink $awake_v
+    add_device MSI $amp_load_device {n1 awake vdd vdd} $start_inject_l_um [finger_width $output_table] 0.0 \
+        [expr {$supply_v - $n1_v}] [list role switch on 0 vgs_v [format %.4g $start_vds]]
+    foreach {name units} [list MSA $start_fingers MSK 1 MSI 1] {
+        dict set result $name.units $units
+    }
+
     # Add the switches and the inverters that drive them
     # The selected branch of the ladder's switch tree carries the bias
     # current at a few millivolts, and every other switch and each
@@ -386,11 +481,17 @@ proc quise::size::eng_hpcore {spec source} {
         dict set result branch_ua.$corner [format %.4g [dict get $predictions $corner branch_ua]]
         dict set result noise_uv2.$corner [format %.4g [dict get $predictions $corner noise_uv2]]
         dict set result bias_scale.$corner [format %.4g [dict get $scales $corner]]
+        dict set result start_sink_na.$corner [format %.4g [expr {[dict get $sinks $corner] * 1e9}]]
+        dict set result start_margin.$corner [format %.4g [dict get $start_margins $corner]]
+        dict set result start_drop_mv.$corner [format %.4g [expr {[dict get $start_drops $corner] * 1e3}]]
     }
     dict set result gate_v [format %.4g $gate_v]
     dict set result vbp_v [format %.4g $vbp_v]
     dict set result n1_v [format %.4g $n1_v]
     dict set result tail_v [format %.4g $tail_v]
+    dict set result awake_v [format %.4g $awake_v]
+    dict set result least_start_margin [format %.4g $least_margin]
+    dict set result worst_start_drop_mv [format %.4g [expr {$worst_drop * 1e3}]]
     dict set result da_v [format %.4g $da_v]
     dict set result ao_v [format %.4g $da_v]
     dict set result worst_branch_ua [format %.4g $worst_current]

@@ -280,7 +280,8 @@ proc quise::predict::block {size source corner {biases ""}} {
             dict set result $name [role_point $device $table $id $vds $vgs]
             continue
         }
-        set point [lookup $table [dict get $device l] $vds $id [dict get $device w]]
+        set point [lookup $table [dict get $device l] [table_vds $table [dict get $device l] $vds] $id \
+            [dict get $device w]]
         lassign [band_current $point $low $high] thermal flicker
         set gain [noise_gain $device $point $table $corner $vds]
         dict set result $name [dict merge $point [dict create id_a $id vds_v $vds \
@@ -304,6 +305,14 @@ proc quise::predict::block {size source corner {biases ""}} {
         set total [expr {$total + $thermal + $flicker}]
     }
     return [dict create corner $corner devices $result gm_input_s $gm_input noise_v2 $total]
+}
+
+# Look a saturated device up at no more than the tables' highest VDS
+#
+# A current source across most of the supply sits above the tables, where its
+# gm/ID hardly moves with VDS. A drain voltage below the tables still fails.
+proc quise::predict::table_vds {table l vds} {
+    return [expr {min([lindex [quise::tables::drain_voltages $table $l] end], $vds)}]
 }
 
 # Predict a pseudo-resistor or switch by its conductance at zero VDS

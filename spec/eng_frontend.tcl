@@ -113,6 +113,17 @@ set spec(amp.load_fingers) 2
 set spec(amp.tail_na) 10
 set spec(amp.unity_hz) 3000
 
+# Start-up of the bias loop
+# MSA copies a share of MP0 onto awake, where MSK, one unit on ibias, pulls it
+# down, so MSI drives current into n1 only while MP0 carries nothing. The
+# share is start.margin times MSK's current at the lowest setting, and at the
+# highest MSA drops no more than start.rest_mv, so it rests like the on
+# device of an inverter.
+set spec(start.sink_l_um) 16
+set spec(start.margin) 4
+set spec(start.rest_mv) 0.5
+set spec(start.inject_l_um) 8
+
 # Switches and their inverters
 # Each is one finger of the tables' width, so that its on-resistance in the
 # ladder is predicted from the same devices.

@@ -112,6 +112,75 @@ test hpcore-noise-hand {the noise share follows 2 x 4kT f_hp (1/300 - 1/5000) / 
     near [dict get $size noise_uv2.tt_hot] $hand 0.005
 } -result 1
 
+# Start-up
+
+test hpcore-start-report {the start-up outruns MSK at every setting and rests within its drop at every corner} -body {
+    set size [size_with {}]
+    set sink [format %.4g [expr {[dict get $size MSK.id_ua] * 1e3}]]
+    puts "hpcore: start-up of [dict get $size MSA.units] fingers of MSA against MSK at $sink nA at tt"
+    puts "  least margin [dict get $size least_start_margin], worst drop [dict get $size worst_start_drop_mv] mV"
+    set branch [expr {[dict get $size branch_ua.tt] - [dict get $size MP0.id_ua] - 2.0 * [dict get $size tail_ua]}]
+    puts [format "  branch at tt less MP0 and the amplifier: %.4g nA" [expr {$branch * 1e3}]]
+    list [expr {[dict get $size least_start_margin] >= [dict get $spec start.margin]}] \
+        [expr {[dict get $size worst_start_drop_mv] <= [dict get $spec start.rest_mv]}] \
+        [near [expr {$branch * 1e3}] $sink 0.02] [dict get $size MSI.role] [dict get $size MSI.on] \
+        [dict get $size MSA.role] [dict get $size MSA.on]
+} -result {1 1 1 switch 0 logic 1}
+
+test hpcore-start-margin-edge {a margin just past a whole count of fingers takes one more} -body {
+    set at [quise::size::start_fingers 5e-9 {120e-9 150e-9} 400e-9 4.0 1.0 0.02585 12]
+    set past [quise::size::start_fingers 5e-9 {120e-9 150e-9} 400e-9 4.001 1.0 0.02585 12]
+    list $at $past
+} -result {2 3}
+
+test hpcore-start-least-output {the least of the settings' outputs sizes MSA, in either order} -body {
+    list [quise::size::start_fingers 5e-9 {120e-9 60e-9} 400e-9 4.0 1.0 0.02585 12] \
+        [quise::size::start_fingers 5e-9 {60e-9 120e-9} 400e-9 4.0 1.0 0.02585 12]
+} -result {4 4}
+
+test hpcore-start-rest-edge {a highest setting just short of three fingers' share takes four} -body {
+    set forward [expr {5e-9 / (1.0 - exp(-0.5e-3 / 0.02585))}]
+    set top [expr {$forward * 4.0}]
+    set at [quise::size::start_fingers 5e-9 {1e-6} $top 4.0 0.5e-3 0.02585 12]
+    set short [quise::size::start_fingers 5e-9 {1e-6} [expr {$top * 0.999}] 4.0 0.5e-3 0.02585 12]
+    list $at $short
+} -result {3 4}
+
+test hpcore-start-too-wide {a start-up that needs more fingers than MP0 fails} -body {
+    quise::size::start_fingers 5e-9 {10e-9} 400e-9 4.0 1.0 0.02585 12
+} -returnCodes error -result {quise: MSA needs 24 fingers to hold awake at vdd against 5 nA of MSK, more than MP0's 12}
+
+test hpcore-start-garbled {an output current that is not a number fails} -body {
+    quise::size::start_fingers 5e-9 {120e-9 lots} 400e-9 4.0 1.0 0.02585 12
+} -returnCodes error -result {quise: MP0's output current 'lots' is not a positive number}
+
+test hpcore-start-drop-hand {MSA's drop follows UT ln(I_F / (I_F - I))} -body {
+    format %.4g [expr {[quise::size::start_drop 5e-9 250e-9 0.02585] * 1e3}]
+} -result 0.5222
+
+test hpcore-start-margin-one {a margin of 1 fails, because MSA must outrun MSK} -body {
+    size_with {start.margin 1}
+} -returnCodes error -result {quise: eng_frontend.tcl: 'start.margin' must be above 1, so that MSA outruns MSK once the loop is up}
+
+test hpcore-start-rest-rail {a rest drop at the 1 mV that an on logic device may drop fails} -body {
+    size_with {start.rest_mv 1.0}
+} -returnCodes error -result {quise: eng_frontend.tcl: 'start.rest_mv' must lie above 0 and below the 1 mV that an on logic device may drop}
+
+test hpcore-start-rest-under {a rest drop just under 1 mV sizes a narrower MSA} -body {
+    set size [size_with {start.rest_mv 0.99}]
+    puts "hpcore: start.rest_mv 0.99 gives [dict get $size MSA.units] fingers of MSA"
+    list [expr {[dict get $size MSA.units] < [dict get [size_with {}] MSA.units]}] \
+        [expr {[dict get $size worst_start_drop_mv] <= 0.99}]
+} -result {1 1}
+
+test hpcore-start-missing {a spec without the start-up's margin stops the tool and names the entry} -body {
+    quise::size::eng_hpcore [dict remove $spec start.margin] eng_frontend.tcl
+} -returnCodes error -result {quise: eng_frontend.tcl has no entry 'start.margin'}
+
+test hpcore-start-length-untabled {a sink length that the tables lack fails} -body {
+    size_with {start.sink_l_um 12}
+} -returnCodes error -match glob -result {quise: length l_um 12 is not in *nfet_01v8_tt.tsv (available: 0.5 1 2 4 8 16)}
+
 test hpcore-mirror-gain {MN3 at hpref carries more than MN1 at its own gate voltage} -body {
     set table [quise::predict::table nfet_01v8 tt]
     lassign [quise::size::mirror_gain $table 8 6.0 35e-9 1.25] gain vgs
@@ -148,20 +217,39 @@ test hpcore-bias-unknown {a corner without a bias scale fails} -body {
 # settling as given and the highest's cleanly
 proc op_values {start peak final} {
     set values [dict create -i(vdut) 4.5e-7 v(xdut.g) 0.47 v(xdut.s1) 1.25005 v(xdut.vbp) 1.376 v(xdut.ao) 0.8 \
-        v(hpp) 1.25 v(hpn) 1.2501 v(hpref) 1.25 s1_start_low $start s1_peak_low $peak s1_final_low $final \
-        s1_start_top 1.25 s1_peak_top 1.26 s1_final_top 1.26]
-    foreach name {MP1 MP2 MN3 MP0 MA5 MA6} current {3.4e-8 3.4e-7 3.7e-8 4.2e-7 3.1e-8 3.1e-8} {
+        v(xdut.awake) 1.7995 v(hpp) 1.25 v(hpn) 1.2501 v(hpref) 1.25 \
+        s1_start_low $start s1_peak_low $peak s1_final_low $final s1_start_top 1.25 s1_peak_top 1.26 s1_final_top 1.26]
+    foreach name {MP1 MP2 MN3 MP0 MA5 MA6 MSA MSK MSI} \
+            current {3.4e-8 3.4e-7 3.7e-8 4.2e-7 3.1e-8 3.1e-8 5e-9 5e-9 -6.8e-13} {
         dict set values [string tolower [hpcore::probe $::op_size $name id]] $current
     }
     return $values
 }
 set op_size [dict create MP1.type pfet_01v8 MP2.type pfet_01v8 MN3.type nfet_01v8 MP0.type pfet_01v8 \
-    MA5.type nfet_01v8 MA6.type nfet_01v8]
+    MA5.type nfet_01v8 MA6.type nfet_01v8 MSA.type pfet_01v8 MSK.type nfet_01v8 MSI.type pfet_01v8]
 
 test hpcore-op-figures {the operating point gives the branch, the gate, the rest level and the overshoot} -body {
     set figures [hpcore::op_figures $op_size [op_values 1.25 1.262 1.26] op.log]
     lmap name {supply_ua branch_ua gate_v rest_mv overshoot_pct} {format %.4g [dict get $figures $name]}
-} -result {0.481 0.451 0.47 0.1 20}
+} -result {0.481 0.456 0.47 0.1 20}
+
+test hpcore-op-start-up {the start-up's draw and MSI's leak against MP1 come from the operating point} -body {
+    set figures [hpcore::op_figures $op_size [op_values 1.25 1.26 1.26] op.log]
+    lmap name {start_na inject_pa inject_pct awake_v} {format %.4g [dict get $figures $name]}
+} -result {5 0.68 0.002 1.8}
+
+test hpcore-op-inject-edge {MSI at 0.99 % of MP1's current passes and at 1.01 % fails} -body {
+    set probe [string tolower [hpcore::probe $op_size MSI id]]
+    set under [dict get [hpcore::op_figures $op_size [dict merge [op_values 1.25 1.26 1.26] \
+        [list $probe -3.366e-10]] op.log] inject_pct]
+    catch {hpcore::op_figures $op_size [dict merge [op_values 1.25 1.26 1.26] [list $probe -3.434e-10]] op.log} message
+    list [format %.3g $under] $message
+} -result {0.99 {quise: op.log: MSI drives 0.343 nA into n1, 1.01 % of MP1's current, over 1 %}}
+
+test hpcore-op-no-inject {an operating point without MSI's current fails} -body {
+    hpcore::op_figures $op_size [dict remove [op_values 1.25 1.26 1.26] \
+        [string tolower [hpcore::probe $op_size MSI id]]] op.log
+} -returnCodes error -result {quise: op.log does not print @m.xdut.xmsi.msky130_fd_pr__pfet_01v8[id]}
 
 test hpcore-op-overshoot-worse {the overshoot is the worse of the two settings, in either order} -body {
     set low [dict get [hpcore::op_figures $op_size [op_values 1.25 1.261 1.26] op.log] overshoot_pct]

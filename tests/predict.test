@@ -289,6 +289,18 @@ test predict-role-block {an on pseudo-resistor gets g0 and an off switch only it
         [dict get $devices MPR noise_v2] [dict get $devices MS noise_v2]
 } -result {5 {weak, zero VDS} 1 off 0 0.0 0.0}
 
+test predict-vds-above {a saturated device just above the tables' highest VDS is predicted there, at its own VDS} -body {
+    set at [dict get [quise::predict::block [role_size {M2.vds_v 1.3}] hpcore_role_size.tcl tt] devices M2]
+    set above [dict get [quise::predict::block [role_size {M2.vds_v 1.31}] hpcore_role_size.tcl tt] devices M2]
+    puts [format "predict: M2 gm %.4g uS at 1.3 V and %.4g uS at 1.31 V" [expr {[dict get $at gm_s] * 1e6}] \
+        [expr {[dict get $above gm_s] * 1e6}]]
+    list [expr {[dict get $at gm_s] == [dict get $above gm_s]}] [dict get $above vds_v]
+} -result {1 1.31}
+
+test predict-vds-below {a device just below the tables' lowest VDS still fails} -body {
+    quise::predict::block [role_size {M2.vds_v 0.099}] hpcore_role_size.tcl tt
+} -returnCodes error -match glob -result {quise: VDS 0.099 V is outside the drain voltages of * (0.1 to 1.3 V)}
+
 test predict-role-op {zero current, VDS and gm pass for a role device and fail for any other} -body {
     set op [quise::predict::read_op [predict_case hpcore_role_op.tsv] {M1 M2 MPR MS} {MPR MS}]
     puts "predict: MS id [dict get $op MS id_a] A, MPR vds [dict get $op MPR vds_v] V"
