@@ -129,6 +129,15 @@ carrying some 140 uA, because MN3 then pulls ``s1`` down in proportion to MP2's 
 built arrangement MN3 follows MP1's own current, and the review of the built core found no state
 other than the intended one and the one with no current.
 
+The state with no current is left by a start-up of three devices. In that state ``s1`` floats
+above ``hpref``, so the amplifier holds MP0 off and nothing in the loop moves. MSA, a copy of MP0
+with its gate on ``ao``, feeds the node ``awake``, and MSK, one unit on ``ibias`` drawn 16 um
+long, pulls ``awake`` down with about 6 nA. While MP0 carries nothing, ``awake`` falls and MSI
+drives current from ``vdd`` into ``n1``. MN3 copies that current out of ``s1``, the amplifier
+turns MP0 on, and MSA lifts ``awake`` to within about 0.5 mV of ``vdd``, which turns MSI off.
+Once the loop is up, the start-up draws only MSK's current. Because MSK copies ``ibias``, the
+core wakes only once the bias block delivers its current.
+
 The cut-off register selects one of four taps of Rp. The ladder is four sections of
 xhigh_po_0p35 from ``s1`` (RP0 to RP3), and a tree of PMOS switches with their wells on ``vbp``
 connects ``vbp`` to the tap of the code: ``hpsel1`` picks a pair of taps (MS4, MS5) and ``hpsel0``
@@ -503,6 +512,17 @@ takes in the two switches of the selected path. The amplifier runs from ``ibias`
 MP0 rests at the gate voltage of the mirror, and CM sets the loop's unity gain at 3 kHz, well
 below the poles of the large devices and of the ladder into the well of MP1 at the lowest setting.
 
+The start-up is sized from the ``start.*`` entries. MSK is one unit of the amplifier's NMOS at
+``start.sink_l_um`` (16 um), so it carries about half of MA6's current, and MSI is one 6 um finger
+at ``start.inject_l_um`` (8 um). Each finger of MSA copies one finger of MP0. The tool gives MSA
+the fewest fingers that meet two conditions at every corner. At the lowest setting, where MP0
+carries the least, MSA's share must be ``start.margin`` (4) times MSK's current. At the highest
+setting, where the testbenches run, MSA's drop in weak-inversion triode, UT ln(I_F / (I_F - I)),
+must stay within ``start.rest_mv`` (0.5 mV), half of the 1 mV that the ``predict_hpcore`` bench
+allows an inverter's on-device. The second condition sets the count, 11 of MP0's 12 fingers. The
+tool stops when ``start.margin`` is 1 or less, when ``start.rest_mv`` is not between 0 and 1 mV,
+or when MSA would need more fingers than MP0. MSK's current counts in the branch.
+
 The sizing stops when, at any corner, the highest setting exceeds ``hp.corner_max_hz`` (220 Hz),
 the gate of MP1 and MPR falls below ``hp.gate_min_v`` (0.25 V), the branch draws more than
 ``hp.current_ua`` (0.8 uA, counting the bias input), or the pseudo-resistors' noise exceeds
@@ -510,8 +530,9 @@ the gate of MP1 and MPR falls below ``hp.gate_min_v`` (0.25 V), the branch draws
 (2 pi C G1^2), where C is Cc with the node and G1 = 10 is the gain from the pair gates to the
 high-pass node, Cc divider included.
 
-The figures below were written by ``quise size eng_hpcore`` to ``build/size/eng_hpcore.tcl``
-during ``.ci/run`` on a clean clone on 2026-12-22.
+The figures below were written by ``quise/quise size eng_hpcore`` to ``build/size/eng_hpcore.tcl``
+once the start-up was added. Apart from the start-up and the branch, which now carries MSK, they
+are the figures of ``.ci/run`` on a clean clone on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -537,6 +558,15 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
    * - MP0
      - 12 fingers of 6 um by 1 um
      - 418 nA
+   * - MSA
+     - 11 fingers of 6 um by 1 um
+     - 5.7 nA, 0.39 mV from ``vdd``
+   * - MSK
+     - 6 um by 16 um
+     - 5.7 nA
+   * - MSI
+     - 6 um by 8 um
+     - off
    * - MS0 to MS5, MFP, MFN, inverters
      - 6 um by 0.5 um
      -
@@ -563,20 +593,23 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
      - 40, 60, 90, 130
      - 2.13
      - 0.469
-     - 0.438
+     - 0.444
      - 1.02
    * - ss_cold
      - 41.0, 60.3, 88.5, 125.2
      - 2.32
      - 0.360
-     - 0.358
+     - 0.363
      - 0.83
    * - tt_hot
      - 40.0, 60.0, 90.8, 132.4
      - 1.87
      - 0.578
-     - 0.532
+     - 0.539
      - 1.24
+
+The start-up's margin at the lowest setting is 19.9 to 20.7 over the corners, and MSA's drop at
+the highest setting 0.36 to 0.46 mV.
 
 Sizing the DDA
 ~~~~~~~~~~~~~~
@@ -766,7 +799,7 @@ through gm1, with none of it for the devices of the common-mode path (M5, M6, M9
 M12 and M13) and the sinks' divided by (1 + n gm R)^2. The kit resistors are noiseless in ngspice,
 so both sides of this comparison leave them out.
 
-The ``predict_hpcore`` bench runs the comparison on the high-pass core's schematic for all 32
+The ``predict_hpcore`` bench runs the comparison on the high-pass core's schematic for all 35
 devices. Devices in saturation are compared by gm. The pseudo-resistors and the ladder and fast
 switches rest at zero VDS, so each that conducts is compared by its conductance at zero VDS
 against ngspice's gds. The tool gives that as I_F / UT in weak inversion and as 2 I / VDS - gds
@@ -774,8 +807,12 @@ at the tables' lowest VDS in strong inversion. A switch or inverter device that 
 has off must carry less than 1 nA. An inverter's device that is on is judged by its output
 sitting within 1 mV of its rail rather than by its conductance, because the kit's gds of a
 strongly inverted FET at exactly zero VDS runs some 10 to 15 % above the slope of its first
-0.1 V. The bench's noise figure compares the tool's pseudo-resistor noise with 4kT gds of each
-MPR through its node, as the noise testbench below works it out.
+0.1 V. The start-up's MSA, which holds ``awake`` within 1 mV of ``vdd``, is judged in the same
+way, and MSI, which is off, by its current. MSK sits some 1.8 V from its source, above the
+tables' highest VDS of 1.3 V, and is looked up at 1.3 V, because the gm/ID of a saturated device
+hardly moves with VDS there. A device below the tables' lowest VDS still fails. The bench's noise
+figure compares the tool's pseudo-resistor noise with 4kT gds of each MPR through its node, as
+the noise testbench below works it out.
 
 The ``predict_dda`` bench runs the comparison on the DDA's schematic for all 17 devices, at the
 40 dB setting. The tool refers each device's noise to the input through the mean effective gm of
@@ -876,8 +913,9 @@ the preamplifier, the xhigh_po lengths are scaled for the run's temperature.
      - operating point, then a 10 mV step of ``hpref`` at the highest and at the lowest setting,
        with an estimated 1 pF of n-well on ``s1`` and 0.5 pF of wiring on ``vbp``
      - ``supply_ua`` (the cell and its bias input), ``gate_v``, ``mp1_na``, ``mp2_na``,
-       ``mn3_na``, ``amp_na``, ``source_error_mv``, ``rp_v``, ``rest_mv`` (the node farther from
-       ``hpref``), ``overshoot_pct`` (the worse setting)
+       ``mn3_na``, ``amp_na``, ``start_na`` (MSK), ``inject_pa`` and ``inject_pct`` (MSI, and its
+       share of MP1's current), ``awake_v``, ``source_error_mv``, ``rp_v``, ``rest_mv`` (the node
+       farther from ``hpref``), ``overshoot_pct`` (the worse setting)
    * - ac
      - ac from 1 Hz to 1 MHz at 100 points a decade, at each code
      - ``hp_0_hz`` to ``hp_3_hz``, ``hp_corner_hz`` (the highest), ``step_ratio`` (the smallest
@@ -1099,9 +1137,10 @@ Blocks not built yet
 The rules below come from the second review of the plan and bind the blocks when they are built.
 Each stands in ``signoff/pending`` until then.
 
-* The pseudo-resistor bias needs its own start-up circuit, because zero current also satisfies
-  its loop. A transient bench must ramp ``vdd`` from 0 V in 10 us and in 1 ms at every corner and
-  fail unless both bias currents and ``out`` settle.
+* The front end needs a transient bench that ramps ``vdd`` from 0 V in 10 us and in 1 ms at every
+  corner and fails unless both bias currents and ``out`` settle. The pseudo-resistor bias has its
+  start-up inside ``eng_hpcore`` (see High-pass core), and the beta multiplier gets its own in the
+  bias block.
 * The ADC driver buffer must follow its input and switch its boost sources anywhere from 0.40 V
   to 1.40 V at ss, -20 C. Its threshold and settling are measured at 0.40, 0.70, 0.90 and 1.40 V
   in both directions, and the worst is reported.
@@ -1117,14 +1156,13 @@ The preamplifier adds these rules for the blocks around it.
   (0.60 V) as a fourth tap of its divider, which can stay unbuffered because it drives only gates,
   and it must sink 0.25 uA out of the preamplifier's ``bias`` pin. That current is already counted
   in the preamplifier's supply.
-* The start-up bench of the pseudo-resistor bias must run at a gmin of 1e-15 S or less. In the
-  review's decks, at ngspice's default of 1e-12 S the gmin across the junctions of MP1's 39
-  fingers leaked some 47 pA into the loop, and every dead start woke within 20 ms. With 1e-15 S
-  the loop stayed dead for 100 ms at tt and ss_cold. In the dead state ``s1`` floats above ``hpref``, so the amplifier
-  holds MP0 off, and the start-up circuit must bring ``s1`` below ``hpref``, for example by a
-  current into ``n1`` that MN3 copies.
+* The start-up bench must run at a gmin of 1e-15 S or less. In the review's decks, at ngspice's
+  default of 1e-12 S the gmin across the junctions of MP1's 39 fingers leaked some 47 pA into the
+  loop, and every dead start woke within 20 ms. With 1e-15 S the core without its start-up stayed
+  dead for 100 ms at tt and ss_cold, with ``s1`` above ``hpref`` and MP0 off.
 * The bias block must sink 10 nA out of the high-pass core's ``ibias`` pin, following the beta
-  multiplier. That current is counted in the core's 0.8 uA branch.
+  multiplier. That current is counted in the core's 0.8 uA branch. The core's start-up pulls
+  ``awake`` down with a copy of it, so the core wakes only once the bias block is up.
 * G1 carries a Cc divider of -0.42 dB for 1 pF on each high-pass node, while the core's own
   parasitics take it to about -0.49 dB at tt. G1 under mismatch keeps 0.37 dB above its low
   bound, and the front end's ``gain_db`` rows will show the whole chain.
