@@ -121,8 +121,9 @@ Start-up
 
 The start-up was run from a dead core in a development deck that is not part of sign-off. It
 instantiates the built netlist with its xhigh_po lengths scaled for the temperature as the
-testbenches scale them, under the header ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``
-with the corner's process and ``.temp``, and with ``.option gmin=1e-15``. ``vdd`` ramps from 0 V
+testbenches scale them, under the header
+``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` with the corner's process and
+``.temp``, and with ``.option gmin=1e-15``. ``vdd`` ramps from 0 V
 to 1.8 V in 10 us or in 1 ms. ``hpref`` is 1.25/1.8 of ``vdd``, the inputs are 0.60/1.8 of it, and
 the bias input takes 10 nA times the corner's bias scale times ``vdd`` / 1.8 from ``vdd``. Both
 ``hpsel`` inputs are tied to ``vdd`` (the highest setting), each high-pass node carries 1 pF, and
@@ -194,34 +195,35 @@ The last two columns come from the same deck with MSA, MSK and MSI taken out of 
 the 10 us and the 1 ms ramp. That core stays dead at every corner, with ``ao`` at ``vdd``, as the
 review of the built core found, so the deck tells a dead core from a live one. With the start-up,
 the settled current is within 0.1 % of the op bench's at every corner, and MSI carries under
-0.1 pA at 20 ms. At tt with the 10 us ramp the supply peaks at 0.68 uA and MSI at 0.17 uA while the loop
-wakes. At the lowest setting the same deck settles MP1 at 9.10 to 12.93 nA, within 1 % after 0.35
-to 0.86 ms for the 10 us ramp and after 1.04 to 1.30 ms for the 1 ms ramp.
+0.1 pA at 20 ms. At tt with the 10 us ramp the draw from ``vdd``, bias input included, peaks at
+0.68 uA and MSI's current at 0.17 uA while the loop wakes. At the lowest setting the same deck
+settles MP1 at 9.10 to 12.93 nA, within 1 % after 0.35 to 0.86 ms for the 10 us ramp and after
+1.04 to 1.30 ms for the 1 ms ramp.
 
 No other state was found. Started with ``vdd`` already at 1.8 V from five sets of node voltages
 (the dead state with ``awake`` at 0.9 V or at ``vdd``, every node at 0 V but ``n1`` at 1.0 V,
-``ao`` at 0.9 V with MN1 off, and every internal node at ``vdd``), the deck settled at tt, ss_cold
-and ff_hot on the same MP1 current within 0.54 ms. With the gate of MSI cut from ``awake`` and
-swept from 0 V to 1.8 V and back in a dc analysis at every corner and at the lowest and highest
-setting, ``awake`` stayed between 1.7983 V and 1.8000 V, so the loop through MSI closes only where
-MSI is off.
+``ao`` at 0.9 V with MN1 off, and every internal node but ``n1`` at ``vdd``), the deck settled at
+tt, ss_cold and ff_hot on the same MP1 current within 0.54 ms. With the gate of MSI cut from
+``awake`` and swept from 0 V to 1.8 V and back in a dc analysis at every corner and at the lowest
+and highest setting, ``awake`` stayed between 1.7983 V and 1.8000 V, so the loop through MSI
+closes only where MSI is off.
 
 Against the tool
 ----------------
 
 The tool's R_PR was checked once against the ac bench at tt in the test ``hpcore-hand-rpr``
-(``make test`` after the start-up was added). The highest setting's corner of 126.9 Hz on the node's
-21.08 pF, which the passband gives, makes a pseudo-resistor of 59.48 Mohm. The tool codes 58.30
-Mohm with n = 2.132, 2.0 % under it. Equation 4.34 as the thesis prints it, without 1/n, gives
+(``make test`` after the start-up was added). The highest setting's corner of 126.9 Hz on the
+node's 21.08 pF, which the passband gives, makes a pseudo-resistor of 59.48 Mohm. The tool codes
+58.30 Mohm with n = 2.132, 2.0 % under it. Equation 4.34 as the thesis prints it, without 1/n, gives
 124.3 Mohm, 109 % over it, and fails the 15 % bound of the test. Note that the tests run ngspice
 in its default mode and sign-off in its hspice mode, which moves the corner by under 0.5 Hz.
 
 The ``predict_hpcore`` bench held every device within 8.2 % of ngspice (gm in saturation, the
 conductance at zero VDS of the pseudo-resistors and switches), with the amplifier's input pair the
 worst, because the tables have the body at the source. MSK's gm was within 0.1 %, MSA held
-``awake`` 0.45 to 0.52 mV from ``vdd`` against the tool's 0.36 to 0.46 mV, and MSI was off. The tool's pseudo-resistor noise was 3.5
-to 15.2 % over the simulated 4kT gds figure, because the tool takes its own predicted corner and
-leaves out the node's pole in the band.
+``awake`` 0.45 to 0.52 mV from ``vdd`` against the tool's 0.36 to 0.46 mV, and MSI was off. The
+tool's pseudo-resistor noise was 3.5 to 15.2 % over the simulated 4kT gds figure, because the tool
+takes its own predicted corner and leaves out the node's pole in the band.
 
 Distortion against the formula
 ------------------------------

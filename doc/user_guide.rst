@@ -929,6 +929,9 @@ the preamplifier, the xhigh_po lengths are scaled for the run's temperature.
      - ``thd_pct`` with each MPR replaced by the weak-inversion law, ``kit_thd_pct`` with the
        kit's device
 
+The op bench fails when MSI carries more than 1 % of MP1's current, because a start-up that
+still drives ``n1`` moves the bias that every other figure depends on.
+
 The corner of each setting is measured by ``quise::measure::hp_corner``. It takes the response at
 the top of the sweep as the passband and finds the highest frequency where the response is 3 dB
 below it, interpolating in log frequency and dB. A response that never falls 3 dB fails. A node
