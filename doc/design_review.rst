@@ -129,7 +129,10 @@ Second review of the plan
      - high
      - The pseudo-resistor bias gets its own start-up circuit, and a transient bench ramps vdd from
        0 V in 10 us and in 1 ms at every corner, failing unless both bias currents and out settle.
-     - Not built yet (steps 4 and 5). Listed under the front end's pending row.
+     - The start-up testbench and its goals. Without the start-up
+       circuit, ``startup_pr_bias_low`` and ``startup_hp_rest`` fail at tt and the cold corners and
+       ``startup_pr_bias_settle`` at every corner, in ``signoff sim ... startup --schematic``. The
+       circuit is not built yet and is listed in ``signoff/pending``.
    * - 12
      - When the ADC opens its sampling switch the buffer drives about 0.3 pF. A 0.5 V channel step
        then slews at 8 V/us, the comparators have about 12 ns to switch off, the output overshoots,
@@ -261,8 +264,9 @@ figures quoted to it came from an older netlist, changed nothing in the design.
      - medium
      - Written as a rule for the start-up bench, which must run at a gmin of 1e-15 S or less and
        bring ``s1`` below ``hpref``.
-     - Not built yet: listed in the user guide under Blocks not built yet and under
-       release:cell:eng_frontend in ``signoff/pending``.
+     - The start-up testbench runs at 1e-15 S. A hand run of its 10 us ramp at tt with 1e-12 S
+       woke the dead loop between 10 and 20 ms. The start-up circuit that must bring ``s1`` below
+       ``hpref`` is not built yet and is listed in ``signoff/pending``.
    * - 24
      - The core's own parasitics take the Cc divider to about -0.49 dB at tt, against the
        -0.42 dB that G1 carries for 1 pF on the node.
