@@ -1,8 +1,7 @@
 * Front end start-up testbench fixture
 
 * Ground and logic inputs
-* The gain and cut-off registers reset to 0, which is also the slowest
-* setting for the high-pass nodes.
+* Cut-off code 0 is the lowest corner, where the high-pass nodes settle slowest.
 vss vss 0 0
 vgain gain 0 0
 vsel1 hpsel1 0 0

@@ -976,8 +976,8 @@ Start-up testbench
 corner that ``signoff`` hands it. In one run ``vdd`` ramps from 0 V to the corner's supply in
 10 us, and in a second run in 1 ms. Both start from a zero state (``uic``), so no operating point
 is solved first, and both last 300 ms. The logic inputs ``gain``, ``hpsel1``, ``hpsel0`` and
-``fast`` are held at 0 V, which is the reset state of the registers and the slowest cut-off
-setting for the high-pass nodes. Both electrode inputs are tied to ``ref``, and ``out`` is loaded
+``fast`` are held at 0 V. Code 0 is the lowest cut-off setting, at which the high-pass nodes
+settle slowest. Both electrode inputs are tied to ``ref``, and ``out`` is loaded
 with 2 pF. The decks include ``benches/startup_fixture.spice``, and the xhigh_po lengths are
 scaled for the run's temperature as in the other benches.
 
