@@ -8,9 +8,11 @@ source [file join $root benches lib.tcl]
 namespace eval startup {
     # Each ramp's tag and its rise time from 0 V to the corner's supply
     variable ramps {10us 10e-6 1ms 1e-3}
-    variable stop_s 0.3
+    variable fast_hold_s 2e-3
+    variable fast_edge_s 1e-6
+    variable settle_window_s 20e-3
     variable step_s 1e-6
-    variable max_step_s 20e-6
+    variable max_step_s 2e-6
     variable current_band 0.01
     variable voltage_band_v 0.005
     variable ports {inp inn ref out mid gain hpsel1 hpsel0 fast vdd vss}
@@ -82,12 +84,16 @@ proc startup::reference {values log probes unit_a} {
         quise::fail [format "%s: the gate of MP1 sits at %.4g V, within 0.3 V of hpref (%.4g V), so the\
             pseudo-resistor bias carries no current at the operating point" $log $level(gate) $level(hpref)]
     }
+    if {abs($level(out) - $level(mid)) > 0.05} {
+        quise::fail [format "%s: out sits at %.4g V, more than 50 mV from mid (%.4g V), so the operating point is\
+            not the front end's" $log $level(out) $level(mid)]
+    }
     if {abs($level(source) - $level(hpref)) > 0.02} {
         quise::fail [format "%s: the source of MP1 sits at %.4g V, more than 20 mV from hpref (%.4g V)" \
             $log $level(source) $level(hpref)]
     }
     return [dict create multiplier_na [expr {$multiplier * 1e9}] pr_bias_na [expr {$pr_bias * 1e9}] \
-        out_v $level(out) out_offset_mv [expr {abs($level(out) - $level(mid)) * 1e3}]]
+        out_v $level(out) mid_v $level(mid) out_offset_mv [expr {abs($level(out) - $level(mid)) * 1e3}]]
 }
 
 # Find when a record last enters a band about its final value
@@ -132,7 +138,9 @@ proc startup::check_end {wave stop name} {
 # Work out one ramp's figures from its records and the reference
 #
 # Currents settle within a share of their final value and voltages within
-# a fixed band, each counted from the end of the ramp.
+# a fixed band, each counted from the end of the ramp. out is held against
+# mid at the operating point, so that a ramp that leaves mid itself astray
+# fails too.
 proc startup::ramp_figures {waves ramp_s stop_s reference current_band voltage_band} {
     foreach name {multiplier pr_bias out mid hpp hpn hpref} {
         if {![dict exists $waves $name]} {
@@ -142,7 +150,10 @@ proc startup::ramp_figures {waves ramp_s stop_s reference current_band voltage_b
         check_end $wave($name) $stop_s $name
         set final($name) [lindex $wave($name) end 1]
     }
-    foreach name {multiplier_na pr_bias_na} {
+    foreach name {multiplier_na pr_bias_na mid_v} {
+        if {![dict exists $reference $name]} {
+            quise::fail "the reference gives no $name"
+        }
         set value [dict get $reference $name]
         if {![quise::measure::is_finite $value] || $value <= 0} {
             quise::fail "the reference gives $name as '$value', not a positive current"
@@ -160,7 +171,7 @@ proc startup::ramp_figures {waves ramp_s stop_s reference current_band voltage_b
         dict set figures ${name}_settle_us [expr {[settle_time $wave($name) $ramp_s $band] * 1e6}]
     }
     dict set figures out_v $final(out)
-    dict set figures out_offset_mv [expr {abs($final(out) - $final(mid)) * 1e3}]
+    dict set figures out_offset_mv [expr {abs($final(out) - [dict get $reference mid_v]) * 1e3}]
     dict set figures out_settle_us [expr {[settle_time $wave(out) $ramp_s $voltage_band] * 1e6}]
     dict set figures hp_rest_mv [expr {max(abs($final(hpp) - $final(hpref)), abs($final(hpn) - $final(hpref))) * 1e3}]
     dict set figures hp_settle_ms [expr {max([settle_time $wave(hpp) $ramp_s $voltage_band],
@@ -220,7 +231,9 @@ proc startup::read_records {folder tag} {
 proc startup::run_ramp {tag ramp_s folder header netlist fixture probes reference} {
     variable signals
     variable currents
-    variable stop_s
+    variable fast_hold_s
+    variable fast_edge_s
+    variable settle_window_s
     variable step_s
     variable max_step_s
     variable current_band
@@ -240,12 +253,16 @@ proc startup::run_ramp {tag ramp_s folder header netlist fixture probes referenc
     }
     set template [quise::read_file [file join $::root benches startup_ramp.spice]]
     set deck [file join $folder startup_ramp_$tag.spice]
+    set release_s [expr {$ramp_s + $fast_hold_s}]
+    set stop_s [expr {$release_s + $settle_window_s}]
     set settings [dict create fixture $fixture ramp_s $ramp_s stop_s $stop_s step_s $step_s max_step_s $max_step_s \
+        release_s [format %.9g $release_s] released_s [format %.9g [expr {$release_s + $fast_edge_s}]] \
         saves [join $saves]]
     quise::write_file $deck [fill_deck $template $settings $header $netlist $prints]
 
     # Ramp the supply from a zero state
-    report [format "ramp of %s from 0 V, run to %g ms" $tag [expr {$stop_s * 1e3}]]
+    report [format "ramp of %s from 0 V, fast released at %g ms, run to %g ms" $tag [expr {$release_s * 1e3}] \
+        [expr {$stop_s * 1e3}]]
     set log [lindex [run_deck $deck] 0]
 
     # Measure the records against the reference
@@ -279,9 +296,15 @@ proc startup::run {} {
     # Solve the reference operating point
     set template [quise::read_file [file join $::root benches startup_op.spice]]
     set deck [file join $folder startup_op.spice]
+    set preamp [quise::read_settings [file join $::root build size eng_preamp.tcl] size]
+    set dda [quise::read_settings [file join $::root build size eng_dda.tcl] size]
     set settings [dict create fixture $fixture vp_v [dict get $bias vp_v] vn_v [dict get $bias vn_v] \
-        gate_v [dict get $hpcore gate_v] hpref_v [dict get $hpcore hpref_v] vbp_v [dict get $hpcore vbp_v] \
-        n1_v [dict get $hpcore n1_v] ao_v [dict get $hpcore ao_v]]
+        pr_v [dict get $bias pr_v] gate_v [dict get $hpcore gate_v] hpref_v [dict get $hpcore hpref_v] \
+        vbp_v [dict get $hpcore vbp_v] n1_v [dict get $hpcore n1_v] ao_v [dict get $hpcore ao_v] \
+        out_cm_v [dict get $preamp out_cm_v] tail_v [dict get $preamp tail_v] \
+        sink_drop_v [dict get $preamp sink_drop_v] pre_gate_v [dict get $preamp gate_v] \
+        mid_v [dict get $dda mid_v] x_v [dict get $dda x_v] y_v [dict get $dda y_v] ta_v [dict get $dda ta_v] \
+        tb_v [dict get $dda tb_v] sa_v [dict get $dda sa_v] sb_v [dict get $dda sb_v]]
     quise::write_file $deck [fill_deck $template $settings $header $netlist [op_prints $probes]]
     report "reference operating point"
     lassign [run_deck $deck] log values

@@ -2,11 +2,11 @@
 
 * Ground and logic inputs
 * Cut-off code 0 is the lowest corner, where the high-pass nodes settle slowest.
+* Each deck drives fast itself.
 vss vss 0 0
 vgain gain 0 0
 vsel1 hpsel1 0 0
 vsel0 hpsel0 0 0
-vfast fast 0 0
 
 * Input of the next stage
 cload out 0 2p

@@ -1122,22 +1122,27 @@ Start-up testbench
 ``tclsh benches/startup.tcl`` powers the whole front end (``eng_frontend``) up from nothing at the
 corner that ``signoff`` hands it. In one run ``vdd`` ramps from 0 V to the corner's supply in
 10 us, and in a second run in 1 ms. Both start from a zero state (``uic``), so no operating point
-is solved first, and both last 300 ms. The logic inputs ``gain``, ``hpsel1``, ``hpsel0`` and
-``fast`` are held at 0 V. Code 0 is the lowest cut-off setting, at which the high-pass nodes
-settle slowest. Both electrode inputs are tied to ``ref``, and ``out`` is loaded
-with 2 pF. The decks include ``benches/startup_fixture.spice``, and the xhigh_po lengths are
-scaled for the run's temperature as in the other benches.
+is solved first. ``fast`` rises with the supply and is released 2 ms after the end of the ramp, as
+the channel's logic will do at power-up, so the high-pass nodes start on ``hpref``. Each run then
+goes on for 20 ms. ``gain``, ``hpsel1`` and ``hpsel0`` are held at 0 V (code 0 is the lowest
+cut-off setting), both electrode inputs are tied to ``ref``, and ``out`` is loaded with 2 pF. The
+decks include ``benches/startup_fixture.spice``, and the xhigh_po lengths are scaled for the run's
+temperature as in the other benches.
 
-A third deck solves the operating point of the same netlist at the same corner, with both bias
-loops started from their sized voltages by ``.nodeset``. It is the reference for the currents at
-the end of each ramp. The bench refuses a reference in which the multiplier carries less than half
-or more than twice the corner's unit current, the gate of MP1 sits within 0.3 V of ``hpref``, or
-``s1`` sits more than 20 mV from ``hpref``, because a ratio to a dead reference would pass a dead
-start.
+A third deck solves the operating point of the same netlist at the same corner, with every cell
+started from its sized voltages by ``.nodeset``. It is the reference for the currents and for
+``mid`` at the end of each ramp. The bench refuses a reference in which the multiplier carries less
+than half or more than twice the corner's unit current, the gate of MP1 sits within 0.3 V of
+``hpref``, ``s1`` sits more than 20 mV from ``hpref``, or ``out`` more than 50 mV from ``mid``,
+because a ratio to a dead or false reference would pass a dead start.
 
 Every deck runs at a gmin of 1e-15 S. At ngspice's default of 1e-12 S the gmin across MP1's
 junctions wakes the dead pseudo-resistor bias by itself. In a hand run of the 10 us ramp at tt with
 gmin at 1e-12 S, MP1 reached its operating current between 10 and 20 ms with no start-up circuit.
+The time step is held to 2 us. With 20 us steps, ngspice's HSPICE mode, which ``signoff`` runs,
+carried the mid follower at tt_cold onto a false state in a hand run, with ``mid`` at -0.72 V and inner nodes
+above ``vdd``, which a run with 5 us steps did not reach. The bench holds ``out`` against the
+reference's ``mid``, so such a state fails.
 
 .. list-table::
    :header-rows: 1
@@ -1151,7 +1156,7 @@ gmin at 1e-12 S, MP1 reached its operating current between 10 and 20 ms with no 
    * - ``multiplier_ratio_R``, ``pr_bias_ratio_R``
      - each current at the end of the ramp over its reference
    * - ``out_offset_mv_R``
-     - distance of ``out`` from ``mid`` at the end of the ramp
+     - distance of ``out`` at the end of the ramp from ``mid`` at the reference
    * - ``hp_rest_mv_R``
      - distance of the farther high-pass node from ``hpref`` at the end of the ramp
    * - ``multiplier_settle_us_R``, ``pr_bias_settle_us_R``
@@ -1168,118 +1173,61 @@ gmin at 1e-12 S, MP1 reached its operating current between 10 and 20 ms with no 
 record's final value and interpolates the crossing into the band between it and the next point.
 A record that is inside the band when the ramp ends gives 0.
 
-The goals below hold the figures of the worse ramp at every corner. The bias currents and ``out`` must settle
-within 5 ms, well under the 29 to 56 ms after which leakage alone woke the dead loop at the hot
-corners, so a loop that wakes without a start-up circuit fails even where it wakes. The high-pass
-nodes settle through the pseudo-resistors. At the lowest setting each passes at most about
-0.14 nA at tt (MP1's 10.7 nA scaled by the ratio of their W/L) into its 20 pF coupling capacitor,
-so the nodes climb from the preamplifier's 0.60 V at several volts a second. In hand runs of
-the bench on a copy of the netlist with a 2 nA pulse into ``n1`` from 1.5 to 2.5 ms, standing in
-for the missing start-up circuit, they settled in 116 ms at tt_cold, 114 ms at ss_cold and 88 ms
-at ff_hot. The 200 ms bound and the 300 ms run leave margin above that.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Figure
-     - Bound
-   * - startup_multiplier_low, startup_multiplier_high
-     - ``startup.multiplier_ratio_min``, ``multiplier_ratio_max``
-     - 0.98 to 1.02
-   * - startup_pr_bias_low, startup_pr_bias_high
-     - ``startup.pr_bias_ratio_min``, ``pr_bias_ratio_max``
-     - 0.98 to 1.02
-   * - startup_out
-     - ``startup.out_offset_mv``
-     - at most 10 mV
-   * - startup_hp_rest
-     - ``startup.hp_rest_mv``
-     - at most 10 mV
-   * - startup_multiplier_settle, startup_pr_bias_settle, startup_out_settle
-     - ``startup.multiplier_settle_us``, ``pr_bias_settle_us``, ``out_settle_us``
-     - at most 5000 us
-   * - startup_hp_settle
-     - ``startup.hp_settle_ms``
-     - at most 200 ms
+The goals hold the figures of the worse ramp at every corner: each current within 0.98 to 1.02 of
+its reference, ``out`` and both high-pass nodes within 10 mV, the currents and ``out`` settled
+within 5000 us of the end of the ramp and the high-pass nodes within 5 ms. With the high-pass
+core's start-up circuit removed, the pseudo-resistor bias stayed dead at tt and the cold corners
+for a whole run of 300 ms with ``fast`` low, and woke through leakage only after 29 to 56 ms at the
+hot corners, so its ratio and settling goals fail without it.
 
 The figures below come from ``signoff sim signoff/eng_frontend.toml startup --schematic --corner C``
-at each corner, on the built netlists. The ratios of the multiplier were 1 at every
-corner. Each ramp took about 15,100 time points and 13.7 to 18.3 s of CPU, and each corner 32 to
-39 s.
+at each corner on the built netlists. Every ratio was 1.000, ``out`` ended within 0.48 mV of
+``mid`` and the high-pass nodes within 0.002 mV of ``hpref``. Each ramp took about 11,100 time
+points and 15 to 19 s of CPU.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - MP1 ratio (lower)
-     - MP1 settling (us)
      - Multiplier settling (us)
-     - ``out`` from ``mid`` (mV)
+     - MP1 settling (us)
      - ``out`` settling (us)
-     - High-pass node from ``hpref`` (mV)
+     - High-pass settling (ms)
    * - tt
-     - 9.1e-07
-     - 299,398
-     - 39
-     - 0.93
-     - 86
-     - 649
+     - 41
+     - 461
+     - 88
+     - 0.21
    * - tt_cold
-     - 1.9e-11
-     - 299,178
-     - 363
-     - 1.25
-     - 389
-     - 645
+     - 329
+     - 903
+     - 386
+     - 0.53
    * - tt_hot
-     - 1.000
-     - 40,623
-     - 10
-     - 0.23
-     - 47
-     - 0.00
+     - 8
+     - 256
+     - 42
+     - 0.15
    * - ss_cold
-     - 7.8e-12
-     - 299,126
-     - 469
-     - 1.49
-     - 515
-     - 644
+     - 462
+     - 1048
+     - 520
+     - 0.86
    * - ss_hot
-     - 1.000
-     - 56,133
-     - 10
-     - 0.27
-     - 50
-     - 0.00
+     - 11
+     - 292
+     - 44
+     - 0.16
    * - ff_cold
-     - 5.0e-11
-     - 299,222
-     - 254
-     - 1.10
-     - 288
-     - 646
+     - 235
+     - 752
+     - 292
+     - 0.56
    * - ff_hot
-     - 1.000
-     - 29,412
      - 7
-     - 0.18
-     - 56
-     - 0.00
-
-The beta multiplier starts at every corner, within 0.47 ms of the end of either ramp. The
-pseudo-resistor bias has no start-up circuit yet. Its loop stays dead for the whole run at tt and
-the cold corners and wakes only through leakage at the hot corners, so ``startup_pr_bias_low``,
-``startup_hp_rest`` and ``startup_pr_bias_settle`` fail and stand in ``signoff/pending``. Note
-that ``out`` stays within 1.5 mV of ``mid`` with the loop dead, because both high-pass nodes rest
-at the preamplifier's 0.60 V, and that ``hp_settle_ms`` then reads well under its bound for the
-same reason. Only the current of MP1 and ``hp_rest_mv`` show the dead loop.
-
-The same command, run with a copy of the configuration that points at a copy of the netlist
-without MSU, failed at ss_cold, where the multiplier stayed dead for the whole run (ratio 5.6e-06, ``out`` 378 mV from ``mid``). At tt the
-multiplier woke through leakage after 134 ms and at ff_hot after 6.1 ms, so
-``startup_multiplier_settle`` failed there as well.
+     - 289
+     - 39
+     - 0.15
 
 Layout
 ------

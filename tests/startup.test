@@ -32,7 +32,7 @@ proc records {multiplier pr_bias out mid hpp hpn hpref} {
         hpref [flat $hpref]]
 }
 
-set reference [dict create multiplier_na 250.0 pr_bias_na 10.0]
+set reference [dict create multiplier_na 250.0 pr_bias_na 10.0 mid_v 0.9]
 
 # Give the printed values of a reference operating point
 proc op_values {multiplier pr_bias gate source} {
@@ -99,7 +99,7 @@ test startup-settle-one-point {a record of one point fails} -body {
 
 # Figures of one ramp
 
-test startup-ramp-figures {a clean start gives its ratios, offsets and settling times} -body {
+test startup-ramp-figures {a clean start gives its ratios, its offsets from mid at the operating point and hpref, and settling times} -body {
     puts "startup: a clean start, 250 and 10 nA against a reference of 250 and 10 nA"
     set figures [startup::ramp_figures [records 250e-9 10e-9 0.9003 0.9001 1.2502 1.2497 1.25] 10e-6 1e-3 \
         $reference 0.01 0.005]
@@ -112,13 +112,19 @@ test startup-ramp-figures {a clean start gives its ratios, offsets and settling 
         [expr {[dict get $figures pr_bias_settle_us] > 180 && [dict get $figures pr_bias_settle_us] < 190}] \
         [expr {[dict get $figures out_settle_us] > 280 && [dict get $figures out_settle_us] < 290}] \
         [expr {[dict get $figures hp_settle_ms] > 0.48 && [dict get $figures hp_settle_ms] < 0.49}]
-} -result {1.0000 1.0000 0.200 0.300 1 1 1 1}
+} -result {1.0000 1.0000 0.300 0.300 1 1 1 1}
 
 test startup-ramp-dead-loop {a pseudo-resistor bias that stays dead gives a ratio near 0 and a node far from hpref} -body {
     set figures [startup::ramp_figures [records 250e-9 1e-17 0.8993 0.9001 0.6 0.6 1.25] 10e-6 1e-3 \
         $reference 0.01 0.005]
     list [expr {[dict get $figures pr_bias_ratio] < 1e-6}] [format %.1f [dict get $figures hp_rest_mv]]
 } -result {1 650.0}
+
+test startup-ramp-mid-astray {a start that leaves mid and out together far from mid's operating point fails by out's offset} -body {
+    set figures [startup::ramp_figures [records 250e-9 10e-9 0.0072 -0.7152 1.25 1.25 1.25] 10e-6 1e-3 \
+        $reference 0.01 0.005]
+    format %.1f [dict get $figures out_offset_mv]
+} -result 892.8
 
 test startup-ramp-ratio-low {a current 2.1 % under the reference gives a ratio just under 0.98} -body {
     set figures [startup::ramp_figures [records 244.75e-9 10e-9 0.9 0.9 1.25 1.25 1.25] 10e-6 1e-3 \
@@ -227,6 +233,15 @@ test startup-reference-source-off {a source of MP1 just over 20 mV from hpref fa
     startup::reference $values op.log $probes 2.5e-7
 } -returnCodes error -match glob -result {quise: op.log: the source of MP1 sits at 1.27 V, more than 20 mV from hpref*}
 
+test startup-reference-out-off {out just over 50 mV from mid at the operating point fails, just under passes} -body {
+    lassign [op_values 2.568e-7 1.0712e-8 0.5238 1.2508] values probes
+    dict set values v(out) 0.8502
+    set passed [catch {startup::reference $values op.log $probes 2.5e-7}]
+    dict set values v(out) 0.8500
+    list $passed [catch {startup::reference $values op.log $probes 2.5e-7} message] \
+        [string match "*out sits at 0.85 V, more than 50 mV from mid*" $message]
+} -result {0 1 1}
+
 test startup-reference-missing {an operating point that does not print a probe fails} -body {
     lassign [op_values 2.568e-7 1.0712e-8 0.5238 1.2508] values probes
     startup::reference [dict remove $values v(xdut.xhp.g)] op.log $probes 2.5e-7
@@ -242,7 +257,7 @@ test startup-reference-garbled {an operating point that prints a probe as no num
 
 test startup-records {the seven records of a ramp are read from its folder} -body {
     set waves [startup::read_records [file join $cases startup_records] 10us]
-    set figures [startup::ramp_figures $waves 10e-6 2e-3 $reference 0.01 0.005]
+    set figures [startup::ramp_figures $waves 10e-6 2e-3 [dict replace $reference mid_v 0.902] 0.01 0.005]
     list [lsort [dict keys $waves]] [format %.4f [dict get $figures multiplier_ratio]] \
         [format %.1f [dict get $figures out_offset_mv]] [format %.1f [dict get $figures hp_rest_mv]]
 } -result {{hpn hpp hpref mid multiplier out pr_bias} 1.0000 2.0 10.4}
