@@ -10,7 +10,8 @@ The circuit follows the thesis Implantable System for Peripheral Nerve Stimulati
 (chapter 4). The first cell drawn is the PMOS input pair of the preamplifier, `eng_pair`, a
 common-centroid array with dummies and guard rings. The preamplifier around it, `eng_preamp`, and
 the capacitively coupled stage, its high-pass core `eng_hpcore` and its differential difference
-amplifier `eng_dda`, are sized and simulated on their schematics, and have no layout yet.
+amplifier `eng_dda`, and the bias block `eng_bias` are sized and simulated on their schematics, and
+the whole front end `eng_frontend` joins them. None of these has a layout yet.
 
 ## Setting up
 
@@ -55,7 +56,7 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | command | reads | writes |
 |---|---|---|
 | `quise/quise tables ?CORNER ...?` | `sweeps/fet_table.spice`, `sweeps/res_table.spice`, corners of `signoff/*.limits.toml` | `build/tables/DEVICE_CORNER.tsv` |
-| `quise/quise size BLOCK` | `spec/eng_frontend.tcl`, tables | `build/size/BLOCK.tcl` (eng_pair, eng_preamp, eng_hpcore, eng_dda) |
+| `quise/quise size BLOCK` | `spec/eng_frontend.tcl`, tables | `build/size/BLOCK.tcl` (eng_pair, eng_preamp, eng_hpcore, eng_dda, eng_bias, and eng_frontend, which joins them) |
 | `quise/quise predict BLOCK ?--corner C --op FILE?` | sizes, tables, an operating point | gm, gds, noise and region of each device |
 | `quise/quise netlist BLOCK` | sizes | `build/netlist/BLOCK.spice` |
 | `quise/quise symbol BLOCK ?FOLDER?` | `build/netlist/BLOCK.spice` | `FOLDER/BLOCK.sym` (default `xschem/`) |
@@ -63,6 +64,7 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | `tclsh benches/preamp.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the preamplifier's op, ac, noise, thd or cmfb testbench |
 | `tclsh benches/hpcore.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the high-pass core's op, ac, noise or thd testbench |
 | `tclsh benches/dda.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the DDA's op, loop, ac, thd, noise or step testbench |
+| `tclsh benches/bias.tcl mid` | sizes, the netlist and corner that `signoff` passes | the margin, loop gain and output impedance of the bias block's `mid` follower |
 | `tclsh benches/startup.tcl` | sizes, the front end's netlist and corner that `signoff` passes | the bias currents and `out` after `vdd` ramps from 0 V in 10 us and in 1 ms, against the operating point |
 | `make chain` | sizes and netlists of eng_preamp, eng_hpcore and eng_dda | the signal chain's gain, corners, noise and distortion at tt, ss_cold and ff_hot, in `build/chain/` |
 | `make check-hpcore` | `build/netlist/eng_hpcore.spice` | the high-pass core's highest corner at tt, failing over 220 Hz |
