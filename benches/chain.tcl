@@ -19,7 +19,7 @@ namespace eval chain {
 
     # Each cell's size report key, instance, name and the bench node of each port
     variable cells {
-        pre xpre eng_preamp {inp inp inn inn outp outp outn outn cmref cmref bias bias vdd vdd vss vss}
+        pre xpre eng_preamp {inp inp inn inn outp outp outn outn cmref cmref bias pre_bias vdd vdd vss vss}
         hp xhp eng_hpcore {inp outp inn outn hpp hpp hpn hpn hpref hpref hpsel1 hpsel1 hpsel0 hpsel0
             fast fast ibias hp_bias vdd vdd vss vss}
         dda xdda eng_dda {hpp hpp hpn hpn out out mid mid gain gain ibias dda_bias vdd vdd vss vss}
@@ -147,10 +147,14 @@ proc chain::ac_settings {sizes} {
     return $settings
 }
 
-proc chain::op_lines {name} {
+# Print the probed nodes of a setting, each net named as the bench sees it by place
+proc chain::op_lines {name {place {}}} {
     variable probes
     set lines {}
     foreach {probe net} $probes {
+        if {$place ne ""} {
+            set net [{*}$place $net]
+        }
         lappend lines "let ${probe}_$name = v($net)" "print ${probe}_$name"
     }
     return $lines
@@ -172,25 +176,42 @@ proc chain::check_setting {sizes values log name} {
     }
 }
 
-# Fill the fixture, at the 40 dB and highest cut-off settings unless changed
-proc chain::write_fixture {sizes folder header netlist celsius {changes {}}} {
-    variable corner
+# Give the logic levels of a setting, the 40 dB and highest cut-off unless changed
+proc chain::drive_settings {sizes changes} {
     set hp [dict get $sizes hp]
-    set dda [dict get $sizes dda]
     set settings [dict merge [dict create level 0 code [dict get $hp top_code] dm_source "dc 0 ac 1"] $changes]
     lassign [hpcore::code_levels $hp [dict get $settings code]] sel1 sel0
     dict set settings sel1_v $sel1
     dict set settings sel0_v $sel0
-    dict set settings gain_v [dda::gain_v $dda [dict get $settings level]]
-    dict set settings pre_bias_a [format %.6g [preamp_bias [dict get $sizes pre] $corner]]
-    dict set settings hp_bias_a [format %.6g [hpcore::bias_current $hp]]
-    dict set settings dda_bias_a [format %.6g [dda::bias_current $dda]]
-    dict set settings cells [instance_lines $sizes]
+    dict set settings gain_v [dda::gain_v [dict get $sizes dda] [dict get $settings level]]
+    return $settings
+}
+
+# Fill the shared fixture around a bench's own supplies and cells
+#
+# The cells template, benches/CELLS, is filled first and takes the place of
+# @CELLS@. Nets inside the cells are named with the prefix inside.
+proc chain::fixture_around {sizes folder header netlist celsius cells settings} {
+    set keys [dict merge [deck_keys $sizes] $settings]
+    set template [quise::read_file [file join $::root benches $cells]]
+    dict set keys cells [string trimright [fill_deck $template $keys $header $netlist {}]]
     set template [quise::read_file [file join $::root benches chain_fixture.spice]]
     set fixture [file join $folder chain_fixture.spice]
-    set text [fill_deck $template [dict merge [deck_keys $sizes] $settings] $header $netlist {}]
+    set text [fill_deck $template $keys $header $netlist {}]
     quise::write_file $fixture [correct_resistors $text $celsius $fixture]
     return $fixture
+}
+
+# Fill the fixture with ideal references and bias currents
+proc chain::write_fixture {sizes folder header netlist celsius {changes {}}} {
+    variable corner
+    set settings [drive_settings $sizes $changes]
+    dict set settings pre_bias_a [format %.6g [preamp_bias [dict get $sizes pre] $corner]]
+    dict set settings hp_bias_a [format %.6g [hpcore::bias_current [dict get $sizes hp]]]
+    dict set settings dda_bias_a [format %.6g [dda::bias_current [dict get $sizes dda]]]
+    dict set settings instances [instance_lines $sizes]
+    dict set settings inside ""
+    return [fixture_around $sizes $folder $header $netlist $celsius chain_cells.spice $settings]
 }
 
 proc chain::run_bench {sizes folder bench header netlist extra prints} {
@@ -272,11 +293,17 @@ proc chain::lp_edge {response hz} {
     return [expr {1.0 / $corner}]
 }
 
+proc chain::edge {kind response hz} {
+    return [${kind}_edge $response $hz]
+}
+
 # Work out the gains and corners from the response of each setting
 #
 # The binding gain is the 40 dB setting's, the lower corner the highest over
 # the cut-off settings and the upper corner the lower of the two gains'.
-proc chain::response_figures {responses levels codes top} {
+# Each corner is found by the command edge, given hp or lp, the response and
+# the midband frequency.
+proc chain::response_figures {responses levels codes top {edge chain::edge}} {
     variable signal_hz
     set figures {}
     set upper {}
@@ -286,14 +313,14 @@ proc chain::response_figures {responses levels codes top} {
         set response [response_of $responses $name]
         set midband [at_setting $name {level_at $response $signal_hz}]
         dict set figures gain_${level}_db [expr {20.0 * log10($midband)}]
-        set corner [at_setting $name {lp_edge $response $signal_hz}]
+        set corner [at_setting $name {{*}$edge lp $response $signal_hz}]
         dict set figures lp_${level}_hz $corner
         lappend upper level$level $corner
     }
     foreach code $codes {
         set name [setting_name 0 $code]
         set response [response_of $responses $name]
-        set corner [at_setting $name {hp_edge $response $signal_hz}]
+        set corner [at_setting $name {{*}$edge hp $response $signal_hz}]
         dict set figures hp_${code}_hz $corner
         lappend lower [list code$code $corner]
     }
@@ -337,8 +364,25 @@ proc chain::noise_figures {values log} {
         resistor_noise_uv2 [expr {($noise(noise_v2) - $noise(fet_noise_v2)) * 1e12}]]
 }
 
-proc chain::run_ac {sizes folder header netlist celsius} {
+# Write the sweep of each ac setting, one list of lines a setting
+#
+# Each setting prints its operating point, with each net named as the bench
+# sees it by place, and writes its response to SETTING.dat in folder.
+proc chain::sweep_lines {sizes folder {place {}}} {
     variable sweep
+    set result {}
+    foreach pair [ac_settings $sizes] {
+        lassign $pair level code
+        lassign [hpcore::code_levels [dict get $sizes hp] $code] sel1 sel0
+        set name [setting_name $level $code]
+        lappend result [list "alter vgain dc = [dda::gain_v [dict get $sizes dda] $level]" "alter vsel1 dc = $sel1" \
+            "alter vsel0 dc = $sel0" "op" {*}[op_lines $name $place] "ac $sweep" "let response = mag(v(out))" \
+            "wrdata [file join $folder $name.dat] response"]
+    }
+    return $result
+}
+
+proc chain::run_ac {sizes folder header netlist celsius} {
     set folder [file join $folder ac]
     file mkdir $folder
     set hp [dict get $sizes hp]
@@ -346,18 +390,8 @@ proc chain::run_ac {sizes folder header netlist celsius} {
     set settings [ac_settings $sizes]
     report "ac sweeps at [llength $settings] settings"
 
-    # Write a sweep for each setting
-    set lines {}
-    foreach pair $settings {
-        lassign $pair level code
-        lassign [hpcore::code_levels $hp $code] sel1 sel0
-        set name [setting_name $level $code]
-        lappend lines "alter vgain dc = [dda::gain_v $dda $level]" "alter vsel1 dc = $sel1" \
-            "alter vsel0 dc = $sel0" "op" {*}[op_lines $name] "ac $sweep" "let response = mag(v(out))" \
-            "wrdata [file join $folder $name.dat] response"
-    }
     set fixture [write_fixture $sizes $folder $header $netlist $celsius]
-    set extra [dict create fixture $fixture sweeps [join $lines \n]]
+    set extra [dict create fixture $fixture sweeps [join [concat {*}[sweep_lines $sizes $folder]] \n]]
     lassign [run_bench $sizes $folder ac $header $netlist $extra {}] log values
 
     # Check each setting and measure its response
@@ -377,27 +411,37 @@ proc chain::read_responses {folder names} {
     return $responses
 }
 
+# Stand a generator beside each kit resistor of every cell
+#
+# The cells are listed as in cells. A node of the chain is named as the bench
+# sees it by place, and the nets inside an instance sit behind the prefix
+# inside.
+proc chain::generator_keys {sizes cells celsius {place {}} {inside ""}} {
+    set generators {}
+    set generator_values {}
+    set generator_alters {}
+    foreach {key instance cell nodes} $cells {
+        if {$place ne ""} {
+            set nodes [dict map {port net} $nodes {{*}$place $net}]
+        }
+        lassign [instance_noise_generators [dict get $sizes $key] $instance $nodes $inside$instance] lines values alters
+        lappend generators $lines
+        lappend generator_values $values
+        lappend generator_alters $alters
+    }
+    return [dict create generators [correct_resistors [join $generators \n] $celsius "the noise generators"] \
+        generator_values [join $generator_values \n] generator_alters [join $generator_alters \n]]
+}
+
 proc chain::run_noise {sizes folder header netlist celsius} {
     variable cells
     set folder [file join $folder noise]
     file mkdir $folder
     report "noise from [dict get $sizes pre band_low_hz] Hz to [dict get $sizes pre band_high_hz] Hz"
 
-    # Stand a generator beside each kit resistor of every cell
-    set generators {}
-    set generator_values {}
-    set generator_alters {}
-    foreach {key instance cell nodes} $cells {
-        lassign [instance_noise_generators [dict get $sizes $key] $instance $nodes] lines values alters
-        lappend generators $lines
-        lappend generator_values $values
-        lappend generator_alters $alters
-    }
     set fixture [write_fixture $sizes $folder $header $netlist $celsius]
     set name [setting_name 0 [dict get $sizes hp top_code]]
-    set extra [dict create fixture $fixture \
-        generators [correct_resistors [join $generators \n] $celsius "the noise generators"] \
-        generator_values [join $generator_values \n] generator_alters [join $generator_alters \n]]
+    set extra [dict merge [dict create fixture $fixture] [generator_keys $sizes $cells $celsius]]
     lassign [run_bench $sizes $folder noise $header $netlist $extra [op_lines $name]] log values
     check_setting $sizes $values $log $name
     return [noise_figures $values $log]

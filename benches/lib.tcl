@@ -168,14 +168,18 @@ proc noise_generators {size} {
 #
 # The resistors take the instance's name in front of their own and their
 # nets the bench's names, given for each port in nodes, so noise_generators
-# can serve several cells in one deck.
-proc instance_noise_generators {size instance nodes} {
+# can serve several cells in one deck. A net inside the cell is reached
+# through path, the instance itself unless the cell sits deeper.
+proc instance_noise_generators {size instance nodes {path ""}} {
+    if {$path eq ""} {
+        set path $instance
+    }
     set renamed [dict create ports {} resistors {}]
     foreach name [dict get $size resistors] {
         set nets {}
         foreach net [dict get $size $name.nets] {
             if {$net ni [dict get $size ports]} {
-                lappend nets $instance.$net
+                lappend nets $path.$net
             } elseif {[dict exists $nodes $net]} {
                 lappend nets [dict get $nodes $net]
             } else {

@@ -226,7 +226,7 @@ set ports {pre {ports {inp inn outp outn cmref bias vdd vss}}
 
 test chain-instances {each cell is joined in its own port order} -body {
     chain::instance_lines $ports
-} -result "xpre inp inn outp outn cmref bias vdd vss eng_preamp
+} -result "xpre inp inn outp outn cmref pre_bias vdd vss eng_preamp
 xhp outp outn hpp hpn hpref hpsel1 hpsel0 fast hp_bias vdd vss eng_hpcore
 xdda hpp hpn out mid gain dda_bias vdd vss eng_dda"
 
