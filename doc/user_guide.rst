@@ -968,6 +968,120 @@ differential drive at rest. The thd bench drives ``out`` to full scale at both s
 46 dB setting gets half the input of the 40 dB one. The noise bench puts back the kit resistors'
 thermal noise as the preamplifier's does.
 
+Front end testbenches
+---------------------
+
+``tclsh benches/frontend.tcl BENCH`` runs one testbench of the whole front end ``eng_frontend``
+(``op``, ``ac``, ``noise``, ``thd`` or ``dr``) on the netlist that ``signoff`` hands it, which must
+hold every subcircuit of the front end. The bench refuses a netlist whose ``eng_frontend`` ports
+are not in the order below, because it connects them by position.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Bench connection
+   * - ``inp``, ``inn``
+     - the differential drive about ``v(ref)``, the cell's own reference output
+   * - ``ref``, ``mid``
+     - none, printed by the op bench
+   * - ``out``
+     - 2 pF to ground, the ``load_pf`` of the DDA size report
+   * - ``gain``, ``hpsel1``, ``hpsel0``
+     - 0 V or 1.8 V for the setting under test
+   * - ``fast``
+     - 0 V
+   * - ``vdd``, ``vss``
+     - ``vdut`` at the corner's supply, which feeds nothing else, and ground
+
+The decks share the signal chain's fixture ``benches/chain_fixture.spice``, so the logic levels,
+the input drive, the load, the gmin of 1e-14 S and the start of each cell from its sized levels
+are the same as in ``make chain``. The front end's own part, ``benches/frontend_cells.spice``,
+holds only its supply and the cell. As in the other benches, the xhigh_po lengths are scaled for
+the run's temperature, the kit resistors' thermal noise is put back, and every setting is checked
+for a false operating point in the preamplifier, the high-pass core and the DDA before its figures
+are taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - op
+     - operating point at the 40 dB and highest cut-off settings
+     - ``supply_ua`` (the current of ``vdut``), ``ref_v``, ``cmref_v``, ``mid_v``, ``hpref_v``,
+       ``out_v``, ``gate_v`` (the gate of MPR), the bias input currents ``pre_bias_ua``,
+       ``hp_bias_na`` and ``dda_bias_ua``, and ``bias_NAME_ua`` for each branch of the bias cell
+   * - ac
+     - ac from 1 Hz to 1 MHz at 100 points a decade at both gain settings with the highest cut-off
+       and at the other cut-offs with 40 dB, then common-mode and supply drive at 1 kHz
+     - ``gain_db`` (40 dB setting, 1 kHz), ``hp_corner_hz`` (the highest), ``step_ratio``,
+       ``lp_corner_hz`` (the lower of both gains), ``cmrr_db``, ``psrr_db``, and the figures of each
+       setting (``gain_0_db``, ``lp_1_hz``, ``hp_2_hz`` and so on)
+   * - noise
+     - noise from 300 Hz to 5 kHz, inputs at ``ref``, 40 dB, highest cut-off
+     - ``noise_uvrms``, ``fet_noise_uvrms`` (devices alone), ``resistor_noise_uv2``
+   * - thd
+     - transient of 5 ms with a 2 us step at each gain setting, highest cut-off
+     - ``thd_0_pct`` (5 mV peak), ``thd_1_pct`` (2.5 mV peak), ``thd_pct`` (the worse)
+   * - dr
+     - the noise bench, then transients at 40 dB and the highest cut-off
+     - ``dynamic_range_db``, ``limit_input_mvpk`` and ``limit_input_mvrms`` (the input at 1 % THD),
+       ``noise_uvrms``
+
+The corners are measured as in the signal chain, 3 dB under the level at 1 kHz. A corner that the
+sweep does not hold is printed as the end of the sweep that fails its row, the top (1 MHz) for a
+lower corner and the bottom (1 Hz) for an upper corner, and the bench says so. The four lower
+corners must rise with the code. When one does not lie above the corner of the code below it,
+``hp_corner_hz`` is printed as the top of the sweep. ``step_ratio`` is the least ratio of a code's
+corner to the one below. ``cmrr_db`` and ``psrr_db`` are the differential gain at 1 kHz over the
+gain from a 1 V common-mode drive of both inputs and from a 1 V ac source on ``vdut``.
+
+The thd bench runs both gain settings at the same output, 0.5 V peak, so the 46 dB setting gets
+2.5 mV. With the full 5 mV it would drive ``out`` to 1 V peak, past its range, and in a stand-in
+run at tt it read 4.7 %. Each transient lasts five periods of 1 kHz, and the THD is taken over the
+last two with ``quise::measure::thd``. So few periods suffice because the sine starts at minus the
+phase that the high-pass nodes have at 1 kHz, which the bench measures with an ac point just
+before. The nodes' steady response then passes through their rest level at the start, and the
+slow transient of the high-pass corner is hardly excited. Against records of 16 ms started at zero
+phase, with the THD over the last four periods, this read 0.0 % to 5.5 % high at tt, ss_cold and
+ff_hot in ``signoff sim`` runs of the thd bench on a stand-in front end whose bias cell was made of
+ideal sources.
+
+The dr bench searches for the input at 1 % THD with a fixed count of transients. A first deck
+runs five amplitudes, from 5 mV peak up by a factor of 1.25 each. A second deck runs three
+amplitudes evenly spaced in log amplitude inside the pair that brackets 1 %, and the input is
+interpolated in log amplitude and log THD between the two points around 1 %. The bench fails when
+the THD is already over 1 % at 5 mV or never passes it. The dynamic range is the rms input at 1 %
+over the rms input noise.
+
+The bias cell's size report, ``build/size/eng_bias.tcl``, must give two lists beside its ports
+and resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - ``branches``
+     - devices of the bias cell (each with its ``NAME.type``) whose drain current the op bench
+       prints as ``bias_NAME_ua``, for example the beta multiplier's
+   * - ``starts``
+     - pairs of a net inside the bias cell and the voltage its operating point starts from
+
+Either list may be empty. A device current is read with an ``@m`` probe, which needs the
+schematic's device names. A device that the netlist does not hold under its cell is left out of
+the op figures, and the bench names it.
+
+Note that the ac response of the high-pass nodes depends on the sign of the pseudo-resistors'
+VDS, which rests at some 1e-10 V and is set by rounding in the operating point. In a run at tt, a
+current of 1e-16 A into both high-pass nodes moved their level at 1 kHz between two values 0.7 %
+apart, one for each sign of the current. The step grows from the lower corner upward, as a change
+of the nodes' capacitance would, so the passband gain and the lower corner move together, by up to
+0.06 dB and 0.7 %. Two decks that differ in nothing the circuit sees, such as an unused source, can
+therefore read apart by that much. The limits are far from this step.
+
 Layout
 ------
 
@@ -1087,8 +1201,9 @@ and its message. It is to move to the ``hp_corner_hz`` row once the front end ex
 The distortion rows (``preamp_thd.thd_pct`` and ``thd_offset_pct``) are printed without a goal,
 because the plan gives the preamplifier no share of the THD limit. The figures of the run are in
 ``doc/preamp_report.rst``, and those of the high-pass core in ``doc/hpcore_report.rst``. The
-other specification rows of the front end have no benches yet, so
-they stand in ``signoff/pending`` and the run ends ``SIGNOFF OPEN``.
+front end's own rows are measured by ``benches/frontend.tcl`` (section Front end testbenches) on
+``build/netlist/eng_frontend.spice``. The front end has no layout yet, so its rows stand in
+``signoff/pending`` and the run ends ``SIGNOFF OPEN``.
 
 The committed symbols in ``xschem/`` must equal the ones that ``make symbols`` writes into
 ``build/xschem/``, which the ``rebuilt`` check compares.

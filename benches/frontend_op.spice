@@ -1,0 +1,13 @@
+Front end operating point
+
+.include @HEADER@
+.include @NETLIST@
+.include @FIXTURE@
+
+.control
+set num_threads=1
+op
+@PRINTS@
+.endc
+
+.end

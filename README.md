@@ -63,6 +63,7 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | `tclsh benches/preamp.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the preamplifier's op, ac, noise, thd or cmfb testbench |
 | `tclsh benches/hpcore.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the high-pass core's op, ac, noise or thd testbench |
 | `tclsh benches/dda.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the DDA's op, loop, ac, thd, noise or step testbench |
+| `tclsh benches/frontend.tcl BENCH` | sizes, the front end netlist and corner that `signoff` passes | the figures of the front end's op, ac, noise, thd or dr testbench |
 | `make chain` | sizes and netlists of eng_preamp, eng_hpcore and eng_dda | the signal chain's gain, corners, noise and distortion at tt, ss_cold and ff_hot, in `build/chain/` |
 | `make check-hpcore` | `build/netlist/eng_hpcore.spice` | the high-pass core's highest corner at tt, failing over 220 Hz |
 | `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag` |
