@@ -64,6 +64,7 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | `tclsh benches/preamp.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the preamplifier's op, ac, noise, thd or cmfb testbench |
 | `tclsh benches/hpcore.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the high-pass core's op, ac, noise or thd testbench |
 | `tclsh benches/dda.tcl BENCH` | sizes, the netlist and corner that `signoff` passes | the figures of the DDA's op, loop, ac, thd, noise or step testbench |
+| `tclsh benches/frontend.tcl BENCH` | sizes, the front end netlist and corner that `signoff` passes | the figures of the front end's op, ac, noise, thd or dr testbench |
 | `tclsh benches/bias.tcl mid` | sizes, the netlist and corner that `signoff` passes | the margin, loop gain and output impedance of the bias block's `mid` follower |
 | `tclsh benches/startup.tcl` | sizes, the front end's netlist and corner that `signoff` passes | the bias currents and `out` after `vdd` ramps from 0 V in 10 us and in 1 ms, against the operating point |
 | `make chain` | sizes and netlists of eng_preamp, eng_hpcore and eng_dda | the signal chain's gain, corners, noise and distortion at tt, ss_cold and ff_hot, in `build/chain/` |
