@@ -294,6 +294,14 @@ proc quise::size::bias_report {targets corners multiplier running divider ref hp
     dict set result cell_devices $devices
     dict set result instances {}
 
+    # Name the branches an operating point prints and the nodes it starts from
+    set mid_output [dict get $mid points $nominal]
+    dict set result branches {MNB MNP MPD MPO MRT MHT MMT MM6}
+    dict set result starts [list vp [format %.4g $vp] vn [format %.4g $vn] pr [format %.4g $pr] \
+        tref $preamp_ref_v tmid $dda_mid_v thpref $next_hpref_v \
+        mmt [format %.4g [dict get $mid_output source_v]] mma [format %.4g [dict get $mid_output diode_v]] \
+        mmo [format %.4g [dict get $mid_output diode_v]]]
+
     # List the multiplier's resistor, the divider and the Miller resistor
     set resistors {RB}
     dict set result RB.model $bias_resistor
