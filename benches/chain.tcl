@@ -160,6 +160,23 @@ proc chain::op_lines {name {place {}}} {
     return $lines
 }
 
+# Solve the operating point, once more by source stepping if it is false
+#
+# In ngspice's HSPICE mode the xhigh_po body's resistance turns negative
+# some hundreds of volts across it, and a direct solve from the nodesets
+# can settle there, with the DDA's feedback taps near 5 kV under one
+# mismatch sample at tt. Stepping the sources up from 0 V finds the true
+# point in those cases. The benches still check every setting afterwards.
+proc chain::solve_lines {{place {}}} {
+    set nets {}
+    foreach net {out mid xhp.s1 hpref} {
+        lappend nets [expr {$place eq "" ? $net : [{*}$place $net]}]
+    }
+    lassign $nets out mid source hpref
+    return [list "op" "let op_false = (abs(v($out) - v($mid)) gt 0.1) + (abs(v($source) - v($hpref)) gt 0.02)" \
+        "if op_false gt 0" "option noopiter" "option gminsteps=0" "op" "end"]
+}
+
 # Refuse a false operating point in any cell at one setting
 proc chain::check_setting {sizes values log name} {
     if {[catch {
@@ -217,6 +234,7 @@ proc chain::write_fixture {sizes folder header netlist celsius {changes {}}} {
 proc chain::run_bench {sizes folder bench header netlist extra prints} {
     set template [quise::read_file [file join $::root benches chain_$bench.spice]]
     set deck [file join $folder chain_$bench.spice]
+    set extra [dict merge [dict create solve [join [solve_lines] \n]] $extra]
     quise::write_file $deck [fill_deck $template [dict merge [deck_keys $sizes] $extra] $header $netlist $prints]
     return [run_deck $deck]
 }
@@ -376,7 +394,8 @@ proc chain::sweep_lines {sizes folder {place {}}} {
         lassign [hpcore::code_levels [dict get $sizes hp] $code] sel1 sel0
         set name [setting_name $level $code]
         lappend result [list "alter vgain dc = [dda::gain_v [dict get $sizes dda] $level]" "alter vsel1 dc = $sel1" \
-            "alter vsel0 dc = $sel0" "op" {*}[op_lines $name $place] "ac $sweep" "let response = mag(v(out))" \
+            "alter vsel0 dc = $sel0" {*}[solve_lines $place] {*}[op_lines $name $place] "ac $sweep" \
+            "let response = mag(v(out))" \
             "wrdata [file join $folder $name.dat] response"]
     }
     return $result

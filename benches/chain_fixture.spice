@@ -32,3 +32,17 @@ cload out 0 @DDA.LOAD_PF@p
 .nodeset v(@INSIDE@xhp.vbp)=@HP.VBP_V@ v(@INSIDE@xhp.n1)=@HP.N1_V@ v(@INSIDE@xhp.ao)=@HP.AO_V@
 .nodeset v(out)=@DDA.MID_V@ v(@INSIDE@xdda.x)=@DDA.X_V@ v(@INSIDE@xdda.y)=@DDA.Y_V@
 .nodeset v(@INSIDE@xdda.ta)=@DDA.TA_V@ v(@INSIDE@xdda.tb)=@DDA.TB_V@
+
+* Start every node between kit resistors too
+* In ngspice's HSPICE mode the xhigh_po body's voltage coefficient turns its
+* resistance negative some hundreds of volts across it, and an operating
+* point solved without these settled at ff, 85 C with the ladder's taps near
+* -40 kV and s1 at 3.2 V, and under one mismatch sample at tt with the DDA's
+* feedback taps near 5 kV.
+.nodeset v(@INSIDE@xhp.t0)=@HP.LADDER_V@ v(@INSIDE@xhp.t1)=@HP.LADDER_V@ v(@INSIDE@xhp.t2)=@HP.LADDER_V@
+.nodeset v(@INSIDE@xhp.t3)=@HP.LADDER_V@ v(@INSIDE@xhp.m0)=@HP.LADDER_V@ v(@INSIDE@xhp.m1)=@HP.LADDER_V@
+.nodeset v(@INSIDE@xhp.awake)=@HP.AWAKE_V@
+.nodeset v(@INSIDE@xdda.sa1)=@DDA.SA_V@ v(@INSIDE@xdda.sa2)=@DDA.SA_V@ v(@INSIDE@xdda.sb1)=@DDA.SB_V@ v(@INSIDE@xdda.sb2)=@DDA.SB_V@
+.nodeset v(@INSIDE@xdda.t10)=@DDA.MID_V@ v(@INSIDE@xdda.t20)=@DDA.MID_V@ v(@INSIDE@xdda.fb)=@DDA.MID_V@
+.nodeset v(@INSIDE@xpre.s12)=@PRE.SINK_DROP_V@ v(@INSIDE@xpre.s13)=@PRE.SINK_DROP_V@
+.nodeset v(@INSIDE@xpre.sa)=@PRE.CMFB_SOURCE_V@ v(@INSIDE@xpre.sb)=@PRE.CMFB_SOURCE_V@

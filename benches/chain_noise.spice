@@ -9,7 +9,7 @@ Signal chain input noise
 
 .control
 set num_threads=1
-op
+@SOLVE@
 @PRINTS@
 set operating = $curplot
 @GENERATOR_VALUES@

@@ -6,7 +6,7 @@ Signal chain distortion
 
 .control
 set num_threads=1
-op
+@SOLVE@
 @PRINTS@
 
 * Let the high-pass nodes settle for some eight time constants of the

@@ -156,6 +156,7 @@ proc frontend::run_bench {run folder template extra prints} {
     set sizes [dict get $run sizes]
     set text [quise::read_file [file join $::root benches $template]]
     set deck [file join $folder $template]
+    set extra [dict merge [dict create solve [join [chain::solve_lines frontend::node] \n]] $extra]
     quise::write_file $deck [fill_deck $text [dict merge [chain::deck_keys $sizes] $extra] \
         [dict get $run header] [dict get $run netlist] $prints]
     return [run_deck $deck]
@@ -363,7 +364,8 @@ proc frontend::thd_lines {sizes folder runs} {
         lassign $run name run_level peak_v
         if {$run_level ne $level} {
             set level $run_level
-            lappend lines "alter vgain dc = [dda::gain_v [dict get $sizes dda] $level]" "op" \
+            lappend lines "alter vgain dc = [dda::gain_v [dict get $sizes dda] $level]" \
+                {*}[chain::solve_lines frontend::node] \
                 {*}[chain::op_lines [chain::setting_name $level $top] frontend::node] \
                 "ac lin 1 $hz $hz" "let start_phase = -180 / pi * ph($difference)" \
                 "set start_phase = \"\$&start_phase\""

@@ -6,7 +6,7 @@ Front end operating point
 
 .control
 set num_threads=1
-op
+@SOLVE@
 @PRINTS@
 .endc
 

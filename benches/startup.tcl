@@ -304,7 +304,10 @@ proc startup::run {} {
         out_cm_v [dict get $preamp out_cm_v] tail_v [dict get $preamp tail_v] \
         sink_drop_v [dict get $preamp sink_drop_v] pre_gate_v [dict get $preamp gate_v] \
         mid_v [dict get $dda mid_v] x_v [dict get $dda x_v] y_v [dict get $dda y_v] ta_v [dict get $dda ta_v] \
-        tb_v [dict get $dda tb_v] sa_v [dict get $dda sa_v] sb_v [dict get $dda sb_v]]
+        tb_v [dict get $dda tb_v] sa_v [dict get $dda sa_v] sb_v [dict get $dda sb_v] \
+        ladder_v [dict get $hpcore ladder_v] awake_v [dict get $hpcore awake_v] \
+        cmfb_source_v [dict get $preamp cmfb_source_v] \
+        bias_starts ".nodeset [join [lmap {net voltage} [dict get $bias starts] {format v(xdut.xbias.%s)=%s $net $voltage}]]"]
     quise::write_file $deck [fill_deck $template $settings $header $netlist [op_prints $probes]]
     report "reference operating point"
     lassign [run_deck $deck] log values

@@ -300,7 +300,8 @@ proc quise::size::bias_report {targets corners multiplier running divider ref hp
     dict set result starts [list vp [format %.4g $vp] vn [format %.4g $vn] pr [format %.4g $pr] \
         tref $preamp_ref_v tmid $dda_mid_v thpref $next_hpref_v \
         mmt [format %.4g [dict get $mid_output source_v]] mma [format %.4g [dict get $mid_output diode_v]] \
-        mmo [format %.4g [dict get $mid_output diode_v]]]
+        mmo [format %.4g [dict get $mid_output diode_v]] mz [format %.4g [dict get $mid_output diode_v]] \
+        sr [format %.4g [expr {$vdd - $unit_id * [dict get $multiplier r_multiplier]}]]]
 
     # List the multiplier's resistor, the divider and the Miller resistor
     set resistors {RB}

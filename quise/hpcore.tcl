@@ -487,6 +487,7 @@ proc quise::size::eng_hpcore {spec source} {
     }
     dict set result gate_v [format %.4g $gate_v]
     dict set result vbp_v [format %.4g $vbp_v]
+    dict set result ladder_v [format %.4g [expr {($vbp_v + [dict get $result hpref_v]) / 2.0}]]
     dict set result n1_v [format %.4g $n1_v]
     dict set result tail_v [format %.4g $tail_v]
     dict set result awake_v [format %.4g $awake_v]

@@ -533,6 +533,7 @@ proc quise::size::eng_preamp {spec source} {
     dict set result sink_gm_id [format %.4g [dict get $sink_points $nominal gm_id]]
     dict set result divider [format %.4g $divider]
     dict set result tail_v [format %.4g [dict get $pair_points $nominal source_v]]
+    dict set result cmfb_source_v [format %.4g [dict get $cmfb_input source_v]]
     dict set result sink_drop_v [format %.4g [dict get $sink_points $nominal drop_v]]
     dict set result gate_v [format %.4g [dict get $cmfb_points $nominal gate_v]]
     dict set result r_load_ohm [format %.5g [expr {2.0 * $r_half}]]
