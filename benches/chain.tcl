@@ -160,21 +160,16 @@ proc chain::op_lines {name {place {}}} {
     return $lines
 }
 
-# Solve the operating point, once more by source stepping if it is false
-#
-# In ngspice's HSPICE mode the xhigh_po body's resistance turns negative
-# some hundreds of volts across it, and a direct solve from the nodesets
-# can settle there, with the DDA's feedback taps near 5 kV under one
-# mismatch sample at tt. Stepping the sources up from 0 V finds the true
-# point in those cases. The benches still check every setting afterwards.
+# Solve the operating point, checking the levels of every cell
 proc chain::solve_lines {{place {}}} {
     set nets {}
-    foreach net {out mid xhp.s1 hpref} {
+    foreach net {out mid xhp.s1 hpref outp outn cmref hpp hpn} {
         lappend nets [expr {$place eq "" ? $net : [{*}$place $net]}]
     }
-    lassign $nets out mid source hpref
-    return [list "op" "let op_false = (abs(v($out) - v($mid)) gt 0.1) + (abs(v($source) - v($hpref)) gt 0.02)" \
-        "if op_false gt 0" "option noopiter" "option gminsteps=0" "op" "end"]
+    lassign $nets out mid source hpref outp outn cmref hpp hpn
+    return [::solve_lines [list "abs(v($out) - v($mid)) gt 0.1" "abs(v($source) - v($hpref)) gt 0.02" \
+        "abs(v($outp) - v($cmref)) gt 0.1" "abs(v($outn) - v($cmref)) gt 0.1" \
+        "abs(v($hpp) - v($hpref)) gt 0.1" "abs(v($hpn) - v($hpref)) gt 0.1"]]
 }
 
 # Refuse a false operating point in any cell at one setting

@@ -305,26 +305,39 @@ proc frontend::run_ac {run} {
     set settings [chain::ac_settings $sizes]
     report "ac sweeps at [llength $settings] settings, then common-mode and supply drive at 1 kHz"
 
-    # Sweep each setting, and drive the common mode and supply after the 40 dB one
-    set lines {}
+    # Sweep each setting in a deck of its own, and drive the common mode and
+    # supply after the 40 dB one
+    # Each setting's operating point is solved from the nodesets in a fresh
+    # run, because a solve that followed the one before it settled on a false
+    # point under one mismatch sample in ngspice's HSPICE mode.
+    set fixture [write_fixture $run $folder]
+    set names {}
     foreach pair $settings sweep [chain::sweep_lines $sizes $folder frontend::node] {
-        lappend lines {*}$sweep
-        if {$pair eq [list 0 [dict get $hp top_code]]} {
+        set name [chain::setting_name {*}$pair]
+        lappend names $name
+        set lines $sweep
+        set top [expr {$pair eq [list 0 [dict get $hp top_code]]}]
+        if {$top} {
             lappend lines {*}[rejection_lines]
         }
-    }
-    set fixture [write_fixture $run $folder]
-    set extra [dict create fixture $fixture sweeps [join $lines \n]]
-    lassign [run_bench $run $folder chain_ac.spice $extra {}] log values
+        set setting_folder [file join $folder $name]
+        file mkdir $setting_folder
+        set extra [dict create fixture $fixture sweeps [join $lines \n]]
+        lassign [run_bench $run $setting_folder chain_ac.spice $extra {}] log values
 
-    # Check each setting and measure its response
-    set names [lmap pair $settings {chain::setting_name {*}$pair}]
-    foreach name $names {
+        # Check the setting's operating point
         chain::check_setting $sizes $values $log $name
+        if {$top} {
+            set common_gain [printed $values common_gain $log]
+            set supply_gain [printed $values supply_gain $log]
+        }
+    }
+    if {![info exists common_gain]} {
+        quise::fail "no ac setting is the 40 dB one at the highest cut-off, so common-mode and supply drive were not run"
     }
     set responses [chain::read_responses $folder $names]
     return [ac_figures $responses [dict get $sizes dda levels] [dict get $hp codes] [dict get $hp top_code] \
-        [printed $values common_gain $log] [printed $values supply_gain $log]]
+        $common_gain $supply_gain]
 }
 
 # Noise

@@ -257,3 +257,20 @@ proc fill_fixture {cell size settings folder header netlist} {
     quise::write_file $fixture [fill_deck $template [dict merge $size $settings] $header $netlist {}]
     return $fixture
 }
+
+# Solve the operating point, and again after a power-up where it is false
+#
+# In ngspice's HSPICE mode the xhigh_po body's resistance depends on the
+# voltage across it and turns negative some hundreds of volts across, and a
+# solve from the nodesets can settle on a false point: the DDA's feedback
+# taps near 5 kV, or the divider's taps some 30 % low under one mismatch
+# sample at tt, where gmin and source stepping settled there too. A
+# transient from a zero state brings every loop up as the chip does, and a
+# solve from its end finds the true point. Each test is an expression that
+# is 1 where the point is false, and the testbench still checks the point.
+proc solve_lines {tests} {
+    set step_s 2e-6
+    set stop_s 3e-3
+    return [list "op" "let op_false = ([join $tests {) + (}])" "if op_false gt 0" \
+        "tran $step_s $stop_s 0 $step_s uic" "op" "end"]
+}

@@ -307,7 +307,9 @@ proc startup::run {} {
         tb_v [dict get $dda tb_v] sa_v [dict get $dda sa_v] sb_v [dict get $dda sb_v] \
         ladder_v [dict get $hpcore ladder_v] awake_v [dict get $hpcore awake_v] \
         cmfb_source_v [dict get $preamp cmfb_source_v] \
-        bias_starts ".nodeset [join [lmap {net voltage} [dict get $bias starts] {format v(xdut.xbias.%s)=%s $net $voltage}]]"]
+        bias_starts ".nodeset [join [lmap {net voltage} [dict get $bias starts] {format v(xdut.xbias.%s)=%s $net $voltage}]]" \
+        solve [join [solve_lines [list "abs(v(out) - v(mid)) gt 0.1" "abs(v(xdut.xhp.s1) - v(xdut.hpref)) gt 0.02" \
+            "abs(v(xdut.outp) - v(xdut.cmref)) gt 0.1" "abs(v(xdut.outn) - v(xdut.cmref)) gt 0.1"]] \n]]
     quise::write_file $deck [fill_deck $template $settings $header $netlist [op_prints $probes]]
     report "reference operating point"
     lassign [run_deck $deck] log values

@@ -25,14 +25,7 @@ vfast fast 0 0
 
 .control
 set num_threads=1
-* Solve once more by source stepping where the direct solve is false
-op
-let op_false = (abs(v(out) - v(mid)) gt 0.1) + (abs(v(xdut.xhp.s1) - v(xdut.hpref)) gt 0.02)
-if op_false gt 0
-option noopiter
-option gminsteps=0
-op
-end
+@SOLVE@
 @PRINTS@
 .endc
 
