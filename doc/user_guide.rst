@@ -266,7 +266,7 @@ multiplier runs, the two gates sit 0.29 to 0.60 V apart, under MSU's threshold, 
 most 0.36 nA (ff, 85 C), 0.12 % of the unit, in ``quise size eng_bias``.
 
 Each output is a whole number of fingers. The NMOS mirror sinks one unit (0.25 uA) out of the
-preamplifier's ``bias`` pin, where its diode M6 takes it. The PMOS source MPR is a diode of five
+preamplifier's ``bias`` pin, where its diode M6 takes it. The PMOS source MPS is a diode of five
 fingers carrying one unit, so each of its fingers carries 0.05 uA: four of them give the DDA's
 0.2 uA, and one more feeds an NMOS diode MNH of five fingers, whose single-finger copy MNK and the
 PMOS pair MPK, MPO give the high-pass core's 10 nA. The tails of the followers below are whole
@@ -1149,6 +1149,19 @@ holds only its supply and the cell. As in the other benches, the xhigh_po length
 the run's temperature, the kit resistors' thermal noise is put back, and every setting is checked
 for a false operating point in the preamplifier, the high-pass core and the DDA before its figures
 are taken.
+
+``signoff`` runs ngspice in its HSPICE mode, where the body of each xhigh_po resistor takes the
+kit's voltage coefficient. That resistance turns negative some hundreds of volts across a long
+resistor, and an operating point solved from the nodesets can settle on a false point there. In
+the sign-off runs of this bench such points had the DDA's feedback taps near 5 kV (a mismatch
+sample at tt), the ladder's taps near -40 kV (ff_hot), or every tap of the divider some 30 % low
+with all nodes inside the rails (a mismatch sample at tt, where gmin and source stepping settled
+on the same point). Every bench therefore starts each node between kit resistors from its sized
+level, solves each ac setting in an ngspice run of its own, and tests the point it finds: where
+``out`` lies more than 0.1 V from ``mid``, either preamplifier output more than 0.1 V from
+``cmref``, either high-pass node more than 0.1 V from ``hpref``, or ``s1`` more than 20 mV from
+it, the deck powers the front end up in a transient of 3 ms from a zero state and solves again from
+its end. The false points above all gave way to the true one so.
 
 .. list-table::
    :header-rows: 1

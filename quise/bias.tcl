@@ -257,7 +257,7 @@ proc quise::size::bias_report {targets corners multiplier running divider ref hp
     add_device MSU $bias_startup_device {vn vn vp vp} $bias_startup_l_um $startup_w 0.0 0.0 \
         [list role switch on 0 vgs_v [format %.4g [expr {$vp - $vn}]]]
     add_device MNR $bias_mirror_device {pr vn vss vss} $bias_mirror_l_um $mirror_w $unit_id $pr
-    add_device MPR $bias_source_device {pr pr vdd vdd} $bias_source_l_um [expr {$bias_source_fingers * $source_finger_w}] \
+    add_device MPS $bias_source_device {pr pr vdd vdd} $bias_source_l_um [expr {$bias_source_fingers * $source_finger_w}] \
         $unit_id [expr {$vdd - $pr}]
     add_device MNP $bias_mirror_device {pre_bias vn vss vss} $bias_mirror_l_um $mirror_w $unit_id 0.7
     add_device MPD $bias_source_device {dda_bias pr vdd vdd} $bias_source_l_um [expr {$dda_fingers * $source_finger_w}] \
@@ -273,7 +273,7 @@ proc quise::size::bias_report {targets corners multiplier running divider ref hp
     add_device MPO $bias_source_device {hp_bias hk vdd vdd} $bias_source_l_um $source_finger_w $hp_id 1.2
     foreach {name units} [list MBA [expr {round($small_w / $finger)}] MBB [expr {round($wide_w / $finger)}] \
             MNA $bias_mirror_fingers MNB $bias_mirror_fingers MSU $bias_startup_fingers MNR $bias_mirror_fingers \
-            MPR $bias_source_fingers MNP $bias_mirror_fingers MPD $dda_fingers MPH 1 \
+            MPS $bias_source_fingers MNP $bias_mirror_fingers MPD $dda_fingers MPH 1 \
             MNH [expr {$bias_hp_fingers * $bias_mirror_fingers}] MNK $bias_mirror_fingers MPK 1 MPO 1] {
         dict set result $name.units $units
     }

@@ -45,7 +45,7 @@ test bias-size-report {the bias block meets its headroom and start-up bounds at 
     puts [format "  multiplier %s uA, start-up at most %.3g nA running, tails at least %.3g V" \
         [dict get $size multiplier_ua] [tcl::mathfunc::max {*}$leaks] [tcl::mathfunc::min {*}$tails]]
     list [dict get $size multiplier_ua] [expr {[tcl::mathfunc::max {*}$leaks] < 0.005 * 250}] \
-        [dict get $size MPD.units] [dict get $size MNH.units] [dict get $size MPR.units]
+        [dict get $size MPD.units] [dict get $size MNH.units] [dict get $size MPS.units]
 } -result {0.25 1 4 5 5}
 
 test bias-divider-taps {the divider's sections put each tap at its level} -body {
