@@ -1495,32 +1495,20 @@ Each stands in ``signoff/pending`` until then.
   so that they cannot hunt against each other on the wiring capacitance alone. A settling case
   disconnects the 4 pF load, steps the input and reconnects it.
 
-The preamplifier adds these rules for the blocks around it.
+The cells of the front end add these rules for the blocks around them and for its layout.
 
-* The bias block must copy the testbenches' stand-in multiplier: pfet_01v8 of 1 um length at the
-  pair's current density (78 um and 8 times 78 um) with 256 um of xhigh_po_1p41, because G1 stays
-  within its window over temperature only with that multiplier. It must also give ``cmref``
-  (0.60 V) as a fourth tap of its divider, which can stay unbuffered because it drives only gates,
-  and it must sink 0.25 uA out of the preamplifier's ``bias`` pin. That current is already counted
-  in the preamplifier's supply.
-* The start-up bench must run at a gmin of 1e-15 S or less. In the review's decks, at ngspice's
-  default of 1e-12 S the gmin across the junctions of MP1's 39 fingers leaked some 47 pA into the
-  loop, and every dead start woke within 20 ms. With 1e-15 S the core without its start-up stayed
-  dead for 100 ms at tt and ss_cold, with ``s1`` above ``hpref`` and MP0 off.
-* The bias block must sink 10 nA out of the high-pass core's ``ibias`` pin, following the beta
-  multiplier. That current is counted in the core's 0.8 uA branch. The core's start-up pulls
-  ``awake`` down with a copy of it, so the core wakes only once the bias block is up.
-* G1 carries a Cc divider of -0.42 dB for 1 pF on each high-pass node, while the core's own
-  parasitics take it to about -0.49 dB at tt. G1 under mismatch keeps 0.37 dB above its low
-  bound, and the front end's ``gain_db`` rows will show the whole chain.
-* The bias block must sink 0.2 uA out of the DDA's ``ibias`` pin, following the beta multiplier,
-  and must give ``mid`` at 0.90 V from a low-impedance follower, because the DDA's string returns
-  its signal current to ``mid``. The DDA's supply counts that bias current.
 * Each DDA pair must be drawn in a p-well of its own, inside a deep n-well, with the p-well on the
   pair's tail (``ta``, ``tb``), as the netlist's body terminals have it.
 * The ADC driver must load ``out`` with no more than the 2 pF that the DDA's testbenches use. At
-  ff, 85 C with the passives low the loop's margin falls under 60 degrees above about 7 pF.
+  ff, 85 C with the passives low the loop's margin falls under 60 degrees above about 7 pF. It must
+  load ``mid`` with no more than 5 pF, the DDA's own load included, for the margin of the ``mid``
+  follower.
+* The high-pass core wakes only once the bias block gives it its current, because its start-up
+  pulls ``awake`` down with a copy of that current.
 * Every deck of the front end must scale its xhigh_po lengths for the body's temperature
   coefficients, as the preamplifier's testbenches do, and must add the thermal noise of the kit
   resistors. Otherwise ngspice reads the supply current about 17 % low and the high-pass corner
   about 15 % low at 85 C, and leaves the resistors' noise out.
+* Every deck that ``signoff`` runs must start the nodes between kit resistors near their levels
+  and check the operating point it finds, as the front end testbenches do, because in ngspice's
+  HSPICE mode a solve can settle on a false point (see Front end testbenches).
