@@ -1509,6 +1509,6 @@ The cells of the front end add these rules for the blocks around them and for it
   coefficients, as the preamplifier's testbenches do, and must add the thermal noise of the kit
   resistors. Otherwise ngspice reads the supply current about 17 % low and the high-pass corner
   about 15 % low at 85 C, and leaves the resistors' noise out.
-* Every deck that ``signoff`` runs must start the nodes between kit resistors near their levels
-  and check the operating point it finds, as the front end testbenches do, because in ngspice's
-  HSPICE mode a solve can settle on a false point (see Front end testbenches).
+* A new deck of the front end must start the nodes between kit resistors near their levels and
+  check the operating point it finds, as the front end testbenches do, because in ngspice's HSPICE
+  mode, which ``signoff`` runs, a solve can settle on a false point (see Front end testbenches).
