@@ -346,6 +346,8 @@ proc quise::size::bias_report {targets corners multiplier running divider ref hp
         dict set result $name.pf [format %.4g $pf]
     }
     dict set result capacitors $capacitors
+    set gm1 [dict get $mid points $nominal pair gm_s]
+    dict set result mid_unity_hz [format %.4g [expr {$gm1 / (2.0 * acos(-1) * $miller_pf * 1e-12)}]]
 
     # Record the corner predictions
     set fixed_ua [expr {$vdd / [dict get $divider total_ohm] * 1e6}]

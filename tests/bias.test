@@ -166,4 +166,24 @@ print supply_ua multiplier_ua
         [expr {$supply <= $budget}]
 } -result {1 1 1}
 
+test bias-mid-against-loop {the mid follower's crossover from the tool against its loop testbench at tt} -body {
+    source [file join $root benches bias.tcl]
+    set size [quise::read_settings [file join $root build size eng_bias.tcl] size]
+    set folder [makeDirectory bias_mid_run]
+    set header [file join $folder header.spice]
+    set kit [file join [quise::kit_root] libs.tech combined sky130.lib.spice]
+    quise::write_file $header ".lib $kit tt\n.temp 27\n.param vdd=1.8\n"
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $root build netlist eng_bias.spice] \
+        SIGNOFF_DIR $folder SIGNOFF_TEMP 27 SIGNOFF_CORNER tt]
+    puts "bias: mid testbench at tt on build/netlist/eng_bias.spice"
+    set figures [bias::run mid]
+    puts [format "  crossover %.4g Hz from gm1 / 2 pi CMC, %.4g Hz in the loop testbench; margin %.3g degrees" \
+        [dict get $size mid_unity_hz] [dict get $figures unity_hz] [dict get $figures margin_deg]]
+    near [dict get $figures unity_hz] [dict get $size mid_unity_hz] 0.3
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR) ::env(SIGNOFF_TEMP) \
+        ::env(SIGNOFF_CORNER)
+    removeDirectory bias_mid_run
+} -result 1
+
 cleanupTests
