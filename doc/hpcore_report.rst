@@ -119,7 +119,9 @@ was 1.43.
 Start-up
 --------
 
-The start-up was run from a dead core in a development deck that is not part of sign-off. It
+The front end's start-up testbench (user guide, Start-up testbench) wakes the core with the real
+bias block at every corner in sign-off. Before it existed, the start-up was run from a dead core
+in a development deck that is not part of sign-off. It
 instantiates the built netlist with its xhigh_po lengths scaled for the temperature as the
 testbenches scale them, under the header
 ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` with the corner's process and
