@@ -28,7 +28,8 @@ First review of the plan
        0.25 V or more at ss, -20 C. The DDA first pair is NMOS.
      - The hpcore_gate goal on the op bench (0.360 V at ss_cold, the lowest) and the hpcore_steps
        goal on the ac bench (smallest step 1.41, ss_cold), in the sign-off run of ``.ci/run`` on
-       2026-12-22. The front end's ``hp_corner_hz`` rows are not built yet.
+       2026-12-22. The front end's hp_corner_hz rows read 137.6 Hz at most (ss_hot) on its schematic in
+       the same run.
    * - 2
      - Every branch copying the beta multiplier current (xhigh_po, tc1 near -2.5e-3 per K) grows
        by 1.38 from 27 C to 85 C, so a 14.6 uA budget becomes 20.1 uA, and 23.7 uA with the
@@ -36,8 +37,10 @@ First review of the plan
      - high
      - The supply budget is set at 85 C: 12.0 uA at 27 C, 16.5 uA at 85 C, 19.4 uA with the
        resistors low. Other branches may use a flatter current.
-     - Not built yet (steps 3 to 5): supply_ua rows at every corner, and the crossings run with
-       the resistors low (step 7).
+     - The supply_ua rows on the front end's schematic: 14.71 uA at most (ff_hot) at the corners
+       and 12.13 uA at most under mismatch, in the sign-off run of ``.ci/run`` on 2026-12-22. The
+       reviewer of the bias block read 17.4 uA at 85 C with the resistors low. The crossings run
+       (step 7) is not built yet.
    * - 3
      - With G2 = 20 the upper corner is GBW / G2 = 6 kHz, below the 8 kHz row, and the ac bench
        measured only the default gain.
@@ -48,7 +51,7 @@ First review of the plan
        dda_margin_spread goals (crossover at 46 dB 0.93 to 0.95 of that at 40 dB, margins within
        1.0 degree) in the sign-off run of ``.ci/run`` on 2026-12-22; ``make chain`` gives a lowest
        upper corner of 27.9 kHz over both settings at ss_cold. The front end's lp_corner_hz rows
-       are not built yet.
+       read 28.3 kHz at least (ss_cold) on its schematic in the same run.
    * - 4
      - ref and mid taken from a resistor string carrying the PTAT current move from 0.76 V to
        1.07 V between -20 C and 85 C, so the output crest clips at 85 C and the trough comes
@@ -56,7 +59,10 @@ First review of the plan
      - medium
      - ref, mid and hpref are taps of one divider across the regulated vdd, each filtered and
        buffered.
-     - Not built yet (step 5): op bench levels at every corner, thd_pct rows.
+     - The front end's op bench at every corner: ``ref`` 0.4503 to 0.4508 V, ``mid`` 0.9002 V,
+       ``hpref`` 1.2494 to 1.2513 V and ``out`` 0.8997 to 0.9000 V, and the thd_pct rows (0.067 %
+       at most, ss_cold, and 0.111 % under mismatch), in the sign-off run of ``.ci/run`` on
+       2026-12-22.
    * - 5
      - With a DDA GBW of 120 kHz the loop gain at 1 kHz is 12, and its weak-inversion pairs at
        50 mV peak give HD3 of 2.0 % at ss, -20 C. A 10 mV electrode offset adds HD2 of 0.71 %.
@@ -67,7 +73,7 @@ First review of the plan
        (GBW 338 kHz or more, loop gain 29.0 dB or more at 1 kHz) and the dda_thd goal (0.068 % at
        most at full scale) in the sign-off run of ``.ci/run`` on 2026-12-22; ``make chain`` gives
        0.064 % at 5 mV peak and the highest cut-off setting (ss_cold). The front end's thd_pct
-       rows are not built yet.
+       rows read 0.067 % at most (ss_cold) on its schematic in the same run.
    * - 6
      - With Cc = 5 pF the two pseudo-resistors add 2.6 uVrms at 85 C, for a total of 5.05 uVrms
        with the passives low, and each 1 pF at the node costs 1.6 dB of gain.
@@ -76,7 +82,8 @@ First review of the plan
        130 Hz, and the pseudo-resistors have their own noise share.
      - The hpcore_noise goal (at most 1.20 uV squared at ss_hot) and the hpcore_divider goal
        (-0.42 to -0.49 dB) in the sign-off run of ``.ci/run`` on 2026-12-22. The front end's
-       noise_uvrms and gain_db rows are not built yet.
+       noise_uvrms rows read 2.87 uVrms at most (ss_hot) and its gain_db rows 40.19 to 40.54 dB
+       on its schematic in the same run.
    * - 7
      - Equation 4.34 of the thesis assumes n UT in the drain term. With the well at the source
        the conductance of MPR at zero Vds is I_F / UT, so the equation overstates R_PR by n.
@@ -130,10 +137,11 @@ Second review of the plan
      - The pseudo-resistor bias gets its own start-up circuit, and a transient bench ramps vdd from
        0 V in 10 us and in 1 ms at every corner, failing unless both bias currents and out settle.
      - The start-up MSA, MSK and MSI inside ``eng_hpcore``, and the start-up testbench with its
-       goals at every corner in the sign-off run (see the high-pass core report and the user
-       guide's Start-up testbench). Without the circuit, ``startup_pr_bias_low`` and
-       ``startup_hp_rest`` failed at tt and the cold corners and ``startup_pr_bias_settle`` at every
-       corner, in ``signoff sim ... startup --schematic``.
+       goals at every corner in the sign-off run of ``.ci/run`` on 2026-12-22: both currents within
+       0.3 % of their operating points and settled 1.05 ms after the ramp at most (ss_cold). Without
+       the circuit, ``startup_pr_bias_low`` and ``startup_hp_rest`` failed at tt and the cold
+       corners and ``startup_pr_bias_settle`` at every corner, in ``signoff sim ... startup
+       --schematic`` with ``fast`` held low.
    * - 12
      - When the ADC opens its sampling switch the buffer drives about 0.3 pF. A 0.5 V channel step
        then slews at 8 V/us, the comparators have about 12 ns to switch off, the output overshoots,
@@ -204,7 +212,8 @@ ngspice decks of its own. The reviewer found the four departures sound, with the
        but the bias block must copy the stand-in multiplier, because G1 stays flat only with it.
      - low
      - Written as a rule for the bias block.
-     - Not built yet: listed in the user guide under Blocks not built yet.
+     - The bias block sizes its multiplier with the preamplifier's own procedure; the reviewer of
+       the bias block read it within 0.6 % of the stand-in at every corner.
    * - 19
      - The sinks' source resistors carry 2.5 uA, and the kit models no flicker noise for xhigh_po.
        The reviewer could not settle whether poly flicker noise adds to the load's share.
@@ -273,7 +282,8 @@ figures quoted to it came from an older netlist, changed nothing in the design.
        -0.42 dB that G1 carries for 1 pF on the node.
      - low
      - Not changed. G1 under mismatch keeps 0.37 dB above its low bound after the difference.
-     - The hpcore_divider goal of -0.6 dB; the front end's gain_db rows, not built yet.
+     - The hpcore_divider goal of -0.6 dB; the front end's gain_db rows, 39.91 dB at least under
+       mismatch, in the sign-off run of ``.ci/run`` on 2026-12-22.
 
 Review of the DDA as built
 --------------------------
@@ -307,7 +317,8 @@ floating node or a junction forward-biased in operation. Their findings and the 
        9.2 uV squared at the worst crossing they ran. The plan's own budget table still lists 0.5.
      - The dda_noise goal (2.79 uV squared at most, ss_hot) in the sign-off run of ``.ci/run`` on
        2026-12-22; ``make chain`` gives 2.91 uVrms at most. At G1 0.8 dB low the share would read
-       3.9, which only the front end's noise_uvrms rows, not built yet, will see.
+       3.9. The front end's noise_uvrms rows read 2.87 uVrms at most (ss_hot) and 2.88 uVrms under
+       mismatch in the sign-off run of ``.ci/run`` on 2026-12-22.
    * - 26
      - With the resistors and MIMs high against ss at -20 C, which no corner varies, GBW fell to
        222 kHz against 260 kHz, and after a first fix still 1.5 % short, because the tool's

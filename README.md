@@ -79,4 +79,5 @@ Nothing under `build/` is committed.
 The user guide is `doc/user_guide.rst`. The findings of the design reviews, with the tests and
 runs that cover them, are in `doc/design_review.rst`. The simulated figures of the preamplifier,
 the high-pass core and the DDA are in `doc/preamp_report.rst`, `doc/hpcore_report.rst` and
-`doc/dda_report.rst`, and those of the first whole signal chain in `doc/chain_report.rst`.
+`doc/dda_report.rst`, those of the first whole signal chain in `doc/chain_report.rst`, and those of
+the whole front end on its schematic, with its bias block, in `doc/frontend_report.rst`.
