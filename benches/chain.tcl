@@ -95,20 +95,14 @@ proc chain::preamp_bias {size corner} {
 # Write the cell instances in the order of each cell's ports
 proc chain::instance_lines {sizes} {
     variable cells
-    set lines {}
+    set reports {}
+    set instances {}
     foreach {key instance cell nodes} $cells {
-        set ports [dict get $sizes $key ports]
-        foreach port [dict keys $nodes] {
-            if {$port ni $ports} {
-                quise::fail "$instance connects '$port', which is not a port of $cell ([join $ports {, }])"
-            }
-        }
-        set nets [lmap port $ports {
-            if {![dict exists $nodes $port]} {
-                quise::fail "$instance leaves port $port of $cell unconnected"
-            }
-            dict get $nodes $port
-        }]
+        dict set reports $cell [dict get $sizes $key]
+        lappend instances $instance $cell $nodes
+    }
+    set lines {}
+    foreach {instance cell nets} [quise::size::frontend_wiring $reports $instances] {
         lappend lines "$instance [join $nets] $cell"
     }
     return [join $lines \n]
