@@ -13,7 +13,6 @@ namespace eval chain {
     variable thd_peak_v 0.005
     variable sweep "dec 100 1 1meg"
     variable most_runs 3
-    variable level_tolerance_v 1e-6
     variable corner ""
     variable finished ""
 
@@ -59,26 +58,15 @@ proc chain::read_sizes {} {
 # Refuse size reports that disagree on a level the cells share
 proc chain::check_levels {sizes} {
     variable shared
-    variable level_tolerance_v
-    foreach {first second} $shared {
-        set values {}
-        foreach name [list $first $second] {
-            regexp {^([^.]+)\.(.+)$} $name -> key setting
-            if {![dict exists $sizes $key $setting]} {
-                quise::fail "the [cell_name $key] size report gives no $setting"
-            }
-            set value [dict get $sizes $key $setting]
-            if {![quise::tables::is_number $value]} {
-                quise::fail "the [cell_name $key] size report gives $setting as '$value', not a number"
-            }
-            lappend values [cell_name $key] $setting $value
-        }
-        lassign $values cell1 setting1 value1 cell2 setting2 value2
-        if {abs($value1 - $value2) > $level_tolerance_v} {
-            quise::fail "the $cell1 size report puts $setting1 at $value1 V but the $cell2 report puts\
-                $setting2 at $value2 V, so the cells do not join"
-        }
+    set reports {}
+    dict for {key size} $sizes {
+        dict set reports [cell_name $key] $size
     }
+    set levels [lmap name $shared {
+        regexp {^([^.]+)\.(.+)$} $name -> key setting
+        string cat [cell_name $key] . $setting
+    }]
+    quise::size::frontend_check_levels $reports $levels
 }
 
 # Find the preamplifier's bias current at a corner

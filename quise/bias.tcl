@@ -331,21 +331,12 @@ proc quise::size::bias_report {targets corners multiplier running divider ref hp
     dict set result resistors $resistors
 
     # List the tap filters, the follower loads and the Miller capacitor
-    set capacitors {}
     lassign [mim_side $refs_filter_pf] filter_side filter_pf
     lassign [mim_side $refs_load_pf] load_side load_pf
     lassign [mim_side [expr {[dict get $mid miller_f] * 1e12}]] miller_side miller_pf
-    foreach {name nets side pf} [list CF0 {tref vss} $filter_side $filter_pf CF1 {cmref vss} $filter_side $filter_pf \
-            CF2 {tmid vss} $filter_side $filter_pf CF3 {thpref vss} $filter_side $filter_pf \
-            CR {ref vss} $load_side $load_pf CH {hpref vss} $load_side $load_pf CMC {mz mid} $miller_side $miller_pf] {
-        lappend capacitors $name
-        dict set result $name.model cap_mim_m3_1
-        dict set result $name.nets $nets
-        dict set result $name.w [format %.6g $side]
-        dict set result $name.l [format %.6g $side]
-        dict set result $name.pf [format %.4g $pf]
-    }
-    dict set result capacitors $capacitors
+    add_mims [list CF0 {tref vss} $filter_side $filter_pf CF1 {cmref vss} $filter_side $filter_pf \
+        CF2 {tmid vss} $filter_side $filter_pf CF3 {thpref vss} $filter_side $filter_pf \
+        CR {ref vss} $load_side $load_pf CH {hpref vss} $load_side $load_pf CMC {mz mid} $miller_side $miller_pf]
     set gm1 [dict get $mid points $nominal pair gm_s]
     dict set result mid_unity_hz [format %.4g [expr {$gm1 / (2.0 * acos(-1) * $miller_pf * 1e-12)}]]
 

@@ -109,6 +109,21 @@ proc quise::size::start_drop {sink forward thermal_voltage} {
     return [expr {$thermal_voltage * log($forward / ($forward - $sink))}]
 }
 
+# Add square MIM capacitors to the report in the caller's result, top plate first
+proc quise::size::add_mims {entries} {
+    upvar result result
+    set names {}
+    foreach {name nets side pf} $entries {
+        lappend names $name
+        dict set result $name.model cap_mim_m3_1
+        dict set result $name.nets $nets
+        dict set result $name.w [format %.6g $side]
+        dict set result $name.l [format %.6g $side]
+        dict set result $name.pf [format %.4g $pf]
+    }
+    dict set result capacitors $names
+}
+
 # Size a square MIM plate for a capacitance
 proc quise::size::mim_side {pf} {
     lassign [mim_constants] density shrink
@@ -456,17 +471,7 @@ proc quise::size::eng_hpcore {spec source} {
 
     # List the coupling and Miller capacitors, top plate first
     lassign [mim_side $next_cc_pf] cc_side cc_pf
-    set capacitors {}
-    foreach {name nets side pf} [list CCP {hpp inp} $cc_side $cc_pf CCN {hpn inn} $cc_side $cc_pf \
-            CM {ao vbp} $miller_side $miller_pf] {
-        lappend capacitors $name
-        dict set result $name.model cap_mim_m3_1
-        dict set result $name.nets $nets
-        dict set result $name.w [format %.6g $side]
-        dict set result $name.l [format %.6g $side]
-        dict set result $name.pf [format %.4g $pf]
-    }
-    dict set result capacitors $capacitors
+    add_mims [list CCP {hpp inp} $cc_side $cc_pf CCN {hpn inn} $cc_side $cc_pf CM {ao vbp} $miller_side $miller_pf]
 
     # Record the corner predictions and the starting voltages of the benches
     foreach corner $corners {

@@ -202,7 +202,7 @@ test chain-levels-join {size reports that agree on the shared levels pass} -body
 
 test chain-levels-apart {a preamplifier common mode 1 mV off the core's input level fails} -body {
     chain::check_levels [changed $levels pre out_cm_v 0.601]
-} -returnCodes error -result {quise: the eng_preamp size report puts out_cm_v at 0.601 V but the eng_hpcore report puts in_cm_v at 0.60 V, so the cells do not join}
+} -returnCodes error -result {quise: eng_preamp.out_cm_v is 0.601 V but eng_hpcore.in_cm_v is 0.60 V, so the cells do not join}
 
 test chain-levels-missing {a size report without a shared level fails} -body {
     chain::check_levels [changed $levels dda {}]
