@@ -262,8 +262,9 @@ gm1 of the input pair, which keeps G1 flat over temperature, and it rises to abo
 The zero-current state also satisfies the multiplier, so a PMOS diode MSU hangs from ``vp`` (the
 PMOS gates) down to ``vn`` (the NMOS gates), with its well on ``vp``. In the dead state ``vn``
 rests on ``vss`` and ``vp`` near ``vdd``, and MSU pours current into MNB's diode. Once the
-multiplier runs, the two gates sit 0.29 to 0.60 V apart, under MSU's threshold, and MSU carries at
-most 0.36 nA (ff, 85 C), 0.12 % of the unit, in ``quise size eng_bias``.
+multiplier runs, the two gates sit 0.29 V (ss_cold) to 0.61 V (ff_hot) apart, under MSU's
+threshold, and MSU carries at most 0.36 nA (ff, 85 C), 0.12 % of the unit, in the
+``startup_vsg_v`` and ``startup_na`` figures of ``quise size eng_bias``.
 
 Each output is a whole number of fingers. The NMOS mirror sinks one unit (0.25 uA) out of the
 preamplifier's ``bias`` pin, where its diode M6 takes it. The PMOS source MPS is a diode of five

@@ -351,6 +351,7 @@ proc quise::size::bias_report {targets corners multiplier running divider ref hp
         dict set result bias_scale.$corner [format %.4g $scale]
         dict set result supply_ua.$corner [format %.4g [expr {$scaled_units * $bias_unit_ua * $scale + $fixed_ua}]]
         dict set result startup_na.$corner [format %.3g [expr {[dict get $point running] * 1e9}]]
+        dict set result startup_vsg_v.$corner [format %.3g [dict get $point running_vsg]]
         dict set result kick_na.$corner [format %.3g [expr {[dict get $point dead] * 1e9}]]
         foreach {name points} [list ref $ref hpref $hpref mid [dict get $mid points]] {
             dict set result ${name}_tail_vds_v.$corner [format %.3g [dict get $points $corner tail_vds]]
