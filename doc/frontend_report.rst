@@ -166,7 +166,7 @@ The op bench reads the levels and the currents that the bias block gives the oth
 ``cmref`` read 0.6002 V at every corner. The multiplier's current is sized at 0.25 uA at tt and
 27 C, and the tool's sum of the cells' branches gives 11.45 uA there, against 12.0 uA in the plan's
 budget (test bias-against-op). The core's amplifier takes about 13 % more than its 10 nA unit at
-tt, and the core's goals hold with it.
+tt. With it the core's bias loop kept 84 degrees of margin in the reviewer's runs (review row 33).
 
 Start-up
 --------
