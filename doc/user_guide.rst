@@ -564,7 +564,7 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
      - xhigh_po_0p35, 515.59 um, 3.78 Mohm
      -
    * - CO1, CO2
-     - cap_mim_m3_1, 89.3 um by 89.3 um, 16 pF each
+     - cap_mim_m3_1, 12 units of 30 um by 21.97 um, 16.01 pF each
      -
 
 .. list-table::

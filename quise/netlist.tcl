@@ -100,8 +100,12 @@ proc quise::netlist::cell_lines {size source} {
     }
     foreach name [dict get $size capacitors] {
         quise::netlist::require $size [list $name.model $name.nets $name.w $name.l] $source
-        lappend lines "X$name [dict get $size $name.nets] sky130_fd_pr__[dict get $size $name.model]\
+        set line "X$name [dict get $size $name.nets] sky130_fd_pr__[dict get $size $name.model]\
             w=[quise::netlist::number [dict get $size $name.w]] l=[quise::netlist::number [dict get $size $name.l]]"
+        if {[dict exists $size $name.units] && [dict get $size $name.units] != 1} {
+            append line " [quise::netlist::multiple [dict get $size $name.units]]"
+        }
+        lappend lines $line
     }
     lappend lines ".ends $block"
     return $lines

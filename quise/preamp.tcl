@@ -202,7 +202,8 @@ proc quise::size::eng_preamp {spec source} {
         set [string map {. _} $key] [spec_value $spec $key $source]
     }
     foreach key {preamp.g1_db preamp.g1_window_db preamp.ref_v preamp.out_cm_v preamp.swing_v
-            preamp.noise_uv2 preamp.current_ua preamp.hot_current_ua preamp.out_cap_pf next.cc_pf next.node_pf
+            preamp.noise_uv2 preamp.current_ua preamp.hot_current_ua preamp.out_cap_pf preamp.out_cap_units
+            mim.max_side_um next.cc_pf next.node_pf
             next.hpref_v next.hp_hz
             bias.unit_ua bias.l_um bias.fingers bias.k bias.mirror_l_um bias.mirror_fingers tail.margin_v
             sink.l_min_um sink.vrs_v sink.max_unit_fingers sink.margin_v
@@ -482,17 +483,27 @@ proc quise::size::eng_preamp {spec source} {
     }
     dict set result resistors $resistors
 
-    # Size the output capacitors as square MIM plates
+    # Size the output capacitors as equal MIM units of the widest plate
+    if {![string is integer -strict $preamp_out_cap_units] || $preamp_out_cap_units < 1} {
+        quise::fail "$source: 'preamp.out_cap_units' must be a positive whole number, not '$preamp_out_cap_units'"
+    }
     lassign [mim_constants] density shrink
-    set side [round_up [expr {sqrt($preamp_out_cap_pf * 1e-12 / $density) - $shrink}] 0.01]
+    set unit_pf [expr {double($preamp_out_cap_pf) / $preamp_out_cap_units}]
+    set unit_w $mim_max_side_um
+    set unit_l [round_up [expr {$unit_pf * 1e-12 / $density / ($unit_w + $shrink) - $shrink}] 0.01]
+    if {$unit_l > $mim_max_side_um} {
+        quise::fail "$source: [format %.4g $preamp_out_cap_pf] pF in $preamp_out_cap_units MIM units needs plates $unit_l um long, over the $mim_max_side_um um limit"
+    }
     set capacitors {}
     foreach {name nets} {CO1 {outn vss} CO2 {outp vss}} {
         lappend capacitors $name
         dict set result $name.model cap_mim_m3_1
         dict set result $name.nets $nets
-        dict set result $name.w [format %.6g $side]
-        dict set result $name.l [format %.6g $side]
-        dict set result $name.pf [format %.4g [expr {$density * ($side + $shrink) ** 2 * 1e12}]]
+        dict set result $name.w [format %.6g $unit_w]
+        dict set result $name.l [format %.6g $unit_l]
+        dict set result $name.units $preamp_out_cap_units
+        dict set result $name.pf [format %.4g [expr {$preamp_out_cap_units * $density \
+            * ($unit_w + $shrink) * ($unit_l + $shrink) * 1e12}]]
     }
     dict set result capacitors $capacitors
 

@@ -33,6 +33,10 @@ set spec(preamp.noise_uv2) 2.0
 set spec(preamp.current_ua) 5.5
 set spec(preamp.hot_current_ua) 7.6
 set spec(preamp.out_cap_pf) 16
+# Each output capacitor is drawn as units of the largest MIM width, in two
+# rows of six under the layout's capacitor field.
+set spec(preamp.out_cap_units) 12
+set spec(mim.max_side_um) 30
 set spec(next.cc_pf) 20
 set spec(next.node_pf) 1.0
 set spec(next.hpref_v) 1.25

@@ -140,12 +140,13 @@ test preamp-mim-simulated {the output capacitor that the tool sizes reads its va
     set folder [makeDirectory preamp_mim]
     set kit [file join [quise::kit_root] libs.tech combined sky130.lib.spice]
     set deck [file join $folder mim.spice]
-    quise::write_file $deck "output capacitor\n.lib $kit tt\nxc a 0 sky130_fd_pr__cap_mim_m3_1 w=[dict get $size CO1.w] l=[dict get $size CO1.l]\nva a 0 dc 0 ac 1\n.control\nset num_threads=1\nac lin 1 1k 1k\nprint mag(i(va))/(2*pi*1000)\n.endc\n.end\n"
+    quise::write_file $deck "output capacitor\n.lib $kit tt\nxc a 0 sky130_fd_pr__cap_mim_m3_1 w=[dict get $size CO1.w] l=[dict get $size CO1.l] m=[dict get $size CO1.units] mult=[dict get $size CO1.units]\nva a 0 dc 0 ac 1\n.control\nset num_threads=1\nac lin 1 1k 1k\nprint mag(i(va))/(2*pi*1000)\n.endc\n.end\n"
     set output [exec [quise::need_tool ngspice] -b $deck 2>@1]
     if {![regexp {mag\(i\(va\)\)/\(2\*pi\*1000\)\s*=\s*([-+0-9.eE]+)} $output -> farads]} {
         error "ngspice printed no capacitance"
     }
-    puts [format "  %s um square: tool %s pF, ngspice %.4g pF" [dict get $size CO1.w] [dict get $size CO1.pf] [expr {$farads * 1e12}]]
+    puts [format "  %s units of %s by %s um: tool %s pF, ngspice %.4g pF" [dict get $size CO1.units] \
+        [dict get $size CO1.w] [dict get $size CO1.l] [dict get $size CO1.pf] [expr {$farads * 1e12}]]
     near [expr {$farads * 1e12}] [dict get $size CO1.pf] 0.01
 } -cleanup {
     removeDirectory preamp_mim
