@@ -4,6 +4,10 @@
 build/mag/eng_pair.mag: build/size/eng_pair.tcl layout/eng_pair.tcl layout/lib.tcl | tools
 	QUISE_SIZE=build/size/eng_pair.tcl QUISE_OUT=build/mag $(MAGIC) layout/eng_pair.tcl </dev/null
 
+# Draw the preamplifier around the pair
+build/mag/eng_preamp.mag: build/size/eng_preamp.tcl build/mag/eng_pair.mag layout/eng_preamp.tcl layout/lib.tcl | tools
+	QUISE_SIZE=build/size/eng_preamp.tcl QUISE_OUT=build/mag $(MAGIC) layout/eng_preamp.tcl </dev/null
+
 # Check the pair's rings and dummies
 check-layout: build/mag/eng_pair.mag
 	QUISE_MAG=build/mag/eng_pair.mag $(MAGIC) layout/check_pair.tcl </dev/null

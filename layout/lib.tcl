@@ -10,6 +10,7 @@ namespace eval quise::layout {
         mcon {cut mcon size 0.17 below {li 0.29 0.23} above {m1 0.29 0.23}}
         via1 {cut via1 size 0.26 below {m1 0.32 0.26} above {m2 0.32 0.26}}
         via2 {cut via2 size 0.28 below {m2 0.37 0.28} above {m3 0.33 0.33}}
+        via3 {cut via3 size 0.32 below {m3 0.32 0.32} above {m4 0.38 0.38}}
     }
 
     # Tap layers for each ring kind
@@ -180,6 +181,152 @@ proc quise::layout::dummy {geometry x y bar_height} {
         set right [expr {$x + $column + $half_width}]
         paint_rect m1 $left [expr {$y + $stripe}] $right [expr {$y + $reach}]
         paint_rect m1 $left [expr {$y - $reach}] $right [expr {$y - $stripe}]
+    }
+}
+
+# Work out the track heights of a transistor row: the gate nets on the gate
+# bars, the others spread over the contact stripes. A diode's net gets one
+# track of each kind.
+proc quise::layout::row_tracks {name geometry gate_nets channel_nets track pitch} {
+    if {[llength $gate_nets] > 2} {
+        fail "row $name has gates on [join $gate_nets {, }]; a row has room for two gate nets"
+    }
+    set tracks {}
+    set gate_y [dict get $geometry gate_y]
+    foreach net $gate_nets side {1 -1} {
+        if {$net ne ""} {
+            dict set tracks gate $net [expr {$side * $gate_y}]
+        }
+    }
+    set count [llength $channel_nets]
+    set reach [expr {[dict get $geometry stripe_half_height] - $track / 2.0 - 0.05}]
+    if {($count - 1) * $pitch > 2 * $reach} {
+        fail "row $name needs $count source and drain tracks, but its [format %.3g [expr {2 * [dict get $geometry stripe_half_height]}]] um fingers hold [expr {int(2 * $reach / $pitch) + 1}]"
+    }
+    set k 0
+    foreach net $channel_nets {
+        dict set tracks channel $net [to_grid [expr {($k - ($count - 1) / 2.0) * $pitch}]]
+        incr k
+    }
+    return $tracks
+}
+
+# Draw a row of equal transistor units, interdigitated in the given order,
+# with every source, drain and gate tied to a metal 2 track that runs west to
+# west_x (one place, or a dict of places by net). The order names a device
+# for each unit from west to east, dummy for a dummy, and nets gives each
+# device its drain, gate and source and the dummies their one net. Returns
+# the row's outline and its tracks as {net y} pairs.
+proc quise::layout::transistor_row {name device w l nf order nets x y west_x} {
+    set track 0.3
+    set pitch 0.6
+    set unit_gap 0.5
+    if {[llength $order] < 3 || [lindex $order 0] ne "dummy" || [lindex $order end] ne "dummy"} {
+        fail "row $name must hold a device between a dummy at each end, not '$order'"
+    }
+    if {![string is integer -strict $nf] || $nf < 1} {
+        fail "row $name of $device has $nf fingers a unit"
+    }
+    set defaults [::sky130::${device}_defaults]
+    if {$l < [dict get $defaults lmin] || $w < [dict get $defaults wmin]} {
+        fail "$device of w = $w um, l = $l um is below the kit's smallest"
+    }
+    set geometry [device_geometry $device $w $l $nf]
+
+    # Keep the gate bars 0.14 um from the contact stripes (met1.2)
+    set room [expr {[dict get $geometry gate_y] - [dict get $geometry stripe_half_height] - 0.14}]
+    set bar [expr {min(0.3, floor(200 * $room) / 100.0)}]
+
+    # Sort the nets onto tracks
+    set gate_nets {}
+    set channel_nets {}
+    foreach label [lsort -unique $order] {
+        if {![dict exists $nets $label]} {
+            fail "row $name has no nets for $label"
+        }
+        if {$label eq "dummy"} {
+            lappend channel_nets [dict get $nets dummy]
+            continue
+        }
+        lassign [dict get $nets $label] drain gate source
+        if {$source eq ""} {
+            fail "row $name gives $label '[dict get $nets $label]', not its drain, gate and source"
+        }
+        lappend gate_nets $gate
+        lappend channel_nets $drain $source
+    }
+    set gate_nets [lsort -unique $gate_nets]
+    set channel_nets [lsort -unique $channel_nets]
+    set tracks [row_tracks $name $geometry $gate_nets $channel_nets $track $pitch]
+
+    # Place the units
+    set half [dict get $geometry diff_half_width]
+    set step [expr {2 * $half + $unit_gap}]
+    set row_half [expr {max([dict get $geometry gate_y] + $track / 2.0, [dict get $geometry poly_half_height])}]
+    set unit [device_cell $device w $w l $l nf $nf m 1 guard 0 \
+        topc 1 botc 1 viasrc 100 viadrn 100 viagate 100 poverlap 0 doverlap 1]
+    set x0 [expr {$x + $half}]
+    set y0 [expr {$y + $row_half}]
+    set east [expr {$x0 + ([llength $order] - 1) * $step + $half}]
+    set index 0
+    foreach label $order {
+        set ux [expr {$x0 + $index * $step}]
+        place $unit ${name}_${index}_$label $ux $y0
+        row_unit $geometry $ux $y0 $bar $label $nets $tracks
+        incr index
+    }
+
+    # Join the wells of a PMOS row
+    if {[string match *pfet* $device]} {
+        paint_rect nwell [expr {$x - 0.18}] [expr {$y0 - $row_half - 0.2}] \
+            [expr {$east + 0.18}] [expr {$y0 + $row_half + 0.2}]
+    }
+
+    # Run the tracks west
+    set ends {}
+    foreach kind {gate channel} {
+        if {![dict exists $tracks $kind]} continue
+        dict for {net offset} [dict get $tracks $kind] {
+            set track_y [expr {$y0 + $offset}]
+            segment m2 $track [west_end $west_x $net] $track_y $east $track_y
+            lappend ends [list $net $track_y]
+        }
+    }
+    return [dict create outline [list $x $y $east [expr {$y0 + $row_half}]] \
+        centre $y0 tracks $ends unit $unit]
+}
+
+# Give the western end of a net's track: one place for every net, or a
+# dict of places by net
+proc quise::layout::west_end {west_x net} {
+    if {[string is double -strict $west_x]} {
+        return $west_x
+    }
+    if {![dict exists $west_x $net]} {
+        fail "no western end is given for the track of $net"
+    }
+    return [dict get $west_x $net]
+}
+
+# Tie one unit of a row to its tracks
+proc quise::layout::row_unit {geometry x y bar label nets tracks} {
+    if {$label eq "dummy"} {
+        dummy $geometry $x $y $bar
+        set net [dict get $nets dummy]
+        via via1 [expr {$x + [lindex [dict get $geometry columns] 0]}] \
+            [expr {$y + [dict get $tracks channel $net]}] vertical
+        return
+    }
+    lassign [dict get $nets $label] drain gate source
+    gate_bars $geometry $x $y $bar
+    foreach gate_x [dict get $geometry gates] {
+        via via1 [expr {$x + $gate_x}] [expr {$y + [dict get $tracks gate $gate]}]
+    }
+    set k 0
+    foreach column [dict get $geometry columns] {
+        set net [expr {$k % 2 == 0 ? $source : $drain}]
+        via via1 [expr {$x + $column}] [expr {$y + [dict get $tracks channel $net]}] vertical
+        incr k
     }
 }
 
