@@ -228,3 +228,436 @@ proc quise::layout::port_label {name layer x1 y1 x2 y2 index {class inout} {use 
     port use $use
     select clear
 }
+
+# MIM capacitor arrays
+
+namespace eval quise::layout {
+    # Offsets of a generated MIM unit from its capm rectangle, in microns,
+    # as the kit's generator draws them: the top plate's inset, the bottom
+    # plate's margin, and the metal-4 strip that brings the bottom plate up
+    # at the unit's east edge (x from capm's east edge, y beyond capm)
+    variable mim_models {
+        cap_mim_m3_1 {
+            plate_inset 0.195
+            bottom_margin 0.2
+            strip_west 1.16
+            strip_east 1.64
+            strip_overhang 0.14
+            bottom_east 1.66
+        }
+    }
+
+    # Routing track width and metal-4 spacing; the spacing is the one to
+    # metal wider than 3 um (m4.5a), because every top plate is that wide
+    variable mim_track 0.5
+    variable mim_space 0.4
+
+    # Keep capm this far inside the outline, so that other metal 3 kept
+    # 0.4 um outside it is 1.34 um from capm (capm.11 in Magic's rules)
+    variable mim_edge 0.94
+
+    # Via 2 to capm, from Magic's rules (capm.8)
+    variable mim_via2_space 0.1
+}
+
+# Check the model and the unit size, and return the unit's offsets
+proc quise::layout::mim_unit {name model unit_w unit_l} {
+    variable mim_models
+    set device sky130_fd_pr__$model
+    if {$model eq "cap_mim_m3_2"} {
+        fail "MIM array $name: $device has its plates on m4 and m5, but the array\
+            routes top plates on m4 over an m3 bottom plate; use cap_mim_m3_1"
+    }
+    if {![dict exists $mim_models $model]} {
+        fail "MIM array $name: no MIM model '$model' (known: [dict keys $mim_models])"
+    }
+    if {[info commands ::sky130::${device}_defaults] eq ""} {
+        fail "MIM array $name: Magic has no generator for $device; load the sky130A rc file"
+    }
+    set defaults [::sky130::${device}_defaults]
+
+    # Refuse what the generator would clamp or draw off the grid
+    foreach {side value} [list w $unit_w l $unit_l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "MIM array $name: unit $side '$value' is not a positive length"
+        }
+        set smallest [dict get $defaults ${side}min]
+        set largest [dict get $defaults ${side}max]
+        if {$value < $smallest || $value > $largest} {
+            fail "MIM array $name: unit $side = $value um is outside $device's\
+                $smallest to $largest um"
+        }
+        if {abs($value * 100 - round($value * 100)) > 1e-6} {
+            fail "MIM array $name: unit $side = $value um is not a multiple of 0.01 um,\
+                so $device's plate edges would fall off the 5 nm grid"
+        }
+    }
+    return [dict get $mim_models $model]
+}
+
+# Check a plan and return its nets in order of first use
+proc quise::layout::mim_plan_nets {name plan bottom_net} {
+    if {[llength $plan] == 0} {
+        fail "MIM array $name: the plan is empty"
+    }
+    set columns [llength [lindex $plan 0]]
+    if {$columns == 0} {
+        fail "MIM array $name: the plan's first row has no units"
+    }
+    set nets {}
+    set row_index 0
+    foreach row $plan {
+        if {[llength $row] != $columns} {
+            fail "MIM array $name: plan row $row_index has [llength $row] units,\
+                but row 0 has $columns"
+        }
+        foreach label $row {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $label]} {
+                fail "MIM array $name: plan label '$label' is not a net name"
+            }
+            if {$label eq $bottom_net} {
+                fail "MIM array $name: plan label $label is the bottom net; use dummy"
+            }
+            if {$label ne "dummy" && $label ni $nets} {
+                lappend nets $label
+            }
+        }
+        incr row_index
+    }
+    if {[llength $nets] == 0} {
+        fail "MIM array $name: the plan holds only dummies"
+    }
+    return $nets
+}
+
+# Work out the capm corners, the routing channels and the outline of an
+# array. Channel k of the rows runs south of row k, channel j of the
+# columns west of column j; both have one more channel than units.
+proc quise::layout::mim_frame {unit w l rows columns x y} {
+    variable mim_track
+    variable mim_space
+    variable mim_edge
+    dict with unit {}
+
+    set pitch_x [expr {$w + $strip_east + 2 * $mim_space + $mim_track - $plate_inset}]
+    set pitch_y [expr {$l + 2 * $strip_overhang + 2 * $mim_space + $mim_track}]
+    set first_x [expr {$x + max($mim_track + $mim_space - $plate_inset, $mim_edge)}]
+    set first_y [expr {$y + max($mim_track + $mim_space + $strip_overhang, $mim_edge)}]
+
+    # Place the capm corners
+    set capm_x {}
+    for {set c 0} {$c < $columns} {incr c} {
+        lappend capm_x [to_grid [expr {$first_x + $c * $pitch_x}]]
+    }
+    set capm_y {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend capm_y [to_grid [expr {$first_y + $r * $pitch_y}]]
+    }
+
+    # Place the tracks past each strip, at the outline on the west and south
+    set track_x [list [to_grid $x]]
+    foreach corner $capm_x {
+        lappend track_x [to_grid [expr {$corner + $w + $strip_east + $mim_space}]]
+    }
+    set track_y [list [to_grid $y]]
+    foreach corner $capm_y {
+        lappend track_y [to_grid [expr {$corner + $l + $strip_overhang + $mim_space}]]
+    }
+
+    set east [to_grid [expr {[lindex $track_x end] + $mim_track}]]
+    set north [to_grid [expr {[lindex $track_y end] + $mim_track}]]
+    return [dict create w $w l $l rows $rows columns $columns \
+        pitch [list [to_grid $pitch_x] [to_grid $pitch_y]] \
+        capm_x $capm_x capm_y $capm_y track_x $track_x track_y $track_y \
+        outline [list [to_grid $x] [to_grid $y] $east $north]]
+}
+
+# List the routing nodes next to one node. A node is a unit {u row column},
+# the piece of a row channel beside one column {h channel column}, the
+# piece of a column channel beside one row {v row channel}, or a crossing
+# of two channels {x channel channel}.
+proc quise::layout::mim_neighbours {node rows columns} {
+    lassign $node kind i j
+    set found {}
+    switch -- $kind {
+        u {
+            lappend found [list h [expr {$i + 1}] $j] [list h $i $j] [list v $i $j]
+        }
+        h {
+            lappend found [list x $i $j] [list x $i [expr {$j + 1}]]
+            if {$i > 0} {lappend found [list u [expr {$i - 1}] $j]}
+            if {$i < $rows} {lappend found [list u $i $j]}
+        }
+        v {
+            lappend found [list x $i $j] [list x [expr {$i + 1}] $j]
+            if {$j < $columns} {lappend found [list u $i $j]}
+        }
+        x {
+            if {$j > 0} {lappend found [list h $i [expr {$j - 1}]]}
+            if {$j < $columns} {lappend found [list h $i $j]}
+            if {$i > 0} {lappend found [list v [expr {$i - 1}] $j]}
+            if {$i < $rows} {lappend found [list v $i $j]}
+        }
+    }
+    return $found
+}
+
+# Find the shortest free path from a net's tree to another of its units,
+# or with goal edge to a west-edge channel piece. Return the new nodes, or
+# nothing when none can be reached.
+proc quise::layout::mim_path {owners tree net goal rows columns} {
+    set queue $tree
+    foreach node $tree {
+        set from($node) ""
+    }
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        set node [lindex $queue $head]
+        foreach next [mim_neighbours $node $rows $columns] {
+            if {[info exists from($next)]} {
+                continue
+            }
+            set owner [expr {[dict exists $owners $next] ? [dict get $owners $next] : ""}]
+            if {$owner ne "" && $owner ne $net} {
+                continue
+            }
+            set from($next) $node
+            lassign $next kind i j
+            if {$goal eq "unit" && $kind eq "u" || $goal eq "edge" && $kind eq "v" && $j == 0} {
+                set path {}
+                for {set step $next} {$step ni $tree} {set step $from($step)} {
+                    lappend path $step
+                }
+                return $path
+            }
+            lappend queue $next
+        }
+    }
+    return {}
+}
+
+# Route the nets in one order, each as a tree that reaches the west edge.
+# Return the owner of every node, or the net that found no path.
+proc quise::layout::mim_route_order {plan order} {
+    set rows [llength $plan]
+    set columns [llength [lindex $plan 0]]
+    set owners {}
+    set units {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set label [lindex $plan $r $c]
+            dict set owners [list u $r $c] $label
+            dict lappend units $label [list u $r $c]
+        }
+    }
+
+    foreach net $order {
+        set tree [lrange [dict get $units $net] 0 0]
+        set remaining [expr {[llength [dict get $units $net]] - 1}]
+        while {$remaining > 0} {
+            set path [mim_path $owners $tree $net unit $rows $columns]
+            if {[llength $path] == 0} {
+                return [list {} $net]
+            }
+            incr remaining -1
+            lappend tree {*}$path
+        }
+        if {[llength [lsearch -all -regexp $tree {^v \d+ 0$}]] == 0} {
+            set path [mim_path $owners $tree $net edge $rows $columns]
+            if {[llength $path] == 0} {
+                return [list {} $net]
+            }
+            lappend tree {*}$path
+        }
+        foreach node $tree {
+            dict set owners $node $net
+        }
+    }
+    return [list $owners ""]
+}
+
+# List every order of some items
+proc quise::layout::permutations {items} {
+    if {[llength $items] <= 1} {
+        return [list $items]
+    }
+    set orders {}
+    foreach item $items {
+        foreach rest [permutations [lsearch -all -inline -exact -not $items $item]] {
+            lappend orders [concat [list $item] $rest]
+        }
+    }
+    return $orders
+}
+
+# Route every net on metal 4, trying other net orders when one blocks
+proc quise::layout::mim_route {name plan nets} {
+    set orders [expr {[llength $nets] <= 4 ? [permutations $nets] : [list $nets]}]
+    foreach order $orders {
+        lassign [mim_route_order $plan $order] owners blocked
+        if {$blocked eq ""} {
+            return $owners
+        }
+    }
+    fail "MIM array $name: net $blocked finds no free metal-4 path between its units\
+        and to the west edge, one net to a channel piece; rearrange the plan"
+}
+
+# Return the metal-4 rectangle of a channel piece or crossing. A piece
+# stops short of a crossing that another net owns or nobody uses.
+proc quise::layout::mim_piece {frame owners node} {
+    variable mim_track
+    variable mim_space
+    lassign $node kind i j
+    set track_x [dict get $frame track_x]
+    set track_y [dict get $frame track_y]
+    set net [dict get $owners $node]
+    foreach end {0 1} {
+        set crossing [expr {$kind eq "h" ? [list x $i [expr {$j + $end}]] : [list x [expr {$i + $end}] $j]}]
+        set joined [expr {[dict exists $owners $crossing] && [dict get $owners $crossing] eq $net}]
+        set trim($end) [expr {$joined ? 0 : $mim_space}]
+    }
+    switch -- $kind {
+        h {
+            set y1 [lindex $track_y $i]
+            set rect [list [expr {[lindex $track_x $j] + $mim_track + $trim(0)}] $y1 \
+                [expr {[lindex $track_x [expr {$j + 1}]] - $trim(1)}] [expr {$y1 + $mim_track}]]
+        }
+        v {
+            set x1 [lindex $track_x $j]
+            set rect [list $x1 [expr {[lindex $track_y $i] + $mim_track + $trim(0)}] \
+                [expr {$x1 + $mim_track}] [expr {[lindex $track_y [expr {$i + 1}]] - $trim(1)}]]
+        }
+        x {
+            set x1 [lindex $track_x $j]
+            set y1 [lindex $track_y $i]
+            set rect [list $x1 $y1 [expr {$x1 + $mim_track}] [expr {$y1 + $mim_track}]]
+        }
+    }
+    return [lmap value $rect {to_grid $value}]
+}
+
+# Join a unit's top plate to each channel piece of its net beside it, or
+# tie a dummy's top plate to its own bottom-plate strip
+proc quise::layout::mim_stubs {frame unit owners r c} {
+    variable mim_track
+    dict with unit {}
+    set w [dict get $frame w]
+    set l [dict get $frame l]
+    set x1 [lindex [dict get $frame capm_x] $c]
+    set y1 [lindex [dict get $frame capm_y] $r]
+    set middle_x [expr {$x1 + $w / 2.0}]
+    set middle_y [expr {$y1 + $l / 2.0}]
+    set net [dict get $owners [list u $r $c]]
+    if {$net eq "dummy"} {
+        segment m4 $mim_track [expr {$x1 + $w - $plate_inset - $mim_track}] $middle_y \
+            [expr {$x1 + $w + ($strip_west + $strip_east) / 2.0}] $middle_y
+        return
+    }
+
+    # Reach into the plate by one track width
+    set plate_south [expr {$y1 + $plate_inset + $mim_track}]
+    set plate_north [expr {$y1 + $l - $plate_inset - $mim_track}]
+    set plate_west [expr {$x1 + $plate_inset + $mim_track}]
+    foreach node [mim_neighbours [list u $r $c] [dict get $frame rows] [dict get $frame columns]] {
+        if {![dict exists $owners $node] || [dict get $owners $node] ne $net} {
+            continue
+        }
+        lassign [mim_piece $frame $owners $node] px1 py1 px2 py2
+        lassign $node kind i j
+        if {$kind eq "v"} {
+            segment m4 $mim_track $px1 $middle_y $plate_west $middle_y
+        } elseif {$i == $r} {
+            segment m4 $mim_track $middle_x $py1 $middle_x $plate_south
+        } else {
+            segment m4 $mim_track $middle_x $plate_north $middle_x $py2
+        }
+    }
+}
+
+# Fill the bottom-plate metal 3 between the units' own plates, so that it
+# covers the outline without painting over any capm
+proc quise::layout::mim_bottom_sheet {frame unit} {
+    dict with unit {}
+    lassign [dict get $frame outline] x1 y1 x2 y2
+    set w [dict get $frame w]
+    set l [dict get $frame l]
+    set overlap 0.05
+    set west $x1
+    foreach corner [dict get $frame capm_x] {
+        paint_rect m3 $west $y1 [expr {$corner - $bottom_margin + $overlap}] $y2
+        set west [expr {$corner + $w + $bottom_east - $overlap}]
+    }
+    paint_rect m3 $west $y1 $x2 $y2
+    set south $y1
+    foreach corner [dict get $frame capm_y] {
+        paint_rect m3 $x1 $south $x2 [expr {$corner - $bottom_margin + $overlap}]
+        set south [expr {$corner + $l + $bottom_margin - $overlap}]
+    }
+    paint_rect m3 $x1 $south $x2 $y2
+}
+
+# Draw an array of equal MIM units into the edit cell. The plan lists rows
+# from south to north, each a list of top-plate nets or dummy, one for each
+# column; a dummy's top plate goes to the bottom net. Return the unit cell,
+# the outline, the pitch, a metal-4 landing at the west edge for each top
+# net, a metal-3 via-2 region at the west edge for the bottom net, and the
+# unit counts.
+proc quise::layout::mim_array {name model unit_w unit_l plan x y bottom_net} {
+    variable mim_via2_space
+    set unit [mim_unit $name $model $unit_w $unit_l]
+    set nets [mim_plan_nets $name $plan $bottom_net]
+    foreach value [list $x $y] {
+        if {![string is double -strict $value]} {
+            fail "MIM array $name: corner '$x $y' is not a point in microns"
+        }
+    }
+    set rows [llength $plan]
+    set columns [llength [lindex $plan 0]]
+    set frame [mim_frame $unit $unit_w $unit_l $rows $columns $x $y]
+    set owners [mim_route $name $plan $nets]
+
+    # Place the units by their centres, which the generator puts midway
+    # across the bottom plate and its strip
+    set cell [device_cell sky130_fd_pr__$model w $unit_w l $unit_l nx 1 ny 1]
+    set offset_x [expr {($unit_w + [dict get $unit bottom_east] - [dict get $unit bottom_margin]) / 2.0}]
+    set instances {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set centre_x [expr {[lindex [dict get $frame capm_x] $c] + $offset_x}]
+            set centre_y [expr {[lindex [dict get $frame capm_y] $r] + $unit_l / 2.0}]
+            lappend instances [place $cell ${name}_${r}_$c $centre_x $centre_y]
+        }
+    }
+
+    # Paint the channel pieces, then the stubs and the bottom plate
+    set top {}
+    dict for {node net} $owners {
+        lassign $node kind i j
+        if {$kind eq "u"} {
+            continue
+        }
+        set rect [mim_piece $frame $owners $node]
+        paint_rect m4 {*}$rect
+        if {$kind eq "v" && $j == 0 && ![dict exists $top $net]} {
+            dict set top $net $rect
+        }
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            mim_stubs $frame $unit $owners $r $c
+        }
+    }
+    mim_bottom_sheet $frame $unit
+
+    # Count the units of each net
+    set units {}
+    foreach net [concat $nets dummy] {
+        dict set units $net [llength [lsearch -all -exact [concat {*}$plan] $net]]
+    }
+    lassign [dict get $frame outline] x1 y1 x2 y2
+    set via2_east [expr {[lindex [dict get $frame capm_x] 0] - $mim_via2_space}]
+    return [dict create cell $cell instances $instances \
+        outline [dict get $frame outline] pitch [dict get $frame pitch] \
+        top $top bottom [dict create $bottom_net [list $x1 $y1 [to_grid $via2_east] $y2]] \
+        units $units]
+}
