@@ -419,8 +419,29 @@ proc quise::eng_preamp::draw_capacitors {sizes x y trunks} {
         [lrepeat $row_units $top] [lrepeat $row_units $top]]
     set array [mim_array outputs [dict get $sizes CO1.model] [dict get $sizes CO1.w] [dict get $sizes CO1.l] \
         $plan $x $y vss]
-    say "eng_preamp: CO1 and CO2 in four rows of $row_units units, [dict get $sizes CO1.w] by [dict get $sizes CO1.l] um"
-    return $array
+
+    # Reach the top plates on metal 4 and the bottom plates on metal 3
+    dict for {net rect} [dict get $array top] {
+        lassign $rect x1 y1 x2 y2
+        set stub_y [to_grid [expr {($y1 + $y2) / 2.0}]]
+        segment m4 $stub [dict get $trunks $net] $stub_y $x2 $stub_y
+        land $net $stub_y m4
+    }
+    lassign [dict get $array bottom vss] x1 y1 x2 y2
+    set stub_y [to_grid [expr {($y1 + $y2) / 2.0}]]
+    segment m3 $stub [dict get $trunks vss] $stub_y $x2 $stub_y
+
+    # Find a place on each top plate of the east column for its port
+    set east {}
+    set w [dict get $sizes CO1.w]
+    set l [dict get $sizes CO1.l]
+    set capm_x [lindex [dict get $array capm_x] end]
+    foreach net [list $bottom_top $top] row {0 end} {
+        set capm_y [lindex [dict get $array capm_y] $row]
+        dict set east $net [list [expr {$capm_x + $w / 2.0}] [expr {$capm_y + $l / 2.0}]]
+    }
+    say "eng_preamp: CO1 and CO2 in four rows of $row_units units, $w by $l um"
+    return [dict create outline [dict get $array outline] east $east]
 }
 
 # Draw the channel trunks and tie every landing to its trunk

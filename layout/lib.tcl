@@ -806,5 +806,5 @@ proc quise::layout::mim_array {name model unit_w unit_l plan x y bottom_net} {
     return [dict create cell $cell instances $instances \
         outline [dict get $frame outline] pitch [dict get $frame pitch] \
         top $top bottom [dict create $bottom_net [list $x1 $y1 [to_grid $via2_east] $y2]] \
-        units $units]
+        units $units capm_x [dict get $frame capm_x] capm_y [dict get $frame capm_y]]
 }
