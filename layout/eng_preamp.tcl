@@ -331,7 +331,7 @@ proc quise::eng_preamp::draw_resistors {sizes x y west} {
             incr k
         }
     }
-    set clearance [resistor_lane_clearance]
+    set clearance $::quise::layout::resistor_lane_clearance
     set below [dict size [dict get $lanes below]]
     set group_y [expr {$y + ($below - 1) * $lane_pitch + $track + $clearance}]
     dict for {net k} [dict get $lanes below] {
@@ -343,7 +343,8 @@ proc quise::eng_preamp::draw_resistors {sizes x y west} {
     set top $group_y
     set drawn {}
     foreach group $groups names {{RL1 RL2} {RS3 RS4} {RS12 RS13} RD} {
-        set height [resistor_group_height [dict get $group model] [dict get $group segment]]
+        lassign [resistor_outline [join $names _] [dict get $group model] [dict get $group segment] \
+            [llength [dict get $group order]]] - height
         set top [expr {max($top, $group_y + $height)}]
     }
     dict for {net k} [dict get $lanes above] {
@@ -353,7 +354,7 @@ proc quise::eng_preamp::draw_resistors {sizes x y west} {
         set result [resistor_group [join $names _] [dict get $group model] [dict get $group segment] \
             [dict get $group order] [dict get $group ends] $group_x $group_y $lanes $west]
         set group_x [expr {[lindex [dict get $result outline] 2] + $group_gap}]
-        say "eng_preamp: [join $names /] in [expr {[llength [dict get $group order]] - 2}] segments of [dict get $group segment] um"
+        say "eng_preamp: [join $names /] in [expr {([llength [dict get $group order]] - 2) / [llength $names]}] segments each of [dict get $group segment] um"
     }
     foreach side {below above} {
         dict for {net lane_y} [dict get $lanes $side] {

@@ -843,7 +843,7 @@ proc quise::layout::resistor_segments {length longest} {
         fail "resistor longest segment $longest um is below the 0.01 um grid"
     }
     set count [expr {int(ceil($length / $limit - 1e-9))}]
-    set segment_length [format %.2f [expr {round($length / $count * 100.0) / 100.0}]]
+    set segment_length [format %.2f [expr {round(double($length) / $count * 100.0) / 100.0}]]
     return [list $count $segment_length]
 }
 
@@ -1110,8 +1110,13 @@ proc quise::layout::resistor_group {name model segment_length order ends x y lan
 
     lassign [resistor_device $name $model $segment_length] device width
     set plan [resistor_plan $name $order $ends]
-    if {$west_x > $x} {
-        fail "resistor group $name: its tracks start at x = $west_x um, east of its west edge at $x um"
+    foreach net [lsort -unique [concat {*}[dict values $ends]]] {
+        if {[string is double -strict $west_x] || [dict exists $west_x $net]} {
+            if {[west_end $west_x $net] > $x} {
+                fail "resistor group $name: the track of $net starts at x = [west_end $west_x $net] um,\
+                    east of the group's west edge at $x um"
+            }
+        }
     }
 
     # Make the array and read its pads
@@ -1144,7 +1149,7 @@ proc quise::layout::resistor_group {name model segment_length order ends x y lan
     set tracks {}
     foreach terminal $terminals {
         lassign $terminal net side index track_y
-        resistor_stub $geometry $side $index $track_y $west_x
+        resistor_stub $geometry $side $index $track_y [west_end $west_x $net]
         set pad_x [lindex [dict get $geometry centres] $index]
         if {![dict exists $tracks $side $net] || [lindex [dict get $tracks $side $net] 1] < $pad_x} {
             dict set tracks $side $net [list $track_y $pad_x]

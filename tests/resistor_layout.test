@@ -256,6 +256,12 @@ test resistor-segments-1 {544.25 um in segments of at most 30 um takes 19 segmen
     list $count [expr {$segment_length <= 30}] [expr {abs($count * $segment_length - 544.25) <= 0.005 * $count}]
 } -result {19 1 1}
 
+test resistor-segments-3 {a whole number of microns splits into fractional segments} -body {
+    lassign [quise::layout::resistor_segments 228 30] count segment_length
+    quise::say "  $count segments of $segment_length um"
+    list $count $segment_length
+} -result {8 28.50}
+
 test resistor-segments-2 {a non-positive length is refused} -body {
     list [catch {quise::layout::resistor_segments 0 30} message] $message \
         [catch {quise::layout::resistor_segments -5 30}] [catch {quise::layout::resistor_segments 100 0}]
