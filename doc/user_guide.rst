@@ -1373,6 +1373,51 @@ side.
 either ring is not closed, or when a row-end dummy or a dummy of the top or bottom row is missing
 or not tied to ``vdd``. It also fails on a missing or garbled layout.
 
+It then runs ``layout/check_preamp.tcl`` on ``build/mag/eng_preamp.mag``. The check flattens and
+extracts the cell and finds each matched group by device kind and nets, as listed below. The
+input pair is checked as above, on the devices of its own n-well. In every other group, each row
+of active devices must end in a shorted device of the same model on each side, at the same
+height and within one unit pitch, tied to the group's dummy net. The unit pitch is the smallest
+spacing between the row's devices and their two neighbours. A missing dummy is reported with the
+group and the end of the row (for example ``dummy missing: sinks, west end of the row at y =
+1.540 um``), and a group without any active device fails as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Active devices
+     - Dummies on
+   * - input pair
+     - pfet with its gate on ``inp`` or ``inn``
+     - ``vdd``, in a ring of dummies inside both tap rings
+   * - tail mirror
+     - pfet with its gate on ``bias`` (M5, M6, M9A, M9B)
+     - ``vdd``
+   * - sinks
+     - nfet with its gate on ``gate`` or ``d7`` (M3, M4, M12, M13)
+     - ``vss``
+   * - CMFB pair
+     - pfet with its gate on ``cm`` or ``cmref`` (M7, M8)
+     - the device's source, ``sa`` or ``sb``
+   * - R_L halves
+     - xhigh_po resistors reaching ``cm``
+     - ``vss``
+   * - sink degeneration
+     - xhigh_po resistors reaching ``s3`` or ``s4``
+     - ``vss``
+   * - diode degeneration
+     - xhigh_po resistors reaching ``s12`` or ``s13``
+     - ``vss``
+   * - CMFB degeneration RD
+     - xhigh_po resistors reaching both ``sa`` and ``sb``
+     - ``vss``
+
+A resistor reaches a net through the segments it is joined to in series, which the check follows
+through the unlabelled nodes of the extraction. Magic warns that each dummy is "missing 1
+terminal" when it extracts it, because all its terminals are one node, so these warnings are
+expected.
+
 Sign-off
 --------
 

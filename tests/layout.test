@@ -1,4 +1,4 @@
-# Input pair layout tests
+# Layout tests
 
 package require tcltest
 namespace import -force ::tcltest::*
@@ -327,6 +327,204 @@ test layout-size-7 {a 4 by 4 array of 2-finger units builds and passes the check
     lassign [layout_check $mag] code lines
     list $code [layout_says $lines "check_pair: PASS: 72 devices in 6 rows;*"]
 } -result {0 1}
+
+# Draw the preamplifier and its pair from the size reports in one folder
+proc layout_build_preamp {out} {
+    set sizes [file join $::layout_root build size]
+    set pair [layout_build [file join $::layout_root layout] [file join $sizes eng_pair.tcl] $out]
+    set size [file join $sizes eng_preamp.tcl]
+    quise::say "  drawing [file tail $size] with layout/eng_preamp.tcl into $out"
+    lassign [layout_magic [file join $::layout_root layout eng_preamp.tcl] \
+        [list QUISE_SIZE $size QUISE_OUT $out QUISE_PAIR $pair]] code output
+    set lines [lsearch -all -inline [split $output \n] eng_preamp:*]
+    foreach line $lines {
+        quise::say "    $line"
+    }
+    if {$code != 0} {
+        error "generator exited with $code: [join $lines {; }]"
+    }
+    return [file join $out eng_preamp.mag]
+}
+
+# Run the preamplifier check and return its exit code and its own lines
+proc layout_check_preamp {mag} {
+    lassign [layout_magic [file join $::layout_root layout check_preamp.tcl] \
+        [list QUISE_MAG $mag]] code output
+    set lines [lsearch -all -inline [split $output \n] check_preamp:*]
+    foreach line $lines {
+        quise::say "    $line"
+    }
+    quise::say "    exit code $code"
+    return [list $code $lines]
+}
+
+# Copy the clean preamplifier folder. The pair's use line carries the folder
+# it was drawn in, and Magic reads the pair from there, so the copy's line
+# is pointed at the copy.
+proc layout_copy_preamp {name} {
+    set clean [file join $::layout_work preamp]
+    set folder [file join $::layout_work $name]
+    file copy $clean $folder
+    set mag [file join $folder eng_preamp.mag]
+    set channel [open $mag r]
+    set text [read $channel]
+    close $channel
+    set text [regsub -line {^(use eng_pair +\S+) .*$} $text "\\1 $folder"]
+    set channel [open $mag w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+# Erase the end segment of a resistor group from its generated cell: every
+# shape within the westmost or eastmost resistor body's columns
+proc layout_drop_segment {folder group end} {
+    set channel [open [file join $folder eng_preamp.mag] r]
+    set text [read $channel]
+    close $channel
+    set uses [regexp -all -inline -line "^use (\\S+) +${group}_\\S*\$" $text]
+    if {[llength $uses] != 2} {
+        error "eng_preamp.mag has [expr {[llength $uses] / 2}] instances of resistor group $group"
+    }
+    set mag [file join $folder [lindex $uses 1].mag]
+    set channel [open $mag r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Find the end body and the gap to its neighbour
+    set bodies {}
+    set layer ""
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
+        if {$layer eq "xpolyres" && [lindex $line 0] eq "rect"} {
+            lappend bodies [lrange $line 1 4]
+        }
+    }
+    set bodies [lsort -integer -index 0 $bodies]
+    if {[llength $bodies] < 2} {
+        error "$mag has [llength $bodies] resistor bodies"
+    }
+    if {$end eq "west"} {
+        lassign [lindex $bodies 0] x1 - x2
+        set gap [expr {[lindex $bodies 1 0] - $x2}]
+    } else {
+        lassign [lindex $bodies end] x1 - x2
+        set gap [expr {$x1 - [lindex $bodies end-1 2]}]
+    }
+    set low [expr {$x1 - $gap / 2}]
+    set high [expr {$x2 + $gap / 2}]
+
+    set kept {}
+    set dropped 0
+    set layer ""
+    foreach line $lines {
+        regexp {^<< (\S+) >>$} $line -> layer
+        if {$layer ne "checkpaint" && [lindex $line 0] eq "rect"
+                && [lindex $line 1] >= $low && [lindex $line 3] <= $high} {
+            incr dropped
+            continue
+        }
+        lappend kept $line
+    }
+    set channel [open $mag w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+    quise::say "  erased the $end segment of $group: $dropped shapes from [file tail $mag]"
+}
+
+# Tell whether a check found problems and named only the given group
+proc layout_names_only {lines group} {
+    set fails [lsearch -all -inline -glob $lines "check_preamp: FAIL: *"]
+    set others [lsearch -all -inline -not -glob $fails "*: $group, *"]
+    return [expr {[llength $fails] > 0 && [llength $others] == 0}]
+}
+
+test layout-preamp-build-1 {the preamplifier builds from the size reports} -body {
+    set mag [layout_build_preamp [file join $layout_work preamp]]
+    set channel [open $mag r]
+    set text [read $channel]
+    close $channel
+    set dummies [llength [regexp -all -inline -line {^use \S+ +\S+_dummy$} $text]]
+    quise::say "  $dummies dummy transistor units"
+    list [file exists $mag] [expr {$dummies > 0}]
+} -result {1 1}
+
+test layout-preamp-check-1 {the check passes on the clean preamplifier} -body {
+    lassign [layout_check_preamp [file join $layout_work preamp eng_preamp.mag]] code lines
+    list $code [layout_says $lines "check_preamp: PASS: input pair * CMFB degeneration RD *"] \
+        [layout_says $lines "*FAIL*"]
+} -result {0 1 0}
+
+# Drop one dummy from each group of a copy; the check must name the group
+foreach {number group how place expected} {
+    1 {input pair} instance {eng_pair.mag unit_1_9} {active row 1 *}
+    2 {tail mirror} instance {eng_preamp.mag tail_a_13_dummy} {east end of the row at y = *}
+    3 sinks instance {eng_preamp.mag sinks_0_dummy} {west end of the row at y = *}
+    4 {CMFB pair} instance {eng_preamp.mag cmfb_M7_0_dummy} {west end of the row at y = *}
+    5 {R_L halves} segment {RL1_RL2 west} {west end of the row at y = *}
+    6 {sink degeneration} segment {RS3_RS4 east} {east end of the row at y = *}
+    7 {diode degeneration} segment {RS12_RS13 west} {west end of the row at y = *}
+    8 {CMFB degeneration RD} segment {RD east} {east end of the row at y = *}
+} {
+    test layout-preamp-dummy-$number "the check names the $group when it lost a dummy" -body {
+        set folder [layout_copy_preamp drop_[string map {{ } _} $group]]
+        lassign $place first second
+        if {$how eq "instance"} {
+            layout_drop_instance [file join $folder $first] $second
+        } else {
+            layout_drop_segment $folder $first $second
+        }
+        lassign [layout_check_preamp [file join $folder eng_preamp.mag]] code lines
+        list $code [layout_says $lines "check_preamp: FAIL: dummy missing: $group, $expected"] \
+            [layout_names_only $lines $group]
+    } -result {1 1 1}
+}
+
+test layout-preamp-ring-1 {the check names the input pair when its n-well guard ring has a gap} -body {
+    set folder [layout_copy_preamp pair_ring_gap]
+    layout_erase_top $folder nsubdiff,nsubdiffcont 3
+    lassign [layout_check_preamp [file join $folder eng_preamp.mag]] code lines
+    list $code [layout_says $lines "check_preamp: FAIL: n-well guard ring is not closed: input pair, *"] \
+        [layout_names_only $lines "input pair"]
+} -result {1 1 1}
+
+test layout-preamp-group-1 {the check fails on each group it finds no device of} -body {
+    lassign [layout_check_preamp [file join $layout_work preamp eng_pair.mag]] code lines
+    set missing [lsearch -all -inline -glob $lines "check_preamp: FAIL: no active device found: *"]
+    list $code [llength $missing] [layout_says $lines "*: sinks has no nfet with its gate on gate or d7,*"] \
+        [layout_says $lines "*: CMFB degeneration RD has no xhigh_po resistor reaching sa and sb,*"]
+} -result {1 7 1 1}
+
+test layout-preamp-input-1 {the preamplifier check fails on a missing layout} -body {
+    lassign [layout_check_preamp [file join $layout_work nowhere eng_preamp.mag]] code lines
+    list $code [layout_says $lines "check_preamp: FAIL: layout * does not exist"]
+} -result {2 1}
+
+test layout-preamp-input-2 {the preamplifier check fails on a garbled layout} -body {
+    set folder [layout_copy_preamp garbled]
+    set mag [file join $folder eng_preamp.mag]
+    set channel [open $mag r]
+    set text [read $channel]
+    close $channel
+    set channel [open $mag w]
+    puts -nonewline $channel [regsub -line {^rect (-?\d+) } $text {rect \1,}]
+    close $channel
+    quise::say "  garbled the first rectangle of $mag"
+    lassign [layout_check_preamp $mag] code lines
+    list $code [layout_says $lines "check_preamp: FAIL: layout * does not read as Magic layout:*"]
+} -result {2 1}
+
+test layout-preamp-input-3 {the preamplifier check fails when a resistor cell is missing} -body {
+    set folder [layout_copy_preamp no_resistor]
+    set channel [open [file join $folder eng_preamp.mag] r]
+    regexp -line {^use (sky130_fd_pr__res_xhigh_po\S*) } [read $channel] -> cell
+    close $channel
+    set file [file join $folder $cell.mag]
+    file delete $file
+    quise::say "  deleted $file"
+    lassign [layout_check_preamp [file join $folder eng_preamp.mag]] code lines
+    list $code [layout_says $lines "check_preamp: FAIL: subcell * has no layout at *"]
+} -result {2 1}
 
 # Keep the work folder only when a test failed
 if {$::tcltest::numTests(Failed) == 0} {
