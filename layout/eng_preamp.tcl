@@ -544,6 +544,24 @@ proc quise::eng_preamp::write {out} {
         load $cell
         save $cell
     }
+
+    # Drop the folder that Magic writes into the pair's use line when the
+    # pair lies beside the cell, so that a copied folder reads its own pair
+    set channel [open eng_preamp.mag r]
+    set text [read $channel]
+    close $channel
+    set here_path [file normalize [pwd]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^use eng_pair +(\S+) +(\S+)$} $line -> instance folder]
+                && [file normalize $folder] eq $here_path} {
+            set line "use eng_pair  $instance"
+        }
+        lappend lines $line
+    }
+    set channel [open eng_preamp.mag w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
     cd $here
 }
 
