@@ -1369,6 +1369,50 @@ rows to keep every device within the latch-up distance of a tap, and a p-tap rin
 closes around that. The inputs leave on the west side and the drains and ``tail`` on the east
 side.
 
+``make layout`` then draws ``build/mag/eng_preamp.mag`` with ``layout/eng_preamp.tcl`` from
+``build/size/eng_preamp.tcl``, with the pair cell placed whole at the west edge. Every device comes
+from Magic's own generators, and the generator refuses a size report that is missing, garbled or
+short of a key, naming the file. The cell is built from the procedures of ``layout/lib.tcl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Draws
+   * - ``transistor_row``
+     - equal single-finger units in a given order with a dummy at each end, each gate, source and
+       drain tied to a metal-2 track that runs west to a routing channel
+   * - ``resistor_segments``, ``resistor_group``
+     - an xhigh_po resistor split into equal segments of at most 30 um, joined in series as a
+       serpentine, matched resistors interleaved segment by segment, with a shorted dummy segment
+       at each end of the group
+   * - ``mim_array``
+     - equal MIM units in a plan of rows, the bottom plates joined as one metal-3 sheet and the top
+       plates of each net joined on metal 4
+   * - ``tap_strip``, ``tap_ring``, ``via``, ``segment``, ``port_label``
+     - taps, vias and wires on the kit's widths and spacings, and the ports
+
+The inputs ``inp`` and ``inn`` are labelled on the pair's trunks at the west edge. East of the
+pair, a channel of metal-3 trunks, one for each net, carries every connection between the parts,
+and each part's tracks end at their own trunk. The field east of the channel holds, from south to
+north:
+
+* the sinks row: M3 and M4 interleaved ABBA on each side of the CMFB diodes M12 and M13, with a
+  dummy at each end, inside a p-tap ring on ``vss``;
+* the resistor band: the R_L halves RL1 and RL2, the degeneration resistors RS3 and RS4 and
+  RS12 and RS13, each pair interleaved, and RD, every group with a dummy segment at each end;
+* the tail mirror in two rows of one n-well: M5 on both sides, M9A and M6 in the middle of the
+  south row and M9B diagonally across from M9A in the north row, so the two CMFB sources share
+  one centroid, with a dummy at each row end, inside an n-tap ring on ``vdd`` with a tap strip
+  between the rows;
+* M8 and M7, each between two dummies in an n-well of its own source (``sb`` and ``sa``).
+
+CO1 and CO2 are 12 units each in a plan of four rows of six over the field: CO2 (``outp``) in the
+south two rows and CO1 (``outn``) in the north two, symmetric about the cell's axis. Their bottom
+plates sit on ``vss`` and shield the devices below, which are wired on metal 1 and metal 2 only.
+The outputs are labelled on the top plates of the east column, opposite the inputs. ``cmref``,
+``bias``, ``vdd`` and ``vss`` are labelled at the north end of their trunks.
+
 ``make check-layout`` runs ``layout/check_pair.tcl`` in Magic on the built cell. It fails when
 either ring is not closed, or when a row-end dummy or a dummy of the top or bottom row is missing
 or not tied to ``vdd``. It also fails on a missing or garbled layout.

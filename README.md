@@ -69,7 +69,7 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | `tclsh benches/startup.tcl` | sizes, the front end's netlist and corner that `signoff` passes | the bias currents and `out` after `vdd` ramps from 0 V in 10 us and in 1 ms, against the operating point |
 | `make chain` | sizes and netlists of eng_preamp, eng_hpcore and eng_dda | the signal chain's gain, corners, noise and distortion at tt, ss_cold and ff_hot, in `build/chain/` |
 | `make check-hpcore` | `build/netlist/eng_hpcore.spice` | the high-pass core's highest corner at tt, failing over 220 Hz |
-| `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag` |
+| `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag`, `build/mag/eng_preamp.mag` and their generated device cells |
 | `make check-layout` | `build/mag/eng_pair.mag`, `build/mag/eng_preamp.mag` | a pass or fail message for each cell |
 
 Nothing under `build/` is committed.
