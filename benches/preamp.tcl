@@ -13,9 +13,96 @@ namespace eval preamp {
     variable offset_v 0.003
 }
 
-# Name a device's operating-point value inside the cell
-proc preamp::probe {size name key} {
-    return "@m.xdut.x[string tolower $name].msky130_fd_pr__[dict get $size $name.type]\[$key\]"
+# Roles of the devices that the benches probe: kind, gate and a channel net
+namespace eval preamp {
+    variable roles {
+        M1 {pfet_01v8 inp outn} M2 {pfet_01v8 inn outp} M5 {pfet_01v8 bias tail}
+        M9A {pfet_01v8 bias sa} M9B {pfet_01v8 bias sb} M3 {nfet_01v8 gate outn} M4 {nfet_01v8 gate outp}
+        M7 {pfet_01v8 cm d7}
+    }
+}
+
+# Read the kit transistors of the preamplifier from a netlist, with those
+# of a pair subcircuit under their instance path and on the nets that the
+# instance ties their ports to, as {path kind nets}
+proc preamp::transistors {netlist} {
+    set bodies {}
+    set ports {}
+    set cell ""
+    foreach line [split [quise::read_file $netlist] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set cell [lindex $words 1]
+            dict set ports $cell [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+        } elseif {$keyword eq ".ends"} {
+            set cell ""
+        } elseif {$cell ne "" && [string index $keyword 0] eq "x"} {
+            dict lappend bodies $cell $words
+        }
+    }
+    if {![dict exists $bodies eng_preamp]} {
+        quise::fail "$netlist holds no subcircuit eng_preamp"
+    }
+    set found {}
+    foreach words [dict get $bodies eng_preamp] {
+        set path [string tolower [lindex $words 0]]
+        set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet_01v8$}]
+        if {$model ne ""} {
+            lappend found [list $path [string range $model 14 end] [lrange $words 1 4]]
+            continue
+        }
+        set connections [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        set child [lindex $connections end]
+        if {$child eq "eng_pair" && [dict exists $bodies eng_pair]} {
+            set outer {}
+            foreach port [dict get $ports eng_pair] net [lrange $connections 0 end-1] {
+                dict set outer $port $net
+            }
+            foreach inner [dict get $bodies eng_pair] {
+                set model [lsearch -inline -regexp $inner {^sky130_fd_pr__[np]fet_01v8$}]
+                if {$model ne ""} {
+                    set nets [lmap net [lrange $inner 1 4] {
+                        expr {[dict exists $outer $net] ? [dict get $outer $net] : $net}
+                    }]
+                    lappend found [list $path.[string tolower [lindex $inner 0]] [string range $model 14 end] $nets]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Sort the probed devices of a netlist into their roles, failing on a role
+# that no device fills
+proc preamp::find_roles {netlist} {
+    variable roles
+    set transistors [transistors $netlist]
+    set result {}
+    dict for {role want} $roles {
+        lassign $want kind gate channel
+        set paths {}
+        foreach transistor $transistors {
+            lassign $transistor path type nets
+            lassign $nets drain device_gate source
+            if {$type eq $kind && $device_gate eq $gate && $channel in [list $drain $source]} {
+                lappend paths $path
+            }
+        }
+        if {[llength $paths] == 0} {
+            quise::fail "$netlist: no $kind has its gate on $gate and a channel end on $channel, so $role cannot be probed"
+        }
+        dict set result $role [dict create kind $kind paths $paths]
+    }
+    return $result
+}
+
+# Name the operating-point values of every device of a role
+proc preamp::probes {roles name key} {
+    set kind [dict get $roles $name kind]
+    return [lmap path [dict get $roles $name paths] {
+        string cat "@m.xdut.$path.msky130_fd_pr__$kind\[$key\]"
+    }]
 }
 
 proc preamp::voltage {size net} {
@@ -23,13 +110,17 @@ proc preamp::voltage {size net} {
 }
 
 # Write the prints of the operating point
-proc preamp::op_prints {size} {
+proc preamp::op_prints {size roles} {
     set lines [list "print -i(vdut)"]
     foreach name {M5 M9A M9B M3 M4} {
-        lappend lines "print [probe $size $name id]"
+        foreach probe [probes $roles $name id] {
+            lappend lines "print $probe"
+        }
     }
     foreach name {M5 M3 M4} {
-        lappend lines "print [probe $size $name vdsat]"
+        foreach probe [probes $roles $name vdsat] {
+            lappend lines "print $probe"
+        }
     }
     foreach net {outp outn vdd tail s3 s4 sa sb gate} {
         lappend lines "print [voltage $size $net]"
@@ -39,17 +130,24 @@ proc preamp::op_prints {size} {
 
 # Work out the operating-point figures from the printed values
 #
-# The sinks and the CMFB sides report the worse of their two devices.
-proc preamp::op_figures {size values log} {
+# A role drawn as several devices adds their currents and takes the highest
+# saturation voltage. The sinks and the CMFB sides report the worse of their
+# two devices.
+proc preamp::op_figures {size roles values log} {
     set get [list printed $values]
     foreach net {outp outn vdd tail s3 s4 sa sb gate} {
         set v($net) [{*}$get [voltage $size $net] $log]
     }
     foreach name {M5 M9A M9B M3 M4} {
-        set id($name) [expr {abs([{*}$get [probe $size $name id] $log])}]
+        set id($name) 0.0
+        foreach probe [probes $roles $name id] {
+            set id($name) [expr {$id($name) + abs([{*}$get $probe $log])}]
+        }
     }
     foreach name {M5 M3 M4} {
-        set vdsat($name) [expr {abs([{*}$get [probe $size $name vdsat] $log])}]
+        set vdsat($name) [tcl::mathfunc::max {*}[lmap probe [probes $roles $name vdsat] {
+            expr {abs([{*}$get $probe $log])}
+        }]]
     }
     set swing [dict get $size swing_v]
     set sink_vds [list [expr {$v(outn) - $v(s3)}] [expr {$v(outp) - $v(s4)}]]
@@ -78,6 +176,25 @@ proc preamp::op_figures {size values log} {
         source_drop_v [expr {max($v(s3), $v(s4))}] \
         cmfb_tail_vsd_v [expr {$v(vdd) - max($v(sa), $v(sb))}] \
         gate_v $v(gate)]
+}
+
+# Add up the pair's output noise over every device of M1 and M2, a few
+# terms a line, and refer it to the input
+proc preamp::pair_noise_prints {roles} {
+    set terms {}
+    foreach name {M1 M2} {
+        set kind [dict get $roles $name kind]
+        foreach path [dict get $roles $name paths] {
+            lappend terms "onoise.m.xdut.$path.msky130_fd_pr__$kind ^ 2"
+        }
+    }
+    set lines [list "let pair_density = 0 * onoise_spectrum"]
+    for {set k 0} {$k < [llength $terms]} {incr k 8} {
+        lappend lines "let pair_density = pair_density + [join [lrange $terms $k [expr {$k + 7}]] { + }]"
+    }
+    lappend lines "let running = integ(pair_density / gain_squared)" \
+        "let pair_noise_v2 = running\[length(running) - 1\]" "print pair_noise_v2"
+    return $lines
 }
 
 # Work out gain and rejection at the signal frequency
@@ -216,6 +333,7 @@ proc preamp::run_state {bench state} {
     set given [setting SIGNOFF_NETLIST]
     set netlist [file join $folder cells_at_temperature.spice]
     quise::write_file $netlist [correct_resistors [quise::read_file $given] $celsius $given]
+    set roles [find_roles $netlist]
 
     # Fill the fixture with this bench's drive and the next stage's state
     set drive [expr {$bench eq "thd" ? "dc 0 sin(0 $thd_peak_v $signal_hz)" : "dc 0 ac 1"}]
@@ -225,7 +343,11 @@ proc preamp::run_state {bench state} {
     set template [quise::read_file [file join $::root benches preamp_fixture.spice]]
     set extra_node ""
     if {$bench eq "cmfb"} {
-        set netlist [break_loop $netlist $folder eng_preamp xm7 cm]
+        set loop_device [dict get $roles M7 paths]
+        if {[llength $loop_device] != 1} {
+            quise::fail "$netlist: the CMFB loop is broken at one gate, but M7 is drawn as [llength $loop_device] devices"
+        }
+        set netlist [break_loop $netlist $folder eng_preamp [lindex $loop_device 0] cm]
         set extra_node inject
     }
     set text [fill_deck $template [dict merge $size [fixture_settings $size [dict create \
@@ -238,17 +360,13 @@ proc preamp::run_state {bench state} {
         signal_hz $signal_hz offset_v $offset_v \
         stop_s [expr {2.0 * $half_s}]]
     switch -- $bench {
-        op { set prints [op_prints $size] }
+        op { set prints [op_prints $size $roles] }
         noise {
             lassign [noise_generators $size] lines values alters
             dict set extra generators [correct_resistors $lines $celsius "the noise generators"]
             dict set extra generator_values $values
             dict set extra generator_alters $alters
-            set terms [lmap name {M1 M2} {
-                string cat "onoise.m.xdut.xpair.x[string tolower $name].msky130_fd_pr__[dict get $size $name.type] ^ 2"
-            }]
-            lappend prints "let running = integ(([join $terms { + }]) / gain_squared)" \
-                "let pair_noise_v2 = running\[length(running) - 1\]" "print pair_noise_v2"
+            lappend prints {*}[pair_noise_prints $roles]
         }
     }
     set template [quise::read_file [file join $::root benches preamp_$bench.spice]]
@@ -258,7 +376,7 @@ proc preamp::run_state {bench state} {
     lassign [run_deck $deck] log values
     check_op $size $values $log
     switch -- $bench {
-        op { return [op_figures $size $values $log] }
+        op { return [op_figures $size $roles $values $log] }
         ac { return [ac_figures $size $values $log] }
         noise { return [noise_figures $size $values $log] }
         thd { return [thd_figures $folder] }

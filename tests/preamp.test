@@ -195,13 +195,19 @@ test preamp-noise-gain-degenerated {a degenerated sink passes 1 / (1 + n gm R)^2
 
 # Testbench figures
 
+set drawn_roles [preamp::find_roles [file join $root tests cases preamp_drawn.spice]]
+
+# Print made-up operating-point values for the drawn case, whose tail is
+# two devices that share its current
 proc op_values {m3_vdsat m4_vdsat} {
-    set size [size_with {}]
+    set roles $::drawn_roles
     set values {}
     foreach {name value} [list -i(vdut) 5.5e-6 \
-            [preamp::probe $size M5 id] 5e-6 [preamp::probe $size M9A id] 0.25e-6 [preamp::probe $size M9B id] 0.25e-6 \
-            [preamp::probe $size M3 id] 2.5e-6 [preamp::probe $size M4 id] 2.5e-6 \
-            [preamp::probe $size M5 vdsat] -0.1 [preamp::probe $size M3 vdsat] $m3_vdsat [preamp::probe $size M4 vdsat] $m4_vdsat \
+            {*}[concat {*}[lmap probe [preamp::probes $roles M5 id] {list $probe 2.5e-6}]] \
+            [lindex [preamp::probes $roles M9A id] 0] 0.25e-6 [lindex [preamp::probes $roles M9B id] 0] 0.25e-6 \
+            [lindex [preamp::probes $roles M3 id] 0] 2.5e-6 [lindex [preamp::probes $roles M4 id] 0] 2.5e-6 \
+            {*}[concat {*}[lmap probe [preamp::probes $roles M5 vdsat] {list $probe -0.1}]] \
+            [lindex [preamp::probes $roles M3 vdsat] 0] $m3_vdsat [lindex [preamp::probes $roles M4 vdsat] 0] $m4_vdsat \
             v(outp) 0.61 v(outn) 0.59 v(vdd) 1.8 v(xdut.tail) 1.4 v(xdut.s3) 0.2 v(xdut.s4) 0.21 \
             v(xdut.sa) 1.5 v(xdut.sb) 1.52 v(xdut.gate) 0.8 adm 10.0] {
         dict set values [string tolower $name] $value
@@ -209,25 +215,58 @@ proc op_values {m3_vdsat m4_vdsat} {
     return $values
 }
 
+test preamp-roles-drawn {the probed devices of a drawn cell are found by their nets, either way round} -body {
+    lmap role {M1 M2 M5 M9A M9B M3 M4 M7} {dict get $drawn_roles $role paths}
+} -result {x2 x1 {x3 x4} x5 x6 x7 x8 x9}
+
+test preamp-roles-pair {the pair's devices are found inside its subcircuit on the nets it is wired to} -body {
+    set roles [preamp::find_roles [file join $root tests cases preamp_pair.spice]]
+    lmap role {M1 M2 M5 M9A M9B M3 M4 M7} {dict get $roles $role paths}
+} -result {xpair.xm1 xpair.xm2 xm5 xm9a xm9b xm3 xm4 xm7}
+
+test preamp-roles-missing {a netlist without a device of some role fails, naming the role} -body {
+    set folder [makeDirectory preamp_roles]
+    set netlist [file join $folder no_m7.spice]
+    quise::write_file $netlist [regsub -line {^X9 .*$} [quise::read_file [file join $root tests cases preamp_drawn.spice]] {}]
+    preamp::find_roles $netlist
+} -cleanup {
+    removeDirectory preamp_roles
+} -returnCodes error -match glob -result {quise: *no_m7.spice: no pfet_01v8 has its gate on cm and a channel end on d7, so M7 cannot be probed}
+
+test preamp-roles-no-cell {a netlist without the preamplifier fails} -body {
+    set folder [makeDirectory preamp_roles]
+    set netlist [file join $folder empty.spice]
+    quise::write_file $netlist "* nothing here\n"
+    preamp::find_roles $netlist
+} -cleanup {
+    removeDirectory preamp_roles
+} -returnCodes error -match glob -result {quise: *empty.spice holds no subcircuit eng_preamp}
+
+test preamp-noise-prints {the pair's noise adds every device of M1 and M2, eight terms a line} -body {
+    set roles [dict create M1 {kind pfet_01v8 paths {x1 x2 x3 x4 x5 x6 x7 x8 x9}} M2 {kind pfet_01v8 paths {x10}}]
+    set lines [preamp::pair_noise_prints $roles]
+    list [llength $lines] [regexp -all {onoise\.m\.xdut\.x\d+\.msky130_fd_pr__pfet_01v8 \^ 2} [join $lines]]
+} -result {6 10}
+
 test preamp-op-figures {the operating point gives the branch current, common mode and headroom} -body {
     puts "preamp: op figures from made-up prints"
-    set figures [preamp::op_figures [size_with {}] [op_values 0.07 0.06] op.log]
+    set figures [preamp::op_figures [size_with {}] $drawn_roles [op_values 0.07 0.06] op.log]
     lmap key {supply_ua branch_ua out_cm_v offset_mv input_offset_mv tail_vsd_v tail_headroom_v cmfb_tail_vsd_v} {
         format %.4g [dict get $figures $key]
     }
 } -result {5.5 5.5 0.6 20 2 0.4 0.3 0.28}
 
 test preamp-op-no-gain {an operating point whose gain reads zero fails} -body {
-    preamp::op_figures [size_with {}] [dict replace [op_values 0.07 0.06] adm 0] op.log
+    preamp::op_figures [size_with {}] $drawn_roles [dict replace [op_values 0.07 0.06] adm 0] op.log
 } -returnCodes error -result {quise: op.log: differential gain 0 is not positive, so the offset cannot be referred to the input}
 
 test preamp-op-sink-worse-first {the sink headroom is the worse sink's when M3 is worse} -body {
-    set figures [preamp::op_figures [size_with {}] [op_values 0.09 0.06] op.log]
+    set figures [preamp::op_figures [size_with {}] $drawn_roles [op_values 0.09 0.06] op.log]
     format %.4g [dict get $figures sink_headroom_v]
 } -result 0.275
 
 test preamp-op-sink-worse-second {the sink headroom is the worse sink's when M4 is worse} -body {
-    set figures [preamp::op_figures [size_with {}] [op_values 0.06 0.09] op.log]
+    set figures [preamp::op_figures [size_with {}] $drawn_roles [op_values 0.06 0.09] op.log]
     format %.4g [dict get $figures sink_headroom_v]
 } -result 0.285
 
@@ -240,8 +279,8 @@ test preamp-op-swapped {the worse of each pair is picked with the two devices' v
         dict set values $first [dict get $values $second]
         dict set values $second $value
     }
-    set original [preamp::op_figures $size [op_values 0.07 0.06] op.log]
-    set swapped [preamp::op_figures $size $values op.log]
+    set original [preamp::op_figures $size $drawn_roles [op_values 0.07 0.06] op.log]
+    set swapped [preamp::op_figures $size $drawn_roles $values op.log]
     lmap key {source_drop_v cmfb_tail_vsd_v sink_vdsat_v} {
         expr {[format %.6g [dict get $original $key]] == [format %.6g [dict get $swapped $key]]}
     }
@@ -249,8 +288,8 @@ test preamp-op-swapped {the worse of each pair is picked with the two devices' v
 
 test preamp-op-missing {an operating point without a sink's saturation voltage fails} -body {
     set size [size_with {}]
-    preamp::op_figures $size [dict remove [op_values 0.07 0.06] [string tolower [preamp::probe $size M4 vdsat]]] op.log
-} -returnCodes error -match glob -result {quise: op.log does not print @m.xdut.xm4.*vdsat*}
+    preamp::op_figures $size $drawn_roles [dict remove [op_values 0.07 0.06] [string tolower [lindex [preamp::probes $drawn_roles M4 vdsat] 0]]] op.log
+} -returnCodes error -match glob -result {quise: op.log does not print @m.xdut.x8.*vdsat*}
 
 test preamp-ac-figures {gain, G1 with the divider and the rejection at 1 kHz} -body {
     puts "preamp: ac figures for a gain of 10.5 and a common-mode gain of 1e-4"
