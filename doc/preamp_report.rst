@@ -1,115 +1,114 @@
 Preamplifier results
 ====================
 
-The preamplifier ``eng_preamp`` was simulated on its schematic by the sign-off run of ``.ci/run``
-on a clean clone on 2026-12-22 (``signoff run signoff/eng_frontend.toml``). Each bench ran at the
-seven corners of the limits file, and the ac and op benches also over 40 fixed-seed mismatch
-samples at tt. The next stage is the one that ``fast`` presents (20 pF to 1.25 V) except in the
-loop bench, which also runs it recording. The bias current comes from the testbenches' stand-in
-beta multiplier, and every xhigh_po resistor is scaled for its body's temperature coefficients.
-The layout of the preamplifier is not drawn yet, so nothing here is after extraction.
+The preamplifier ``eng_preamp`` is laid out by ``layout/eng_preamp.tcl`` (see the user guide) in
+334.1 um by 111.6 um, 37,340 um2 as sign-off measures it, against its goal of 50,000 um2. The pair
+cell takes 6,075 um2 of it. The cell is clean in DRC (the kit's KLayout deck and Magic) and
+matches its schematic in LVS, 22 devices and 8 ports after parallel devices are merged.
 
-Corners
--------
+Each figure below is given twice, on the schematic and after extraction, as schematic / extracted.
+The extracted figures come from the sign-off run ``signoff run signoff/eng_frontend.toml -j 8``
+on branch preamp-layout on 2026-12-22, with the layout extracted with wiring capacitance only
+(parasitics ``c``). The schematic figures come from ``signoff sim signoff/eng_frontend.toml BENCH
+--schematic`` for each preamplifier bench on the same commit. Each bench ran at the seven corners
+of the limits file, and the ac and op benches also over 40 fixed-seed mismatch samples at tt. The
+next stage is the one that ``fast`` presents (20 pF to 1.25 V) except in the loop bench, which also
+runs it recording. The bias current comes from the testbenches' stand-in beta multiplier, and every
+xhigh_po resistor is scaled for its body's temperature coefficients.
 
-G1 includes the divider of the 20 pF coupling capacitor and 1 pF at the high-pass node. The noise
-is referred to the input from 300 Hz to 5 kHz, with the kit resistors' thermal noise put back.
-The current is that of the tail and the CMFB tails. The distortion is at 5 mV peak and 1 kHz,
-without and with a 3 mV electrode offset.
+Wiring
+------
+
+Extraction adds 5,613 fF of wiring capacitance in 485 capacitors. The nodes that carry the signal
+see the following, to any other net.
 
 .. list-table::
    :header-rows: 1
 
+   * - Node
+     - Wiring (fF)
+   * - ``outn``, ``outp``
+     - 1,065, 1,029
+   * - ``inp``, ``inn``
+     - 287, 287
+   * - ``tail``
+     - 528
+   * - ``gate``, ``d7``, ``cm``
+     - 262, 132, 20
+   * - ``sa``, ``sb``
+     - 134, 131
+
+The upper corner falls by 3.2 % at tt, which is what the 1 pF on each output beside the 16 pF of
+CO1 and CO2 leads you to expect. Extraction leaves the two halves unequal (the outputs' wiring
+differs by 36 fF), and the CMRR at the corners without mismatch falls from over 240 dB to 124 dB,
+still above the figures under mismatch. The CMFB margin falls by 1.2 degrees. No figure moved by
+more than its margin, so no parasitic was traced further.
+
+Wire resistance was left out of the sign-off netlist (the reason is in the configuration). One
+ac run on a netlist with resistance (parasitics ``rc``, 38,560 wire resistors) gave G1 = 20.040 dB,
+CMRR 125.8 dB and an upper corner of 20.03 kHz at tt, against 20.032 dB, 125.8 dB and 20.05 kHz
+without it.
+
+Corners
+-------
+
+G1 includes the divider of the 20 pF coupling capacitor and 1 pF at the high-pass node.
+
+.. list-table::
+   :header-rows: 1
+
+The noise is referred to the input from 300 Hz to 5 kHz, with the kit resistors' thermal noise put
+back. The current is that of the tail and the CMFB tails. The loop margin is that of the recording
+state, which is the smaller at every corner.
+
    * - Corner
      - G1 (dB)
-     - Noise (uV squared)
-     - of which load
-     - Current (uA)
-     - Output CM (V)
-     - Tail VSD (V)
-     - CMFB margin (degrees)
-     - THD (%)
-     - THD with offset (%)
+     - CMRR at 1 kHz (dB)
+     - Upper corner (kHz)
    * - tt
-     - 20.02
-     - 4.77
-     - 1.32
-     - 5.55
-     - 0.609
-     - 0.433
-     - 75.1
-     - 0.016
-     - 0.059
+     - 20.02 / 20.03
+     - 266 / 126
+     - 20.7 / 20.0
    * - tt_cold
-     - 20.08
-     - 4.57
-     - 1.24
-     - 4.76
-     - 0.612
-     - 0.356
-     - 75.4
-     - 0.018
-     - 0.068
+     - 20.08 / 20.09
+     - 246 / 124
+     - 18.5 / 17.9
    * - tt_hot
-     - 20.35
-     - 4.77
-     - 1.26
-     - 6.94
-     - 0.606
-     - 0.517
-     - 74.9
-     - 0.015
-     - 0.055
+     - 20.35 / 20.36
+     - 273 / 128
+     - 24.0 / 23.2
    * - ss_cold
-     - 20.05
-     - 4.59
-     - 1.25
-     - 4.74
-     - 0.613
-     - 0.346
-     - 75.4
-     - 0.018
-     - 0.068
+     - 20.05 / 20.06
+     - 244 / 124
+     - 18.4 / 17.8
    * - ss_hot
-     - 20.33
-     - 4.79
-     - 1.28
-     - 6.93
-     - 0.607
-     - 0.507
-     - 74.9
-     - 0.015
-     - 0.055
+     - 20.33 / 20.33
+     - 263 / 128
+     - 23.9 / 23.2
    * - ff_cold
-     - 20.11
-     - 4.55
-     - 1.22
-     - 4.77
-     - 0.611
-     - 0.367
-     - 75.4
-     - 0.018
-     - 0.068
+     - 20.11 / 20.12
+     - 253 / 124
+     - 18.5 / 17.9
    * - ff_hot
-     - 20.38
-     - 4.74
-     - 1.25
-     - 6.96
-     - 0.606
-     - 0.528
-     - 75.0
-     - 0.015
-     - 0.055
+     - 20.38 / 20.38
+     - 283 / 128
+     - 24.0 / 23.3
 
-Every corner meets its goal: G1 within 20 dB +- 0.8 dB, noise under 12.2 uV squared with the load
-under 2.0, the current under 7.6 uA, the output common mode within 0.60 V +- 30 mV, the tail VSD
-over 0.25 V, the sink headroom over 0.1 V (at least 0.277 V, at ff_hot) and the CMFB margin over
-45 degrees. The CMRR at the corners is over 240 dB, because without mismatch the two halves are
-exact copies, so it says nothing. The loop margin is that of the recording state, which is the
-smaller at every corner.
+The distortion is at 5 mV peak and 1 kHz, without and with a 3 mV electrode offset.
+
+.. list-table::
+   :header-rows: 1
+
+Every corner meets its goal after extraction: G1 within 20 dB +- 0.8 dB, noise under 12.2 uV
+squared with the load under 2.0, the current under 7.6 uA, the output common mode within 0.60 V
++- 30 mV, the tail VSD over 0.25 V, the sink headroom over 0.1 V and the CMFB margin over 45
+degrees.
 
 Mismatch
 --------
+
+The samples of the two netlists are not the same draws: the schematic gives each multi-unit device
+one mismatch, while the extracted netlist gives each drawn unit its own.
 
 .. list-table::
    :header-rows: 1
@@ -120,29 +119,33 @@ Mismatch
      - Mean
      - Sigma
    * - G1 (dB)
-     - 19.64
-     - 20.32
-     - 20.03
-     - 0.15
+     - 19.64 / 19.63
+     - 20.32 / 20.30
+     - 20.03 / 20.06
+     - 0.15 / 0.16
    * - CMRR at 1 kHz (dB)
-     - 99.6
-     - 128.3
-     - 111.1
-     - 7.9
+     - 99.6 / 100.1
+     - 128.2 / 128.0
+     - 111.1 / 110.6
+     - 7.8 / 6.0
    * - Output common mode (V)
-     - 0.598
-     - 0.629
-     - 0.610
-     - 0.008
+     - 0.598 / 0.593
+     - 0.629 / 0.621
+     - 0.610 / 0.609
+     - 0.008 / 0.007
    * - Input offset (mV)
-     - -0.68
-     - 0.63
-     - -0.04
-     - 0.31
+     - -0.68 / -0.54
+     - 0.63 / 0.52
+     - -0.04 / -0.04
+     - 0.31 / 0.28
+   * - Current (uA)
+     - 5.27 / 5.26
+     - 5.76 / 5.76
+     - 5.55 / 5.56
+     - 0.11 / 0.11
 
-The input offset gives a 3-sigma figure of 0.90 mV in the sign-off run, within the pair's 1 mV
-budget, although it now includes the sinks' share. The output common mode comes within 1.4 mV of
-the 0.63 V goal in one sample.
+The input offset gives a 3-sigma figure of 0.90 mV on the schematic and 0.80 mV after extraction,
+within the pair's 1 mV budget.
 
 Hand checks
 -----------

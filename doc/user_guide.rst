@@ -900,7 +900,7 @@ The following limits of the predictions are known.
   nfet. The predictions follow the model, which the sign-off also simulates, so the noise error
   stays small. The two hand-calculation cases that show it are listed in ``tests/misses``.
 
-The ``predict_preamp`` bench runs the same comparison on the preamplifier's schematic, with the
+The ``predict_preamp`` bench runs the same comparison on the preamplifier's extracted netlist, with the
 testbench fixture below, for all twelve devices. The tool refers each device's noise to the input
 through gm1, with none of it for the devices of the common-mode path (M5, M6, M9A, M9B, M7, M8,
 M12 and M13) and the sinks' divided by (1 + n gm R)^2. The kit resistors are noiseless in ngspice,
@@ -1465,17 +1465,24 @@ expected.
 Sign-off
 --------
 
-``signoff run signoff/eng_frontend.toml`` runs DRC, LVS and extraction of the pair, the
-``predict`` bench at every corner on the extracted pair, and three planted faults. The layout check
+``signoff run signoff/eng_frontend.toml`` runs DRC, LVS and extraction of the pair and the
+preamplifier, the ``predict`` bench at every corner on the extracted pair, and three planted faults. The layout check
 must catch ``missing_guard_ring`` and ``missing_dummy``. ``swapped_np_tables`` makes the tool read
 the nfet table for pfet devices and the reverse, which must fail ``gm_error_pct`` (in the run
 above its gm errors ran from 12.3 % to 48.5 %).
 
-The preamplifier has no layout yet, so it is listed as a cell with ``layout = ""`` and its
-figures are judged on its schematic. Its budgets stand as stretch rows of
-``signoff/eng_frontend.toml`` with ``cell = "eng_preamp"``, which sign-off measures on the
-schematic at every corner, or over 40 fixed-seed mismatch samples at tt. Each is held by a goal on
-the row's figure, so a miss fails the run.
+The preamplifier has its layout, ``build/mag/eng_preamp.mag``, which must pass DRC and LVS, and
+its benches run on the netlist that sign-off extracts from it with wiring capacitance. Its budgets
+stand as stretch rows of ``signoff/eng_frontend.toml`` with ``cell = "eng_preamp"``, which
+sign-off measures after extraction at every corner, or over 40 fixed-seed mismatch samples at tt.
+Each is held by a goal on the row's figure, so a miss fails the run, and a goal holds
+``eng_preamp.area_um2`` at most 50,000 um2. The extracted netlist numbers its devices afresh, so
+the preamplifier benches find the devices that they probe by their nets (``preamp::find_roles`` in
+``benches/preamp.tcl``): M1 and M2 by their gates on ``inp`` and ``inn``, the tail and CMFB
+sources by their gates on ``bias`` and drains on ``tail``, ``sa`` and ``sb``, the sinks by their
+gates on ``gate``, and M7 by its gate on ``cm``. A role drawn as several units adds up their
+currents and noise. The figures before and after extraction are compared in
+``doc/preamp_report.rst``.
 
 .. list-table::
    :header-rows: 1
