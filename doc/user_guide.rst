@@ -900,8 +900,8 @@ The following limits of the predictions are known.
   nfet. The predictions follow the model, which the sign-off also simulates, so the noise error
   stays small. The two hand-calculation cases that show it are listed in ``tests/misses``.
 
-The ``predict_preamp`` bench runs the same comparison on the preamplifier's extracted netlist, with the
-testbench fixture below, for all twelve devices. The tool refers each device's noise to the input
+The ``predict_preamp`` bench runs the same comparison on the preamplifier's extracted netlist,
+with the testbench fixture below, for all twelve devices. The tool refers each device's noise to the input
 through gm1, with none of it for the devices of the common-mode path (M5, M6, M9A, M9B, M7, M8,
 M12 and M13) and the sinks' divided by (1 + n gm R)^2. The kit resistors are noiseless in ngspice,
 so both sides of this comparison leave them out.
@@ -1466,10 +1466,10 @@ Sign-off
 --------
 
 ``signoff run signoff/eng_frontend.toml`` runs DRC, LVS and extraction of the pair and the
-preamplifier, the ``predict`` bench at every corner on the extracted pair, and three planted faults. The layout check
-must catch ``missing_guard_ring`` and ``missing_dummy``. ``swapped_np_tables`` makes the tool read
-the nfet table for pfet devices and the reverse, which must fail ``gm_error_pct`` (in the run
-above its gm errors ran from 12.3 % to 48.5 %).
+preamplifier, the ``predict`` bench at every corner on the extracted pair, and three planted
+faults. The layout check must catch ``missing_guard_ring`` and ``missing_dummy``.
+``swapped_np_tables`` makes the tool read the nfet table for pfet devices and the reverse, which
+must fail ``gm_error_pct`` (in the run above its gm errors ran from 12.3 % to 48.5 %).
 
 The preamplifier has its layout, ``build/mag/eng_preamp.mag``, which must pass DRC and LVS, and
 its benches run on the netlist that sign-off extracts from it with wiring capacitance. Its budgets
