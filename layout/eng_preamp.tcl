@@ -24,14 +24,20 @@ namespace eval quise::eng_preamp {
     variable channel_nets {vdd outn tail outp bias cmref gate d7 cm sa sb s3 s4 s12 s13 vss}
 }
 
-# Read and check the size report
-proc quise::eng_preamp::read_sizes {path} {
+# Read a whole file, failing with what it is when it is missing
+proc quise::eng_preamp::read_text {path what} {
     if {![file isfile $path]} {
-        fail "size file $path does not exist"
+        fail "$what $path does not exist"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read and check the size report
+proc quise::eng_preamp::read_sizes {path} {
+    set text [read_text $path "size file"]
     set reader [interp create -safe]
     if {[catch {$reader eval $text} message]} {
         interp delete $reader
@@ -99,12 +105,7 @@ proc quise::eng_preamp::same_unit {sizes names} {
 
 # Read the pair cell's outline and port places
 proc quise::eng_preamp::pair_geometry {mag} {
-    if {![file isfile $mag]} {
-        fail "pair layout $mag does not exist; draw eng_pair first"
-    }
-    set channel [open $mag r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $mag "pair layout"]
     set ports {}
     foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
             {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
@@ -547,9 +548,7 @@ proc quise::eng_preamp::write {out} {
 
     # Drop the folder that Magic writes into the pair's use line when the
     # pair lies beside the cell, so that a copied folder reads its own pair
-    set channel [open eng_preamp.mag r]
-    set text [read $channel]
-    close $channel
+    set text [read_text eng_preamp.mag "layout"]
     set here_path [file normalize [pwd]]
     set lines {}
     foreach line [split $text \n] {
