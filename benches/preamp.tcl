@@ -29,7 +29,8 @@ proc preamp::transistors {netlist} {
     set bodies {}
     set ports {}
     set cell ""
-    foreach line [split [quise::read_file $netlist] \n] {
+    set text [regsub -all {\n\+} [quise::read_file $netlist] " "]
+    foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt"} {
@@ -49,7 +50,7 @@ proc preamp::transistors {netlist} {
         set path [string tolower [lindex $words 0]]
         set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet_01v8$}]
         if {$model ne ""} {
-            lappend found [list $path [string range $model 14 end] [lrange $words 1 4]]
+            lappend found [list $path [string range $model 14 end] [lrange $words 1 4] [width $words]]
             continue
         }
         set connections [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
@@ -65,12 +66,34 @@ proc preamp::transistors {netlist} {
                     set nets [lmap net [lrange $inner 1 4] {
                         expr {[dict exists $outer $net] ? [dict get $outer $net] : $net}
                     }]
-                    lappend found [list $path.[string tolower [lindex $inner 0]] [string range $model 14 end] $nets]
+                    lappend found [list $path.[string tolower [lindex $inner 0]] [string range $model 14 end] $nets \
+                        [expr {[width $inner] * [multiple $words]}]]
                 }
             }
         }
     }
     return $found
+}
+
+# Give a device line's multiple, 1 where it has none
+proc preamp::multiple {words} {
+    set count 1
+    foreach word $words {
+        regexp -nocase {^m=([0-9.eE+-]+)$} $word -> count
+    }
+    return $count
+}
+
+# Give the whole width of a device line, its w times its multiple
+proc preamp::width {words} {
+    set w ""
+    foreach word $words {
+        regexp -nocase {^w=([0-9.eE+-]+)$} $word -> w
+    }
+    if {![string is double -strict $w]} {
+        quise::fail "device line '[join $words]' has no width"
+    }
+    return [expr {$w * [multiple $words]}]
 }
 
 # Sort the probed devices of a netlist into their roles, failing on a role
@@ -82,19 +105,32 @@ proc preamp::find_roles {netlist} {
     dict for {role want} $roles {
         lassign $want kind gate channel
         set paths {}
+        set total 0.0
         foreach transistor $transistors {
-            lassign $transistor path type nets
+            lassign $transistor path type nets w
             lassign $nets drain device_gate source
             if {$type eq $kind && $device_gate eq $gate && $channel in [list $drain $source]} {
                 lappend paths $path
+                set total [expr {$total + $w}]
             }
         }
         if {[llength $paths] == 0} {
             quise::fail "$netlist: no $kind has its gate on $gate and a channel end on $channel, so $role cannot be probed"
         }
-        dict set result $role [dict create kind $kind paths $paths]
+        dict set result $role [dict create kind $kind paths $paths w $total]
     }
     return $result
+}
+
+# Check that each role holds the whole width that the size report gives it
+proc preamp::check_widths {roles size netlist} {
+    dict for {role found} $roles {
+        set sized [dict get $size $role.w]
+        if {abs([dict get $found w] - $sized) > 0.01 * $sized} {
+            quise::fail [format "%s: the devices found for %s add up to %.6g um of width, not the sized %.6g um" \
+                $netlist $role [dict get $found w] $sized]
+        }
+    }
 }
 
 # Name the operating-point values of every device of a role
@@ -334,6 +370,7 @@ proc preamp::run_state {bench state} {
     set netlist [file join $folder cells_at_temperature.spice]
     quise::write_file $netlist [correct_resistors [quise::read_file $given] $celsius $given]
     set roles [find_roles $netlist]
+    check_widths $roles $size $netlist
 
     # Fill the fixture with this bench's drive and the next stage's state
     set drive [expr {$bench eq "thd" ? "dc 0 sin(0 $thd_peak_v $signal_hz)" : "dc 0 ac 1"}]

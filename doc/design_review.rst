@@ -411,3 +411,50 @@ findings are below.
      - The user guide gives the simulated currents beside the sized ones. The core's bias loop
        keeps 84 degrees of margin with the real current in the reviewer's runs.
      - The front end's gain_db rows; test bias-against-op.
+
+Review of the preamplifier layout
+---------------------------------
+
+One reviewer who had no part in the layout read its generator, drawing procedures, layout check,
+the testbench change and the sign-off configuration, and flattened and extracted a copy of the
+built cell with Magic to measure device positions, centroids and the roles that the benches probe.
+The review ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The sinks M3 and M4 had centroids 1.82 um apart, because the east half of the row was the
+       west half with the names swapped, and the R_L halves and both degeneration pairs were
+       interleaved ABAB, one pitch apart. M9A and M9B were 22.5 um apart with unlike neighbours.
+       The MIM array covers only part of the field and its gaps fall unevenly over the matched
+       groups. The layout check passes all of these, because it looks only at the row ends.
+     - medium
+     - The east half of the sinks row is the west half mirrored, each matched resistor pair is
+       drawn ABBA in an even count of segments, and M9A and M9B sit on each side of M6. Not
+       fixed: the MIM coverage, and a centroid test in the layout check.
+     - The layout check and LVS of the rebuilt cell in the sign-off run. No check measures
+       centroids or the coverage.
+   * - 35
+     - Sign-off simulates the preamplifier with wiring capacitance only (parasitics ``c``), and
+       the toml named a comparison with wire resistance that did not exist yet.
+     - medium
+     - One ac run with wire resistance at tt, ss_hot and ff_cold is now in
+       ``doc/preamp_report.rst`` (G1 within 0.01 dB, upper corner within 0.1 %). The noise
+       and operating-point benches were not run with it.
+     - The report's wiring section.
+   * - 36
+     - The testbench's search for probed devices by their nets would silently drop units of a
+       wrapped netlist line, and breaks the CMFB loop at one device only, so a resize to more
+       than one unit of M7 would stop the loop bench.
+     - low
+     - Continuation lines are joined, and the units found for each role must add up to its
+       sized width within 1 %. The single M7 unit is kept; the bench fails with a message if it
+       ever changes.
+     - Tests preamp-roles-continued, preamp-roles-width and preamp-roles-short.

@@ -1397,19 +1397,22 @@ pair, a channel of metal-3 trunks, one for each net, carries every connection be
 and each part's tracks end at their own trunk. The field east of the channel holds, from south to
 north:
 
-* the sinks row: M3 and M4 interleaved ABBA on each side of the CMFB diodes M12 and M13, with a
-  dummy at each end, inside a p-tap ring on ``vss``;
+* the sinks row: M3 and M4 interleaved ABBA west of the CMFB diodes M12 and M13 and mirrored to
+  the east, so both share one centroid, with a dummy at each end, inside a p-tap ring on ``vss``;
 * the resistor band: the R_L halves RL1 and RL2, the degeneration resistors RS3 and RS4 and
-  RS12 and RS13, each pair interleaved, and RD, every group with a dummy segment at each end;
-* the tail mirror in two rows of one n-well: M5 on both sides, M9A and M6 in the middle of the
-  south row and M9B diagonally across from M9A in the north row, so the two CMFB sources share
-  one centroid, with a dummy at each row end, inside an n-tap ring on ``vdd`` with a tap strip
-  between the rows;
+  RS12 and RS13, each pair interleaved ABBA in an even count of segments so that both halves
+  share one centroid, and RD, every group with a dummy segment at each end;
+* the tail mirror in two rows of one n-well: M5 on both sides, M9A, M6 and M9B in the middle of
+  the south row, so the two CMFB sources share one centroid and the same neighbours, and three
+  dummies in the middle of the north row, with a dummy at each row end, inside an n-tap ring on
+  ``vdd`` with a tap strip between the rows;
 * M8 and M7, each between two dummies in an n-well of its own source (``sb`` and ``sa``).
 
 CO1 and CO2 are 12 units each in a plan of four rows of six over the field: CO2 (``outp``) in the
-south two rows and CO1 (``outn``) in the north two, symmetric about the cell's axis. Their bottom
-plates sit on ``vss`` and shield the devices below, which are wired on metal 1 and metal 2 only.
+south two rows and CO1 (``outn``) in the north two, symmetric about the array's axis. Their
+bottom plates sit on ``vss`` over the devices below, which are wired on metal 1 and metal 2 only.
+The array does not cover the whole field, so some devices of the matched groups lie under it and
+some do not, and the gaps between its units fall unevenly over them (review row 34).
 The outputs are labelled on the top plates of the east column, opposite the inputs. ``cmref``,
 ``bias``, ``vdd`` and ``vss`` are labelled at the north end of their trunks.
 

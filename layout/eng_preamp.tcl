@@ -170,12 +170,13 @@ proc quise::eng_preamp::draw_sinks {sizes x y ends} {
         fail "sinks of [dict get $sizes M3.units] and [dict get $sizes M4.units] units do not split into a symmetric row"
     }
 
-    # Interleave the sinks ABBA on each side of the diodes
+    # Interleave the sinks ABBA on each side of the diodes and mirror the
+    # east side, so M3 and M4 share one centroid for any count
     set west {}
     for {set k 0} {$k < $count / 2} {incr k} {
         lappend west {*}[expr {$k % 2 == 0 ? {M3 M4} : {M4 M3}}]
     }
-    set east [lreverse [string map {M3 M4 M4 M3} $west]]
+    set east [lreverse $west]
     set order [concat dummy $west M12 M13 $east dummy]
     set nets [dict create dummy vss]
     foreach name {M3 M4 M12 M13} {
@@ -209,13 +210,15 @@ proc quise::eng_preamp::draw_tail {sizes x y ends} {
         fail "tail of $count units does not split into two symmetric rows"
     }
     set side [lrepeat [expr {$count / 4}] M5]
-    set orders [list [concat dummy $side M9A M6 $side dummy] [concat dummy $side dummy M9B $side dummy]]
+    set orders [list [concat dummy $side M9A M6 M9B $side dummy] [concat dummy $side dummy dummy dummy $side dummy]]
     set nets [dict create dummy vdd]
     foreach name {M5 M6 M9A M9B} {
         dict set nets $name [terminals $sizes $name]
     }
 
-    # Stack the rows with a well tap between them
+    # Put M9A and M9B on each side of M6, so the CMFB sources share one
+    # centroid and the same neighbours, and stack the rows with a well tap
+    # between them
     set inner_x [expr {$x + $ring + $nwell_over_ring}]
     set inner_y [expr {$y + $ring + $nwell_over_ring}]
     set row_y [expr {$inner_y + $ring_clearance}]
@@ -285,10 +288,19 @@ proc quise::eng_preamp::plan_resistors {sizes names} {
     }
     lassign [resistor_segments $length $longest_segment] count segment
 
-    # Interleave the resistors segment by segment
+    # Interleave a matched pair ABBA, in an even count of segments so that
+    # both share one centroid
+    if {[llength $names] == 2 && $count % 2 != 0} {
+        incr count
+        set segment [format %.2f [expr {round(double($length) / $count * 100.0) / 100.0}]]
+    }
     set order dummy
     for {set k 0} {$k < $count} {incr k} {
-        lappend order {*}$names
+        if {[llength $names] == 2 && $k % 2 == 1} {
+            lappend order {*}[lreverse $names]
+        } else {
+            lappend order {*}$names
+        }
     }
     lappend order dummy
 

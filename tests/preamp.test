@@ -242,6 +242,29 @@ test preamp-roles-no-cell {a netlist without the preamplifier fails} -body {
     removeDirectory preamp_roles
 } -returnCodes error -match glob -result {quise: *empty.spice holds no subcircuit eng_preamp}
 
+test preamp-roles-width {the devices found for each role add up to its sized width} -body {
+    set size {M1.w 6 M2.w 6 M5.w 24 M9A.w 12 M9B.w 12 M3.w 6 M4.w 6 M7.w 6}
+    preamp::check_widths $drawn_roles $size drawn.spice
+    list [dict get $drawn_roles M5 w] [dict get [preamp::find_roles [file join $root tests cases preamp_pair.spice]] M1 w]
+} -result {24.0 768.0}
+
+test preamp-roles-short {a role that holds less than its sized width fails, naming the role} -body {
+    set size {M1.w 6 M2.w 6 M5.w 240 M9A.w 12 M9B.w 12 M3.w 6 M4.w 6 M7.w 6}
+    preamp::check_widths $drawn_roles $size drawn.spice
+} -returnCodes error -result {quise: drawn.spice: the devices found for M5 add up to 24 um of width, not the sized 240 um}
+
+test preamp-roles-continued {a device line continued on the next line is read whole} -body {
+    set folder [makeDirectory preamp_roles]
+    set netlist [file join $folder continued.spice]
+    quise::write_file $netlist [string map {"X4 vdd bias tail vdd sky130_fd_pr__pfet_01v8 w=12 l=16" \
+        "X4 vdd bias tail vdd\n+ sky130_fd_pr__pfet_01v8\n+ w=12 l=16"} \
+        [quise::read_file [file join $root tests cases preamp_drawn.spice]]]
+    set roles [preamp::find_roles $netlist]
+    list [dict get $roles M5 paths] [dict get $roles M5 w]
+} -cleanup {
+    removeDirectory preamp_roles
+} -result {{x3 x4} 24.0}
+
 test preamp-noise-prints {the pair's noise adds every device of M1 and M2, eight terms a line} -body {
     set roles [dict create M1 {kind pfet_01v8 paths {x1 x2 x3 x4 x5 x6 x7 x8 x9}} M2 {kind pfet_01v8 paths {x10}}]
     set lines [preamp::pair_noise_prints $roles]
