@@ -24,7 +24,8 @@ namespace eval preamp {
 
 # Read the kit transistors of the preamplifier from a netlist, with those
 # of a pair subcircuit under their instance path and on the nets that the
-# instance ties their ports to, as {path kind nets}
+# instance ties their ports to, as {path kind nets width}. A piece of a net
+# that RC extraction cut off (NET__...) counts as the net.
 proc preamp::transistors {netlist} {
     set bodies {}
     set ports {}
@@ -50,7 +51,8 @@ proc preamp::transistors {netlist} {
         set path [string tolower [lindex $words 0]]
         set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet_01v8$}]
         if {$model ne ""} {
-            lappend found [list $path [string range $model 14 end] [lrange $words 1 4] [width $words]]
+            set nets [lmap net [lrange $words 1 4] {regsub {__.*$} $net ""}]
+            lappend found [list $path [string range $model 14 end] $nets [width $words]]
             continue
         }
         set connections [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]

@@ -87,8 +87,10 @@ little to the input offset.
 The CMFB amplifier is a PMOS pair with a tail on each side, M7 on ``cm`` and M8 on ``cmref``, and
 a resistor RD between the two sources. M8 drives the diode M12, and M13 is its twin on the drain
 of M7. The sink gates are a large capacitance, because the sinks are long, so the loop is made slow
-on purpose: RD lowers the pair's transconductance until the loop crosses unity at the pole of the
-sink gates. The common-mode load changes with the next stage. While ``fast`` holds the high-pass
+on purpose: RD lowers the pair's transconductance until the loop crosses unity at 1.5 times the
+pole of the sink gates. A slower loop (unity at the pole) left the output common mode 10 mV above
+0.60 V and within 1.4 mV of its 0.63 V bound under mismatch on the schematic, and one sample of
+the extracted cell went past it. The common-mode load changes with the next stage. While ``fast`` holds the high-pass
 nodes, each output sees the 20 pF coupling capacitor, and while the channel records it sees that
 capacitor in series with the 1 pF at the node. A 16 pF MIM capacitor from each output to ``vss``
 (CO1, CO2) keeps the lighter load within a factor of 2.1 of the heavier, and RD is set for the
@@ -518,9 +520,10 @@ the same targets and tables, in this order.
    divider Cc / (Cc + C_node) of the next stage (20 pF and 1 pF) gives G1 = 20 dB. The
    preamplifier's own gain is therefore 20.4 dB.
 #. The CMFB pair is one finger of 0.5 um length each, in weak inversion, so that its VSG leaves
-   its tails about 0.3 V. RD is set so that the loop crosses unity at the pole of the sink gates
-   with the lighter of the two loads, worst over the corners. The output capacitors are square MIM
-   plates of the value in ``spec/eng_frontend.tcl``, sized from the kit's capacitance per area.
+   its tails about 0.3 V. RD is set so that the loop crosses unity at 1.5 times the pole of the
+   sink gates with the lighter of the two loads, worst over the corners. Each output capacitor is
+   12 equal MIM units of the widest plate (30 um) of the value in ``spec/eng_frontend.tcl``, sized
+   from the kit's capacitance per area.
 
 The sizing stops with a message when a branch current is not a whole number of units, when the
 current of the tail and the CMFB exceeds 7.6 uA (the 5.5 uA branch budget at 85 C) at a corner,
@@ -561,7 +564,7 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
      - xhigh_po_1p41, 544.25 um, 800 kohm each
      -
    * - RD
-     - xhigh_po_0p35, 515.59 um, 3.78 Mohm
+     - xhigh_po_0p35, 322.87 um, 2.37 Mohm
      -
    * - CO1, CO2
      - cap_mim_m3_1, 12 units of 30 um by 21.97 um, 16.01 pF each
@@ -581,16 +584,17 @@ during ``.ci/run`` on a clean clone on 2026-12-22.
      - 4.73
      - 1.25
      - 5.50
-     - 22.1, 48.3 degrees
+     - 33.2, 36.9 degrees
    * - worst corner
      - 20.17 (hot corners, ss_cold, ff_cold)
      - 4.79 (ss_hot)
      - 1.20 (hot corners)
      - 6.80 (ss_hot)
-     - 25.5, 45.5 degrees (hot corners)
+     - 38.2, 34.2 degrees (hot corners)
 
 The tool's margin treats the whole gate capacitance of the sinks as the load of the pole, though
-their degenerated sources bootstrap most of their Cgs. The loop testbench shows about 75 degrees.
+their degenerated sources bootstrap most of their Cgs. The loop testbench shows about 68 degrees
+at tt (``make test``, test preamp-cmfb-against-tool).
 
 Sizing the high-pass core
 ~~~~~~~~~~~~~~~~~~~~~~~~~

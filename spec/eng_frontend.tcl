@@ -70,16 +70,19 @@ set spec(sink.resistor) xhigh_po_5p73
 set spec(load.resistor) xhigh_po_1p41
 
 # Common-mode feedback
-# The loop crosses unity at the pole of the sink gates with the least load,
-# the output capacitors and the next stage's Cc in series with its node.
-# The tool takes the whole gate capacitance for that pole, though the sinks'
-# degenerated sources bootstrap most of it, so the loop bench shows more
-# margin than the tool's 45 degrees.
+# The loop crosses unity at 1.5 times the pole of the sink gates with the
+# least load, the output capacitors and the next stage's Cc in series with
+# its node. The tool takes the whole gate capacitance for that pole, though
+# the sinks' degenerated sources bootstrap most of it, so the loop bench
+# shows more margin than the tool's 34 degrees. At 1.0 the output common
+# mode came within 1.4 mV of its 0.63 V bound under mismatch on the
+# schematic, and one extracted sample passed it; the faster loop halves
+# the systematic error and narrows the spread.
 set spec(cmfb.device) pfet_01v8
 set spec(cmfb.side_ua) 0.25
 set spec(cmfb.l_um) 0.5
 set spec(cmfb.fingers) 1
-set spec(cmfb.unity_ratio) 1.0
+set spec(cmfb.unity_ratio) 1.5
 set spec(cmfb.resistor) xhigh_po_0p35
 set spec(cmfb.diode_resistor) xhigh_po_1p41
 

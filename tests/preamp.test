@@ -265,6 +265,16 @@ test preamp-roles-continued {a device line continued on the next line is read wh
     removeDirectory preamp_roles
 } -result {{x3 x4} 24.0}
 
+test preamp-roles-pieces {a device on a piece of a net that RC extraction cut off is found on the net} -body {
+    set folder [makeDirectory preamp_roles]
+    set netlist [file join $folder pieces.spice]
+    quise::write_file $netlist [string map {"X2 tail inp outn vdd" "X2 tail__label1xt228 inp__label12xt115 outn__label0xt13 vdd"} \
+        [quise::read_file [file join $root tests cases preamp_drawn.spice]]]
+    dict get [preamp::find_roles $netlist] M1 paths
+} -cleanup {
+    removeDirectory preamp_roles
+} -result x2
+
 test preamp-noise-prints {the pair's noise adds every device of M1 and M2, eight terms a line} -body {
     set roles [dict create M1 {kind pfet_01v8 paths {x1 x2 x3 x4 x5 x6 x7 x8 x9}} M2 {kind pfet_01v8 paths {x10}}]
     set lines [preamp::pair_noise_prints $roles]
