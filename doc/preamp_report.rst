@@ -2,7 +2,7 @@ Preamplifier results
 ====================
 
 The preamplifier ``eng_preamp`` is laid out by ``layout/eng_preamp.tcl`` (see the user guide) in
-334.1 um by 111.6 um, 37,340 um2 as sign-off measures it, against its goal of 50,000 um2. The pair
+351.2 um by 110.2 um, 38,749 um2 as sign-off measures it, against its goal of 50,000 um2. The pair
 cell takes 6,075 um2 of it. The cell is clean in DRC (the kit's KLayout deck and Magic) and
 matches its schematic in LVS, 22 devices and 8 ports after parallel devices are merged.
 
@@ -19,7 +19,7 @@ xhigh_po resistor is scaled for its body's temperature coefficients.
 Wiring
 ------
 
-Extraction adds 5,613 fF of wiring capacitance in 485 capacitors. The nodes that carry the signal
+Extraction adds 5,675 fF of wiring capacitance in 464 capacitors. The nodes that carry the signal
 see the following, to any other net.
 
 .. list-table::
@@ -28,26 +28,27 @@ see the following, to any other net.
    * - Node
      - Wiring (fF)
    * - ``outn``, ``outp``
-     - 1,065, 1,029
+     - 1,066, 1,029
    * - ``inp``, ``inn``
      - 287, 287
    * - ``tail``
-     - 528
+     - 526
    * - ``gate``, ``d7``, ``cm``
-     - 262, 132, 20
+     - 262, 133, 27
    * - ``sa``, ``sb``
-     - 134, 131
+     - 138, 128
 
 The upper corner falls by 3.2 % at tt, which is what the 1 pF on each output beside the 16 pF of
 CO1 and CO2 leads you to expect. Extraction leaves the two halves unequal (the outputs' wiring
-differs by 36 fF), and the CMRR at the corners without mismatch falls from over 240 dB to 124 dB,
-still above the figures under mismatch. The CMFB margin falls by 1.2 degrees. No figure moved by
+differs by 37 fF), and the CMRR at the corners without mismatch falls from over 240 dB to 125 dB,
+still above the figures under mismatch. The CMFB margin falls by 1.4 degrees. No figure moved by
 more than its margin, so no parasitic was traced further.
 
-Wire resistance was left out of the sign-off netlist (the reason is in the configuration). One
-ac run on a netlist with resistance (parasitics ``rc``, 38,560 wire resistors) gave G1 = 20.040 dB,
-CMRR 125.8 dB and an upper corner of 20.03 kHz at tt, against 20.032 dB, 125.8 dB and 20.05 kHz
-without it.
+Wire resistance was left out of the sign-off netlist (the reason is in the configuration). One ac
+run at tt on the same layout extracted with resistance (parasitics ``rc``, ``signoff sim`` with
+that one setting changed) gave G1 = 20.042 dB, a CMRR of 126.3 dB and an upper corner of
+20.03 kHz, against 20.032 dB, 127.2 dB and 20.05 kHz without it. The noise and operating-point
+benches were not run with resistance.
 
 Corners
 -------
@@ -67,31 +68,31 @@ state, which is the smaller at every corner.
      - Upper corner (kHz)
    * - tt
      - 20.02 / 20.03
-     - 266 / 126
+     - 273 / 127
      - 20.7 / 20.0
    * - tt_cold
      - 20.08 / 20.09
-     - 246 / 124
+     - 253 / 126
      - 18.5 / 17.9
    * - tt_hot
      - 20.35 / 20.36
-     - 273 / 128
+     - 277 / 129
      - 24.0 / 23.2
    * - ss_cold
      - 20.05 / 20.06
-     - 244 / 124
+     - 247 / 126
      - 18.4 / 17.8
    * - ss_hot
      - 20.33 / 20.33
-     - 263 / 128
+     - 278 / 129
      - 23.9 / 23.2
    * - ff_cold
      - 20.11 / 20.12
-     - 253 / 124
+     - 248 / 126
      - 18.5 / 17.9
    * - ff_hot
      - 20.38 / 20.38
-     - 283 / 128
+     - 251 / 129
      - 24.0 / 23.3
 
 The distortion is at 5 mV peak and 1 kHz, without and with a 3 mV electrode offset.
@@ -119,33 +120,36 @@ one mismatch, while the extracted netlist gives each drawn unit its own.
      - Mean
      - Sigma
    * - G1 (dB)
-     - 19.64 / 19.63
-     - 20.32 / 20.30
-     - 20.03 / 20.06
-     - 0.15 / 0.16
+     - 19.64 / 19.48
+     - 20.32 / 20.46
+     - 20.02 / 20.06
+     - 0.15 / 0.18
    * - CMRR at 1 kHz (dB)
-     - 99.6 / 100.1
-     - 128.2 / 128.0
-     - 111.1 / 110.6
-     - 7.8 / 6.0
+     - 99.4 / 100.6
+     - 128.8 / 126.8
+     - 110.9 / 111.3
+     - 7.8 / 7.3
    * - Output common mode (V)
-     - 0.598 / 0.593
-     - 0.629 / 0.621
-     - 0.610 / 0.609
-     - 0.008 / 0.007
+     - 0.596 / 0.596
+     - 0.621 / 0.620
+     - 0.607 / 0.608
+     - 0.006 / 0.006
    * - Input offset (mV)
-     - -0.68 / -0.54
-     - 0.63 / 0.52
-     - -0.04 / -0.04
-     - 0.31 / 0.28
+     - -0.68 / -0.46
+     - 0.63 / 0.75
+     - -0.04 / 0.07
+     - 0.31 / 0.30
    * - Current (uA)
-     - 5.27 / 5.26
-     - 5.76 / 5.76
-     - 5.55 / 5.56
-     - 0.11 / 0.11
+     - 5.27 / 5.17
+     - 5.76 / 5.84
+     - 5.55 / 5.57
+     - 0.11 / 0.12
 
-The input offset gives a 3-sigma figure of 0.90 mV on the schematic and 0.80 mV after extraction,
-within the pair's 1 mV budget.
+The input offset gives a 3-sigma figure of 0.91 mV on the schematic and 0.97 mV after extraction,
+within the pair's 1 mV budget but with little to spare. The output common mode keeps 8.6 mV
+from its 0.63 V bound on the schematic and 10.1 mV after extraction. An earlier layout of the same
+cell, with the CMFB loop crossing unity at the sink-gate pole, gave 0.6346 V in one extracted
+sample, which led to the faster loop (see the user guide).
 
 Hand checks
 -----------
@@ -180,11 +184,11 @@ The tool's predictions were compared with the testbenches at tt by ``make test``
      - 4.73, 1.25 uV squared
      - 4.77, 1.32 uV squared
    * - CMFB unity gain, lighter load
-     - 22.1 kHz
-     - 19.9 kHz
+     - 33.2 kHz
+     - 28.8 kHz
    * - CMFB margin, lighter load
-     - 48.3 degrees
-     - 75.1 degrees
+     - 36.9 degrees
+     - 68.3 degrees
 
 The tail VSD is 0.11 V high in the tool, because the tables have the body at the source and the
 pair's n-well is at ``vdd``. The tool's loop margin takes the whole gate capacitance of the sinks,
