@@ -445,9 +445,9 @@ The review ran no simulation.
      - Sign-off simulates the preamplifier with wiring capacitance only (parasitics ``c``), and
        the toml named a comparison with wire resistance that did not exist yet.
      - medium
-     - One ac run with wire resistance at tt, ss_hot and ff_cold is now in
-       ``doc/preamp_report.rst`` (G1 within 0.01 dB, upper corner within 0.1 %). The noise
-       and operating-point benches were not run with it.
+     - One ac run with wire resistance at tt is now in ``doc/preamp_report.rst`` (G1 within
+       0.01 dB, upper corner within 0.1 %). The noise and operating-point benches were not run
+       with it.
      - The report's wiring section.
    * - 36
      - The testbench's search for probed devices by their nets would silently drop units of a

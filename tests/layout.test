@@ -458,7 +458,7 @@ test layout-preamp-check-1 {the check passes on the clean preamplifier} -body {
 # Drop one dummy from each group of a copy; the check must name the group
 foreach {number group how place expected} {
     1 {input pair} instance {eng_pair.mag unit_1_9} {active row 1 *}
-    2 {tail mirror} instance {eng_preamp.mag tail_a_13_dummy} {east end of the row at y = *}
+    2 {tail mirror} instance {eng_preamp.mag tail_a_0_dummy} {west end of the row at y = *}
     3 sinks instance {eng_preamp.mag sinks_0_dummy} {west end of the row at y = *}
     4 {CMFB pair} instance {eng_preamp.mag cmfb_M7_0_dummy} {west end of the row at y = *}
     5 {R_L halves} segment {RL1_RL2 west} {west end of the row at y = *}
