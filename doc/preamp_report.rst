@@ -8,7 +8,7 @@ matches its schematic in LVS, 22 devices and 8 ports after parallel devices are 
 
 Each figure below is given twice, on the schematic and after extraction, as schematic / extracted.
 The extracted figures come from the sign-off run ``signoff run signoff/eng_frontend.toml -j 8``
-on branch preamp-layout on 2026-12-22, with the layout extracted with wiring capacitance only
+at commit fd4de42 on 2026-12-22, with the layout extracted with wiring capacitance only
 (parasitics ``c``). The schematic figures come from ``signoff sim signoff/eng_frontend.toml BENCH
 --schematic`` for each preamplifier bench on the same commit. Each bench ran at the seven corners
 of the limits file, and the ac and op benches also over 40 fixed-seed mismatch samples at tt. The
