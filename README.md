@@ -8,10 +8,11 @@ generators.
 
 The circuit follows the thesis Implantable System for Peripheral Nerve Stimulation and Recording
 (chapter 4). The first cell drawn is the PMOS input pair of the preamplifier, `eng_pair`, a
-common-centroid array with dummies and guard rings. The preamplifier around it, `eng_preamp`, and
-the capacitively coupled stage, its high-pass core `eng_hpcore` and its differential difference
-amplifier `eng_dda`, and the bias block `eng_bias` are sized and simulated on their schematics, and
-the whole front end `eng_frontend` joins them. None of these has a layout yet.
+common-centroid array with dummies and guard rings. The preamplifier around it, `eng_preamp`, is
+laid out too and signed off on its extracted netlist. The capacitively coupled stage, its high-pass
+core `eng_hpcore` and its differential difference amplifier `eng_dda`, and the bias block
+`eng_bias` are sized and simulated on their schematics, and the whole front end `eng_frontend`
+joins them. None of these has a layout yet.
 
 ## Setting up
 
