@@ -159,8 +159,9 @@ The distortion follows the tanh of a weak-inversion pair with the simulated gm/I
 simulated 0.016 % at tt. With 3 mV of offset, HD2 = tanh(3 / 101.5) x / 2 = 0.073 % against the
 simulated 0.059 %.
 
-The tool's predictions were compared with the testbenches at tt by ``make test`` (tests in
-``tests/preamp.test``), with the models of the kit's combined library.
+The tool's predictions are compared below with the testbenches at tt, with the models of the kit's
+combined library. The G1, current, VSD, VDS and noise figures are those of the schematic runs above.
+The CMFB figures were printed by ``make test`` (test preamp-cmfb-against-tool) in the last CI run.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +180,7 @@ The tool's predictions were compared with the testbenches at tt by ``make test``
      - 0.433 V
    * - sink VDS
      - 0.400 V
-     - 0.407 V
+     - 0.404 V
    * - input noise, of which load
      - 4.73, 1.25 uV squared
      - 4.77, 1.32 uV squared
