@@ -24,29 +24,9 @@ namespace eval quise::eng_preamp {
     variable channel_nets {vdd outn tail outp bias cmref gate d7 cm sa sb s3 s4 s12 s13 vss}
 }
 
-# Read a whole file, failing with what it is when it is missing
-proc quise::eng_preamp::read_text {path what} {
-    if {![file isfile $path]} {
-        fail "$what $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Read and check the size report
 proc quise::eng_preamp::read_sizes {path} {
-    set text [read_text $path "size file"]
-    set reader [interp create -safe]
-    if {[catch {$reader eval $text} message]} {
-        interp delete $reader
-        fail "size file $path does not read as Tcl: $message"
-    }
-    set sizes [$reader eval {array get size}]
-    interp delete $reader
-
-    set keys {block ports XPAIR.nets}
+    set keys XPAIR.nets
     foreach name {M5 M6 M9A M9B M7 M8 M3 M4 M12 M13} {
         lappend keys $name.type $name.nets $name.w $name.l $name.units
     }
@@ -56,22 +36,7 @@ proc quise::eng_preamp::read_sizes {path} {
     foreach name {CO1 CO2} {
         lappend keys $name.model $name.nets $name.w $name.l $name.units
     }
-    foreach key $keys {
-        if {![dict exists $sizes $key]} {
-            fail "size file $path has no size($key)"
-        }
-        if {[regexp {\.(w|l)$} $key] && (![string is double -strict [dict get $sizes $key]]
-                || [dict get $sizes $key] <= 0)} {
-            fail "size file $path gives size($key) as '[dict get $sizes $key]', not a positive length"
-        }
-        if {[string match *.units $key] && (![string is integer -strict [dict get $sizes $key]]
-                || [dict get $sizes $key] < 1)} {
-            fail "size file $path gives size($key) as '[dict get $sizes $key]', not a positive count"
-        }
-    }
-    if {[dict get $sizes block] ne "eng_preamp"} {
-        fail "size file $path is for [dict get $sizes block], not eng_preamp"
-    }
+    set sizes [read_size_file $path eng_preamp $keys]
     if {[lsort [dict get $sizes ports]] ne [lsort {inp inn outp outn cmref bias vdd vss}]} {
         fail "size file $path gives the ports '[dict get $sizes ports]', not the preamplifier's"
     }

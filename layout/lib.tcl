@@ -83,6 +83,49 @@ proc quise::layout::via {kind x y {axis horizontal}} {
         [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Read a whole file, failing with what it is when it is missing
+proc quise::layout::read_text {path what} {
+    if {![file isfile $path]} {
+        fail "$what $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read a size report in a safe interpreter and check that it is the block's
+# and gives every key listed, with positive lengths and whole unit counts
+proc quise::layout::read_size_file {path block keys} {
+    set text [read_text $path "size file"]
+    set reader [interp create -safe]
+    if {[catch {$reader eval $text} message]} {
+        interp delete $reader
+        fail "size file $path does not read as Tcl: $message"
+    }
+    if {[catch {$reader eval {array get size}} sizes]} {
+        interp delete $reader
+        fail "size file $path sets no size array"
+    }
+    interp delete $reader
+    foreach key [concat block ports $keys] {
+        if {![dict exists $sizes $key]} {
+            fail "size file $path has no size($key)"
+        }
+        set value [dict get $sizes $key]
+        if {[regexp {\.(w|l)$} $key] && (![string is double -strict $value] || $value <= 0)} {
+            fail "size file $path gives size($key) as '$value', not a positive length"
+        }
+        if {[string match *.units $key] && (![string is integer -strict $value] || $value < 1)} {
+            fail "size file $path gives size($key) as '$value', not a positive count"
+        }
+    }
+    if {[dict get $sizes block] ne $block} {
+        fail "size file $path is for [dict get $sizes block], not $block"
+    }
+    return $sizes
+}
+
 # Make a cell of one device with the kit's own generator
 proc quise::layout::device_cell {device args} {
     if {[info commands ::sky130::${device}_draw] eq ""} {
@@ -211,13 +254,70 @@ proc quise::layout::row_tracks {name geometry gate_nets channel_nets track pitch
     return $tracks
 }
 
+# Take a row's track heights from a plan shared with the rows beside it.
+# The plan gives each channel net an offset from the row's centre and each
+# gate net an offset on or beyond a gate bar; a gate beyond its bar is
+# reached by a metal 1 riser from the bar. Returns the tracks and the
+# heights below and above the centre that the row needs.
+proc quise::layout::planned_tracks {name geometry gate_nets channel_nets plan track pitch} {
+    set gate_y [dict get $geometry gate_y]
+    set reach [expr {[dict get $geometry stripe_half_height] - $track / 2.0 - 0.05}]
+    set tracks {}
+    set below [dict get $geometry poly_half_height]
+    set above $below
+    foreach net $gate_nets {
+        if {![dict exists $plan gate $net]} {
+            fail "row $name has a gate on $net, which its track plan does not place"
+        }
+        set offset [dict get $plan gate $net]
+        if {abs($offset) < $gate_y - 0.05} {
+            fail "row $name: the track of gate net $net at [format %.3f $offset] um lies inside the gate bars at +-$gate_y um"
+        }
+        dict set tracks gate $net [to_grid $offset]
+        if {$offset > 0} {
+            set above [expr {max($above, $offset + $track / 2.0)}]
+        } else {
+            set below [expr {max($below, -$offset + $track / 2.0)}]
+        }
+    }
+    foreach net $channel_nets {
+        if {![dict exists $plan channel $net]} {
+            fail "row $name has a source or drain on $net, which its track plan does not place"
+        }
+        set offset [dict get $plan channel $net]
+        if {abs($offset) > $reach + 1e-6} {
+            fail "row $name: the track of $net at [format %.3f $offset] um lies beyond the contact stripes' +-[format %.3f $reach] um"
+        }
+        dict set tracks channel $net [to_grid $offset]
+    }
+    set used [concat {*}[lmap kind {gate channel} {
+        expr {[dict exists $tracks $kind] ? [dict values [dict get $tracks $kind]] : {}}
+    }]]
+    set used [lsort -real $used]
+    foreach low [lrange $used 0 end-1] high [lrange $used 1 end] {
+        if {$high - $low < $track + 0.14 - 1e-6} {
+            fail "row $name: two of its tracks at $low and $high um are closer than [expr {$track + 0.14}] um"
+        }
+    }
+    foreach side {below above} {
+        if {[dict exists $plan $side]} {
+            if {[dict get $plan $side] < [set $side] - 1e-6} {
+                fail "row $name needs [format %.3f [set $side]] um $side its centre, more than the plan's [dict get $plan $side] um"
+            }
+            set $side [dict get $plan $side]
+        }
+    }
+    return [list $tracks $below $above]
+}
+
 # Draw a row of equal transistor units, interdigitated in the given order,
 # with every source, drain and gate tied to a metal 2 track that runs west to
 # west_x (one place, or a dict of places by net). The order names a device
 # for each unit from west to east, dummy for a dummy, and nets gives each
-# device its drain, gate and source and the dummies their one net. Returns
+# device its drain, gate and source and the dummies their one net. A track
+# plan (see planned_tracks) lets rows side by side share their tracks. Returns
 # the row's outline and its tracks as {net y} pairs.
-proc quise::layout::transistor_row {name device w l nf order nets x y west_x} {
+proc quise::layout::transistor_row {name device w l nf order nets x y west_x {plan {}}} {
     set track 0.3
     set pitch 0.6
     set unit_gap 0.5
@@ -257,16 +357,21 @@ proc quise::layout::transistor_row {name device w l nf order nets x y west_x} {
     }
     set gate_nets [lsort -unique $gate_nets]
     set channel_nets [lsort -unique $channel_nets]
-    set tracks [row_tracks $name $geometry $gate_nets $channel_nets $track $pitch]
+    if {[llength $plan] == 0} {
+        set tracks [row_tracks $name $geometry $gate_nets $channel_nets $track $pitch]
+        set below [expr {max([dict get $geometry gate_y] + $track / 2.0, [dict get $geometry poly_half_height])}]
+        set above $below
+    } else {
+        lassign [planned_tracks $name $geometry $gate_nets $channel_nets $plan $track $pitch] tracks below above
+    }
 
     # Place the units
     set half [dict get $geometry diff_half_width]
     set step [expr {2 * $half + $unit_gap}]
-    set row_half [expr {max([dict get $geometry gate_y] + $track / 2.0, [dict get $geometry poly_half_height])}]
     set unit [device_cell $device w $w l $l nf $nf m 1 guard 0 \
         topc 1 botc 1 viasrc 100 viadrn 100 viagate 100 poverlap 0 doverlap 1]
     set x0 [expr {$x + $half}]
-    set y0 [expr {$y + $row_half}]
+    set y0 [expr {$y + $below}]
     set east [expr {$x0 + ([llength $order] - 1) * $step + $half}]
     set index 0
     foreach label $order {
@@ -278,8 +383,8 @@ proc quise::layout::transistor_row {name device w l nf order nets x y west_x} {
 
     # Join the wells of a PMOS row
     if {[string match *pfet* $device]} {
-        paint_rect nwell [expr {$x - 0.18}] [expr {$y0 - $row_half - 0.2}] \
-            [expr {$east + 0.18}] [expr {$y0 + $row_half + 0.2}]
+        paint_rect nwell [expr {$x - 0.18}] [expr {$y0 - $below - 0.2}] \
+            [expr {$east + 0.18}] [expr {$y0 + $above + 0.2}]
     }
 
     # Run the tracks west
@@ -292,7 +397,7 @@ proc quise::layout::transistor_row {name device w l nf order nets x y west_x} {
             lappend ends [list $net $track_y]
         }
     }
-    return [dict create outline [list $x $y $east [expr {$y0 + $row_half}]] \
+    return [dict create outline [list $x $y $east [expr {$y0 + $above}]] \
         centre $y0 tracks $ends unit $unit]
 }
 
@@ -319,8 +424,13 @@ proc quise::layout::row_unit {geometry x y bar label nets tracks} {
     }
     lassign [dict get $nets $label] drain gate source
     gate_bars $geometry $x $y $bar
+    set track_y [dict get $tracks gate $gate]
+    set bar_y [expr {$track_y > 0 ? [dict get $geometry gate_y] : -[dict get $geometry gate_y]}]
     foreach gate_x [dict get $geometry gates] {
-        via via1 [expr {$x + $gate_x}] [expr {$y + [dict get $tracks gate $gate]}]
+        if {abs($track_y - $bar_y) > 1e-6} {
+            segment m1 0.26 [expr {$x + $gate_x}] [expr {$y + $bar_y}] [expr {$x + $gate_x}] [expr {$y + $track_y}]
+        }
+        via via1 [expr {$x + $gate_x}] [expr {$y + $track_y}]
     }
     set k 0
     foreach column [dict get $geometry columns] {
@@ -550,9 +660,9 @@ proc quise::layout::mim_neighbours {node rows columns} {
 }
 
 # Find the shortest free path from a net's tree to another of its units,
-# or with goal edge to a west-edge channel piece. Return the new nodes, or
-# nothing when none can be reached.
-proc quise::layout::mim_path {owners tree net goal rows columns} {
+# or with goal edge to a channel piece of the edge column (0 for the west
+# edge). Return the new nodes, or nothing when none can be reached.
+proc quise::layout::mim_path {owners tree net goal rows columns {edge_column 0}} {
     set queue $tree
     foreach node $tree {
         set from($node) ""
@@ -569,7 +679,7 @@ proc quise::layout::mim_path {owners tree net goal rows columns} {
             }
             set from($next) $node
             lassign $next kind i j
-            if {$goal eq "unit" && $kind eq "u" || $goal eq "edge" && $kind eq "v" && $j == 0} {
+            if {$goal eq "unit" && $kind eq "u" || $goal eq "edge" && $kind eq "v" && $j == $edge_column} {
                 set path {}
                 for {set step $next} {$step ni $tree} {set step $from($step)} {
                     lappend path $step
@@ -582,9 +692,9 @@ proc quise::layout::mim_path {owners tree net goal rows columns} {
     return {}
 }
 
-# Route the nets in one order, each as a tree that reaches the west edge.
+# Route the nets in one order, each as a tree that reaches the edge column.
 # Return the owner of every node, or the net that found no path.
-proc quise::layout::mim_route_order {plan order} {
+proc quise::layout::mim_route_order {plan order {edge_column 0}} {
     set rows [llength $plan]
     set columns [llength [lindex $plan 0]]
     set owners {}
@@ -608,8 +718,8 @@ proc quise::layout::mim_route_order {plan order} {
             incr remaining -1
             lappend tree {*}$path
         }
-        if {[llength [lsearch -all -regexp $tree {^v \d+ 0$}]] == 0} {
-            set path [mim_path $owners $tree $net edge $rows $columns]
+        if {[llength [lsearch -all -regexp $tree "^v \\d+ $edge_column\$"]] == 0} {
+            set path [mim_path $owners $tree $net edge $rows $columns $edge_column]
             if {[llength $path] == 0} {
                 return [list {} $net]
             }
@@ -637,16 +747,16 @@ proc quise::layout::permutations {items} {
 }
 
 # Route every net on metal 4, trying other net orders when one blocks
-proc quise::layout::mim_route {name plan nets} {
+proc quise::layout::mim_route {name plan nets {edge_column 0}} {
     set orders [expr {[llength $nets] <= 4 ? [permutations $nets] : [list $nets]}]
     foreach order $orders {
-        lassign [mim_route_order $plan $order] owners blocked
+        lassign [mim_route_order $plan $order $edge_column] owners blocked
         if {$blocked eq ""} {
             return $owners
         }
     }
     fail "MIM array $name: net $blocked finds no free metal-4 path between its units\
-        and to the west edge, one net to a channel piece; rearrange the plan"
+        and to the routed edge, one net to a channel piece; rearrange the plan"
 }
 
 # Return the metal-4 rectangle of a channel piece or crossing. A piece
@@ -746,10 +856,10 @@ proc quise::layout::mim_bottom_sheet {frame unit} {
 # Draw an array of equal MIM units into the edit cell. The plan lists rows
 # from south to north, each a list of top-plate nets or dummy, one for each
 # column; a dummy's top plate goes to the bottom net. Return the unit cell,
-# the outline, the pitch, a metal-4 landing at the west edge for each top
-# net, a metal-3 via-2 region at the west edge for the bottom net, and the
-# unit counts.
-proc quise::layout::mim_array {name model unit_w unit_l plan x y bottom_net} {
+# the outline, the pitch, a metal-4 landing for each top net at the routed
+# edge (west or east), a metal-3 via-2 region at the west edge for the
+# bottom net, and the unit counts.
+proc quise::layout::mim_array {name model unit_w unit_l plan x y bottom_net {edge west}} {
     variable mim_via2_space
     set unit [mim_unit $name $model $unit_w $unit_l]
     set nets [mim_plan_nets $name $plan $bottom_net]
@@ -760,8 +870,12 @@ proc quise::layout::mim_array {name model unit_w unit_l plan x y bottom_net} {
     }
     set rows [llength $plan]
     set columns [llength [lindex $plan 0]]
+    if {$edge ni {west east}} {
+        fail "MIM array $name: edge '$edge' is neither west nor east"
+    }
+    set edge_column [expr {$edge eq "west" ? 0 : $columns}]
     set frame [mim_frame $unit $unit_w $unit_l $rows $columns $x $y]
-    set owners [mim_route $name $plan $nets]
+    set owners [mim_route $name $plan $nets $edge_column]
 
     # Place the units by their centres, which the generator puts midway
     # across the bottom plate and its strip
@@ -785,7 +899,7 @@ proc quise::layout::mim_array {name model unit_w unit_l plan x y bottom_net} {
         }
         set rect [mim_piece $frame $owners $node]
         paint_rect m4 {*}$rect
-        if {$kind eq "v" && $j == 0 && ![dict exists $top $net]} {
+        if {$kind eq "v" && $j == $edge_column && ![dict exists $top $net]} {
             dict set top $net $rect
         }
     }
