@@ -1385,14 +1385,16 @@ short of a key, naming the file. The cell is built from the procedures of ``layo
      - Draws
    * - ``transistor_row``
      - equal single-finger units in a given order with a dummy at each end, each gate, source and
-       drain tied to a metal-2 track that runs west to a routing channel
+       drain tied to a metal-2 track that runs west to a routing channel. A track plan shared by
+       rows side by side gives each net of a level one height, and gate nets beyond the two gate
+       bars ride on tracks stacked above and below the row, reached by a metal-1 riser
    * - ``resistor_segments``, ``resistor_group``
      - an xhigh_po resistor split into equal segments of at most 30 um, joined in series as a
        serpentine, matched resistors interleaved segment by segment, with a shorted dummy segment
        at each end of the group
    * - ``mim_array``
      - equal MIM units in a plan of rows, the bottom plates joined as one metal-3 sheet and the top
-       plates of each net joined on metal 4
+       plates of each net joined on metal 4 and brought to the array's west or east edge
    * - ``tap_strip``, ``tap_ring``, ``via``, ``segment``, ``port_label``
      - taps, vias and wires on the kit's widths and spacings, and the ports
 
@@ -1419,6 +1421,38 @@ The array does not cover the whole field, so some devices of the matched groups 
 some do not, and the gaps between its units fall unevenly over them (review row 34).
 The outputs are labelled on the top plates of the east column, opposite the inputs. ``cmref``,
 ``bias``, ``vdd`` and ``vss`` are labelled at the north end of their trunks.
+
+``make layout`` also draws ``build/mag/eng_hpcore.mag`` with ``layout/eng_hpcore.tcl`` from
+``build/size/eng_hpcore.tcl``. A channel of metal-3 trunks runs along the west edge, and the
+devices lie east of it in bands of rows, from south to north:
+
+* the five inverters, their PMOS in an n-well on ``vdd`` and their NMOS in a p-tap ring beside it,
+  at the south edge, away from the high-pass nodes, with their own supply tracks to the trunks;
+* the switch tree MS0 to MS5 in an n-well on ``vbp``;
+* the ladder RP0 to RP3 as one xhigh_po serpentine from ``s1`` to ``t3``, with a dummy segment at
+  each end and the taps ``t0``, ``t1`` and ``t2`` on lanes below and above it;
+* the NMOS mirror, MN2 on both sides of MN1 and MN3, with MA1 and MA2 (ABBA), MA5 and MA6 in the
+  row above it, MSK beside it, and the amplifier's PMOS (MA3, MA4, MSI, MP0 and MSA) in an n-well
+  on ``vdd``;
+* MP1 in an n-well on ``s1`` at the west, MP2 in an n-well on ``vbp`` at the east, each in four
+  rows between dummies, and between them one n-well on ``hpref`` that holds MPRP and MPRN side by
+  side between dummies and the fast switches MFP and MFN below them.
+
+Blocks side by side share the heights of their tracks, so the tracks of an eastern block run west
+over the western ones. The ladder is cut into segments of one length, the longest that gives every
+section a whole number of segments within 0.5 % of its sized length, because LVS merges the
+segments of a section and allows 1 %.
+
+The coupling capacitors cover the field as four rows of six units, CCP in the south and north rows
+and CCN in the two middle rows, so both share one centroid, and each row ends in a dummy unit whose
+plates are tied together. Each capacitor's top plate is on its high-pass node, and its bottom plate,
+on the preamplifier output, lies between the top plate and the devices below. The rows are three
+MIM arrays with a bottom plate each, ``inp`` in the south and north and ``inn`` in the middle, whose
+sheets reach the ``inp`` and ``inn`` trunks on metal 3. The Miller capacitor CM is a column of four
+units east of them, with its bottom plate on ``vbp`` and its top plate reached from the east ends of
+a ``vbp`` track and an ``ao`` track. ``inp`` and ``inn`` are labelled on their trunks at the west
+edge, ``hpp`` and ``hpn`` on the top plate of the last active unit of a CCP and a CCN row in the
+east, and the other ports at the south end of their trunks.
 
 ``make check-layout`` runs ``layout/check_pair.tcl`` in Magic on the built cell. It fails when
 either ring is not closed, or when a row-end dummy or a dummy of the top or bottom row is missing
