@@ -11,8 +11,6 @@ namespace eval hpcore {
     variable step_v 0.01
     variable step_s 50e-6
     variable step_stop_s 600e-6
-    variable well_pf 1.0
-    variable wire_pf 0.5
     variable signal_hz 1000
     variable signal_periods 4
     variable settle_s 10e-3
@@ -20,9 +18,52 @@ namespace eval hpcore {
     variable inject_max_pct 1.0
 }
 
-# Name a device's operating-point value inside the cell
-proc hpcore::probe {size name key} {
-    return "@m.xdut.x[string tolower $name].msky130_fd_pr__[dict get $size $name.type]\[$key\]"
+# Roles of the devices that the benches probe: kind, gate and a channel net
+namespace eval hpcore {
+    variable roles {
+        MP1 {pfet_01v8 g n1} MP2 {pfet_01v8 g vbp} MN3 {nfet_01v8 n1 s1} MP0 {pfet_01v8 ao vbp}
+        MA5 {nfet_01v8 ibias tail} MA6 {nfet_01v8 ibias ibias} MSA {pfet_01v8 ao awake}
+        MSK {nfet_01v8 ibias awake} MSI {pfet_01v8 awake n1} MPRP {pfet_01v8 g hpp} MPRN {pfet_01v8 g hpn}
+    }
+    variable op_roles {MP1 MP2 MN3 MP0 MA5 MA6 MSA MSK MSI}
+}
+
+# Read the kit transistors of the high-pass core from a netlist as
+# {path kind nets width}
+proc hpcore::transistors {netlist} {
+    lassign [read_subcircuits $netlist] ports bodies
+    if {![dict exists $bodies eng_hpcore]} {
+        quise::fail "$netlist holds no subcircuit eng_hpcore"
+    }
+    set found {}
+    foreach words [dict get $bodies eng_hpcore] {
+        set transistor [kit_transistor $words]
+        if {$transistor ne ""} {
+            lappend found $transistor
+        }
+    }
+    return $found
+}
+
+# Sort the probed devices of a netlist into their roles, or into the named
+# roles alone
+proc hpcore::find_roles {netlist {names {}}} {
+    variable roles
+    set wanted $roles
+    if {[llength $names] > 0} {
+        set wanted [dict filter $roles key {*}$names]
+    }
+    return [match_roles $wanted [transistors $netlist] $netlist]
+}
+
+# Add up the conductance of each pseudo-resistor's devices as gds_p and gds_n
+proc hpcore::conductance_lines {roles} {
+    set lines {}
+    foreach {name role} {gds_p MPRP gds_n MPRN} {
+        lappend lines {*}[sum_lines $name 0 [role_probes $roles $role gds]]
+    }
+    lappend lines "print gds_p gds_n"
+    return $lines
 }
 
 # Give the levels of hpsel1 and hpsel0 for a code
@@ -40,10 +81,13 @@ proc hpcore::bias_current {size} {
 }
 
 # Write the prints of the operating point
-proc hpcore::op_prints {size} {
+proc hpcore::op_prints {roles} {
+    variable op_roles
     set lines [list "print -i(vdut)"]
-    foreach name {MP1 MP2 MN3 MP0 MA5 MA6 MSA MSK MSI} {
-        lappend lines "print [probe $size $name id]"
+    foreach name $op_roles {
+        foreach probe [role_probes $roles $name id] {
+            lappend lines "print $probe"
+        }
     }
     foreach net {g s1 vbp ao awake} {
         lappend lines "print v(xdut.$net)"
@@ -54,14 +98,20 @@ proc hpcore::op_prints {size} {
 
 # Work out the operating-point figures from the printed values
 #
+# A role drawn as several devices adds the magnitudes of their currents,
+# since a device drawn source first prints its current negative.
 # The rest level reports the high-pass node farther from hpref. A start-up
 # that still drives n1 would move MP1's current, so the run fails there.
-proc hpcore::op_figures {size values log} {
+proc hpcore::op_figures {roles values log} {
     variable step_v
     variable inject_max_pct
+    variable op_roles
     set get [list printed $values]
-    foreach name {MP1 MP2 MN3 MP0 MA5 MA6 MSA MSK MSI} {
-        set id($name) [expr {abs([{*}$get [probe $size $name id] $log])}]
+    foreach name $op_roles {
+        set id($name) 0.0
+        foreach probe [role_probes $roles $name id] {
+            set id($name) [expr {$id($name) + abs([{*}$get $probe $log])}]
+        }
     }
     foreach net {g s1 vbp ao awake} {
         set v($net) [{*}$get v(xdut.$net) $log]
@@ -205,37 +255,77 @@ proc hpcore::thd_figures {folder} {
 #
 # The kit's pfet near zero VDS is more linear than the exponential law of a
 # device in weak inversion with its well at the source, so the distortion is
-# also measured with each MPR replaced by a current of that law, with the
-# conductance that the kit gives it at the operating point.
+# also measured with all the devices of MPRP, and of MPRN, replaced by one
+# current of that law. Its conductance, given by role in conductances, is
+# the one that the kit gives those devices together at the operating point.
 proc hpcore::law_netlist {netlist folder conductances celsius} {
-    set thermal_voltage [quise::thermal_voltage $celsius]
+    set roles [find_roles $netlist {MPRP MPRN}]
+    set owner {}
+    dict for {role found} $roles {
+        foreach path [dict get $found paths] {
+            dict set owner $path $role
+        }
+    }
+
+    # Take out every device of the two roles, keeping its channel ends
+    set ends {}
     set inside 0
-    set done {}
+    set written 0
     set result {}
-    foreach line [split [quise::read_file $netlist] \n] {
+    foreach line [split [regsub -all {\n\+} [quise::read_file $netlist] " "] \n] {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt" && [lindex $words 1] eq "eng_hpcore"} {
             set inside 1
-        } elseif {$keyword eq ".ends"} {
+        } elseif {$inside && $keyword eq ".ends"} {
+            lappend result {*}[law_sources $roles $ends $conductances $celsius $netlist]
             set inside 0
-        }
-        if {$inside && $keyword in {xmprp xmprn}} {
-            lassign $words name drain gate source
-            set g0 [dict get $conductances [string range $keyword 1 end]]
-            lappend result [format "b%s %s %s i = %.6g * %.6g * (exp((v(%s) - v(%s)) / %.6g) - 1)" \
-                [string range $keyword 1 end] $drain $source $g0 $thermal_voltage $drain $source $thermal_voltage]
-            lappend done $keyword
+            set written 1
+        } elseif {$inside && [dict exists $owner $keyword]} {
+            dict lappend ends [dict get $owner $keyword] [list [lindex $words 1] [lindex $words 3]]
             continue
         }
         lappend result $line
     }
-    if {[lsort $done] ne {xmprn xmprp}} {
-        quise::fail "$netlist: found [llength $done] pseudo-resistors in eng_hpcore to replace, not XMPRP and XMPRN"
+    if {!$written} {
+        quise::fail "$netlist: eng_hpcore has no .ends, so the law currents have no place"
     }
     set target [file join $folder law.spice]
     quise::write_file $target "[join $result \n]\n"
     return $target
+}
+
+# Write one law current for each pseudo-resistor role, from its high-pass
+# node to the other channel end that all its devices share
+proc hpcore::law_sources {found ends conductances celsius netlist} {
+    variable roles
+    set thermal_voltage [quise::thermal_voltage $celsius]
+    set lines {}
+    foreach role {MPRP MPRN} {
+        set node [lindex [dict get $roles $role] 2]
+        set pairs [expr {[dict exists $ends $role] ? [dict get $ends $role] : {}}]
+        set count [llength [dict get $found $role paths]]
+        if {[llength $pairs] != $count} {
+            quise::fail "$netlist: found [llength $pairs] of the $count devices of $role inside eng_hpcore to replace"
+        }
+        set others {}
+        foreach pair $pairs {
+            lassign $pair drain source
+            set other $drain
+            if {[regsub {__.*$} $drain ""] eq $node} {
+                set other $source
+            }
+            dict set others [regsub {__.*$} $other ""] $other
+        }
+        if {[dict size $others] != 1} {
+            quise::fail "$netlist: the devices of $role join $node to [join [dict keys $others] {, }], not to one net"
+        }
+        set other [lindex [dict values $others] 0]
+        set g0 [dict get $conductances $role]
+        lappend lines [format "b%s %s %s i = %.6g * %.6g * (exp((v(%s) - v(%s)) / %.6g) - 1)" \
+            [string tolower $role] $node $other $g0 $thermal_voltage $node $other $thermal_voltage]
+    }
+    return $lines
 }
 
 # Refuse an operating point away from the sized one
@@ -282,8 +372,6 @@ proc hpcore::run {bench} {
     variable step_v
     variable step_s
     variable step_stop_s
-    variable well_pf
-    variable wire_pf
     variable signal_hz
     variable signal_periods
     variable settle_s
@@ -300,6 +388,8 @@ proc hpcore::run {bench} {
     set given [setting SIGNOFF_NETLIST]
     set netlist [file join $folder cells_at_temperature.spice]
     quise::write_file $netlist [correct_resistors [quise::read_file $given] $celsius $given]
+    set roles [find_roles $netlist]
+    check_widths $roles $size $netlist
 
     # Fill the fixture at the highest setting
     set hpref [dict get $size hpref_v]
@@ -318,16 +408,11 @@ proc hpcore::run {bench} {
     # Fill the bench's own deck
     set prints {}
     set extra [dict create folder $folder fixture $fixture sweeps "" stop_s $stop_s step_s $step_s \
-        well_pf $well_pf wire_pf $wire_pf \
-        final_s [expr {$stop_s - 1e-6}] \
-        pr_type [dict get $size MPRP.type]]
+        final_s [expr {$stop_s - 1e-6}]]
     switch -- $bench {
-        op { set prints [op_prints $size] }
+        op { set prints [op_prints $roles] }
         ac { dict set extra sweeps [ac_sweeps $size $folder] }
-    }
-    if {$bench eq "thd"} {
-        set prints [list "print @m.xdut.xmprp.msky130_fd_pr__[dict get $size MPRP.type]\[gds\]" \
-            "print @m.xdut.xmprn.msky130_fd_pr__[dict get $size MPRN.type]\[gds\]"]
+        noise - thd { set prints [conductance_lines $roles] }
     }
     set template [quise::read_file [file join $::root benches hpcore_$bench.spice]]
     set deck [file join $folder hpcore_$bench.spice]
@@ -340,7 +425,7 @@ proc hpcore::run {bench} {
         check_op $size $values $log
     }
     switch -- $bench {
-        op { return [op_figures $size $values $log] }
+        op { return [op_figures $roles $values $log] }
         ac { return [ac_figures $size $folder] }
         noise { return [noise_figures $size $values $log $celsius] }
         thd { return [thd_both $size $folder $template $extra $header $netlist $values $log $celsius] }
@@ -350,12 +435,12 @@ proc hpcore::run {bench} {
 # Run the distortion bench again with the weak-inversion law in each MPR
 proc hpcore::thd_both {size folder template extra header netlist values log celsius} {
     set conductances {}
-    foreach side {mprp mprn} {
-        set value [printed $values "@m.xdut.x$side.msky130_fd_pr__[dict get $size [string toupper $side].type]\[gds\]" $log]
+    foreach {name role} {gds_p MPRP gds_n MPRN} {
+        set value [printed $values $name $log]
         if {$value <= 0} {
-            quise::fail "$log: the conductance of [string toupper $side] is $value, not positive"
+            quise::fail "$log: the conductance of $role is $value, not positive"
         }
-        dict set conductances $side $value
+        dict set conductances $role $value
     }
     set kit [thd_figures $folder]
     set law_folder [file join $folder law]

@@ -4,10 +4,6 @@ High-pass core operating point and bias loop step
 .include @NETLIST@
 .include @FIXTURE@
 
-* Estimated n-well of MP1 on s1 and wiring on vbp, which the schematic lacks
-cwell_s1 xdut.s1 0 @WELL_PF@p
-cwire_vbp xdut.vbp 0 @WIRE_PF@p
-
 .control
 set num_threads=1
 op

@@ -274,3 +274,121 @@ proc solve_lines {tests} {
     return [list "op" "let op_false = ([join $tests {) + (}])" "if op_false gt 0" \
         "tran $step_s $stop_s 0 $step_s uic" "op" "end"]
 }
+
+# Read the subcircuits of a netlist as their ports and the words of their
+# instance lines, with continued lines joined
+proc read_subcircuits {netlist} {
+    set ports {}
+    set bodies {}
+    set cell ""
+    set text [regsub -all {\n\+} [quise::read_file $netlist] " "]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set cell [lindex $words 1]
+            dict set ports $cell [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+            dict set bodies $cell {}
+        } elseif {$keyword eq ".ends"} {
+            set cell ""
+        } elseif {$cell ne "" && [string index $keyword 0] eq "x"} {
+            dict lappend bodies $cell $words
+        }
+    }
+    return [list $ports $bodies]
+}
+
+# Read a kit transistor's line as {path kind nets width}, or as nothing for
+# another device
+#
+# A piece of a net that RC extraction cut off (NET__...) counts as the net.
+proc kit_transistor {words} {
+    set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet_01v8$}]
+    if {$model eq ""} {
+        return {}
+    }
+    set nets [lmap net [lrange $words 1 4] {regsub {__.*$} $net ""}]
+    return [list [string tolower [lindex $words 0]] [string range $model 14 end] $nets [device_width $words]]
+}
+
+# Give a device line's multiple, 1 where it has none
+proc device_multiple {words} {
+    set count 1
+    foreach word $words {
+        regexp -nocase {^m=([0-9.eE+-]+)$} $word -> count
+    }
+    return $count
+}
+
+# Give the whole width of a device line, its w times its multiple
+proc device_width {words} {
+    set w ""
+    foreach word $words {
+        regexp -nocase {^w=([0-9.eE+-]+)$} $word -> w
+    }
+    if {![string is double -strict $w]} {
+        quise::fail "device line '[join $words]' has no width"
+    }
+    return [expr {$w * [device_multiple $words]}]
+}
+
+# Sort transistors into roles, each a kind, a gate net and a channel net,
+# failing on a role that no transistor fills
+#
+# A dummy, with its gate, drain and source on one net, takes no role, even
+# where that net is a role's gate and channel.
+proc match_roles {roles transistors netlist} {
+    set result {}
+    dict for {role want} $roles {
+        lassign $want kind gate channel
+        set paths {}
+        set total 0.0
+        foreach transistor $transistors {
+            lassign $transistor path type nets w
+            lassign $nets drain device_gate source
+            if {$drain eq $device_gate && $device_gate eq $source} {
+                continue
+            }
+            if {$type eq $kind && $device_gate eq $gate && $channel in [list $drain $source]} {
+                lappend paths $path
+                set total [expr {$total + $w}]
+            }
+        }
+        if {[llength $paths] == 0} {
+            quise::fail "$netlist: no $kind has its gate on $gate and a channel end on $channel, so $role cannot be probed"
+        }
+        dict set result $role [dict create kind $kind paths $paths w $total]
+    }
+    return $result
+}
+
+# Check that each role holds the whole width that the size report gives it
+proc check_widths {roles size netlist} {
+    dict for {role found} $roles {
+        if {![dict exists $size $role.w]} {
+            quise::fail "the size report gives no width for $role"
+        }
+        set sized [dict get $size $role.w]
+        if {abs([dict get $found w] - $sized) > 0.01 * $sized} {
+            quise::fail [format "%s: the devices found for %s add up to %.6g um of width, not the sized %.6g um" \
+                $netlist $role [dict get $found w] $sized]
+        }
+    }
+}
+
+# Name the operating-point values of every device of a role
+proc role_probes {roles name key} {
+    set kind [dict get $roles $name kind]
+    return [lmap path [dict get $roles $name paths] {
+        string cat "@m.xdut.$path.msky130_fd_pr__$kind\[$key\]"
+    }]
+}
+
+# Add terms up into an ngspice vector, eight terms a line
+proc sum_lines {name start terms} {
+    set lines [list "let $name = $start"]
+    for {set k 0} {$k < [llength $terms]} {incr k 8} {
+        lappend lines "let $name = $name + [join [lrange $terms $k [expr {$k + 7}]] { + }]"
+    }
+    return $lines
+}

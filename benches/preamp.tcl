@@ -24,35 +24,17 @@ namespace eval preamp {
 
 # Read the kit transistors of the preamplifier from a netlist, with those
 # of a pair subcircuit under their instance path and on the nets that the
-# instance ties their ports to, as {path kind nets width}. A piece of a net
-# that RC extraction cut off (NET__...) counts as the net.
+# instance ties their ports to, as {path kind nets width}
 proc preamp::transistors {netlist} {
-    set bodies {}
-    set ports {}
-    set cell ""
-    set text [regsub -all {\n\+} [quise::read_file $netlist] " "]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set cell [lindex $words 1]
-            dict set ports $cell [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
-        } elseif {$keyword eq ".ends"} {
-            set cell ""
-        } elseif {$cell ne "" && [string index $keyword 0] eq "x"} {
-            dict lappend bodies $cell $words
-        }
-    }
+    lassign [read_subcircuits $netlist] ports bodies
     if {![dict exists $bodies eng_preamp]} {
         quise::fail "$netlist holds no subcircuit eng_preamp"
     }
     set found {}
     foreach words [dict get $bodies eng_preamp] {
-        set path [string tolower [lindex $words 0]]
-        set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet_01v8$}]
-        if {$model ne ""} {
-            set nets [lmap net [lrange $words 1 4] {regsub {__.*$} $net ""}]
-            lappend found [list $path [string range $model 14 end] $nets [width $words]]
+        set transistor [kit_transistor $words]
+        if {$transistor ne ""} {
+            lappend found $transistor
             continue
         }
         set connections [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
@@ -63,84 +45,26 @@ proc preamp::transistors {netlist} {
                 dict set outer $port $net
             }
             foreach inner [dict get $bodies eng_pair] {
-                set model [lsearch -inline -regexp $inner {^sky130_fd_pr__[np]fet_01v8$}]
-                if {$model ne ""} {
-                    set nets [lmap net [lrange $inner 1 4] {
-                        expr {[dict exists $outer $net] ? [dict get $outer $net] : $net}
-                    }]
-                    lappend found [list $path.[string tolower [lindex $inner 0]] [string range $model 14 end] $nets \
-                        [expr {[width $inner] * [multiple $words]}]]
+                set transistor [kit_transistor $inner]
+                if {$transistor eq ""} {
+                    continue
                 }
+                lassign $transistor path kind nets w
+                set nets [lmap net $nets {
+                    expr {[dict exists $outer $net] ? [dict get $outer $net] : $net}
+                }]
+                lappend found [list [string tolower [lindex $words 0]].$path $kind $nets \
+                    [expr {$w * [device_multiple $words]}]]
             }
         }
     }
     return $found
 }
 
-# Give a device line's multiple, 1 where it has none
-proc preamp::multiple {words} {
-    set count 1
-    foreach word $words {
-        regexp -nocase {^m=([0-9.eE+-]+)$} $word -> count
-    }
-    return $count
-}
-
-# Give the whole width of a device line, its w times its multiple
-proc preamp::width {words} {
-    set w ""
-    foreach word $words {
-        regexp -nocase {^w=([0-9.eE+-]+)$} $word -> w
-    }
-    if {![string is double -strict $w]} {
-        quise::fail "device line '[join $words]' has no width"
-    }
-    return [expr {$w * [multiple $words]}]
-}
-
-# Sort the probed devices of a netlist into their roles, failing on a role
-# that no device fills
+# Sort the probed devices of a netlist into their roles
 proc preamp::find_roles {netlist} {
     variable roles
-    set transistors [transistors $netlist]
-    set result {}
-    dict for {role want} $roles {
-        lassign $want kind gate channel
-        set paths {}
-        set total 0.0
-        foreach transistor $transistors {
-            lassign $transistor path type nets w
-            lassign $nets drain device_gate source
-            if {$type eq $kind && $device_gate eq $gate && $channel in [list $drain $source]} {
-                lappend paths $path
-                set total [expr {$total + $w}]
-            }
-        }
-        if {[llength $paths] == 0} {
-            quise::fail "$netlist: no $kind has its gate on $gate and a channel end on $channel, so $role cannot be probed"
-        }
-        dict set result $role [dict create kind $kind paths $paths w $total]
-    }
-    return $result
-}
-
-# Check that each role holds the whole width that the size report gives it
-proc preamp::check_widths {roles size netlist} {
-    dict for {role found} $roles {
-        set sized [dict get $size $role.w]
-        if {abs([dict get $found w] - $sized) > 0.01 * $sized} {
-            quise::fail [format "%s: the devices found for %s add up to %.6g um of width, not the sized %.6g um" \
-                $netlist $role [dict get $found w] $sized]
-        }
-    }
-}
-
-# Name the operating-point values of every device of a role
-proc preamp::probes {roles name key} {
-    set kind [dict get $roles $name kind]
-    return [lmap path [dict get $roles $name paths] {
-        string cat "@m.xdut.$path.msky130_fd_pr__$kind\[$key\]"
-    }]
+    return [match_roles $roles [transistors $netlist] $netlist]
 }
 
 proc preamp::voltage {size net} {
@@ -151,12 +75,12 @@ proc preamp::voltage {size net} {
 proc preamp::op_prints {size roles} {
     set lines [list "print -i(vdut)"]
     foreach name {M5 M9A M9B M3 M4} {
-        foreach probe [probes $roles $name id] {
+        foreach probe [role_probes $roles $name id] {
             lappend lines "print $probe"
         }
     }
     foreach name {M5 M3 M4} {
-        foreach probe [probes $roles $name vdsat] {
+        foreach probe [role_probes $roles $name vdsat] {
             lappend lines "print $probe"
         }
     }
@@ -178,12 +102,12 @@ proc preamp::op_figures {size roles values log} {
     }
     foreach name {M5 M9A M9B M3 M4} {
         set id($name) 0.0
-        foreach probe [probes $roles $name id] {
+        foreach probe [role_probes $roles $name id] {
             set id($name) [expr {$id($name) + abs([{*}$get $probe $log])}]
         }
     }
     foreach name {M5 M3 M4} {
-        set vdsat($name) [tcl::mathfunc::max {*}[lmap probe [probes $roles $name vdsat] {
+        set vdsat($name) [tcl::mathfunc::max {*}[lmap probe [role_probes $roles $name vdsat] {
             expr {abs([{*}$get $probe $log])}
         }]]
     }
@@ -226,10 +150,7 @@ proc preamp::pair_noise_prints {roles} {
             lappend terms "onoise.m.xdut.$path.msky130_fd_pr__$kind ^ 2"
         }
     }
-    set lines [list "let pair_density = 0 * onoise_spectrum"]
-    for {set k 0} {$k < [llength $terms]} {incr k 8} {
-        lappend lines "let pair_density = pair_density + [join [lrange $terms $k [expr {$k + 7}]] { + }]"
-    }
+    set lines [sum_lines pair_density "0 * onoise_spectrum" $terms]
     lappend lines "let running = integ(pair_density / gain_squared)" \
         "let pair_noise_v2 = running\[length(running) - 1\]" "print pair_noise_v2"
     return $lines

@@ -45,6 +45,11 @@ proc main {block} {
         lappend prints "print $expression"
     }
 
+    # Add up each pseudo-resistor's conductance over its devices
+    if {$cell eq "eng_hpcore"} {
+        lappend prints {*}[hpcore::conductance_lines [hpcore::find_roles $netlist {MPRP MPRN}]]
+    }
+
     # Fill the cell's testbench fixture, where it has one, with the resistors
     # at the run's temperature
     if {$cell in {eng_preamp eng_hpcore eng_dda eng_bias}} {

@@ -12,9 +12,6 @@ in_test 0 hpn dc 0 ac 0
 set num_threads=1
 op
 @PRINTS@
-let gds_p = @m.xdut.xmprp.msky130_fd_pr__@MPRP.type@[gds]
-let gds_n = @m.xdut.xmprn.msky130_fd_pr__@MPRN.type@[gds]
-print gds_p gds_n
 
 * Noise as the kit models it
 noise v(hpp,hpn) vdm lin 471 @BAND_LOW_HZ@ @BAND_HIGH_HZ@

@@ -215,63 +215,77 @@ test hpcore-bias-unknown {a corner without a bias scale fails} -body {
 
 # Give a set of printed operating-point values, the lowest setting's step
 # settling as given and the highest's cleanly
+#
+# A role's current is shared among its devices, every other one drawn the
+# other way round and printing its share negative.
 proc op_values {start peak final} {
     set values [dict create -i(vdut) 4.5e-7 v(xdut.g) 0.47 v(xdut.s1) 1.25005 v(xdut.vbp) 1.376 v(xdut.ao) 0.8 \
         v(xdut.awake) 1.7995 v(hpp) 1.25 v(hpn) 1.2501 v(hpref) 1.25 \
         s1_start_low $start s1_peak_low $peak s1_final_low $final s1_start_top 1.25 s1_peak_top 1.26 s1_final_top 1.26]
     foreach name {MP1 MP2 MN3 MP0 MA5 MA6 MSA MSK MSI} \
             current {3.4e-8 3.4e-7 3.7e-8 4.2e-7 3.1e-8 3.1e-8 5e-9 5e-9 -6.8e-13} {
-        dict set values [string tolower [hpcore::probe $::op_size $name id]] $current
+        set probes [role_probes $::op_roles $name id]
+        set sign 1
+        foreach probe $probes {
+            dict set values [string tolower $probe] [expr {$sign * $current / [llength $probes]}]
+            set sign [expr {-$sign}]
+        }
     }
     return $values
 }
-set op_size [dict create MP1.type pfet_01v8 MP2.type pfet_01v8 MN3.type nfet_01v8 MP0.type pfet_01v8 \
-    MA5.type nfet_01v8 MA6.type nfet_01v8 MSA.type pfet_01v8 MSK.type nfet_01v8 MSI.type pfet_01v8]
+set op_roles {}
+foreach name {MP1 MP2 MN3 MP0 MA5 MA6 MSA MSK MSI} kind {pfet pfet nfet pfet nfet nfet pfet nfet pfet} {
+    set paths [string tolower x$name]
+    if {$name in {MP1 MP2}} {
+        set paths [list ${paths}a ${paths}b]
+    }
+    dict set op_roles $name [dict create kind ${kind}_01v8 paths $paths]
+}
 
 test hpcore-op-figures {the operating point gives the branch, the gate, the rest level and the overshoot} -body {
-    set figures [hpcore::op_figures $op_size [op_values 1.25 1.262 1.26] op.log]
+    set figures [hpcore::op_figures $op_roles [op_values 1.25 1.262 1.26] op.log]
     lmap name {supply_ua branch_ua gate_v rest_mv overshoot_pct} {format %.4g [dict get $figures $name]}
 } -result {0.481 0.456 0.47 0.1 20}
 
 test hpcore-op-start-up {the start-up's draw and MSI's leak against MP1 come from the operating point} -body {
-    set figures [hpcore::op_figures $op_size [op_values 1.25 1.26 1.26] op.log]
+    set figures [hpcore::op_figures $op_roles [op_values 1.25 1.26 1.26] op.log]
     lmap name {start_na inject_pa inject_pct awake_v} {format %.4g [dict get $figures $name]}
 } -result {5 0.68 0.002 1.8}
 
 test hpcore-op-inject-edge {MSI at 0.99 % of MP1's current passes and at 1.01 % fails} -body {
-    set probe [string tolower [hpcore::probe $op_size MSI id]]
-    set under [dict get [hpcore::op_figures $op_size [dict merge [op_values 1.25 1.26 1.26] \
+    set probe [string tolower [lindex [role_probes $op_roles MSI id] 0]]
+    set under [dict get [hpcore::op_figures $op_roles [dict merge [op_values 1.25 1.26 1.26] \
         [list $probe -3.366e-10]] op.log] inject_pct]
-    catch {hpcore::op_figures $op_size [dict merge [op_values 1.25 1.26 1.26] [list $probe -3.434e-10]] op.log} message
+    catch {hpcore::op_figures $op_roles [dict merge [op_values 1.25 1.26 1.26] [list $probe -3.434e-10]] op.log} message
     list [format %.3g $under] $message
 } -result {0.99 {quise: op.log: MSI drives 0.343 nA into n1, 1.01 % of MP1's current, over 1 %}}
 
 test hpcore-op-no-inject {an operating point without MSI's current fails} -body {
-    hpcore::op_figures $op_size [dict remove [op_values 1.25 1.26 1.26] \
-        [string tolower [hpcore::probe $op_size MSI id]]] op.log
+    hpcore::op_figures $op_roles [dict remove [op_values 1.25 1.26 1.26] \
+        [string tolower [lindex [role_probes $op_roles MSI id] 0]]] op.log
 } -returnCodes error -result {quise: op.log does not print @m.xdut.xmsi.msky130_fd_pr__pfet_01v8[id]}
 
 test hpcore-op-overshoot-worse {the overshoot is the worse of the two settings, in either order} -body {
-    set low [dict get [hpcore::op_figures $op_size [op_values 1.25 1.261 1.26] op.log] overshoot_pct]
+    set low [dict get [hpcore::op_figures $op_roles [op_values 1.25 1.261 1.26] op.log] overshoot_pct]
     set values [dict merge [op_values 1.25 1.26 1.26] {s1_peak_top 1.261}]
-    set top [dict get [hpcore::op_figures $op_size $values op.log] overshoot_pct]
+    set top [dict get [hpcore::op_figures $op_roles $values op.log] overshoot_pct]
     list [format %.3g $low] [format %.3g $top]
 } -result {10 10}
 
 test hpcore-op-rest-worse {the rest level is the node farther from hpref} -body {
     set values [dict merge [op_values 1.25 1.26 1.26] {v(hpp) 1.2497 v(hpn) 1.2501}]
-    set first [dict get [hpcore::op_figures $op_size $values op.log] rest_mv]
+    set first [dict get [hpcore::op_figures $op_roles $values op.log] rest_mv]
     set values [dict merge [op_values 1.25 1.26 1.26] {v(hpp) 1.2501 v(hpn) 1.2497}]
-    set second [dict get [hpcore::op_figures $op_size $values op.log] rest_mv]
+    set second [dict get [hpcore::op_figures $op_roles $values op.log] rest_mv]
     list [format %.3g $first] [format %.3g $second]
 } -result {0.3 0.3}
 
 test hpcore-op-no-step {a source of MP1 that has not followed the hpref step at the lowest setting fails} -body {
-    hpcore::op_figures $op_size [op_values 1.25 1.2589 1.2589] op.log
+    hpcore::op_figures $op_roles [op_values 1.25 1.2589 1.2589] op.log
 } -returnCodes error -result {quise: op.log: at the lowest setting the source of MP1 moved 8.9 mV for a 10 mV step of hpref}
 
 test hpcore-op-missing {an operating point without the gate voltage fails} -body {
-    hpcore::op_figures $op_size [dict remove [op_values 1.25 1.26 1.26] v(xdut.g)] op.log
+    hpcore::op_figures $op_roles [dict remove [op_values 1.25 1.26 1.26] v(xdut.g)] op.log
 } -returnCodes error -result {quise: op.log does not print v(xdut.g)}
 
 test hpcore-check-op-off {a gate near hpref means the bias loop has no current and fails} -body {
@@ -314,7 +328,7 @@ test hpcore-law-netlist {each pseudo-resistor becomes a current of the weak-inve
         "XMPRN hpn g hpref hpref sky130_fd_pr__pfet_01v8 w=6 l=16"
         "XMP1 n1 g s1 s1 sky130_fd_pr__pfet_01v8 w=6 l=8 m=39 mult=39"
         ".ends eng_hpcore"} \n]
-    set text [quise::read_file [hpcore::law_netlist $netlist $folder {mprp 1.6e-08 mprn 1.7e-08} 27]]
+    set text [quise::read_file [hpcore::law_netlist $netlist $folder {MPRP 1.6e-08 MPRN 1.7e-08} 27]]
     removeDirectory hpcore_law
     list [regexp -line {^bmprp hpp hpref i = 1.6e-08 \* 0.0258[0-9]* \* \(exp\(\(v\(hpp\) - v\(hpref\)\) / 0.0258[0-9]*\) - 1\)$} $text] \
         [regexp -line {^bmprn hpn hpref i = 1.7e-08 } $text] [regexp -line {^XMP1 n1 g s1 s1 } $text] \
@@ -324,11 +338,11 @@ test hpcore-law-netlist {each pseudo-resistor becomes a current of the weak-inve
 test hpcore-law-missing {a netlist without both pseudo-resistors fails} -body {
     set folder [makeDirectory hpcore_law]
     set netlist [file join $folder cell.spice]
-    quise::write_file $netlist ".subckt eng_hpcore hpp hpn hpref\nXMPRP hpp g hpref hpref pfet w=6 l=16\n.ends eng_hpcore\n"
-    catch {hpcore::law_netlist $netlist $folder {mprp 1.6e-08 mprn 1.7e-08} 27} message
+    quise::write_file $netlist ".subckt eng_hpcore hpp hpn hpref\nXMPRP hpp g hpref hpref sky130_fd_pr__pfet_01v8 w=6 l=16\n.ends eng_hpcore\n"
+    catch {hpcore::law_netlist $netlist $folder {MPRP 1.6e-08 MPRN 1.7e-08} 27} message
     removeDirectory hpcore_law
     set message
-} -match glob -result {quise: *found 1 pseudo-resistors in eng_hpcore to replace, not XMPRP and XMPRN}
+} -match glob -result {quise: *cell.spice: no pfet_01v8 has its gate on g and a channel end on hpn, so MPRN cannot be probed}
 
 test hpcore-ac-missing {a bench folder without the responses fails} -body {
     set folder [makeDirectory hpcore_ac_empty]
@@ -417,5 +431,154 @@ test hpcore-noise-against-tool {the pseudo-resistors' noise at tt against the no
         [dict get $built noise_uv2.tt] [dict get $figures noise_uv2] [dict get $figures kit_noise_uv2]]
     near [dict get $built noise_uv2.tt] [dict get $figures noise_uv2] 0.15
 } -result 1
+
+# Roles in a drawn cell
+
+set drawn [file join $root tests cases hpcore_drawn.spice]
+set drawn_roles [hpcore::find_roles $drawn]
+set drawn_size {MP1.w 18 MP2.w 18 MN3.w 6 MP0.w 12 MA5.w 6 MA6.w 6 MSA.w 12 MSK.w 6 MSI.w 6 MPRP.w 12 MPRN.w 12}
+
+# Write the drawn case with some lines changed, dropped where the new text is empty
+proc drawn_with {folder changes} {
+    set text [quise::read_file $::drawn]
+    foreach {name line} $changes {
+        regsub -line "^$name .*\$" $text $line text
+    }
+    set netlist [file join $folder drawn.spice]
+    quise::write_file $netlist $text
+    return $netlist
+}
+
+test hpcore-roles-drawn {each role of a drawn cell holds its fingers, either way round, and their summed width} -body {
+    puts "hpcore: roles of tests/cases/hpcore_drawn.spice"
+    check_widths $drawn_roles $drawn_size hpcore_drawn.spice
+    lmap role {MP1 MP2 MN3 MP0 MA5 MA6 MSA MSK MSI MPRP MPRN} {
+        list $role [dict get $drawn_roles $role paths] [dict get $drawn_roles $role w]
+    }
+} -result {{MP1 {x1 x2 x3} 18.0} {MP2 {x5 x6 x7} 18.0} {MN3 x16 6.0} {MP0 {x26 x27} 12.0} {MA5 x22 6.0}\
+    {MA6 x23 6.0} {MSA {x28 x29} 12.0} {MSK x24 6.0} {MSI x30 6.0} {MPRP {x9 x11} 12.0} {MPRN {x10 x12} 12.0}}
+
+test hpcore-roles-missing-finger {a role short of one finger fails, naming the role and both widths} -body {
+    set folder [makeDirectory hpcore_roles]
+    set netlist [drawn_with $folder {X2 {}}]
+    check_widths [hpcore::find_roles $netlist] $drawn_size $netlist
+} -cleanup {
+    removeDirectory hpcore_roles
+} -returnCodes error -match glob -result {quise: *drawn.spice: the devices found for MP1 add up to 12 um of width, not the sized 18 um}
+
+test hpcore-roles-width-edge {a role within 1 % of its sized width passes and one just past fails, either side} -body {
+    set result {}
+    foreach sized {18.18 18.19 17.83 17.82} {
+        lappend result [catch {check_widths $drawn_roles [dict replace $drawn_size MP1.w $sized] drawn.spice}]
+    }
+    set result
+} -result {0 1 0 1}
+
+test hpcore-roles-width-unsized {a role that the size report gives no width fails} -body {
+    check_widths $drawn_roles [dict remove $drawn_size MSK.w] drawn.spice
+} -returnCodes error -result {quise: the size report gives no width for MSK}
+
+test hpcore-roles-no-mprn {a netlist without MPRN fails, naming the role} -body {
+    set folder [makeDirectory hpcore_roles]
+    set netlist [drawn_with $folder {X10 {} X12 {}}]
+    hpcore::find_roles $netlist
+} -cleanup {
+    removeDirectory hpcore_roles
+} -returnCodes error -match glob -result {quise: *drawn.spice: no pfet_01v8 has its gate on g and a channel end on hpn, so MPRN cannot be probed}
+
+test hpcore-roles-no-cell {a netlist without the high-pass core fails} -body {
+    set folder [makeDirectory hpcore_roles]
+    set netlist [file join $folder empty.spice]
+    quise::write_file $netlist "* nothing here\n"
+    hpcore::find_roles $netlist
+} -cleanup {
+    removeDirectory hpcore_roles
+} -returnCodes error -match glob -result {quise: *empty.spice holds no subcircuit eng_hpcore}
+
+test hpcore-roles-no-width {a finger line without a width fails} -body {
+    set folder [makeDirectory hpcore_roles]
+    set netlist [drawn_with $folder {X3 {X3 n1 g s1 s1 sky130_fd_pr__pfet_01v8 l=8}}]
+    hpcore::find_roles $netlist
+} -cleanup {
+    removeDirectory hpcore_roles
+} -returnCodes error -result {quise: device line 'X3 n1 g s1 s1 sky130_fd_pr__pfet_01v8 l=8' has no width}
+
+test hpcore-roles-no-dummy {no dummy joins a role, not even one on MA6's gate and channel net} -body {
+    set dummies {}
+    foreach transistor [hpcore::transistors $drawn] {
+        lassign [lindex $transistor 2] drain gate source
+        if {$drain eq $gate && $gate eq $source} {
+            lappend dummies [lindex $transistor 0]
+        }
+    }
+    set taken [concat {*}[lmap {role found} $drawn_roles {dict get $found paths}]]
+    list $dummies [lmap path $dummies {expr {$path in $taken}}]
+} -result {{x0 x4 x8 x13 x21 x25} {0 0 0 0 0 0}}
+
+test hpcore-roles-dummy-alone {a role left with nothing but a dummy fails} -body {
+    set folder [makeDirectory hpcore_roles]
+    set netlist [drawn_with $folder {X23 {}}]
+    hpcore::find_roles $netlist
+} -cleanup {
+    removeDirectory hpcore_roles
+} -returnCodes error -match glob -result {quise: *drawn.spice: no nfet_01v8 has its gate on ibias and a channel end on ibias, so MA6 cannot be probed}
+
+test hpcore-roles-op-prints {the op bench prints the current of every finger of each probed role} -body {
+    set lines [hpcore::op_prints $drawn_roles]
+    list [llength [lsearch -all $lines {*\[id\]}]] [lsearch -all -inline -regexp $lines {x(2|29|23)\.}]
+} -result {15 {{print @m.xdut.x2.msky130_fd_pr__pfet_01v8[id]} {print @m.xdut.x23.msky130_fd_pr__nfet_01v8[id]} {print @m.xdut.x29.msky130_fd_pr__pfet_01v8[id]}}}
+
+test hpcore-roles-conductance {each pseudo-resistor's conductance adds up all its fingers} -body {
+    hpcore::conductance_lines $drawn_roles
+} -result {{let gds_p = 0} {let gds_p = gds_p + @m.xdut.x9.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.x11.msky130_fd_pr__pfet_01v8[gds]} {let gds_n = 0} {let gds_n = gds_n + @m.xdut.x10.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.x12.msky130_fd_pr__pfet_01v8[gds]} {print gds_p gds_n}}
+
+test hpcore-op-figures-fingers {the op figures add the currents of a role's fingers, either way round} -body {
+    set values [dict create]
+    foreach {name current} {MP1 3.4e-8 MP2 3.4e-7 MN3 3.7e-8 MP0 4.2e-7 MA5 3.1e-8 MA6 3.1e-8 MSA 5e-9 MSK 5e-9 MSI -6.8e-13} {
+        set probes [role_probes $drawn_roles $name id]
+        foreach probe $probes sign {1 -1 1} {
+            if {$probe ne ""} {
+                dict set values [string tolower $probe] [expr {$sign * $current / [llength $probes]}]
+            }
+        }
+    }
+    set values [dict merge [op_values 1.25 1.262 1.26] $values]
+    set figures [hpcore::op_figures $drawn_roles $values op.log]
+    lmap name {mp1_na mp2_na branch_ua supply_ua} {format %.4g [dict get $figures $name]}
+} -result {34 340 0.456 0.481}
+
+test hpcore-law-drawn {the law replaces exactly the pseudo-resistors' fingers of a drawn cell} -body {
+    set folder [makeDirectory hpcore_law]
+    set text [quise::read_file [hpcore::law_netlist $drawn $folder {MPRP 3.2e-08 MPRN 3.4e-08} 27]]
+    set before [split [string trimright [quise::read_file $drawn] \n] \n]
+    set after [split [string trimright $text \n] \n]
+    set removed [lmap line [lsearch -all -inline -exact -not $before ""] {
+        if {$line in $after} continue
+        lindex $line 0
+    }]
+    set added [lmap line $after {
+        if {$line in $before} continue
+        string cat [lrange $line 0 6] " ..."
+    }]
+    list $removed $added [lindex $after end]
+} -cleanup {
+    removeDirectory hpcore_law
+} -result {{X9 X10 X11 X12} {{bmprp hpp hpref i = 3.2e-08 * ...} {bmprn hpn hpref i = 3.4e-08 * ...}} {.ends eng_hpcore}}
+
+test hpcore-law-split {pseudo-resistor fingers that join their node to different nets fail} -body {
+    set folder [makeDirectory hpcore_law]
+    set netlist [drawn_with $folder {X11 {X11 vbp g hpp hpref sky130_fd_pr__pfet_01v8 w=6 l=16}}]
+    hpcore::law_netlist $netlist $folder {MPRP 3.2e-08 MPRN 3.4e-08} 27
+} -cleanup {
+    removeDirectory hpcore_law
+} -returnCodes error -match glob -result {quise: *drawn.spice: the devices of MPRP join hpp to hpref, vbp, not to one net}
+
+test hpcore-law-no-end {a high-pass core without its .ends fails rather than losing the law currents} -body {
+    set folder [makeDirectory hpcore_law]
+    set netlist [drawn_with $folder {.ends {}}]
+    hpcore::law_netlist $netlist $folder {MPRP 3.2e-08 MPRN 3.4e-08} 27
+} -cleanup {
+    removeDirectory hpcore_law
+} -returnCodes error -match glob -result {quise: *drawn.spice: eng_hpcore has no .ends, so the law currents have no place}
 
 cleanupTests

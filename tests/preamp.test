@@ -203,11 +203,11 @@ proc op_values {m3_vdsat m4_vdsat} {
     set roles $::drawn_roles
     set values {}
     foreach {name value} [list -i(vdut) 5.5e-6 \
-            {*}[concat {*}[lmap probe [preamp::probes $roles M5 id] {list $probe 2.5e-6}]] \
-            [lindex [preamp::probes $roles M9A id] 0] 0.25e-6 [lindex [preamp::probes $roles M9B id] 0] 0.25e-6 \
-            [lindex [preamp::probes $roles M3 id] 0] 2.5e-6 [lindex [preamp::probes $roles M4 id] 0] 2.5e-6 \
-            {*}[concat {*}[lmap probe [preamp::probes $roles M5 vdsat] {list $probe -0.1}]] \
-            [lindex [preamp::probes $roles M3 vdsat] 0] $m3_vdsat [lindex [preamp::probes $roles M4 vdsat] 0] $m4_vdsat \
+            {*}[concat {*}[lmap probe [role_probes $roles M5 id] {list $probe 2.5e-6}]] \
+            [lindex [role_probes $roles M9A id] 0] 0.25e-6 [lindex [role_probes $roles M9B id] 0] 0.25e-6 \
+            [lindex [role_probes $roles M3 id] 0] 2.5e-6 [lindex [role_probes $roles M4 id] 0] 2.5e-6 \
+            {*}[concat {*}[lmap probe [role_probes $roles M5 vdsat] {list $probe -0.1}]] \
+            [lindex [role_probes $roles M3 vdsat] 0] $m3_vdsat [lindex [role_probes $roles M4 vdsat] 0] $m4_vdsat \
             v(outp) 0.61 v(outn) 0.59 v(vdd) 1.8 v(xdut.tail) 1.4 v(xdut.s3) 0.2 v(xdut.s4) 0.21 \
             v(xdut.sa) 1.5 v(xdut.sb) 1.52 v(xdut.gate) 0.8 adm 10.0] {
         dict set values [string tolower $name] $value
@@ -244,13 +244,13 @@ test preamp-roles-no-cell {a netlist without the preamplifier fails} -body {
 
 test preamp-roles-width {the devices found for each role add up to its sized width} -body {
     set size {M1.w 6 M2.w 6 M5.w 24 M9A.w 12 M9B.w 12 M3.w 6 M4.w 6 M7.w 6}
-    preamp::check_widths $drawn_roles $size drawn.spice
+    check_widths $drawn_roles $size drawn.spice
     list [dict get $drawn_roles M5 w] [dict get [preamp::find_roles [file join $root tests cases preamp_pair.spice]] M1 w]
 } -result {24.0 768.0}
 
 test preamp-roles-short {a role that holds less than its sized width fails, naming the role} -body {
     set size {M1.w 6 M2.w 6 M5.w 240 M9A.w 12 M9B.w 12 M3.w 6 M4.w 6 M7.w 6}
-    preamp::check_widths $drawn_roles $size drawn.spice
+    check_widths $drawn_roles $size drawn.spice
 } -returnCodes error -result {quise: drawn.spice: the devices found for M5 add up to 24 um of width, not the sized 240 um}
 
 test preamp-roles-continued {a device line continued on the next line is read whole} -body {
@@ -321,7 +321,7 @@ test preamp-op-swapped {the worse of each pair is picked with the two devices' v
 
 test preamp-op-missing {an operating point without a sink's saturation voltage fails} -body {
     set size [size_with {}]
-    preamp::op_figures $size $drawn_roles [dict remove [op_values 0.07 0.06] [string tolower [lindex [preamp::probes $drawn_roles M4 vdsat] 0]]] op.log
+    preamp::op_figures $size $drawn_roles [dict remove [op_values 0.07 0.06] [string tolower [lindex [role_probes $drawn_roles M4 vdsat] 0]]] op.log
 } -returnCodes error -match glob -result {quise: op.log does not print @m.xdut.x8.*vdsat*}
 
 test preamp-ac-figures {gain, G1 with the divider and the rejection at 1 kHz} -body {
