@@ -131,6 +131,25 @@ proc quise::size::mim_side {pf} {
     return [list $side [expr {$density * ($side + $shrink) ** 2 * 1e12}]]
 }
 
+# Size equal MIM units of the widest plate for a capacitance
+#
+# Each unit is max_side wide, and its length is rounded up to 0.01 um, so
+# the units together come out a little above the capacitance wanted.
+proc quise::size::mim_units {pf count key max_side source} {
+    if {![string is integer -strict $count] || $count < 1} {
+        quise::fail "$source: '$key' must be a positive whole number, not '$count'"
+    }
+    lassign [mim_constants] density shrink
+    set unit_pf [expr {double($pf) / $count}]
+    set unit_w $max_side
+    set unit_l [round_up [expr {$unit_pf * 1e-12 / $density / ($unit_w + $shrink) - $shrink}] 0.01]
+    if {$unit_l > $max_side} {
+        quise::fail "$source: [format %.4g $pf] pF in $count MIM units of '$key' needs plates $unit_l um long,\
+            over the $max_side um of 'mim.max_side_um'"
+    }
+    return [list $unit_w $unit_l [expr {$count * $density * ($unit_w + $shrink) * ($unit_l + $shrink) * 1e12}]]
+}
+
 # Size the high-pass core
 #
 # Each side is Cc into a PMOS pseudo-resistor to hpref, biased by the circuit
@@ -139,23 +158,53 @@ proc quise::size::mim_side {pf} {
 # MPR run at one current density scaled by length, and n is read from the
 # tables as the gate voltage step of MP1 and MP2 over UT ln N.
 proc quise::size::eng_hpcore {spec source} {
+    set targets [hpcore_targets $spec $source]
+    set bias [hpcore_bias $targets]
+    set ladder [hpcore_ladder $targets $bias]
+    set predictions [hpcore_predict $targets $bias $ladder]
+    set amplifier [hpcore_amplifier $targets $predictions]
+    set scales [dict get [multiplier $spec $source] scales]
+    set start [hpcore_start $targets $predictions $amplifier $scales]
+    set budget [hpcore_budget $targets $predictions $amplifier $start $scales]
+    set noise [hpcore_noise $targets $predictions]
+    set voltages [hpcore_voltages $targets $ladder $predictions $amplifier $start]
+
+    # Write the report
+    set result [hpcore_report $targets $bias $ladder $predictions $amplifier $noise]
+    set devices {}
+    hpcore_add_core $targets $bias $ladder $amplifier $voltages
+    hpcore_add_start $targets $amplifier $start $voltages
+    hpcore_add_switches $targets $voltages
+    dict set result devices $devices
+    dict set result cell_devices $devices
+    dict set result instances {}
+    hpcore_add_ladder $targets $ladder
+    hpcore_add_capacitors $targets $amplifier
+    hpcore_add_corners $targets $predictions $start $budget $noise $scales $voltages
+    return $result
+}
+
+# Read and check the high-pass core's targets
+proc quise::size::hpcore_targets {spec source} {
+    set targets [dict create source $source]
     foreach key {hp.device hp.mirror_device hp.resistor amp.device amp.load_device bias.mirror_device
             switch.device switch.n_device} {
-        set [string map {. _} $key] [spec_value $spec $key $source]
+        dict set targets [string map {. _} $key] [spec_value $spec $key $source]
     }
     foreach key {next.cc_pf next.node_pf next.hpref_v preamp.g1_db preamp.out_cm_v band_low_hz band_high_hz
             hp.n hp.d hp.bias_na hp.l_um hp.pr_l_um hp.pr_fingers hp.mirror_l_um hp.mirror_fingers
-            hp.current_ua hp.corner_max_hz hp.gate_min_v hp.noise_uv2
-            amp.l_um amp.output_l_um amp.fingers amp.load_fingers amp.tail_na amp.unity_hz
+            hp.current_ua hp.corner_max_hz hp.gate_min_v hp.noise_uv2 hp.cc_units
+            amp.l_um amp.output_l_um amp.fingers amp.load_fingers amp.tail_na amp.unity_hz amp.miller_units
             bias.mirror_l_um bias.mirror_fingers start.sink_l_um start.margin start.rest_mv start.inject_l_um
-            switch.w_um switch.l_um switch.n_w_um switch.p_w_um} {
-        set [string map {. _} $key] [number $spec $key $source]
+            switch.w_um switch.l_um switch.n_w_um switch.p_w_um mim.max_side_um} {
+        dict set targets [string map {. _} $key] [number $spec $key $source]
     }
     foreach key {hp.n hp.d hp.pr_fingers hp.mirror_fingers amp.fingers amp.load_fingers bias.mirror_fingers} {
         if {![string is integer -strict [dict get $spec $key]]} {
             quise::fail "$source: '$key' must be a whole number, not '[dict get $spec $key]'"
         }
     }
+    dict with targets {}
     if {$start_margin <= 1.0} {
         quise::fail "$source: 'start.margin' must be above 1, so that MSA outruns MSK once the loop is up"
     }
@@ -166,15 +215,23 @@ proc quise::size::eng_hpcore {spec source} {
     if {$hp_n < 2} {
         quise::fail "$source: 'hp.n' must be at least 2, so that the resistor carries a voltage"
     }
-    set settings [cutoff_settings $spec $source]
-    set codes [dict keys $settings]
-    set top [lindex $codes end]
-    set corners [dict keys [quise::corners::all]]
-    set nominal [lindex $corners 0]
-    set node_f [expr {($next_cc_pf + $next_node_pf) * 1e-12}]
-    set pi [expr {acos(-1)}]
 
-    # Size MP1 and MP2 for the highest setting at the bias current
+    # Add the settings, the corners and the node
+    set settings [cutoff_settings $spec $source]
+    set corners [dict keys [quise::corners::all]]
+    dict set targets settings $settings
+    dict set targets codes [dict keys $settings]
+    dict set targets top [lindex [dict keys $settings] end]
+    dict set targets corners $corners
+    dict set targets nominal [lindex $corners 0]
+    dict set targets node_f [expr {($next_cc_pf + $next_node_pf) * 1e-12}]
+    dict set targets pi [expr {acos(-1)}]
+    return $targets
+}
+
+# Size MP1 and MP2 for the highest setting at the bias current
+proc quise::size::hpcore_bias {targets} {
+    dict with targets {}
     set table [quise::predict::table $hp_device $nominal]
     set finger [finger_width $table]
     set thermal_voltage [quise::thermal_voltage [quise::tables::temperature $table]]
@@ -185,11 +242,19 @@ proc quise::size::eng_hpcore {spec source} {
     set bias_fingers [expr {max(1, round($r_top * $bias_a * $hp_l_um * $pr_ratio / $thermal_voltage / $finger))}]
     set bias_w [expr {double($bias_fingers * $finger)}]
     set size_ratio [expr {($bias_w / $hp_l_um) / $pr_ratio}]
+    return [dict create thermal_voltage $thermal_voltage pr_w $pr_w bias_a $bias_a bias_fingers $bias_fingers \
+        bias_w $bias_w size_ratio $size_ratio]
+}
 
-    # Solve the ladder from the equation with n of each setting
-    # MP1's current follows from R_PR and the size ratio alone, and n comes
-    # from the tables at that current. D is taken as built, with MN3's drain
-    # at hpref, and Rp takes in the two switches of the selected path.
+# Solve the ladder from the equation with n of each setting
+#
+# MP1's current follows from R_PR and the size ratio alone, and n comes
+# from the tables at that current. D is taken as built, with MN3's drain
+# at hpref, and Rp takes in the two switches of the selected path.
+proc quise::size::hpcore_ladder {targets bias} {
+    dict with targets {}
+    dict with bias {}
+    set table [quise::predict::table $hp_device $nominal]
     set mirror_table [quise::predict::table $hp_mirror_device $nominal]
     set mirror_w [expr {double($hp_mirror_fingers * [finger_width $mirror_table])}]
     set switch_table [quise::predict::table $switch_device $nominal]
@@ -222,8 +287,14 @@ proc quise::size::eng_hpcore {spec source} {
         lappend sections [round_up [quise::tables::resistor_length $resistor_table $part] 0.01]
         set below [dict get $r_bias $code]
     }
+    return [dict create mirror_w $mirror_w r_bias $r_bias slopes $slopes slope $slope sections $sections]
+}
 
-    # Predict every setting at every corner
+# Predict every setting at every corner
+proc quise::size::hpcore_predict {targets bias ladder} {
+    dict with targets {}
+    dict with bias {}
+    dict with ladder {}
     set predictions {}
     foreach corner $corners {
         set table [quise::predict::table $hp_device $corner]
@@ -252,8 +323,12 @@ proc quise::size::eng_hpcore {spec source} {
                 gate_v [expr {$next_hpref_v - [dict get $point vgs_v]}]]
         }
     }
+    return $predictions
+}
 
-    # Size the amplifier that holds MP1's source at hpref
+# Size the amplifier that holds MP1's source at hpref
+proc quise::size::hpcore_amplifier {targets predictions} {
+    dict with targets {}
     set unit_table [quise::predict::table $bias_mirror_device $nominal]
     set unit_w [expr {$bias_mirror_fingers * [finger_width $unit_table]}]
     set tail_a [expr {$amp_tail_na * 1e-9}]
@@ -272,14 +347,20 @@ proc quise::size::eng_hpcore {spec source} {
     set output_fingers [expr {max(1, round($output_a / $density / [finger_width $output_table]))}]
     set output_w [expr {$output_fingers * [finger_width $output_table]}]
     set miller_pf [expr {[dict get $pair_point gm_s] / (2.0 * $pi * $amp_unity_hz) * 1e12}]
-    lassign [mim_side $miller_pf] miller_side miller_pf
+    return [dict create unit_w $unit_w tail_a $tail_a pair_w $pair_w pair_point $pair_point load_w $load_w \
+        load_point $load_point output_a $output_a output_fingers $output_fingers output_w $output_w \
+        miller_pf $miller_pf]
+}
 
-    # Size the start-up of the bias loop
-    # MSK is MA6 drawn at the start-up's own length, and each finger of MSA
-    # copies one of MP0. MSA must outrun MSK at the lowest setting, where MP0
-    # carries the least, and rest like an inverter's on-device at the highest.
-    set multiplier [multiplier $spec $source]
-    set scales [dict get $multiplier scales]
+# Size the start-up of the bias loop
+#
+# MSK is MA6 drawn at the start-up's own length, and each finger of MSA
+# copies one of MP0. MSA must outrun MSK at the lowest setting, where MP0
+# carries the least, and rest like an inverter's on-device at the highest.
+proc quise::size::hpcore_start {targets predictions amplifier scales} {
+    dict with targets {}
+    dict with amplifier {}
+    set output_table [quise::predict::table $amp_load_device $nominal]
     set sinks {}
     set least_outputs {}
     set top_outputs {}
@@ -305,6 +386,8 @@ proc quise::size::eng_hpcore {spec source} {
         set start_fingers [expr {max($start_fingers, [start_fingers $sink $outputs $top_output $start_margin \
             [expr {$start_rest_mv * 1e-3}] $thermal $output_fingers])}]
     }
+
+    # Predict the chosen MSA's margin and drop at every corner
     set start_w [expr {$start_fingers * [finger_width $output_table]}]
     set share [expr {double($start_fingers) / $output_fingers}]
     set start_margins {}
@@ -317,8 +400,16 @@ proc quise::size::eng_hpcore {spec source} {
     }
     set least_margin [tcl::mathfunc::min {*}[dict values $start_margins]]
     set worst_drop [tcl::mathfunc::max {*}[dict values $start_drops]]
+    return [dict create sinks $sinks start_fingers $start_fingers start_w $start_w start_margins $start_margins \
+        start_drops $start_drops least_margin $least_margin worst_drop $worst_drop]
+}
 
-    # Check the bias branch against its budget at every corner
+# Check the bias branch against its budget at every corner
+proc quise::size::hpcore_budget {targets predictions amplifier start scales} {
+    dict with targets {}
+    dict with amplifier {}
+    set sinks [dict get $start sinks]
+    set branches {}
     set worst_current 0.0
     set worst_gate 10.0
     set worst_hz 0.0
@@ -327,7 +418,7 @@ proc quise::size::eng_hpcore {spec source} {
         # The bias input is counted here, though the bias block draws it from vdd
         set branch [expr {(($hp_n + [dict get $highest d_built] + 1.0) * [dict get $highest current_a] \
             + 2.0 * $tail_a * [dict get $scales $corner] + [dict get $sinks $corner]) * 1e6}]
-        dict set predictions $corner branch_ua $branch
+        dict set branches $corner $branch
         if {$branch > $hp_current_ua * 1.0001} {
             quise::fail [format "the pseudo-resistor bias draws %.3g uA at %s, over the %g uA budget" \
                 $branch $corner $hp_current_ua]
@@ -344,26 +435,63 @@ proc quise::size::eng_hpcore {spec source} {
         set worst_gate [expr {min($worst_gate, [dict get $highest gate_v])}]
         set worst_hz [expr {max($worst_hz, [dict get $highest hz])}]
     }
+    return [dict create branches $branches worst_current $worst_current worst_gate $worst_gate worst_hz $worst_hz]
+}
 
-    # Predict the pseudo-resistors' noise at the input
-    # Each side is 4kT/R_PR into R_PR and the node capacitance, integrated over
-    # the band and referred through G1.
+# Predict the pseudo-resistors' noise at the input
+#
+# Each side is 4kT/R_PR into R_PR and the node capacitance, integrated over
+# the band and referred through G1.
+proc quise::size::hpcore_noise {targets predictions} {
+    dict with targets {}
     set g1 [expr {pow(10.0, $preamp_g1_db / 20.0)}]
+    set noises {}
     set worst_noise 0.0
     foreach corner $corners {
         set kt [expr {$::quise::boltzmann * ([quise::tables::corner_setting $corner temperature] + 273.15)}]
         set hz [dict get $predictions $corner $top hz]
         set noise [expr {2.0 * 4.0 * $kt * $hz / (2.0 * $pi * $node_f) * (1.0 / $band_low_hz - 1.0 / $band_high_hz) \
             / $g1 ** 2 * 1e12}]
-        dict set predictions $corner noise_uv2 $noise
+        dict set noises $corner $noise
         if {$noise > $hp_noise_uv2} {
             quise::fail [format "the pseudo-resistors give %.3g uV^2 at the input at %s, over the %g uV^2 share" \
                 $noise $corner $hp_noise_uv2]
         }
         set worst_noise [expr {max($worst_noise, $noise)}]
     }
+    return [dict create g1 $g1 noises $noises worst_noise $worst_noise]
+}
 
-    # Write the report
+# Give the core's node voltages at the highest setting of the nominal corner
+proc quise::size::hpcore_voltages {targets ladder predictions amplifier start} {
+    dict with targets {}
+    dict with amplifier {}
+    set mirror_w [dict get $ladder mirror_w]
+    set highest [dict get $predictions $nominal $top]
+    set bias_id [dict get $highest current_a]
+    set gate_v [dict get $highest gate_v]
+    set mirror_point [quise::predict::lookup [quise::predict::table $hp_mirror_device $nominal] $hp_mirror_l_um 0.5 \
+        $bias_id $mirror_w]
+    set n1_v [dict get $mirror_point vgs_v]
+    set vbp_v [expr {$next_hpref_v + $bias_id * ($hp_d + 1.0) * [dict get $highest rp_ohm]}]
+    set tail_v [expr {$next_hpref_v - [dict get $pair_point vgs_v]}]
+    set da_v [expr {[quise::tables::corner_setting $nominal vdd] - [dict get $load_point vgs_v]}]
+
+    # Find where awake rests once the loop is up
+    set supply_v [quise::tables::corner_setting $nominal vdd]
+    set start_vds [dict get $start start_drops $nominal]
+    set awake_v [expr {$supply_v - $start_vds}]
+    return [dict create highest $highest bias_id $bias_id gate_v $gate_v n1_v $n1_v vbp_v $vbp_v tail_v $tail_v \
+        da_v $da_v supply_v $supply_v start_vds $start_vds awake_v $awake_v]
+}
+
+# Begin the report with the core's settings and its ladder
+proc quise::size::hpcore_report {targets bias ladder predictions amplifier noise} {
+    dict with targets {}
+    dict with bias {}
+    dict with ladder {}
+    dict with amplifier {}
+    dict with noise {}
     set ports {inp inn hpp hpn hpref hpsel1 hpsel0 fast ibias vdd vss}
     set result [dict create block eng_hpcore ports $ports corner $nominal \
         band_low_hz $band_low_hz band_high_hz $band_high_hz input_devices {MA1 MA2} \
@@ -377,19 +505,20 @@ proc quise::size::eng_hpcore {spec source} {
         dict set result r_pr_ohm.$code [format %.6g [dict get $predictions $nominal $code r_pr_ohm]]
         dict set result slope_n.$code [format %.4g [dict get $slopes $code]]
     }
-    set devices {}
+    return $result
+}
+
+# Add the bias loop's devices to the report in the caller's result
+proc quise::size::hpcore_add_core {targets bias ladder amplifier voltages} {
+    upvar result result devices devices
+    dict with targets {}
+    dict with bias {}
+    dict with ladder {}
+    dict with amplifier {}
+    dict with voltages {}
     set unit_fingers [list MP1 $bias_fingers MP2 $bias_fingers MPRP $hp_pr_fingers MPRN $hp_pr_fingers \
         MN1 1 MN2 $hp_n MN3 $hp_d MA1 $amp_fingers MA2 $amp_fingers MA3 $amp_load_fingers MA4 $amp_load_fingers \
         MA5 1 MA6 1 MP0 $output_fingers]
-    set highest [dict get $predictions $nominal $top]
-    set bias_id [dict get $highest current_a]
-    set gate_v [dict get $highest gate_v]
-    set mirror_point [quise::predict::lookup [quise::predict::table $hp_mirror_device $nominal] $hp_mirror_l_um 0.5 \
-        $bias_id $mirror_w]
-    set n1_v [dict get $mirror_point vgs_v]
-    set vbp_v [expr {$next_hpref_v + $bias_id * ($hp_d + 1.0) * [dict get $highest rp_ohm]}]
-    set tail_v [expr {$next_hpref_v - [dict get $pair_point vgs_v]}]
-    set da_v [expr {[quise::tables::corner_setting $nominal vdd] - [dict get $load_point vgs_v]}]
     add_device MP1 $hp_device {n1 g s1 s1} $hp_l_um $bias_w $bias_id [expr {$next_hpref_v - $n1_v}]
     add_device MP2 $hp_device {g g vbp vbp} $hp_l_um $bias_w [expr {$hp_n * $bias_id}] [expr {$vbp_v - $gate_v}]
     set pr_extra [list role resistor on 1 vgs_v [format %.4g [dict get $highest vsg_v]]]
@@ -408,6 +537,7 @@ proc quise::size::eng_hpcore {spec source} {
     add_device MA3 $amp_load_device {da da vdd vdd} $amp_l_um $load_w [expr {$tail_a / 2.0}] [dict get $load_point vgs_v]
     add_device MA4 $amp_load_device {ao da vdd vdd} $amp_l_um $load_w [expr {$tail_a / 2.0}] [dict get $load_point vgs_v]
     add_device MA5 $bias_mirror_device {tail ibias vss vss} $bias_mirror_l_um $unit_w $tail_a $tail_v
+    set unit_table [quise::predict::table $bias_mirror_device $nominal]
     set diode_point [quise::predict::lookup $unit_table $bias_mirror_l_um 0.5 $tail_a $unit_w]
     add_device MA6 $bias_mirror_device {ibias ibias vss vss} $bias_mirror_l_um $unit_w $tail_a [dict get $diode_point vgs_v]
     add_device MP0 $amp_load_device {vbp ao vdd vdd} $amp_output_l_um $output_w $output_a \
@@ -415,12 +545,17 @@ proc quise::size::eng_hpcore {spec source} {
     dict for {name units} $unit_fingers {
         dict set result $name.units $units
     }
+}
 
-    # Add the start-up as it rests once the loop is up
+# Add the start-up as it rests once the loop is up
+proc quise::size::hpcore_add_start {targets amplifier start voltages} {
+    upvar result result devices devices
+    dict with targets {}
+    dict with amplifier {}
+    dict with start {}
+    dict with voltages {}
+    set output_table [quise::predict::table $amp_load_device $nominal]
     set sink [dict get $sinks $nominal]
-    set supply_v [quise::tables::corner_setting $nominal vdd]
-    set start_vds [dict get $start_drops $nominal]
-    set awake_v [expr {$supply_v - $start_vds}]
     add_device MSA $amp_load_device {awake ao vdd vdd} $amp_output_l_um $start_w $sink $start_vds \
         [list role logic on 1 vgs_v [format %.4g [expr {$supply_v - $da_v}]]]
     add_device MSK $bias_mirror_device {awake ibias vss vss} $start_sink_l_um $unit_w $sink $awake_v
@@ -429,11 +564,17 @@ proc quise::size::eng_hpcore {spec source} {
     foreach {name units} [list MSA $start_fingers MSK 1 MSI 1] {
         dict set result $name.units $units
     }
+}
 
-    # Add the switches and the inverters that drive them
-    # The selected branch of the ladder's switch tree carries the bias
-    # current at a few millivolts, and every other switch and each
-    # inverter's idle device rests at zero VDS.
+# Add the switches and the inverters that drive them
+#
+# The selected branch of the ladder's switch tree carries the bias
+# current at a few millivolts, and every other switch and each
+# inverter's idle device rests at zero VDS.
+proc quise::size::hpcore_add_switches {targets voltages} {
+    upvar result result devices devices
+    dict with targets {}
+    dict with voltages {}
     set switch_id [expr {([dict get $highest d_built] + 1.0) * $bias_id}]
     set logic_v [quise::tables::corner_setting $nominal vdd]
     foreach {name nets on carries} {
@@ -452,14 +593,16 @@ proc quise::size::eng_hpcore {spec source} {
         dict set result MI${stem}N.units 1
         dict set result MI${stem}P.units 1
     }
-    dict set result devices $devices
-    dict set result cell_devices $devices
-    dict set result instances {}
+}
 
-    # List the ladder, from s1 up
+# List the ladder in the caller's result, from s1 up
+proc quise::size::hpcore_add_ladder {targets ladder} {
+    upvar result result
+    dict with targets {}
+    set resistor_table [quise::predict::resistor $hp_resistor $nominal]
     set resistors {}
     set nets {s1 t0 t1 t2 t3}
-    foreach length $sections index {0 1 2 3} {
+    foreach length [dict get $ladder sections] index {0 1 2 3} {
         set name RP$index
         lappend resistors $name
         dict set result $name.model $hp_resistor
@@ -468,12 +611,39 @@ proc quise::size::eng_hpcore {spec source} {
         dict set result $name.ohm [format %.5g [quise::tables::resistance $resistor_table $length]]
     }
     dict set result resistors $resistors
+}
 
-    # List the coupling and Miller capacitors, top plate first
-    lassign [mim_side $next_cc_pf] cc_side cc_pf
-    add_mims [list CCP {hpp inp} $cc_side $cc_pf CCN {hpn inn} $cc_side $cc_pf CM {ao vbp} $miller_side $miller_pf]
+# List the coupling and Miller capacitors in the caller's result, top plate first
+#
+# Each is drawn as equal units of the widest MIM plate, because the kit's
+# generator draws no plate longer than mim.max_side_um.
+proc quise::size::hpcore_add_capacitors {targets amplifier} {
+    upvar result result
+    dict with targets {}
+    set capacitors {}
+    foreach {name nets pf count key} [list CCP {hpp inp} $next_cc_pf $hp_cc_units hp.cc_units \
+            CCN {hpn inn} $next_cc_pf $hp_cc_units hp.cc_units \
+            CM {ao vbp} [dict get $amplifier miller_pf] $amp_miller_units amp.miller_units] {
+        lassign [mim_units $pf $count $key $mim_max_side_um $source] unit_w unit_l total_pf
+        lappend capacitors $name
+        dict set result $name.model cap_mim_m3_1
+        dict set result $name.nets $nets
+        dict set result $name.w [format %.6g $unit_w]
+        dict set result $name.l [format %.6g $unit_l]
+        dict set result $name.units $count
+        dict set result $name.pf [format %.4g $total_pf]
+    }
+    dict set result capacitors $capacitors
+}
 
-    # Record the corner predictions and the starting voltages of the benches
+# Record the corner predictions and the starting voltages of the benches
+proc quise::size::hpcore_add_corners {targets predictions start budget noise scales voltages} {
+    upvar result result
+    dict with targets {}
+    dict with start {}
+    dict with budget {}
+    dict with noise {}
+    dict with voltages {}
     foreach corner $corners {
         foreach code $codes {
             set point [dict get $predictions $corner $code]
@@ -483,8 +653,8 @@ proc quise::size::eng_hpcore {spec source} {
         dict set result bias_na.$corner [format %.4g [expr {[dict get $point current_a] * 1e9}]]
         dict set result n.$corner [format %.4g [dict get $point n]]
         dict set result gate_v.$corner [format %.4g [dict get $point gate_v]]
-        dict set result branch_ua.$corner [format %.4g [dict get $predictions $corner branch_ua]]
-        dict set result noise_uv2.$corner [format %.4g [dict get $predictions $corner noise_uv2]]
+        dict set result branch_ua.$corner [format %.4g [dict get $branches $corner]]
+        dict set result noise_uv2.$corner [format %.4g [dict get $noises $corner]]
         dict set result bias_scale.$corner [format %.4g [dict get $scales $corner]]
         dict set result start_sink_na.$corner [format %.4g [expr {[dict get $sinks $corner] * 1e9}]]
         dict set result start_margin.$corner [format %.4g [dict get $start_margins $corner]]
@@ -504,5 +674,4 @@ proc quise::size::eng_hpcore {spec source} {
     dict set result worst_gate_v [format %.4g $worst_gate]
     dict set result worst_hz [format %.4g $worst_hz]
     dict set result worst_noise_uv2 [format %.4g $worst_noise]
-    return $result
 }

@@ -106,6 +106,8 @@ set spec(hp.mirror_device) nfet_01v8
 set spec(hp.mirror_l_um) 8
 set spec(hp.mirror_fingers) 1
 set spec(hp.resistor) xhigh_po_0p35
+# Units of each of CCP and CCN, in common-centroid rows of six
+set spec(hp.cc_units) 12
 
 # Amplifier of the pseudo-resistor bias
 # Its loop crosses well below the poles of MP1, MP2 and the mirror, whose
@@ -119,6 +121,8 @@ set spec(amp.fingers) 2
 set spec(amp.load_fingers) 2
 set spec(amp.tail_na) 10
 set spec(amp.unity_hz) 3000
+# Units of the Miller capacitor
+set spec(amp.miller_units) 4
 
 # Start-up of the bias loop
 # MSA copies a share of MP0 onto awake, where MSK, one unit on ibias, pulls it

@@ -112,6 +112,37 @@ test hpcore-noise-hand {the noise share follows 2 x 4kT f_hp (1/300 - 1/5000) / 
     near [dict get $size noise_uv2.tt_hot] $hand 0.005
 } -result 1
 
+# Capacitors
+
+test hpcore-cap-total {each coupling capacitor's units add up to 20 pF within 0.5 %} -body {
+    set size [size_with {}]
+    lassign [quise::size::mim_constants] density shrink
+    set result {}
+    foreach name {CCP CCN} {
+        set total [expr {[dict get $size $name.units] * $density * ([dict get $size $name.w] + $shrink) \
+            * ([dict get $size $name.l] + $shrink) * 1e12}]
+        puts [format "hpcore: %s is %d units of %g um by %g um, %.5g pF" $name [dict get $size $name.units] \
+            [dict get $size $name.w] [dict get $size $name.l] $total]
+        lappend result [near $total 20.0 0.005] [near [dict get $size $name.pf] 20.0 0.005] \
+            [expr {[dict get $size $name.w] <= 30 && [dict get $size $name.l] <= 30}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test hpcore-cap-units-whole {a coupling capacitor of 12.5 units fails and names the key} -body {
+    puts "hpcore: hp.cc_units 12.5"
+    size_with {hp.cc_units 12.5}
+} -returnCodes error -result {quise: eng_frontend.tcl: 'hp.cc_units' must be a positive whole number, not '12.5'}
+
+test hpcore-cap-units-missing {a spec without the Miller capacitor's units stops the tool and names the entry} -body {
+    quise::size::eng_hpcore [dict remove $spec amp.miller_units] eng_frontend.tcl
+} -returnCodes error -result {quise: eng_frontend.tcl has no entry 'amp.miller_units'}
+
+test hpcore-cap-unit-long {11 units of 20 pF need plates just over 30 um and fail, naming the key} -body {
+    puts "hpcore: hp.cc_units 11"
+    size_with {hp.cc_units 11}
+} -returnCodes error -result {quise: eng_frontend.tcl: 20 pF in 11 MIM units of 'hp.cc_units' needs plates 30.01 um long, over the 30 um of 'mim.max_side_um'}
+
 # Start-up
 
 test hpcore-start-report {the start-up outruns MSK at every setting and rests within its drop at every corner} -body {
