@@ -1469,12 +1469,41 @@ through the unlabelled nodes of the extraction. Magic warns that each dummy is "
 terminal" when it extracts it, because all its terminals are one node, so these warnings are
 expected.
 
+Last, ``layout/check_hpcore.tcl`` checks ``build/mag/eng_hpcore.mag``, which ``make check-layout``
+draws from ``build/size/eng_hpcore.tcl`` with ``layout/eng_hpcore.tcl``. Its groups and rows are
+checked in the same way, except that a group's row ends where a device of another group stands
+at the same height, so the rows of MP1, the pseudo-resistors and MP2, which share their heights,
+are each checked at both ends. The devices of the pseudo-resistors and of the bias pair must sit
+in wells closed by their n-tap rings, each well on the net that its rows' dummies are tied to. A
+group without any active device stops the check with exit code 2, since its dummies cannot be
+checked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Active devices
+     - Dummies on
+   * - coupling capacitors
+     - MIM units with the top plate on ``hpp`` or ``hpn`` (CCP, CCN)
+     - the row's bottom plate, ``inp`` or ``inn``, with both plates of the dummy on it
+   * - pseudo-resistors
+     - pfet with its gate on ``g`` and its channel on ``hpp`` or ``hpn`` (MPRP, MPRN)
+     - ``hpref``, the net of their well
+   * - bias pair
+     - pfet with its gate on ``g`` and its channel on ``n1`` or ``vbp`` (MP1, MP2)
+     - the device's source, ``s1`` or ``vbp``, the net of its well
+   * - mirror
+     - nfet with its gate on ``n1`` (MN1, MN2, MN3)
+     - ``vss``
+
 Sign-off
 --------
 
 ``signoff run signoff/eng_frontend.toml`` runs DRC, LVS and extraction of the pair and the
-preamplifier, the ``predict`` bench at every corner on the extracted pair, and three planted
-faults. The layout check must catch ``missing_guard_ring`` and ``missing_dummy``.
+preamplifier, the ``predict`` bench at every corner on the extracted pair, and the planted
+faults. The layout check must catch ``missing_guard_ring``, ``missing_dummy`` and
+``missing_hpcore_dummy``, which leaves out the east dummy of the pseudo-resistor row.
 ``swapped_np_tables`` makes the tool read the nfet table for pfet devices and the reverse, which
 must fail ``gm_error_pct`` (in the run above its gm errors ran from 12.3 % to 48.5 %).
 

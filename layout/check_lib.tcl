@@ -27,6 +27,17 @@ namespace eval quise::check {
 
     # Device classes of a sky130A extraction and their fewest terminals
     variable device_classes {msubckt 3 rsubckt 3 csubckt 2}
+
+    # Device kinds as extraction class and model pattern
+    variable kinds {
+        pfet {msubckt *pfet*}
+        nfet {msubckt *nfet*}
+        xhigh_po {rsubckt *xhigh_po*}
+        mim {csubckt *cap_mim_m3_1*}
+    }
+
+    # Devices within this distance in y stand at one height, in microns
+    variable level 0.1
 }
 
 proc quise::check::say {message} {
@@ -133,7 +144,8 @@ proc quise::check::extract_flat {path work} {
 
 # Read the devices and the substrate node of a flat extraction. A device
 # keeps its first terminal as its gate and the others as its channel; for a
-# resistor these are its body and its two ends.
+# resistor these are its body and its two ends, for a MIM capacitor its top
+# and bottom plates.
 proc quise::check::read_devices {path} {
     variable device_classes
     if {![file exists $path]} {
@@ -400,30 +412,319 @@ proc quise::check::check_inputs {devices {group ""}} {
     }
 }
 
+# Keep the devices of one kind
+proc quise::check::of_kind {devices kind} {
+    variable kinds
+    lassign [dict get $kinds $kind] class pattern
+    set kept {}
+    foreach device $devices {
+        if {[dict get $device class] eq $class && [string match $pattern [dict get $device model]]} {
+            lappend kept $device
+        }
+    }
+    return $kept
+}
+
+# Join resistor segments in series through their unlabelled nodes, which
+# Magic names after a point on them ending in '#'. Returns each chain as
+# {resistor indices} {labelled nets it reaches}.
+proc quise::check::chains {resistors} {
+    set by_node {}
+    set index 0
+    foreach resistor $resistors {
+        foreach node [lsort -unique [dict get $resistor channel]] {
+            dict lappend by_node $node $index
+        }
+        incr index
+    }
+    set chains {}
+    for {set start 0} {$start < [llength $resistors]} {incr start} {
+        if {[info exists chained($start)]} continue
+        set chained($start) 1
+        set members {}
+        set nets {}
+        set queue [list $start]
+        while {[llength $queue] > 0} {
+            set queue [lassign $queue member]
+            lappend members $member
+            foreach node [dict get [lindex $resistors $member] channel] {
+                if {![string match *# $node]} {
+                    lappend nets $node
+                    continue
+                }
+                foreach other [dict get $by_node $node] {
+                    if {![info exists chained($other)]} {
+                        set chained($other) 1
+                        lappend queue $other
+                    }
+                }
+            }
+        }
+        lappend chains [list $members [lsort -unique $nets]]
+    }
+    return $chains
+}
+
+# Find the active devices of a group: the devices of its kind on its gate
+# nets, and on one of its channel nets if it lists them, or the resistors
+# of the chains that reach its nets. Dummies never count as active.
+proc quise::check::group_devices {devices group} {
+    set candidates [of_kind $devices [dict get $group kind]]
+    set found {}
+    if {[dict exists $group gates]} {
+        foreach device $candidates {
+            if {[dict get $device gate] ni [dict get $group gates]} continue
+            if {[dict exists $group channels] && ![reaches $device [dict get $group channels]]} continue
+            lappend found $device
+        }
+    } else {
+        lassign [dict get $group touches] rule nets
+        foreach chain [chains $candidates] {
+            lassign $chain members reached
+            set hits 0
+            foreach net $nets {
+                incr hits [expr {$net in $reached}]
+            }
+            if {$hits == [llength $nets] || ($rule eq "any" && $hits > 0)} {
+                foreach member $members {
+                    lappend found [lindex $candidates $member]
+                }
+            }
+        }
+    }
+    set actives {}
+    foreach device $found {
+        if {![shorted $device]} {
+            lappend actives $device
+        }
+    }
+    return $actives
+}
+
+# Tell whether a device's channel is on any of the nets
+proc quise::check::reaches {device nets} {
+    foreach node [dict get $device channel] {
+        if {$node in $nets} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Split the rows of a group's devices wherever a device of the same model
+# that is not one of them stands between two of them, from the south and
+# the west. Each piece is a row that must end in dummies of its own.
+proc quise::check::runs_of {actives devices} {
+    variable level
+    variable micron
+    set apart [expr {round($level / $micron)}]
+    foreach device $actives {
+        set active([dict get $device x],[dict get $device y]) 1
+    }
+    set runs {}
+    foreach row [rows_of $actives] {
+        set models [lsort -unique [lmap device $row {dict get $device model}]]
+        set ys [lmap device $row {dict get $device y}]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - $apart}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + $apart}]
+        set line {}
+        foreach device $devices {
+            set y [dict get $device y]
+            if {[dict get $device model] in $models && $y >= $low && $y <= $high} {
+                lappend line [list [dict get $device x] $device]
+            }
+        }
+        set run {}
+        foreach entry [lsort -integer -index 0 $line] {
+            set device [lindex $entry 1]
+            if {[info exists active([dict get $device x],[dict get $device y])]} {
+                lappend run $device
+            } elseif {[llength $run] > 0} {
+                lappend runs $run
+                set run {}
+            }
+        }
+        if {[llength $run] > 0} {
+            lappend runs $run
+        }
+    }
+    return $runs
+}
+
+proc quise::check::plural {count word {words ""}} {
+    if {$count == 1} {
+        return $word
+    }
+    return [expr {$words eq "" ? "${word}s" : $words}]
+}
+
+# Say what a group's active devices are, for a message
+proc quise::check::describe {group} {
+    variable kinds
+    set kind [dict get $group kind]
+    if {[dict exists $group gates]} {
+        set terminal [expr {[lindex [dict get $kinds $kind] 0] eq "csubckt" ? "top plate" : "gate"}]
+        set text "no $kind with its $terminal on [join [dict get $group gates] { or }]"
+        if {[dict exists $group channels]} {
+            append text " and its channel on [join [dict get $group channels] { or }]"
+        }
+        return $text
+    }
+    lassign [dict get $group touches] rule nets
+    return "no $kind resistor reaching [join $nets [expr {$rule eq "all" ? { and } : { or }}]]"
+}
+
+# Sort devices into rows of one height, from the south
+proc quise::check::rows_of {devices} {
+    variable level
+    variable micron
+    set apart [expr {round($level / $micron)}]
+    set rows {}
+    set last ""
+    foreach device [lsort -integer -index 1 [lmap device $devices {list $device [dict get $device y]}]] {
+        lassign $device device y
+        if {$last eq "" || $y - $last > $apart} {
+            lappend rows [list $device]
+        } else {
+            lset rows end [concat [lindex $rows end] [list $device]]
+        }
+        set last $y
+    }
+    return $rows
+}
+
+# Give the net that the dummies of a row must be tied to, or an empty
+# string after recording why there is none
+proc quise::check::dummy_net {name group row} {
+    if {[dict exists $group dummy]} {
+        return [dict get $group dummy]
+    }
+    set sources {}
+    foreach device $row {
+        foreach node [dict get $device channel] {
+            if {$node in [dict get $group sources]} {
+                lappend sources $node
+            }
+        }
+    }
+    set sources [lsort -unique $sources]
+    if {[llength $sources] != 1} {
+        set device [lindex $row 0]
+        set terminal [expr {[dict get $device class] eq "csubckt" ? "bottom plate" : "source"}]
+        if {[llength $sources] == 0} {
+            set what "no device with its $terminal on [join [dict get $group sources] { or }]"
+        } else {
+            set what "devices with their ${terminal}s on [join $sources { and }]"
+        }
+        problem "no source found: $name, the row at y = [um [dict get $device y]] um has $what"
+        return ""
+    }
+    return [lindex $sources 0]
+}
+
+# Describe a device that stands where a dummy belongs
+proc quise::check::misfit {device} {
+    switch -- [dict get $device class] {
+        rsubckt {
+            return "a resistor from [join [dict get $device channel] { to }]"
+        }
+        csubckt {
+            return "a capacitor from [dict get $device gate] to [join [dict get $device channel] { and }]"
+        }
+    }
+    return "a device with its gate on [dict get $device gate]"
+}
+
+# Check the devices next beyond both ends of one row of a group. They must
+# stand at the row's height within one unit pitch and be dummies on the
+# given net. The pitch is the smallest spacing among the row's devices and
+# its two neighbours, so a row of one device takes it from the nearer one.
+proc quise::check::check_row {name row devices net} {
+    variable level
+    variable micron
+    set row_y [dict get [lindex $row 0] y]
+    set model [dict get [lindex $row 0] model]
+    set apart [expr {round($level / $micron)}]
+    set line {}
+    foreach device $devices {
+        if {[dict get $device model] eq $model && abs([dict get $device y] - $row_y) <= $apart} {
+            lappend line [list [dict get $device x] $device]
+        }
+    }
+    set line [lsort -integer -index 0 $line]
+    set xs [lmap entry $line {lindex $entry 0}]
+    set row_xs [lsort -integer [lmap device $row {dict get $device x}]]
+    set west [lsearch -exact -integer $xs [lindex $row_xs 0]]
+    set east [lsearch -exact -integer $xs [lindex $row_xs end]]
+
+    # Take the pitch from the row and its two neighbours
+    set span [lrange $xs [expr {max($west - 1, 0)}] [expr {$east + 1}]]
+    set pitch ""
+    foreach a [lrange $span 0 end-1] b [lrange $span 1 end] {
+        if {$pitch eq "" || $b - $a < $pitch} {
+            set pitch [expr {$b - $a}]
+        }
+    }
+
+    set dummies 0
+    foreach end {west east} index [list [expr {$west - 1}] [expr {$east + 1}]] {
+        set where "$end end of the row at y = [um $row_y] um"
+        if {$index < 0 || $index >= [llength $line]} {
+            problem "dummy missing: $name, $where has no device beyond it"
+            continue
+        }
+        lassign [lindex $line $index] x device
+        set distance [expr {abs($x - [lindex $xs [expr {$end eq "west" ? $west : $east}]])}]
+        if {$distance > $pitch} {
+            problem "dummy missing: $name, $where has no device within one unit pitch ([um $pitch] um)"
+        } elseif {[set tied [tied_net $device]] eq ""} {
+            problem "dummy missing: $name, $where has [misfit $device] where a dummy belongs"
+        } elseif {$tied ne $net} {
+            problem "dummy not tied to $net: $name, $where has a dummy on $tied"
+        } else {
+            incr dummies
+        }
+    }
+    return $dummies
+}
+
 # Check that each tap ring is closed around what it guards. With a group,
 # only the n-taps that lie on the given well count as guarded by the
 # p-substrate ring.
 proc quise::check::check_rings {devices substrate flat {group ""} {well {}}} {
     set lead [expr {$group eq "" ? "" : "$group, "}]
-    set points [lmap device $devices {list [dict get $device x] [dict get $device y]}]
+    check_well_ring $devices $flat $lead vdd "n-well guard ring"
+    check_substrate_ring $devices $substrate $flat $lead $well
+}
 
+# Check that the n-taps close a ring around each device and that the
+# devices' well is on the given net. The lead goes into every message
+# after the kind of problem.
+proc quise::check::check_well_ring {devices flat lead net ring} {
+    set points [lmap device $devices {list [dict get $device x] [dict get $device y]}]
     set ntaps [read_rects $flat {nsubdiff nsubdiffcont}]
     if {[llength $ntaps] == 0} {
-        problem "n-well guard ring is not closed: ${lead}the layout has no n-tap (nsubdiff)"
+        problem "$ring is not closed: ${lead}the layout has no n-tap (nsubdiff)"
     } else {
         set open [first_open_point $ntaps $points]
         if {[llength $open] > 0} {
             lassign $open x y
-            problem "n-well guard ring is not closed: ${lead}the device at ([um $x], [um $y]) um can be reached from outside the n-tap"
+            problem "$ring is not closed: ${lead}the device at ([um $x], [um $y]) um can be reached from outside the n-tap"
         }
     }
     foreach device $devices {
-        if {[dict get $device body] ne "vdd"} {
-            problem "n-well guard ring is not tied to vdd: ${lead}the device at ([um [dict get $device x]], [um [dict get $device y]]) um has its well on [dict get $device body]"
+        if {[dict get $device body] ne $net} {
+            problem "$ring is not tied to $net: ${lead}the device at ([um [dict get $device x]], [um [dict get $device y]]) um has its well on [dict get $device body]"
             break
         }
     }
+}
 
+# Check that the p-taps close a ring around the devices and the n-taps on
+# the well, or every n-tap without one, and that the substrate is on vss
+proc quise::check::check_substrate_ring {devices substrate flat lead well} {
+    set points [lmap device $devices {list [dict get $device x] [dict get $device y]}]
+    set ntaps [read_rects $flat {nsubdiff nsubdiffcont}]
     set ptaps [read_rects $flat {psubdiff psubdiffcont}]
     if {[llength $ptaps] == 0} {
         problem "p-substrate ring is not closed: ${lead}the layout has no p-tap (psubdiff)"

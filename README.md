@@ -71,7 +71,7 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | `make chain` | sizes and netlists of eng_preamp, eng_hpcore and eng_dda | the signal chain's gain, corners, noise and distortion at tt, ss_cold and ff_hot, in `build/chain/` |
 | `make check-hpcore` | `build/netlist/eng_hpcore.spice` | the high-pass core's highest corner at tt, failing over 220 Hz |
 | `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag`, `build/mag/eng_preamp.mag` and their generated device cells |
-| `make check-layout` | `build/mag/eng_pair.mag`, `build/mag/eng_preamp.mag` | a pass or fail message for each cell |
+| `make check-layout` | `build/mag/eng_pair.mag`, `build/mag/eng_preamp.mag`, `build/mag/eng_hpcore.mag` | a pass or fail message for each cell |
 
 Nothing under `build/` is committed.
 
