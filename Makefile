@@ -97,7 +97,7 @@ check-hpcore: build/netlist/eng_hpcore.spice build/size/eng_hpcore.tcl | tools
 	tclsh benches/hpcore.tcl check
 
 # Draw the layouts
-layout: build/mag/eng_pair.mag build/mag/eng_preamp.mag
+layout: build/mag/eng_pair.mag build/mag/eng_preamp.mag build/mag/eng_hpcore.mag
 
 include layout/Makefile.inc
 

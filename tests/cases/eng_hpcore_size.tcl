@@ -1,4 +1,4 @@
-# Copy of the high-pass core's size report with MIM capacitor units, made for the tests of its layout generator and layout check
+# Copy of the high-pass core's size report, made for the tests of its layout generator and layout check
 # eng_hpcore sizes, written by quise size eng_hpcore from spec/eng_frontend.tcl
 set size(block) eng_hpcore
 set size(ports) {inp inn hpp hpn hpref hpsel1 hpsel0 fast ibias vdd vss}
@@ -367,18 +367,21 @@ set size(RP3.ohm) 1.5707e+06
 set size(resistors) {RP0 RP1 RP2 RP3}
 set size(CCP.model) cap_mim_m3_1
 set size(CCP.nets) {hpp inp}
-set size(CCP.w) 99.85
-set size(CCP.l) 99.85
+set size(CCP.w) 30
+set size(CCP.l) 27.49
+set size(CCP.units) 12
 set size(CCP.pf) 20
 set size(CCN.model) cap_mim_m3_1
 set size(CCN.nets) {hpn inn}
-set size(CCN.w) 99.85
-set size(CCN.l) 99.85
+set size(CCN.w) 30
+set size(CCN.l) 27.49
+set size(CCN.units) 12
 set size(CCN.pf) 20
 set size(CM.model) cap_mim_m3_1
 set size(CM.nets) {ao vbp}
-set size(CM.w) 58.25
-set size(CM.l) 58.25
+set size(CM.w) 30
+set size(CM.l) 28.13
+set size(CM.units) 4
 set size(CM.pf) 6.821
 set size(capacitors) {CCP CCN CM}
 set size(hz.tt.0) 40
@@ -486,12 +489,3 @@ set size(worst_branch_ua) 0.5401
 set size(worst_gate_v) 0.3604
 set size(worst_hz) 132.6
 set size(worst_noise_uv2) 1.246
-set size(CCP.w) 30
-set size(CCP.l) 27.49
-set size(CCP.units) 12
-set size(CCN.w) 30
-set size(CCN.l) 27.49
-set size(CCN.units) 12
-set size(CM.w) 30
-set size(CM.l) 28.14
-set size(CM.units) 4
