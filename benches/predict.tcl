@@ -108,7 +108,8 @@ proc main {block} {
 
     # Compare the pseudo-resistors' noise alone in the high-pass core
     if {$cell eq "eng_hpcore"} {
-        return [list $gm $prediction {*}[pseudo_resistor_noise $size $source $corner $values $log $celsius]]
+        set nodes [node_capacitances $size $source [setting SIGNOFF_NETLIST] $cell [dict get $size fixture]]
+        return [list $gm $prediction {*}[pseudo_resistor_noise $size $source $corner $values $log $celsius $nodes]]
     }
 
     # Square the total, which ngspice gives in volts rms
@@ -118,12 +119,36 @@ proc main {block} {
     return [list $gm $prediction [dict get $prediction noise_v2] [expr {$noise_rms ** 2}] $noise_line]
 }
 
+# Give the tool's node capacitance and each high-pass node's in the testbench
+#
+# A node carries the netlist's capacitance on it and the fixture's own, which
+# stands in for the next stage's input. All are in pF.
+proc node_capacitances {size source netlist cell fixture} {
+    foreach key {cc_pf node_pf} {
+        if {![dict exists $size $key]} {
+            quise::fail "$source has no entry '$key'"
+        }
+        if {![quise::tables::is_number [dict get $size $key]] || [dict get $size $key] <= 0} {
+            quise::fail "$source: '$key' must be a positive number, not '[dict get $size $key]'"
+        }
+    }
+    set result [dict create tool [expr {[dict get $size cc_pf] + [dict get $size node_pf]}]]
+    foreach net {hpp hpn} {
+        set in_cell [quise::predict::net_capacitance $netlist $cell $net]
+        set in_fixture [quise::predict::net_capacitance $fixture "" $net]
+        dict set result $net [expr {($in_cell + $in_fixture) * 1e12}]
+    }
+    return $result
+}
+
 # Hold the size report's pseudo-resistor noise against 4kT gds in ngspice
 #
 # Both are at the preamplifier input, referred through G1. The rest of the
 # cell's devices are left out, because the size report predicts only the
-# pseudo-resistors' share.
-proc pseudo_resistor_noise {size source corner values log celsius} {
+# pseudo-resistors' share. The prediction is moved from the tool's node
+# capacitance to the one each node carries in the testbench, as gm is
+# predicted at the simulated bias.
+proc pseudo_resistor_noise {size source corner values log celsius nodes} {
     hpcore::check_op $size $values $log
     set key noise_uv2.$corner
     if {![dict exists $size $key]} {
@@ -133,12 +158,16 @@ proc pseudo_resistor_noise {size source corner values log celsius} {
     if {![quise::tables::is_number $predicted] || $predicted <= 0} {
         quise::fail "$source: '$key' must be a positive number, not '$predicted'"
     }
+    set tool [dict get $nodes tool]
+    set sides [dict remove $nodes tool]
+    set scaled [dict get [quise::predict::noise_at_nodes $predicted $tool $sides] total]
     set figures [hpcore::noise_figures $size $values $log $celsius]
     set simulated [dict get $figures noise_uv2]
-    set line [format "pseudo-resistor noise %.4g uV^2 predicted, %.4g uV^2 simulated as 4kT gds\
-        (the kit's channel noise gives %.4g uV^2), at the input through G1 = %g" \
-        $predicted $simulated [dict get $figures kit_noise_uv2] [dict get $size g1]]
-    return [list [expr {$predicted * 1e-12}] [expr {$simulated * 1e-12}] $line]
+    set line [format "pseudo-resistor noise %.4g uV^2 predicted on %.4g pF, %.4g uV^2 on hpp %.4g pF and\
+        hpn %.4g pF, %.4g uV^2 simulated as 4kT gds (the kit's channel noise gives %.4g uV^2), at the input\
+        through G1 = %g" $predicted $tool $scaled [dict get $sides hpp] [dict get $sides hpn] $simulated \
+        [dict get $figures kit_noise_uv2] [dict get $size g1]]
+    return [list [expr {$scaled * 1e-12}] [expr {$simulated * 1e-12}] $line]
 }
 
 if {[catch {

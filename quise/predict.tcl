@@ -500,8 +500,8 @@ proc quise::predict::spice_number {text} {
     return [expr {double($value)}]
 }
 
-# Read the subcircuits of a netlist, continuation lines joined
-proc quise::predict::subcircuits {path} {
+# Read the lines of a netlist, continuation lines joined and comments left out
+proc quise::predict::netlist_lines {path} {
     set lines {}
     foreach line [split [quise::read_file $path] \n] {
         set line [string trim $line]
@@ -517,9 +517,14 @@ proc quise::predict::subcircuits {path} {
         }
         lappend lines $line
     }
+    return $lines
+}
+
+# Read the subcircuits of a netlist
+proc quise::predict::subcircuits {path} {
     set result {}
     set current ""
-    foreach line $lines {
+    foreach line [netlist_lines $path] {
         set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt"} {
@@ -632,6 +637,153 @@ proc quise::predict::flatten {path circuits cell prefix mapping} {
             count $count]
     }
     return $result
+}
+
+# Give the words of each line of one cell, with equals signs closed up
+#
+# An empty cell name gives the lines outside every subcircuit, as in a
+# testbench fixture that a deck includes.
+proc quise::predict::cell_words {path cell} {
+    set result {}
+    set current ""
+    set found [expr {$cell eq ""}]
+    foreach line [netlist_lines $path] {
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set current [lindex $words 1]
+            if {$current eq $cell} {
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set current ""
+            continue
+        }
+        if {$current eq $cell} {
+            lappend result $words
+        }
+    }
+    if {!$found} {
+        quise::fail "$path has no subcircuit $cell"
+    }
+    return $result
+}
+
+# Give the capacitance on a net of a cell, in farads
+#
+# Each kit MIM unit counts at the sizer's density and edge shrink, and each
+# plain capacitor counts whatever is at its other end. Only the cell's own
+# lines count, not those of its subcells. A capacitor with both ends on the
+# net holds no charge, and a piece that an RC extraction splits off a net
+# (NET__1 and so on) counts as the net.
+proc quise::predict::net_capacitance {path cell net} {
+    lassign [quise::size::mim_constants] density shrink
+    set place [expr {$cell eq "" ? "the top level" : $cell}]
+    set total 0.0
+    set count 0
+    foreach words [cell_words $path $cell] {
+        switch -- [string tolower [string index [lindex $words 0] 0]] {
+            c { lassign [plain_capacitor $path $words] ends farads }
+            x { lassign [mim_capacitor $path $words $density $shrink] ends farads }
+            default { continue }
+        }
+        set ends [lmap end $ends {regsub {__[0-9]+$} $end ""}]
+        if {$net ni $ends || [lindex $ends 0] eq [lindex $ends 1]} {
+            continue
+        }
+        if {$farads eq ""} {
+            quise::fail "$path: [lindex $words 0] on net $net of $place is a kit capacitor other than\
+                cap_mim_m3_1, whose value is not known here"
+        }
+        set total [expr {$total + $farads}]
+        incr count
+    }
+    if {$count == 0} {
+        quise::fail "$path: net $net of $place has no capacitance"
+    }
+    return $total
+}
+
+# Read a plain capacitor line, C name n1 n2 value, as its ends and farads
+proc quise::predict::plain_capacitor {path words} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?}
+    set value [lindex $words 3]
+    if {[llength $words] != 4 || ![regexp -nocase "^$number\(?:meg|\[tgkmunpf\])?f?\$" $value]} {
+        quise::fail "$path: cannot read the capacitor line '[join $words]'"
+    }
+    set farads [spice_number $value]
+    if {$farads <= 0} {
+        quise::fail "$path: capacitor [lindex $words 0] has a value of '$value', not a positive one"
+    }
+    return [list [lrange $words 1 2] $farads]
+}
+
+# Read a kit MIM unit's line as its ends and farads
+#
+# m repeats the unit, and mult sets only the spread of its mismatch. Another
+# kit capacitor gives its ends and no value, and any other line nothing.
+proc quise::predict::mim_capacitor {path words density shrink} {
+    set nets {}
+    set parameters {}
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+            dict set parameters [string tolower $key] $value
+        } elseif {[dict size $parameters] == 0} {
+            lappend nets $word
+        }
+    }
+    set model [string tolower [lindex $nets end]]
+    if {$model ni {sky130_fd_pr__cap_mim_m3_1 cap_mim_m3_1}} {
+        if {[string match sky130_fd_pr__cap_* $model]} {
+            return [list [lrange $nets 0 1] ""]
+        }
+        return {}
+    }
+
+    # Check the unit's ends, size and count
+    set name [lindex $words 0]
+    if {[llength $nets] != 3} {
+        quise::fail "$path: MIM unit $name has [expr {[llength $nets] - 1}] nets, expected two"
+    }
+    dict set sizes m 1
+    foreach key {w l m} {
+        if {[dict exists $parameters $key]} {
+            dict set sizes $key [dict get $parameters $key]
+        } elseif {$key ne "m"} {
+            quise::fail "$path: MIM unit $name has no $key"
+        }
+        if {[catch {spice_number [dict get $sizes $key]} value] || $value <= 0} {
+            quise::fail "$path: MIM unit $name has $key '[dict get $sizes $key]', not a positive number"
+        }
+        set $key $value
+    }
+    return [list [lrange $nets 0 1] [expr {$m * $density * ($w + $shrink) * ($l + $shrink)}]]
+}
+
+# Scale a predicted noise to the capacitance on each node
+#
+# At a given conductance a node's noise falls as 1 / C^2. Each side takes an
+# equal share of the predicted total, made on the tool's capacitance, times
+# the square of the tool's capacitance over the side's own.
+proc quise::predict::noise_at_nodes {predicted tool sides} {
+    if {[dict size $sides] == 0} {
+        quise::fail "no node to scale the predicted noise to"
+    }
+    foreach {name value} [list "the predicted noise" $predicted "the tool's capacitance" $tool {*}$sides] {
+        if {![quise::tables::is_number $value] || $value <= 0} {
+            quise::fail "$name must be a positive number to scale the predicted noise, not '$value'"
+        }
+    }
+    set share [expr {double($predicted) / [dict size $sides]}]
+    set scaled {}
+    set total 0.0
+    dict for {side capacitance} $sides {
+        dict set scaled $side [expr {$share * (double($tool) / $capacitance) ** 2}]
+        set total [expr {$total + [dict get $scaled $side]}]
+    }
+    return [dict create sides $scaled total $total]
 }
 
 # Match the FETs of a netlist to the sized devices

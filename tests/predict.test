@@ -3,7 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {util corners tables predict} {
+foreach part {util corners tables predict size preamp} {
     source [file join $root quise $part.tcl]
 }
 
@@ -384,6 +384,77 @@ test predict-zero-vds-ngspice {g0 of a pfet in weak inversion agrees with ngspic
 } -cleanup {
     removeDirectory predict_zero_vds
 } -result {1 1}
+
+# Capacitance on a node
+# The kit gives 2 fF/um^2 and an edge shrink of 0.15 um, so a 30 x 27.49 um
+# unit holds 2 fF x 30.15 x 27.64 = 1.666692 pF.
+proc node_pf {cell net} {
+    set farads [quise::predict::net_capacitance [predict_case node_caps.spice] $cell $net]
+    puts [format "  %s of %s: %.6f pF" $net $cell [expr {$farads * 1e12}]]
+    return [format %.6f [expr {$farads * 1e12}]]
+}
+
+test predict-node-hpp {twelve units by m=12 and four capacitors sum on hpp} -body {
+    # 12 x 1.666692 pF + 76 fF + 43 fF + 6.1 fF + 2 fF on the piece hpp__1
+    node_pf node_case hpp
+} -result 20.127404
+
+test predict-node-hpn {three units and two capacitors sum on hpn, a shorted one left out} -body {
+    # 1.666692 pF + 2 fF x 20.15 x 10.15 + 2 fF x 10.15 x 10.15 + 76.4 fF + 43 fF
+    node_pf node_case hpn
+} -result 2.401182
+
+test predict-node-garbled {a capacitor value that cannot be read fails} -body {
+    node_pf node_garbled hpp
+} -returnCodes error -match glob -result {quise: *node_caps.spice: cannot read the capacitor line 'C1 hpp inp 7.6e-l4'}
+
+test predict-node-empty {a net with no capacitor on it fails} -body {
+    node_pf node_case spare
+} -returnCodes error -match glob -result {quise: *node_caps.spice: net spare of node_case has no capacitance}
+
+test predict-node-no-cell {a cell that the netlist lacks fails} -body {
+    node_pf node_missing hpp
+} -returnCodes error -match glob -result {quise: *node_caps.spice has no subcircuit node_missing}
+
+test predict-node-no-netlist {a missing netlist fails} -body {
+    quise::predict::net_capacitance [predict_case node_missing.spice] node_case hpp
+} -returnCodes error -match glob -result {quise: *node_missing.spice is missing}
+
+# Each side takes half of 1 uV^2 predicted on 21 pF
+proc node_noise {hpp hpn} {
+    set result [quise::predict::noise_at_nodes 1.0 21.0 [dict create hpp $hpp hpn $hpn]]
+    puts "  hpp $hpp pF, hpn $hpn pF: [dict get $result sides]"
+    return [list [format %.6f [dict get $result sides hpp]] [format %.6f [dict get $result sides hpn]] \
+        [format %.6f [dict get $result total]]]
+}
+
+test predict-node-noise-1 {the larger node takes the smaller share, hpn larger} -body {
+    # 0.5 x (21 / 22)^2 = 0.455579
+    node_noise 21.0 22.0
+} -result {0.500000 0.455579 0.955579}
+
+test predict-node-noise-2 {the larger node takes the smaller share, hpp larger} -body {
+    node_noise 22.0 21.0
+} -result {0.455579 0.500000 0.955579}
+
+test predict-node-mim-ngspice {one 30 x 27.49 um unit agrees with the kit's model in ngspice} -body {
+    set folder [makeDirectory predict_node_mim]
+    set unit [file join $folder unit.spice]
+    quise::write_file $unit "* One MIM unit\nxunit a 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.49\n"
+    set kit [file join [quise::kit_root] libs.tech combined sky130.lib.spice]
+    set deck [file join $folder mim.spice]
+    quise::write_file $deck "one MIM unit\n.lib $kit tt\n.include $unit\nva a 0 dc 0 ac 1\n.control\nset num_threads=1\nac lin 1 1k 1k\nprint mag(i(va))/(2*pi*1000)\n.endc\n.end\n"
+    set output [exec [quise::need_tool ngspice] -b $deck 2> [file join $folder mim.messages]]
+    if {![regexp {mag\(i\(va\)\)/\(2\*pi\*1000\)\s*=\s*([-+0-9.eE]+)} $output -> simulated]} {
+        error "ngspice printed no capacitance; see $deck"
+    }
+    set tool [quise::predict::net_capacitance $unit "" a]
+    set error [expr {abs($tool / $simulated - 1.0) * 100.0}]
+    puts [format "  tool %.6g pF, ngspice %.6g pF, %.3f %%" [expr {$tool * 1e12}] [expr {$simulated * 1e12}] $error]
+    expr {$error < 1.0}
+} -cleanup {
+    removeDirectory predict_node_mim
+} -result 1
 
 # Corners and rows of a limits file
 test predict-corners {every corner of the limits files is read in order} -body {
