@@ -92,7 +92,7 @@ symbols: build/xschem/eng_pair.sym build/xschem/eng_preamp.sym build/xschem/eng_
 build/xschem/%.sym: build/netlist/%.spice quise/symbol.tcl
 	$(QUISE) symbol $* build/xschem
 
-# Check the high-pass corner of the built core at tt
+# Check the high-pass corner and cut-off steps of the built core at tt
 check-hpcore: build/netlist/eng_hpcore.spice build/size/eng_hpcore.tcl | tools
 	tclsh benches/hpcore.tcl check
 

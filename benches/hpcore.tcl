@@ -6,7 +6,7 @@ source [file join $root quise main.tcl]
 source [file join $root benches lib.tcl]
 
 namespace eval hpcore {
-    variable benches {op ac noise thd}
+    variable benches {op ac noise thd rest}
     variable logic_v 1.8
     variable step_v 0.01
     variable step_s 50e-6
@@ -167,7 +167,66 @@ proc hpcore::ac_figures {size folder} {
     foreach pair $corners {
         dict set figures hp_[string range [lindex $pair 0] 4 end]_hz [lindex $pair 1]
     }
+    return [dict merge $figures [step_figures [step_errors $size $figures]]]
+}
+
+# Compare each cut-off step with its nominal ratio
+proc hpcore::step_errors {size figures} {
+    set spec [quise::read_settings [file join $::root spec eng_frontend.tcl] spec]
+    set tolerance [quise::size::number $spec hp.step_tolerance_pct spec/eng_frontend.tcl]
+    set nominals {}
+    set corners {}
+    foreach code [dict get $size codes] {
+        if {![dict exists $size cutoff_hz.$code]} {
+            quise::fail "the size report gives no nominal corner cutoff_hz.$code"
+        }
+        dict set nominals $code [dict get $size cutoff_hz.$code]
+        if {[dict exists $figures hp_${code}_hz]} {
+            dict set corners $code [dict get $figures hp_${code}_hz]
+        }
+    }
+    return [dict merge [quise::measure::step_errors $corners $nominals $tolerance] \
+        [dict create tolerance_pct $tolerance]]
+}
+
+# Give the step errors as figures of the ac bench
+proc hpcore::step_figures {steps} {
+    set figures {}
+    dict for {code step} [dict get $steps steps] {
+        dict set figures step_${code}_error_pct [dict get $step error_pct]
+    }
+    dict set figures step_error_pct [dict get $steps step_error_pct]
     return $figures
+}
+
+# Print each cut-off step and give a line for each one out of tolerance
+proc hpcore::check_steps {size figures} {
+    set steps [step_errors $size $figures]
+    set tolerance [dict get $steps tolerance_pct]
+    set problems {}
+    dict for {code step} [dict get $steps steps] {
+        dict with step {}
+        set text [format "step %s, code %s to %s, is %.4f against %.4f" $code $below $code $measured $nominal]
+        if {abs($error_pct) > $tolerance} {
+            lappend problems [format "%s, %+.2f %% off its nominal ratio, over the %g %% of\
+                hp.step_tolerance_pct" $text $error_pct $tolerance]
+        } else {
+            quise::say [format "hpcore: %s, %+.2f %%, within %g %%" $text $error_pct $tolerance]
+        }
+    }
+    return $problems
+}
+
+# Measure the rest of the high-pass nodes from the printed operating point
+proc hpcore::rest_figures {log} {
+    set spec [quise::read_settings [file join $::root spec eng_frontend.tcl] spec]
+    set bound [quise::size::number $spec hp.rest_max_mv spec/eng_frontend.tcl]
+    set values [quise::measure::read_op $log {v(hpp) v(hpn) v(hpref)}]
+    set rest [quise::measure::rest_levels $values {hpp hpn} hpref $bound]
+    quise::say [format "hpcore: %s rests %.4g mV from hpref, %s the %g mV of hp.rest_max_mv" \
+        [dict get $rest worst] [dict get $rest rest_mv] \
+        [expr {[dict get $rest pass] ? "within" : "over"}] $bound]
+    return [dict filter $rest key *_mv]
 }
 
 # Work out the pseudo-resistors' noise at the input
@@ -341,6 +400,7 @@ proc hpcore::run {bench} {
     }
     switch -- $bench {
         op { return [op_figures $size $values $log] }
+        rest { return [rest_figures $log] }
         ac { return [ac_figures $size $folder] }
         noise { return [noise_figures $size $values $log $celsius] }
         thd { return [thd_both $size $folder $template $extra $header $netlist $values $log $celsius] }
@@ -369,10 +429,11 @@ proc hpcore::thd_both {size folder template extra header netlist values log cels
     return [dict create thd_pct [dict get [thd_figures $law_folder] thd_pct] kit_thd_pct [dict get $kit thd_pct]]
 }
 
-# Check the highest setting's corner at tt outside sign-off
+# Check the highest setting's corner and the cut-off steps at tt outside sign-off
 #
 # This runs the ac bench on the built netlist with the kit's tt corner and
-# fails when the corner is over the sizing's limit, so that a fault in the
+# fails when the corner is over the sizing's limit or a step between settings
+# is off its nominal ratio by more than the tolerance, so that a fault in the
 # netlist writer shows without a sign-off run.
 proc hpcore::check_corner {} {
     set folder [file join $::root build check hpcore]
@@ -388,11 +449,16 @@ proc hpcore::check_corner {} {
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_TEMP) 27
     set ::env(SIGNOFF_CORNER) tt
-    set corner [dict get [run ac] hp_corner_hz]
+    set figures [run ac]
+    set corner [dict get $figures hp_corner_hz]
+    set off [check_steps [quise::read_settings [file join $::root build size eng_hpcore.tcl] size] $figures]
     if {$corner > $limit} {
         quise::fail [format "high-pass corner %.4g Hz at tt is over the %g Hz of hp.corner_max_hz" $corner $limit]
     }
     quise::say [format "hpcore: high-pass corner %.4g Hz at tt, within the %g Hz of hp.corner_max_hz" $corner $limit]
+    if {[llength $off] > 0} {
+        quise::fail [join $off \n]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -302,3 +302,132 @@ proc quise::measure::worst_setting {values pick} {
     }
     return $worst
 }
+
+# Read the named values that an ngspice operating-point log prints
+proc quise::measure::read_op {path names} {
+    set values {}
+    set number 0
+    foreach line [split [quise::read_file $path] \n] {
+        incr number
+        if {[regexp -nocase {^\s*error} $line]} {
+            quise::fail "$path:$number: ngspice reported '[string trim $line]'"
+        }
+        if {[regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            dict set values [string tolower $name] [list $value $number]
+        }
+    }
+    set result {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $values $key]} {
+            quise::fail "$path does not print $name"
+        }
+        lassign [dict get $values $key] value number
+        if {![is_finite $value]} {
+            quise::fail "$path:$number: $name is '$value', not a number"
+        }
+        dict set result $key [expr {double($value)}]
+    }
+    return $result
+}
+
+# Measure how far each high-pass node rests from the reference
+#
+# Values are the printed voltages, v(NODE), of the two nodes and the
+# reference. The farther node gives rest_mv, and pass says whether it lies
+# within the bound.
+proc quise::measure::rest_levels {values nodes reference bound_mv} {
+    if {[llength $nodes] != 2} {
+        quise::fail "'$nodes' is not a pair of high-pass nodes"
+    }
+    if {![is_finite $bound_mv] || $bound_mv <= 0} {
+        quise::fail "rest bound '$bound_mv' mV is not a positive number"
+    }
+    if {[catch {dict size $values}]} {
+        quise::fail "'$values' is not a list of printed names and values"
+    }
+
+    # Read the three levels
+    foreach node [concat $nodes [list $reference]] {
+        set key "v([string tolower $node])"
+        if {![dict exists $values $key]} {
+            quise::fail "no value is given for $key"
+        }
+        set value [dict get $values $key]
+        if {![is_finite $value]} {
+            quise::fail "$key is '$value', not a number"
+        }
+        set level($node) $value
+    }
+
+    # Take each node's rest and the farther one
+    set result {}
+    set worst ""
+    foreach node $nodes {
+        set rest [expr {($level($node) - $level($reference)) * 1e3}]
+        dict set result ${node}_rest_mv $rest
+        if {$worst eq "" || abs($rest) > [dict get $result rest_mv]} {
+            set worst $node
+            dict set result rest_mv [expr {abs($rest)}]
+        }
+    }
+    lassign $nodes first second
+    dict set result worst $worst
+    dict set result rest_offset_mv [expr {abs($level($first) - $level($second)) * 1e3}]
+    dict set result pass [expr {[dict get $result rest_mv] <= $bound_mv}]
+    return $result
+}
+
+# Compare each step between neighbouring settings with its nominal ratio
+#
+# Nominals give each code's nominal corner in setting order, lowest first,
+# and corners the measured ones by code. Step k is the ratio of the k-th
+# setting's corner to the one below it; its error is signed, in percent.
+proc quise::measure::step_errors {corners nominals bound_pct} {
+    if {![is_finite $bound_pct] || $bound_pct <= 0} {
+        quise::fail "step tolerance '$bound_pct' % is not a positive number"
+    }
+    foreach {name list} [list corners $corners nominals $nominals] {
+        if {[catch {dict size $list}] || [llength $list] % 2} {
+            quise::fail "the $name '$list' are not a list of codes and corners"
+        }
+    }
+    if {[dict size $nominals] < 2} {
+        quise::fail "fewer than two nominal settings given ('$nominals'), so there is no step between settings"
+    }
+
+    # Check every code's corners
+    foreach {code nominal} $nominals {
+        if {![is_finite $nominal] || $nominal <= 0} {
+            quise::fail "code $code has a nominal corner of '$nominal', not a positive frequency"
+        }
+        if {![dict exists $corners $code]} {
+            quise::fail "no corner is given for code $code"
+        }
+        set corner [dict get $corners $code]
+        if {![is_finite $corner] || $corner <= 0} {
+            quise::fail "code $code has a corner of '$corner', not a positive frequency"
+        }
+    }
+
+    # Take each step's error and the largest in magnitude
+    set codes [dict keys $nominals]
+    set errors {}
+    set worst ""
+    set largest 0.0
+    set off {}
+    foreach below [lrange $codes 0 end-1] above [lrange $codes 1 end] {
+        set measured [expr {double([dict get $corners $above]) / [dict get $corners $below]}]
+        set nominal [expr {double([dict get $nominals $above]) / [dict get $nominals $below]}]
+        set error [expr {($measured / $nominal - 1.0) * 100.0}]
+        dict set errors $above [dict create below $below measured $measured nominal $nominal error_pct $error]
+        if {$worst eq "" || abs($error) > $largest} {
+            set worst $above
+            set largest [expr {abs($error)}]
+        }
+        if {abs($error) > $bound_pct} {
+            lappend off $above
+        }
+    }
+    return [dict create steps $errors step_error_pct $largest worst $worst off $off pass [expr {[llength $off] == 0}]]
+}

@@ -107,6 +107,12 @@ set spec(hp.mirror_l_um) 8
 set spec(hp.mirror_fingers) 1
 set spec(hp.resistor) xhigh_po_0p35
 
+# Tolerance of each cut-off step on its nominal ratio
+set spec(hp.step_tolerance_pct) 5
+
+# Largest rest of a high-pass node from hpref
+set spec(hp.rest_max_mv) 20
+
 # Amplifier of the pseudo-resistor bias
 # Its loop crosses well below the poles of MP1, MP2 and the mirror, whose
 # gates are large, and below the pole of the ladder into the well of MP1 at

@@ -337,9 +337,48 @@ test hpcore-ac-missing {a bench folder without the responses fails} -body {
     string match "quise: *ac_0.dat*" $message
 } -result 1
 
+# Cut-off steps of the ac bench
+set step_size [dict create codes {0 1 2 3} cutoff_hz.0 40 cutoff_hz.1 60 cutoff_hz.2 90 cutoff_hz.3 130]
+
+# Give the ac figures with step 2 off its nominal ratio by the given percentage
+proc ac_corners {error} {
+    set code2 [expr {60.0 * 1.5 * (1.0 + $error / 100.0)}]
+    return [dict create hp_0_hz 40.0 hp_1_hz 60.0 hp_2_hz $code2 hp_3_hz [expr {$code2 * 130.0 / 90.0}]]
+}
+
+test hpcore-steps-over {a step 5.01 % off its nominal ratio gives a line that names it, and 4.99 % none} -body {
+    set over [hpcore::check_steps $step_size [ac_corners 5.01]]
+    set under [hpcore::check_steps $step_size [ac_corners -4.99]]
+    puts "  [join $over "\n  "]"
+    list [llength $over] [string match "step 2, code 1 to 2, *+5.01 % off its nominal ratio*" [lindex $over 0]] $under
+} -result {1 1 {}}
+
+test hpcore-steps-figures {the ac bench gives each step's signed error and the largest magnitude} -body {
+    set figures [hpcore::step_figures [hpcore::step_errors $step_size [ac_corners -3]]]
+    dict map {name value} $figures {format %.3f $value}
+} -result {step_1_error_pct 0.000 step_2_error_pct -3.000 step_3_error_pct 0.000 step_error_pct 3.000}
+
+test hpcore-steps-no-nominal {a size report without a setting's nominal corner fails} -body {
+    hpcore::step_errors [dict remove $step_size cutoff_hz.2] [ac_corners 0]
+} -returnCodes error -result {quise: the size report gives no nominal corner cutoff_hz.2}
+
+test hpcore-steps-no-corner {ac figures without a setting's corner fail} -body {
+    hpcore::step_errors $step_size [dict remove [ac_corners 0] hp_1_hz]
+} -returnCodes error -result {quise: no corner is given for code 1}
+
+# Rest of the high-pass nodes
+test hpcore-rest-figures {the rest bench reads the farther node, each node's rest and the offset from its log} -body {
+    set figures [hpcore::rest_figures [file join $root tests cases rest_op.txt]]
+    lsort -stride 2 [dict map {name value} $figures {format %.4f $value}]
+} -result {hpn_rest_mv -6.9000 hpp_rest_mv 12.4000 rest_mv 12.4000 rest_offset_mv 19.3000}
+
+test hpcore-rest-no-node {a rest log without hpn fails} -body {
+    hpcore::rest_figures [file join $root tests cases rest_op_no_hpn.txt]
+} -returnCodes error -match glob -result {quise: *rest_op_no_hpn.txt does not print v(hpn)}
+
 test hpcore-bench-unknown {an unknown bench name fails} -body {
     hpcore::run loop
-} -returnCodes error -result {quise: no high-pass core bench 'loop' (benches: op, ac, noise, thd)}
+} -returnCodes error -result {quise: no high-pass core bench 'loop' (benches: op, ac, noise, thd, rest)}
 
 # The tool's predictions against the testbenches at tt
 proc run_at_tt {bench} {
@@ -410,6 +449,13 @@ test hpcore-thd-hand {the weak-inversion law's distortion at tt meets the hand e
         [dict get $figures thd_pct] [dict get $figures kit_thd_pct] $hand $corner]
     near [dict get $figures thd_pct] $hand 0.2
 } -result 1
+
+test hpcore-rest-at-tt {the rest bench at tt on the schematic, which has no diffusion areas, rests within 1 uV} -body {
+    set figures [run_at_tt rest]
+    puts [format "  hpp %+.3g mV, hpn %+.3g mV, offset %.3g mV" [dict get $figures hpp_rest_mv] \
+        [dict get $figures hpn_rest_mv] [dict get $figures rest_offset_mv]]
+    list [expr {[dict get $figures rest_mv] < 1e-3}] [expr {[dict get $figures rest_offset_mv] < 1e-3}]
+} -result {1 1}
 
 test hpcore-noise-against-tool {the pseudo-resistors' noise at tt against the noise testbench} -body {
     set figures [run_at_tt noise]

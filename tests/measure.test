@@ -378,6 +378,190 @@ test measure-highest-bad {a non-number corner fails and names its setting} -body
     quise::measure::highest_corner {{code0 130} {code1 open}}
 } -returnCodes error -result {quise: setting code1 has a corner of 'open', not a positive frequency}
 
+# Rest of the high-pass nodes
+proc rest_of {hpp hpn {bound 20}} {
+    set values [dict create v(hpp) [expr {1.25 + $hpp * 1e-3}] v(hpn) [expr {1.25 + $hpn * 1e-3}] v(hpref) 1.25]
+    return [quise::measure::rest_levels $values {hpp hpn} hpref $bound]
+}
+
+test measure-rest-over {a node 20.1 mV from hpref fails a 20 mV bound} -body {
+    set rest [rest_of 20.1 0.5]
+    puts [format "  hpp 20.1 mV off: rest %.4f mV, pass %d" [dict get $rest rest_mv] [dict get $rest pass]]
+    list [format %.4f [dict get $rest rest_mv]] [dict get $rest pass]
+} -result {20.1000 0}
+
+test measure-rest-under {a node 19.9 mV from hpref passes a 20 mV bound} -body {
+    set rest [rest_of 0.5 -19.9]
+    puts [format "  hpn -19.9 mV off: rest %.4f mV, pass %d" [dict get $rest rest_mv] [dict get $rest pass]]
+    list [format %.4f [dict get $rest rest_mv]] [dict get $rest pass]
+} -result {19.9000 1}
+
+test measure-rest-signed {each node's rest keeps its sign and the offset is their difference} -body {
+    set rest [rest_of 3.0 -4.5]
+    puts [format "  hpp %+.4f mV, hpn %+.4f mV, offset %.4f mV" [dict get $rest hpp_rest_mv] \
+        [dict get $rest hpn_rest_mv] [dict get $rest rest_offset_mv]]
+    lmap key {hpp_rest_mv hpn_rest_mv rest_offset_mv} {format %.4f [dict get $rest $key]}
+} -result {3.0000 -4.5000 7.5000}
+
+test measure-rest-order-1 {hpn, the farther node, is picked whichever node is given first} -body {
+    set values {v(hpp) 1.253 v(hpn) 1.2435 v(hpref) 1.25}
+    set first [quise::measure::rest_levels $values {hpp hpn} hpref 20]
+    set second [quise::measure::rest_levels $values {hpn hpp} hpref 20]
+    puts "  hpp 3 mV, hpn -6.5 mV: [dict get $first worst] given hpp first, [dict get $second worst] given hpn first"
+    list [dict get $first worst] [format %.4f [dict get $first rest_mv]] \
+        [dict get $second worst] [format %.4f [dict get $second rest_mv]]
+} -result {hpn 6.5000 hpn 6.5000}
+
+test measure-rest-order-2 {hpp, the farther node, is picked whichever node is given first} -body {
+    set values {v(hpn) 1.251 v(hpp) 1.2465 v(hpref) 1.25}
+    set first [quise::measure::rest_levels $values {hpp hpn} hpref 20]
+    set second [quise::measure::rest_levels $values {hpn hpp} hpref 20]
+    puts "  hpp -3.5 mV, hpn 1 mV: [dict get $first worst] given hpp first, [dict get $second worst] given hpn first"
+    list [dict get $first worst] [format %.4f [dict get $first rest_mv]] \
+        [dict get $second worst] [format %.4f [dict get $second rest_mv]]
+} -result {hpp 3.5000 hpp 3.5000}
+
+test measure-rest-bad {a missing node, a value that is not a number or a bad bound fails} -body {
+    set messages {}
+    foreach {values bound} {
+        {v(hpp) 1.25 v(hpref) 1.25} 20
+        {v(hpp) 1.25 v(hpn) open v(hpref) 1.25} 20
+        {v(hpp) 1.25 v(hpn) 1.25} 20
+        {v(hpp) 1.25 v(hpn) 1.25 v(hpref) 1.25} 0
+    } {
+        catch {quise::measure::rest_levels $values {hpp hpn} hpref $bound} message
+        puts "  $message"
+        lappend messages $message
+    }
+    set messages
+} -result {{quise: no value is given for v(hpn)} {quise: v(hpn) is 'open', not a number}\
+    {quise: no value is given for v(hpref)} {quise: rest bound '0' mV is not a positive number}}
+
+test measure-op-read {an operating-point log reads back the printed levels} -body {
+    puts "  reading tests/cases/rest_op.txt"
+    set values [quise::measure::read_op [file join $cases rest_op.txt] {v(hpp) v(hpn) v(hpref)}]
+    set rest [quise::measure::rest_levels $values {hpp hpn} hpref 20]
+    puts [format "  rest %.4f mV at %s, offset %.4f mV" [dict get $rest rest_mv] [dict get $rest worst] \
+        [dict get $rest rest_offset_mv]]
+    list [dict get $rest worst] [format %.4f [dict get $rest rest_mv]] [format %.4f [dict get $rest rest_offset_mv]]
+} -result {hpp 12.4000 19.3000}
+
+test measure-op-missing {a missing operating-point log fails} -body {
+    puts "  reading tests/cases/rest_op_none.txt"
+    quise::measure::read_op [file join $cases rest_op_none.txt] {v(hpp) v(hpn) v(hpref)}
+} -returnCodes error -match glob -result {quise: *rest_op_none.txt is missing}
+
+test measure-op-garbled {a level printed as nan fails and is named} -body {
+    puts "  reading tests/cases/rest_op_garbled.txt"
+    quise::measure::read_op [file join $cases rest_op_garbled.txt] {v(hpp) v(hpn) v(hpref)}
+} -returnCodes error -match glob -result {quise: *rest_op_garbled.txt:13: v(hpn) is 'nan', not a number}
+
+test measure-op-no-node {a log that does not print a node fails and names it} -body {
+    puts "  reading tests/cases/rest_op_no_hpn.txt"
+    quise::measure::read_op [file join $cases rest_op_no_hpn.txt] {v(hpp) v(hpn) v(hpref)}
+} -returnCodes error -match glob -result {quise: *rest_op_no_hpn.txt does not print v(hpn)}
+
+# Cut-off steps against their nominal ratios
+set nominal_hz {0 40 1 60 2 90 3 130}
+
+# Give corners whose steps are off their nominal ratios by the given percentages
+proc stepped {errors} {
+    set corners [dict create 0 40.0]
+    set corner 40.0
+    foreach below {0 1 2} above {1 2 3} error $errors {
+        set ratio [expr {double([dict get $::nominal_hz $above]) / [dict get $::nominal_hz $below]}]
+        set corner [expr {$corner * $ratio * (1.0 + $error / 100.0)}]
+        dict set corners $above $corner
+    }
+    return $corners
+}
+
+proc step_summary {steps} {
+    set errors [lmap code {1 2 3} {format %+.3f [dict get $steps steps $code error_pct]}]
+    return [list $errors [format %.3f [dict get $steps step_error_pct]] [dict get $steps worst] \
+        [dict get $steps off] [dict get $steps pass]]
+}
+
+test measure-steps-nominal {corners on their nominal settings give no step error} -body {
+    set steps [quise::measure::step_errors $nominal_hz $nominal_hz 5]
+    puts "  40, 60, 90 and 130 Hz: [step_summary $steps]"
+    step_summary $steps
+} -result {{+0.000 +0.000 +0.000} 0.000 1 {} 1}
+
+test measure-steps-high-over {a step 5.01 % over its nominal ratio fails a 5 % bound} -body {
+    set steps [quise::measure::step_errors [stepped {0 5.01 0}] $nominal_hz 5]
+    puts "  step 2 at +5.01 %: [step_summary $steps]"
+    step_summary $steps
+} -result {{+0.000 +5.010 +0.000} 5.010 2 2 0}
+
+test measure-steps-high-under {a step 4.99 % over its nominal ratio passes a 5 % bound} -body {
+    set steps [quise::measure::step_errors [stepped {0 4.99 0}] $nominal_hz 5]
+    puts "  step 2 at +4.99 %: [step_summary $steps]"
+    step_summary $steps
+} -result {{+0.000 +4.990 +0.000} 4.990 2 {} 1}
+
+test measure-steps-low-over {a step 5.01 % under its nominal ratio fails a 5 % bound} -body {
+    set steps [quise::measure::step_errors [stepped {0 0 -5.01}] $nominal_hz 5]
+    puts "  step 3 at -5.01 %: [step_summary $steps]"
+    step_summary $steps
+} -result {{+0.000 +0.000 -5.010} 5.010 3 3 0}
+
+test measure-steps-low-under {a step 4.99 % under its nominal ratio passes a 5 % bound} -body {
+    set steps [quise::measure::step_errors [stepped {-4.99 0 0}] $nominal_hz 5]
+    puts "  step 1 at -4.99 %: [step_summary $steps]"
+    step_summary $steps
+} -result {{-4.990 +0.000 +0.000} 4.990 1 {} 1}
+
+test measure-steps-worst-first {the larger error is picked when its step comes first} -body {
+    set steps [quise::measure::step_errors [stepped {3 1 0}] $nominal_hz 5]
+    puts "  steps +3, +1 and 0 %: [step_summary $steps]"
+    step_summary $steps
+} -result {{+3.000 +1.000 +0.000} 3.000 1 {} 1}
+
+test measure-steps-worst-last {the larger error is picked when its step comes last} -body {
+    set steps [quise::measure::step_errors [stepped {0 1 3}] $nominal_hz 5]
+    puts "  steps 0, +1 and +3 %: [step_summary $steps]"
+    step_summary $steps
+} -result {{+0.000 +1.000 +3.000} 3.000 3 {} 1}
+
+test measure-steps-negative-larger {a negative error larger in magnitude than a positive one is picked, in either order} -body {
+    set before [quise::measure::step_errors [stepped {-4 2 0}] $nominal_hz 5]
+    set after [quise::measure::step_errors [stepped {2 0 -4}] $nominal_hz 5]
+    puts "  steps -4, +2 and 0 %: [step_summary $before]"
+    puts "  steps +2, 0 and -4 %: [step_summary $after]"
+    list [step_summary $before] [step_summary $after]
+} -result {{{-4.000 +2.000 +0.000} 4.000 1 {} 1} {{+2.000 +0.000 -4.000} 4.000 3 {} 1}}
+
+test measure-steps-two-off {every step out of tolerance is listed} -body {
+    set steps [quise::measure::step_errors [stepped {6 -7 1}] $nominal_hz 5]
+    puts "  steps +6, -7 and +1 %: [step_summary $steps]"
+    step_summary $steps
+} -result {{+6.000 -7.000 +1.000} 7.000 2 {1 2} 0}
+
+test measure-steps-error-bad {a missing code, a corner that is not a number or a bad tolerance fails} -body {
+    set messages {}
+    foreach {corners nominals bound} {
+        {0 40 1 60 3 130} {0 40 1 60 2 90 3 130} 5
+        {0 40 1 60 2 open 3 130} {0 40 1 60 2 90 3 130} 5
+        {0 40 1 60 2 -90 3 130} {0 40 1 60 2 90 3 130} 5
+        {0 40 1 60 2 90 3 130} {0 40 1 60 2 ninety 3 130} 5
+        {0 40 1 60 2 90 3 130} {0 40} 5
+        {0 40 1 60 2 90 3} {0 40 1 60 2 90 3 130} 5
+        {0 40 1 60 2 90 3 130} {0 40 1 60 2 90 3 130} -5
+    } {
+        catch {quise::measure::step_errors $corners $nominals $bound} message
+        puts "  $message"
+        lappend messages $message
+    }
+    set messages
+} -result {{quise: no corner is given for code 2}\
+    {quise: code 2 has a corner of 'open', not a positive frequency}\
+    {quise: code 2 has a corner of '-90', not a positive frequency}\
+    {quise: code 2 has a nominal corner of 'ninety', not a positive frequency}\
+    {quise: fewer than two nominal settings given ('0 40'), so there is no step between settings}\
+    {quise: the corners '0 40 1 60 2 90 3' are not a list of codes and corners}\
+    {quise: step tolerance '-5' % is not a positive number}}
+
 # Post script
 test measure-ngspice-fourier {the THD agrees with ngspice's fourier on the same waveform} -body {
     set ngspice [quise::need_tool ngspice]
