@@ -411,6 +411,24 @@ proc hpcore::check_op {size values log} {
     }
 }
 
+# Find the code of the lowest setting, where the pseudo-resistors are largest
+proc hpcore::lowest_code {size} {
+    set lowest ""
+    foreach code [dict get $size codes] {
+        if {![dict exists $size cutoff_hz.$code]} {
+            quise::fail "the size report gives no nominal corner cutoff_hz.$code"
+        }
+        set corner [dict get $size cutoff_hz.$code]
+        if {$lowest eq "" || $corner < [dict get $size cutoff_hz.$lowest]} {
+            set lowest $code
+        }
+    }
+    if {$lowest eq ""} {
+        quise::fail "the size report gives no hpsel codes"
+    }
+    return $lowest
+}
+
 # Fill the fixture for one run, at the highest setting unless changed
 #
 # Changes may set hpref_source, dm_source or code; other keys pass through.
@@ -460,6 +478,7 @@ proc hpcore::run {bench} {
             dict set changes stop_s $step_stop_s
         }
         thd { dict set changes dm_source "dc 0 sin(0 [expr {2.0 * $thd_peak_v}] $signal_hz)" }
+        rest { dict set changes code [lowest_code $size] }
     }
     set fixture [write_fixture $size $folder $header $netlist $changes]
     set stop_s [dict get $changes stop_s]

@@ -1011,7 +1011,8 @@ High-pass core testbenches
 output level with a differential drive, ``hpref`` is an ideal 1.25 V source, each high-pass node
 has 1 pF to ground for the DDA's input, and the logic inputs sit at 0 or 1.8 V. The bias input
 sinks 10 nA times the stand-in multiplier's predicted scale at the run's corner, from a supply of
-its own. Every bench runs at the highest setting, except the ac bench, which runs all four. As for
+its own. Every bench runs at the highest setting, except the ac bench, which runs all four, and
+the rest bench, which runs at the lowest. As for
 the preamplifier, the xhigh_po lengths are scaled for the run's temperature.
 
 .. list-table::
@@ -1021,8 +1022,9 @@ the preamplifier, the xhigh_po lengths are scaled for the run's temperature.
      - Analysis
      - Figures
    * - op
-     - operating point, then a 10 mV step of ``hpref`` at the highest and at the lowest setting,
-       with an estimated 1 pF of n-well on ``s1`` and 0.5 pF of wiring on ``vbp``
+     - operating point, then a 10 mV step of ``hpref`` at the highest and at the lowest setting.
+       ``s1`` and ``vbp`` carry only what the netlist gives them, which after extraction is the
+       well of MP1 and the wiring
      - ``supply_ua`` (the cell and its bias input), ``gate_v``, ``mp1_na``, ``mp2_na``,
        ``mn3_na``, ``amp_na``, ``start_na`` (MSK), ``inject_pa`` and ``inject_pct`` (MSI, and its
        share of MP1's current), ``awake_v``, ``source_error_mv``, ``rp_v``, ``rest_mv`` (the node
@@ -1030,7 +1032,10 @@ the preamplifier, the xhigh_po lengths are scaled for the run's temperature.
    * - ac
      - ac from 1 Hz to 1 MHz at 100 points a decade, at each code
      - ``hp_0_hz`` to ``hp_3_hz``, ``hp_corner_hz`` (the highest), ``step_ratio`` (the smallest
-       ratio of a code's corner to the one below), ``divider_db`` (the passband at 1 MHz)
+       ratio of a code's corner to the one below), ``step_1_error_pct`` to ``step_3_error_pct``
+       (each code's corner over the one below, against the ratio of their nominal corners, 60/40,
+       90/60 and 130/90), ``step_error_pct`` (the largest in magnitude), ``divider_db`` (the
+       passband at 1 MHz)
    * - noise
      - noise, then ac with a test current into each node, from 300 Hz to 5 kHz
      - ``noise_uv2`` (4kT gds of each MPR through its node's transimpedance, over G1^2),
@@ -1039,9 +1044,22 @@ the preamplifier, the xhigh_po lengths are scaled for the run's temperature.
      - transient of 14 ms with a 1 us step, 25 mV peak on each input at 1 kHz, twice
      - ``thd_pct`` with each MPR replaced by the weak-inversion law, ``kit_thd_pct`` with the
        kit's device
+   * - rest
+     - operating point at the lowest setting with ``fast`` low, printed to twelve digits
+     - ``hpp_rest_mv`` and ``hpn_rest_mv`` (each node less ``hpref``), ``rest_mv`` (the farther
+       node), ``rest_offset_mv`` (``hpp`` less ``hpn``, the offset at the DDA's input)
 
 The op bench fails when MSI carries more than 1 % of MP1's current, because a start-up that
 still drives ``n1`` moves the bias that every other figure depends on.
+
+The rest bench holds the high-pass nodes, which only the pseudo-resistors tie to ``hpref``. It runs
+at the lowest setting, where they are largest, about 190 Mohm, so a leak of 50 pA into a node moves
+it about 10 mV. The extracted netlist gives each diffusion on ``hpp`` and ``hpn`` its drawn area
+and perimeter, and the kit's junction model leaks through them, most at 85 C, so ``hpcore_rest``
+is held at ff_hot and ss_hot. The schematic gives the devices no diffusion. Note that both channel
+ends of MPRP and MPRN and of the fast switches sit in the well on ``hpref``, at almost no bias
+across their junctions, so these junctions carry almost no current and the nodes rest within
+microvolts of ``hpref``. The row guards against a path that the layout adds.
 
 The corner of each setting is measured by ``quise::measure::hp_corner``. It takes the response at
 the top of the sweep as the passband and finds the highest frequency where the response is 3 dB
@@ -1064,9 +1082,13 @@ loop from the sized voltages and lowers gmin to 1e-14 S, which brought all 47 ru
 to the intended point.
 
 ``make check-hpcore`` runs the ac bench at tt on the built netlist with the kit's own tt corner
-and fails when the highest corner is over ``hp.corner_max_hz``. The planted fault
-``shorted_pseudo_resistor`` ties the drain of each MPR to its source in the netlist writer, and
-this check must catch it.
+and fails when the highest corner is over ``hp.corner_max_hz``, or when a setting's corner over
+the one below is more than ``hp.step_tolerance_pct`` (5 %) off the ratio of their nominal corners,
+naming the step. The planted fault ``short_ladder_section`` draws the ladder section RP1 at 0.6 of
+its length in the netlist writer, which moves the corners of codes 1 and 2, and this check must
+catch it with the message "off its nominal ratio". ``shorted_pseudo_resistor`` ties the drain of
+each MPR to its source, which this check catches too and the front end's ``hp_corner_hz`` row
+must fail in sign-off.
 
 
 DDA testbenches
@@ -1534,8 +1556,8 @@ checked.
 Sign-off
 --------
 
-``signoff run signoff/eng_frontend.toml`` runs DRC, LVS and extraction of the pair and the
-preamplifier, the ``predict`` bench at every corner on the extracted pair, and the planted
+``signoff run signoff/eng_frontend.toml`` runs DRC, LVS and extraction of the pair, the
+preamplifier and the high-pass core, the ``predict`` bench at every corner on the extracted pair, and the planted
 faults. The layout check must catch ``missing_guard_ring``, ``missing_dummy`` and
 ``missing_hpcore_dummy``, which leaves out the east dummy of the pseudo-resistor row.
 ``swapped_np_tables`` makes the tool read the nfet table for pfet devices and the reverse, which
@@ -1594,7 +1616,10 @@ currents and noise. The figures before and after extraction are compared in
      - ``predict_preamp.gm_error_pct``, ``noise_error_pct``
      - at most 10 % and 25 %
 
-The high-pass core is listed the same way, with its own stretch rows and goals.
+The high-pass core is listed the same way, with its own stretch rows and goals. It has its layout,
+``build/mag/eng_hpcore.mag``, and its benches run on the netlist that sign-off extracts from it
+with wiring capacitance, at every corner, or over 40 fixed-seed mismatch samples at tt. A goal
+holds ``eng_hpcore.area_um2`` at most 40,000 um2, the core's share of the front end's area.
 
 .. list-table::
    :header-rows: 1
@@ -1613,31 +1638,43 @@ The high-pass core is listed the same way, with its own stretch rows and goals.
      - at most 20 %
    * - hpcore_corner, and over mismatch
      - ``hpcore_ac.hp_corner_hz``
-     - at most 220 Hz
+     - at most 210 Hz
    * - hpcore_steps
      - ``hpcore_ac.step_ratio``
      - at least 1.2
    * - hpcore_divider
      - ``hpcore_ac.divider_db``
-     - at least -0.6 dB
+     - at least -0.58 dB
    * - hpcore_noise
      - ``hpcore_noise.noise_uv2``
-     - at most 1.5 uV squared
+     - at most 1.37 uV squared
    * - hpcore_thd
      - ``hpcore_thd.thd_pct``
      - at most 0.2 %
    * - hpcore_gm_error, hpcore_noise_error
      - ``predict_hpcore.gm_error_pct``, ``noise_error_pct``
      - at most 10 % and 25 %
+   * - hpcore_step_error, and over mismatch
+     - ``hpcore_ac.step_error_pct``
+     - at most 5 %
+   * - hpcore_rest, at ff_hot and ss_hot
+     - ``hpcore_rest.rest_mv``
+     - at most 20 mV
 
 The highest setting is held at 220 Hz rather than the 300 Hz of the specification's row, because
 the corners of the limits file vary neither the resistors nor the MIM. The plan's spread of 1.18
 for Rp and 1.12 for the MIM would take 220 Hz to about 290 Hz. The review ran the core once at
 ff_hot with both low, and the highest setting read 180 Hz.
 
+Magic extracts each MIM unit with about 77 fF between its plates beyond the kit's model, because
+it counts the metal 4 over the unit against the metal-3 plate, which the capm plate screens in
+silicon. That is 4.6 % of Cc, and it lowers the extracted corners by about 4.5 % and the noise by
+about 9 %. The goals after extraction are tightened by as much: 210 Hz for the highest setting,
+1.37 uV squared for the noise and -0.58 dB for the divider.
+
 Sign-off cannot plant a fault against a goal, nor against a stretch row, which judges nothing in
-a fault run. The fault ``shorted_pseudo_resistor`` is therefore caught by ``make check-hpcore``
-and its message. It is to move to the ``hp_corner_hz`` row once the front end exists as one cell.
+a fault run. The core's own faults are therefore caught by ``make check-hpcore`` and its message
+(``short_ladder_section``) or by the front end's ``hp_corner_hz`` row (``shorted_pseudo_resistor``).
 
 The distortion rows (``preamp_thd.thd_pct`` and ``thd_offset_pct``) are printed without a goal,
 because the plan gives the preamplifier no share of the THD limit. The figures of the run are in

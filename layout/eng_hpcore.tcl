@@ -619,7 +619,11 @@ proc quise::eng_hpcore::label_ports {sizes trunks couplers bottom} {
         set x [dict get $trunks $net]
         switch -- $net {
             hpp - hpn {
+                # Paint the label's own metal over the unit's top plate, so
+                # that the port stays on the net when the cell is extracted
+                # without flattening
                 lassign [dict get $couplers ports $net] px py
+                paint_rect m4 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
                 port_label $net m4 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}] $index output signal
             }
             inp - inn {

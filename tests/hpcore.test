@@ -426,17 +426,20 @@ test hpcore-bench-unknown {an unknown bench name fails} -body {
 } -returnCodes error -result {quise: no high-pass core bench 'loop' (benches: op, ac, noise, thd, rest)}
 
 # The tool's predictions against the testbenches at tt
-proc run_at_tt {bench} {
+proc run_at_tt {bench {netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist [file join $::root build netlist eng_hpcore.spice]
+    }
     set folder [makeDirectory hpcore_${bench}_run]
     set header [file join $folder header.spice]
     set kit [file join [quise::kit_root] libs.tech combined sky130.lib.spice]
     quise::write_file $header ".lib $kit tt\n.temp 27\n.param vdd=1.8\n"
     set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) [file join $::root build netlist eng_hpcore.spice]
+    set ::env(SIGNOFF_NETLIST) $netlist
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_TEMP) 27
     set ::env(SIGNOFF_CORNER) tt
-    puts "hpcore: $bench testbench at tt on build/netlist/eng_hpcore.spice"
+    puts "hpcore: $bench testbench at tt on [file tail $netlist]"
     set figures [hpcore::run $bench]
     unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR) ::env(SIGNOFF_TEMP) \
         ::env(SIGNOFF_CORNER)
@@ -501,6 +504,30 @@ test hpcore-rest-at-tt {the rest bench at tt on the schematic, which has no diff
         [dict get $figures hpn_rest_mv] [dict get $figures rest_offset_mv]]
     list [expr {[dict get $figures rest_mv] < 1e-3}] [expr {[dict get $figures rest_offset_mv] < 1e-3}]
 } -result {1 1}
+
+# Hand check of the rest bench's sense and scale
+#
+# A leak of 50 pA into hpp, written into a copy of the netlist, must raise hpp
+# by about 50 pA times the lowest setting's R_PR, which the tool codes, and
+# leave hpn where it was.
+test hpcore-rest-leak {a 50 pA leak into hpp reads as 50 pA times the lowest setting's R_PR within 30 %} -body {
+    set text [quise::read_file [file join $::root build netlist eng_hpcore.spice]]
+    set start [string first ".subckt eng_hpcore " $text]
+    set end [string first "\n.ends" $text $start]
+    if {$start < 0 || $end < 0} {
+        error "no eng_hpcore subcircuit in build/netlist/eng_hpcore.spice"
+    }
+    set leaking [makeFile "" eng_hpcore_leak.spice]
+    quise::write_file $leaking "[string range $text 0 $end]ileak 0 hpp dc 50p\n[string range $text [expr {$end + 1}] end]"
+    set figures [run_at_tt rest $leaking]
+    removeFile eng_hpcore_leak.spice
+    set hand [expr {50e-12 * [dict get $built r_pr_ohm.0] * 1e3}]
+    puts [format "  hpp %+.4g mV, hpn %+.3g mV, hand %.4g mV from R_PR %.4g Mohm" \
+        [dict get $figures hpp_rest_mv] [dict get $figures hpn_rest_mv] $hand \
+        [expr {[dict get $built r_pr_ohm.0] / 1e6}]]
+    list [near [dict get $figures hpp_rest_mv] $hand 0.3] [expr {abs([dict get $figures hpn_rest_mv]) < 0.01}] \
+        [near [dict get $figures rest_offset_mv] $hand 0.3]
+} -result {1 1 1}
 
 test hpcore-noise-against-tool {the pseudo-resistors' noise at tt against the noise testbench} -body {
     set figures [run_at_tt noise]

@@ -9,10 +9,10 @@ generators.
 The circuit follows the thesis Implantable System for Peripheral Nerve Stimulation and Recording
 (chapter 4). The first cell drawn is the PMOS input pair of the preamplifier, `eng_pair`, a
 common-centroid array with dummies and guard rings. The preamplifier around it, `eng_preamp`, is
-laid out too and signed off on its extracted netlist. The capacitively coupled stage, its high-pass
-core `eng_hpcore` and its differential difference amplifier `eng_dda`, and the bias block
-`eng_bias` are sized and simulated on their schematics, and the whole front end `eng_frontend`
-joins them. None of these has a layout yet.
+laid out too and signed off on its extracted netlist, and so is the high-pass core `eng_hpcore` of
+the capacitively coupled stage. The stage's differential difference amplifier `eng_dda` and the
+bias block `eng_bias` are sized and simulated on their schematics, and the whole front end
+`eng_frontend` joins the cells. None of these has a layout yet.
 
 ## Setting up
 
@@ -69,8 +69,8 @@ ends `SIGNOFF OPEN` still has rows in `signoff/pending`, each with its reason.
 | `tclsh benches/bias.tcl mid` | sizes, the netlist and corner that `signoff` passes | the margin, loop gain and output impedance of the bias block's `mid` follower |
 | `tclsh benches/startup.tcl` | sizes, the front end's netlist and corner that `signoff` passes | the bias currents and `out` after `vdd` ramps from 0 V in 10 us and in 1 ms, against the operating point |
 | `make chain` | sizes and netlists of eng_preamp, eng_hpcore and eng_dda | the signal chain's gain, corners, noise and distortion at tt, ss_cold and ff_hot, in `build/chain/` |
-| `make check-hpcore` | `build/netlist/eng_hpcore.spice` | the high-pass core's highest corner at tt, failing over 220 Hz |
-| `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag`, `build/mag/eng_preamp.mag` and their generated device cells |
+| `make check-hpcore` | `build/netlist/eng_hpcore.spice` | the high-pass core's corners at tt, failing over 220 Hz or with a step more than 5 % off its nominal ratio |
+| `make layout` | sizes, `layout/*.tcl` | `build/mag/eng_pair.mag`, `build/mag/eng_preamp.mag`, `build/mag/eng_hpcore.mag` and their generated device cells |
 | `make check-layout` | `build/mag/eng_pair.mag`, `build/mag/eng_preamp.mag`, `build/mag/eng_hpcore.mag` | a pass or fail message for each cell |
 
 Nothing under `build/` is committed.
