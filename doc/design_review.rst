@@ -248,9 +248,10 @@ figures quoted to it came from an older netlist, changed nothing in the design.
      - medium
      - The amplifier's tail went from 31 nA to 10 nA and its unity gain from 10 kHz to 3 kHz,
        with CM at 6.8 pF. The op bench steps ``hpref`` at the highest and the lowest
-       setting, with an estimated 1 pF on ``s1`` and 0.5 pF on ``vbp``.
-     - The hpcore_overshoot goal at every corner (0 % in the sign-off run of ``.ci/run`` on
-       2026-12-22). The extracted core is not built yet.
+       setting, on the extracted core, whose ``s1`` carries 0.98 pF (0.48 pF of it MP1's well)
+       and ``vbp`` 1.52 pF.
+     - The hpcore_overshoot goal at every corner after extraction (0 % in the sign-off run of
+       ``.ci/run`` on a clean clone of commit 469772d).
    * - 21
      - The kit's pfet near zero VDS is more linear than a device in weak inversion with its well on
        the source. With each MPR replaced by G0 UT (exp(v / UT) - 1), the distortion is 0.128 %
@@ -458,3 +459,102 @@ The review ran no simulation.
        sized width within 1 %. The single M7 unit is kept; the bench fails with a message if it
        ever changes.
      - Tests preamp-roles-continued, preamp-roles-width and preamp-roles-short.
+
+Review of the high-pass core layout
+-----------------------------------
+
+One reviewer who had no part in the layout read the requirements, the plan, both earlier reviews
+and the whole change to the core's generator, drawing procedures, layout check, testbenches,
+prediction and sign-off configuration. It rebuilt the cell from the committed size case with
+Magic, extracted it flat and without flattening, ran the layout check and Magic's DRC on it, and
+read the report of the sign-off run of ``.ci/run`` on a clean clone of commit d8cd4df. It ran no
+ngspice. Figures marked "after" below come from the rebuilt cell or from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The south CCP row lies over the logic band and the ``fast_n`` track, so ``inp`` takes
+       13.3 fF from ``fast_n`` and 3 to 6 fF from each select line, against the plan's rule that
+       digital lines keep off the preamplifier outputs. A ``fast`` edge puts about 20 fC, some
+       1.2 mV, on ``inp`` that decays in about 2 us through the preamplifier's output. No
+       digital net puts more than 0.31 fF on ``hpp`` or ``hpn``.
+     - low
+     - Not fixed. Moving the logic band from under the plates changes the floorplan, and no metal
+       lies between the devices' metal 2 and the plates' metal 3 for a shield.
+     - No check measures it. The front end's layout is bound by the rule in the user guide
+       (Blocks not built yet).
+   * - 38
+     - The channel orders its tracks by net name, so ``g`` lies next to ``hpn`` across MP1's
+       block: ``g`` to ``hpn`` 32.5 fF against 6.1 fF to ``hpp``, and ``hpref`` to ``hpp``
+       31.3 fF against 8.9 fF to ``hpn``. A code change moves ``g`` by about 18 mV a step and
+       leaves some 70 uV differential on the nodes, fading over 1 to 4 ms.
+     - low
+     - Not fixed.
+     - No check measures it.
+   * - 39
+     - Magic counts the metal 4 over each MIM unit against its metal-3 plate as well, about
+       77 fF a unit that the capm plate screens in silicon, so the extracted Cc is 4.6 % high.
+       The extracted corners read 3.6 to 5.1 % under the schematic's and the noise 8 to 10 % under,
+       which flatters both maximum goals.
+     - medium
+     - The goals after extraction are tightened by as much: 210 Hz for the highest setting,
+       1.37 uV squared for the noise, -0.58 dB for the divider.
+     - The hpcore_corner, hpcore_corner_mc, hpcore_noise and hpcore_divider goals.
+   * - 40
+     - The noise figure refers the node's noise through a fixed G1 = 10, so node capacitance
+       lowers it, where the input-referred noise through the real divider would not change.
+     - low
+     - Kept. G1 is the gain to the high-pass node with the 1 pF of the DDA's input, as the
+       preamplifier's G1 rows measure it, so the core's line is counted as the plan counts it.
+       The wiring beyond that 1 pF moves the divider by at most 0.08 dB (2 % in noise power),
+       and the MIM overlap is taken up by the tightened goal (row 39). The prediction's scaling
+       by the node capacitance was found right in sense and square.
+     - The front end's noise rows, which refer through the simulated chain.
+   * - 41
+     - Every diffusion on ``hpp`` and ``hpn`` sits in the ``hpref`` well at zero bias, so the rest
+       bench read under 1 nV at the highest setting and could fail only on a path of some GΩ.
+     - low
+     - The bench runs at the lowest setting, where the pseudo-resistors are about 190 Mohm, and
+       the row's reason names any leak into the nodes.
+     - Test hpcore-rest-leak, where 50 pA into ``hpp`` in a copy of the netlist reads 8.46 mV
+       against 9.47 mV by hand; the hpcore_rest goal.
+   * - 42
+     - The step goals pass when every ladder section, or Cc, moves by the same factor, and the
+       planted short_ladder_section is on the schematic at tt only, so nothing plants a fault
+       against the step goals after extraction. By hand, RP1 at 0.85 of its length moves the top
+       step by -4.5 % and passes.
+     - low
+     - Not fixed. The specification bounds only the highest corner, which a common scale still
+       meets or fails on its own goal.
+     - make check-hpcore in the short_ladder_section fault run.
+   * - 43
+     - The layout check holds the dummies of four groups, not those of the amplifier's pairs
+       MA1 and MA2 or MA3 and MA4, whose offset moves ``s1`` off ``hpref`` and R_PR by about
+       1.85 % a millivolt, nor the ladder's end segments or CM. The CCP rows lie on the cell's
+       south and north edges with no dummy row beyond them.
+     - low
+     - Not fixed.
+     - No check covers those groups.
+   * - 44
+     - ``inp`` and ``inn`` sit behind 26 trunks at the west, with the ``inp`` plate's metal 3 along
+       the south edge and ``hpp``'s metal 4 just inside the north edge, and ``hpp`` and ``hpn``
+       sit 30 um apart inside the capacitor field, reachable from the east only over CM. Wires
+       that the top cell runs along either edge would couple to one node or one output alone.
+     - medium
+     - Not fixed in the core. The user guide binds the front end's layout to keep digital wires
+       off both long edges of the core.
+     - The front end's layout, not built yet.
+   * - 45
+     - ``hpp`` and ``hpn`` were labelled on the metal 4 of the MIM unit cells, so an extraction
+       without flattening left both ports unconnected. Sign-off and the layout check flatten.
+     - low
+     - A metal-4 square is painted under each label in the core itself.
+     - Test hpcore-ports-1, which failed on the generator of commit d8cd4df (no unit on ``hpp``)
+       and passes on the rebuilt one.

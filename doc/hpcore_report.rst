@@ -1,24 +1,26 @@
 High-pass core results
 ======================
 
-The high-pass core ``eng_hpcore`` was simulated on its schematic, with its start-up, by
-``signoff sim signoff/eng_frontend.toml BENCH --schematic`` for the benches ``hpcore_op``,
-``hpcore_ac``, ``hpcore_noise``, ``hpcore_thd`` and ``predict_hpcore``. Each bench ran at the
-seven corners of the limits file, and the ac bench also over 40 fixed-seed mismatch samples at tt.
+The high-pass core ``eng_hpcore`` is drawn by ``layout/eng_hpcore.tcl`` (user guide, Layout) in
+321.18 um by 119.34 um, or 38,329 um2, against the goal of 40,000 um2. It passed DRC, LVS and
+extraction with wiring capacitance in the sign-off run of ``.ci/run`` on a clean clone of commit
+469772d, and every figure given after extraction comes from that run's benches on the extracted
+netlist. The figures on the schematic come from ``signoff sim signoff/eng_frontend.toml BENCH
+--schematic`` for the benches ``hpcore_op``, ``hpcore_ac``, ``hpcore_noise``, ``hpcore_thd`` and
+``predict_hpcore``, run in a clean clone of commit d8cd4df after ``make``. The later commit leaves
+the schematic and these benches as they were. Each bench ran at the seven corners of the limits
+file, and the ac bench also over 40 fixed-seed mismatch samples at tt.
+
 The inputs are ideal sources at 0.60 V, ``hpref`` is an ideal 1.25 V source, each high-pass node
 carries 1 pF for the DDA's input, and the bias input follows the stand-in beta multiplier's
-predicted scale. Every xhigh_po resistor is scaled for its body's temperature coefficients. The
-core has no layout yet, so nothing here is after extraction.
+predicted scale. Every xhigh_po resistor is scaled for its body's temperature coefficients.
+``s1`` and ``vbp`` carry only what the netlist gives them, nothing on the schematic.
 
 Corners
 -------
 
-The corners are the -3 dB points of the differential response at each ``hpsel`` code. The gate is
-that of MP1 and both pseudo-resistors at the highest setting. The current is the cell's draw from
-``vdd`` with its bias input, start-up included. The noise is the two pseudo-resistors' 4kT gds
-from 300 Hz to 5 kHz, referred to the input through G1 = 10, at the highest setting. The
-distortion is at 25 mV peak on each input and 1 kHz, at the highest setting, with each
-pseudo-resistor following the weak-inversion law.
+The corners are the -3 dB points of the differential response at each ``hpsel`` code, each cell
+giving the schematic's figure and the one after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -28,93 +30,203 @@ pseudo-resistor following the weak-inversion law.
      - Code 1 (Hz)
      - Code 2 (Hz)
      - Code 3 (Hz)
-     - Gate (V)
-     - Current (uA)
+   * - tt
+     - 39.4 / 37.5
+     - 58.8 / 56.1
+     - 88.1 / 83.9
+     - 126.4 / 120.9
+   * - tt_cold
+     - 37.7 / 35.9
+     - 55.5 / 53.0
+     - 81.5 / 77.3
+     - 115.3 / 109.4
+   * - tt_hot
+     - 41.4 / 39.9
+     - 62.1 / 59.7
+     - 93.7 / 89.5
+     - 136.6 / 130.2
+   * - ss_cold
+     - 38.0 / 36.2
+     - 55.8 / 53.1
+     - 82.1 / 78.0
+     - 116.0 / 110.0
+   * - ss_hot
+     - 41.6 / 40.0
+     - 62.5 / 59.8
+     - 94.3 / 90.1
+     - 137.2 / 130.8
+   * - ff_cold
+     - 37.5 / 35.8
+     - 55.2 / 52.5
+     - 80.9 / 76.8
+     - 114.7 / 109.2
+   * - ff_hot
+     - 41.1 / 39.6
+     - 61.8 / 59.4
+     - 93.2 / 89.1
+     - 136.0 / 129.7
+
+The divider is the passband at the high-pass nodes. The noise is the two pseudo-resistors' 4kT
+gds from 300 Hz to 5 kHz, referred to the input through G1 = 10, at the highest setting. The
+distortion is at 25 mV peak on each input and 1 kHz, at the highest setting, with each
+pseudo-resistor following the weak-inversion law. The step error is the largest of the three
+steps between settings against the ratio of their nominal corners. The gate is that of MP1 and
+both pseudo-resistors at the highest setting, and the current is the cell's draw from ``vdd``
+with its bias input. Both are given after extraction and lie within 0.2 % of the schematic's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Divider (dB)
      - Noise (uV squared)
      - THD (%)
+     - Step error (%)
+     - Gate (V)
+     - Current (uA)
    * - tt
-     - 39.4
-     - 58.8
-     - 88.1
-     - 126.4
+     - -0.490 / -0.477
+     - 0.932 / 0.855
+     - 0.128 / 0.120
+     - 0.63 / 0.33
      - 0.468
      - 0.444
-     - 0.93
-     - 0.128
    * - tt_cold
-     - 37.7
-     - 55.5
-     - 81.5
-     - 115.3
+     - -0.485 / -0.532
+     - 0.724 / 0.655
+     - 0.155 / 0.146
+     - 2.04 / 2.81
      - 0.371
      - 0.354
-     - 0.72
-     - 0.155
    * - tt_hot
-     - 41.4
-     - 62.1
-     - 93.7
-     - 136.6
+     - -0.424 / -0.475
+     - 1.199 / 1.086
+     - 0.100 / 0.094
+     - 0.90 / 0.71
      - 0.578
-     - 0.551
-     - 1.20
-     - 0.100
+     - 0.552
    * - ss_cold
-     - 38.0
-     - 55.8
-     - 82.1
-     - 116.0
+     - -0.485 / -0.533
+     - 0.727 / 0.658
+     - 0.156 / 0.147
+     - 2.26 / 2.28
      - 0.360
      - 0.353
-     - 0.73
-     - 0.156
    * - ss_hot
-     - 41.6
-     - 62.5
-     - 94.3
-     - 137.2
+     - -0.424 / -0.504
+     - 1.204 / 1.090
+     - 0.101 / 0.095
+     - 0.73 / 0.53
      - 0.567
-     - 0.550
-     - 1.20
-     - 0.101
+     - 0.551
    * - ff_cold
-     - 37.5
-     - 55.2
-     - 80.9
-     - 114.7
+     - -0.484 / -0.527
+     - 0.720 / 0.655
+     - 0.154 / 0.145
+     - 2.25 / 2.51
      - 0.381
      - 0.355
-     - 0.72
-     - 0.154
    * - ff_hot
-     - 41.1
-     - 61.8
-     - 93.2
-     - 136.0
+     - -0.424 / -0.475
+     - 1.194 / 1.082
+     - 0.100 / 0.094
+     - 0.99 / 0.80
      - 0.588
-     - 0.552
-     - 1.19
-     - 0.100
+     - 0.553
 
-Every corner also gave:
+Every corner also gave, both on the schematic and after extraction:
 
 * a smallest step from one code's corner to the next of 1.41 (ss_cold) or more,
-* a passband at the high-pass nodes of -0.42 to -0.49 dB, the Cc divider with the node,
-* MP1's source within 0.09 mV of ``hpref``, and the high-pass nodes at rest within 0.1 uV of it,
+* MP1's source within 0.09 mV of ``hpref``,
 * no overshoot of ``s1`` after a 10 mV step of ``hpref`` at the highest or the lowest setting,
-  with 1 pF added on ``s1`` and 0.5 pF on ``vbp`` for the parasitics that the schematic lacks,
 * ``awake`` at 1.7995 V, MSK drawing 5.4 to 7.3 nA, and MSI carrying at most 64 fA (ff_hot), which
   is 1.5e-7 % of MP1's current.
 
-The kit's own channel noise of the pseudo-resistors reads 0.49 to 0.88 uV squared, about 0.7 of
-4kT gds. Its distortion with the kit's device reads 0.027 to 0.040 %.
+The kit's own channel noise of the pseudo-resistors reads 0.45 to 0.80 uV squared after extraction
+(0.49 to 0.88 on the schematic), about 0.7 of 4kT gds. Its distortion with the kit's device reads
+0.025 to 0.038 % (0.027 to 0.040 %).
+
+Extraction
+----------
+
+After extraction every corner sits 3.6 to 5.1 % under the schematic's and the noise 8 to 10 %
+under, and the divider moves by +0.01 to -0.08 dB. Most of the shift is not in silicon. Magic counts the metal 4 over
+each MIM unit against the unit's metal-3 plate as well as the kit's model does, about 77 fF a
+unit, although the capm plate, on the same net as that metal 4, screens it. Over 12 units that is
+0.92 pF on each side, 4.6 % of Cc. The goals after extraction are therefore tightened by as much
+(user guide, Sign-off). The table gives the extracted capacitance of the nets that the schematic
+figures had estimated or left out, summed over every capacitor in the extracted netlist of the
+rebuilt cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - Largest parts (fF)
+     - On the schematic
+   * - ``s1``
+     - 977
+     - 477 to ``vss``, most of it MP1's well, 205 to ``g``, 94 to ``n1``
+     - none; the op bench had added an estimate of 1 pF
+   * - ``vbp``
+     - 1519
+     - 522 to ``vss``, 350 to ``g``, 333 to ``ao`` (beside CM's 6.8 pF)
+     - none; the op bench had added an estimate of 0.5 pF
+   * - ``hpp``
+     - 1107
+     - 980 to ``inp``, of which about 920 is the MIM overlap, 43 to ``hpn``, 31 to ``hpref``,
+       18 to ``vss``
+     - the 1 pF of the DDA's input, which the fixture adds in both cases
+   * - ``hpn``
+     - 1064
+     - 958 to ``inn``, 43 to ``hpp``, 33 to ``g``, 9 to ``hpref``
+     - as for ``hpp``
+   * - ``g``
+     - 1079
+     - 350 to ``vbp``, 205 to ``s1``, 161 to ``inn``, 157 to ``inp``, 72 to ``n1``
+     - none
+
+Beyond its own input and the 1 pF, each node carries about 0.13 pF of wiring and junction to
+other nets, which accounts for the divider's extra loss. The loop on ``s1`` stays free of overshoot with the
+extracted well, as it was with the 1 pF estimate.
 
 Mismatch
 --------
 
-Over 40 samples at tt, the highest setting's corner ran from 121.9 to 131.2 Hz (mean 126.5 Hz,
-sigma 2.0 Hz) and the lowest from 37.8 to 40.6 Hz. The smallest step between codes in any sample
-was 1.43.
+Over 40 samples at tt the highest setting's corner ran from 121.9 to 131.2 Hz on the schematic
+(mean 126.5 Hz, sigma 2.02 Hz) and from 116.0 to 124.9 Hz after extraction (mean 120.5 Hz, sigma
+2.12 Hz). The lowest setting's ran from 37.8 to 40.6 Hz and from 35.9 to 38.8 Hz. The largest step
+error in any sample was 1.26 % on the schematic and 0.84 % after extraction, and the smallest step
+between codes 1.43 in both.
+
+Rest of the high-pass nodes
+---------------------------
+
+The rest bench ran at the lowest setting at ff_hot and ss_hot on the extracted netlist, whose
+diffusions on ``hpp`` and ``hpn`` carry their drawn areas and perimeters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``hpp`` less ``hpref`` (nV)
+     - ``hpn`` less ``hpref`` (nV)
+     - Offset at the DDA's input (nV)
+   * - ff_hot
+     - +0.73
+     - +0.38
+     - 0.36
+   * - ss_hot
+     - -0.23
+     - +0.98
+     - 1.21
+
+Both nodes rest within 1 nV of ``hpref``, because every diffusion on them, the channel ends
+of MPRP, MPRN, MFP and MFN, sits in the well on ``hpref`` at almost no bias, so its junction
+carries almost no current. In the test ``hpcore-rest-leak`` a leak of 50 pA written into ``hpp``
+read 8.46 mV at tt against 9.47 mV from the lowest setting's 189.5 Mohm by hand, so the bench
+would show a leak that the layout added.
 
 Start-up
 --------
@@ -129,7 +241,7 @@ testbenches scale them, under the header
 to 1.8 V in 10 us or in 1 ms. ``hpref`` is 1.25/1.8 of ``vdd``, the inputs are 0.60/1.8 of it, and
 the bias input takes 10 nA times the corner's bias scale times ``vdd`` / 1.8 from ``vdd``. Both
 ``hpsel`` inputs are tied to ``vdd`` (the highest setting), each high-pass node carries 1 pF, and
-``s1`` and ``vbp`` carry the op bench's 1 pF and 0.5 pF. Every node starts at 0 V (``tran 1u 20m 0
+``s1`` and ``vbp`` carry 1 pF and 0.5 pF, the estimates that the op bench used before the layout. Every node starts at 0 V (``tran 1u 20m 0
 5u uic``). The table gives MP1's current and ``s1`` less ``hpref`` at 20 ms, and the time from the
 start of the ramp after which MP1's current stays within 1 % of its value at 20 ms.
 
@@ -221,11 +333,16 @@ node's 21.08 pF, which the passband gives, makes a pseudo-resistor of 59.48 Mohm
 in its default mode and sign-off in its hspice mode, which moves the corner by under 0.5 Hz.
 
 The ``predict_hpcore`` bench held every device within 8.2 % of ngspice (gm in saturation, the
-conductance at zero VDS of the pseudo-resistors and switches), with the amplifier's input pair the
-worst, because the tables have the body at the source. MSK's gm was within 0.1 %, MSA held
-``awake`` 0.45 to 0.52 mV from ``vdd`` against the tool's 0.36 to 0.46 mV, and MSI was off. The
-tool's pseudo-resistor noise was 3.5 to 15.2 % over the simulated 4kT gds figure, because the tool
-takes its own predicted corner and leaves out the node's pole in the band.
+conductance at zero VDS of the pseudo-resistors and switches), on the schematic and after
+extraction alike, with the amplifier's input pair the worst, because the tables have the body at
+the source. MSK's gm was within 0.1 %, MSA held ``awake`` 0.45 to 0.52 mV from ``vdd`` against
+the tool's 0.36 to 0.46 mV, and MSI was off. The tool predicts the pseudo-resistors' noise on the
+21 pF of Cc and the DDA's input, and the bench scales it by the square of that over each node's
+capacitance in the netlist under test (22.11 pF on ``hpp`` and 22.06 pF on ``hpn`` after
+extraction). The prediction was then 3.5 to 15.3 % over the simulated 4kT gds figure on the
+schematic and 3.3 to 14.7 % after extraction, the most at the cold corners, because the tool
+takes its own predicted corner and leaves out the node's pole in the band. In a sign-off run of
+commit 10643e7, before the scaling, it read 26.9 % at tt_cold after extraction.
 
 Distortion against the formula
 ------------------------------

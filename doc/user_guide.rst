@@ -1058,8 +1058,9 @@ it about 10 mV. The extracted netlist gives each diffusion on ``hpp`` and ``hpn`
 and perimeter, and the kit's junction model leaks through them, most at 85 C, so ``hpcore_rest``
 is held at ff_hot and ss_hot. The schematic gives the devices no diffusion. Note that both channel
 ends of MPRP and MPRN and of the fast switches sit in the well on ``hpref``, at almost no bias
-across their junctions, so these junctions carry almost no current and the nodes rest within
-microvolts of ``hpref``. The row guards against a path that the layout adds.
+across their junctions, so these junctions carry almost no current and the nodes rest within a
+few nanovolts of ``hpref`` (``doc/hpcore_report.rst``). The row guards against a path that the
+layout adds.
 
 The corner of each setting is measured by ``quise::measure::hp_corner``. It takes the response at
 the top of the sweep as the passband and finds the highest frequency where the response is 3 dB
@@ -1709,6 +1710,9 @@ The cells of the front end add these rules for the blocks around them and for it
   follower.
 * The high-pass core wakes only once the bias block gives it its current, because its start-up
   pulls ``awake`` down with a copy of that current.
+* The front end's layout must run no digital wire along the south or the north edge of the
+  high-pass core, whose ``inp`` plate and ``hpp`` strap lie just inside them (review row 44), and
+  must bring ``hpp`` and ``hpn`` out side by side.
 * Every deck of the front end must scale its xhigh_po lengths for the body's temperature
   coefficients, as the preamplifier's testbenches do, and must add the thermal noise of the kit
   resistors. Otherwise ngspice reads the supply current about 17 % low and the high-pass corner

@@ -195,6 +195,37 @@ foreach {number group instance end} {
     } -result {1 1 1}
 }
 
+# Extract the clean core without flattening and return the lines of its
+# top subcircuit
+proc hpcore_extract_top {folder} {
+    set script [file join $folder extract_top.tcl]
+    quise::write_file $script [join [list "cd $folder" "load eng_hpcore" "extract all" "ext2spice lvs" \
+        "ext2spice -o [file join $folder eng_hpcore_top.spice]" "quit -noprompt"] \n]
+    lassign [hpcore_magic $script {}] code output
+    set netlist [file join $folder eng_hpcore_top.spice]
+    if {$code != 0 || ![file exists $netlist]} {
+        error "Magic exited with $code and wrote no netlist: $output"
+    }
+    set text [quise::read_file $netlist]
+    set start [string first ".subckt eng_hpcore " $text]
+    if {$start < 0} {
+        error "no eng_hpcore subcircuit in $netlist"
+    }
+    return [split [string range $text $start [string first "\n.ends" $text $start]] \n]
+}
+
+test hpcore-ports-1 {extracted without flattening, the clean core keeps hpp and hpn on its capacitors and pseudo-resistors} -body {
+    set lines [hpcore_extract_top [file join $hpcore_work clean]]
+    set result {}
+    foreach net {hpp hpn} {
+        set units [llength [lsearch -all -regexp $lines "^Xcouple\\S* $net inp|^Xcouple\\S* $net inn"]]
+        set devices [llength [lsearch -all -regexp $lines "^Xpseudo\\S*_MPR\\S* .* $net "]]
+        quise::say "  $net: $units capacitor units, $devices pseudo-resistors"
+        lappend result $units $devices
+    }
+    set result
+} -result {12 1 12 1}
+
 test hpcore-ring-1 {the check names the bias pair when the n-tap ring of MP1's well has a gap} -body {
     set folder [hpcore_copy_clean ring_s1]
     hpcore_cut_ring_west_of $folder MP1_4_0_dummy
