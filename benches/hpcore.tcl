@@ -268,11 +268,14 @@ proc hpcore::check_steps {size figures} {
 }
 
 # Measure the rest of the high-pass nodes from the printed operating point
-proc hpcore::rest_figures {log} {
+proc hpcore::rest_figures {values log} {
     set spec [quise::read_settings [file join $::root spec eng_frontend.tcl] spec]
     set bound [quise::size::number $spec hp.rest_max_mv spec/eng_frontend.tcl]
-    set values [quise::measure::read_op $log {v(hpp) v(hpn) v(hpref)}]
-    set rest [quise::measure::rest_levels $values {hpp hpn} hpref $bound]
+    set levels {}
+    foreach name {v(hpp) v(hpn) v(hpref)} {
+        dict set levels $name [printed $values $name $log]
+    }
+    set rest [quise::measure::rest_levels $levels {hpp hpn} hpref $bound]
     quise::say [format "hpcore: %s rests %.4g mV from hpref, %s the %g mV of hp.rest_max_mv" \
         [dict get $rest worst] [dict get $rest rest_mv] \
         [expr {[dict get $rest pass] ? "within" : "over"}] $bound]
@@ -504,7 +507,7 @@ proc hpcore::run {bench} {
     }
     switch -- $bench {
         op { return [op_figures $roles $values $log] }
-        rest { return [rest_figures $log] }
+        rest { return [rest_figures $values $log] }
         ac { return [ac_figures $size $folder] }
         noise { return [noise_figures $size $values $log $celsius] }
         thd { return [thd_both $size $folder $template $extra $header $netlist $values $log $celsius] }

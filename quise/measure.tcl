@@ -303,34 +303,6 @@ proc quise::measure::worst_setting {values pick} {
     return $worst
 }
 
-# Read the named values that an ngspice operating-point log prints
-proc quise::measure::read_op {path names} {
-    set values {}
-    set number 0
-    foreach line [split [quise::read_file $path] \n] {
-        incr number
-        if {[regexp -nocase {^\s*error} $line]} {
-            quise::fail "$path:$number: ngspice reported '[string trim $line]'"
-        }
-        if {[regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> name value]} {
-            dict set values [string tolower $name] [list $value $number]
-        }
-    }
-    set result {}
-    foreach name $names {
-        set key [string tolower $name]
-        if {![dict exists $values $key]} {
-            quise::fail "$path does not print $name"
-        }
-        lassign [dict get $values $key] value number
-        if {![is_finite $value]} {
-            quise::fail "$path:$number: $name is '$value', not a number"
-        }
-        dict set result $key [expr {double($value)}]
-    }
-    return $result
-}
-
 # Measure how far each high-pass node rests from the reference
 #
 # Values are the printed voltages, v(NODE), of the two nodes and the

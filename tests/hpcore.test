@@ -412,14 +412,28 @@ test hpcore-steps-no-corner {ac figures without a setting's corner fail} -body {
 } -returnCodes error -result {quise: no corner is given for code 1}
 
 # Rest of the high-pass nodes
+proc rest_of_log {name} {
+    set log [file join $::root tests cases $name]
+    puts "  reading tests/cases/$name"
+    hpcore::rest_figures [printed_values $log] $log
+}
+
 test hpcore-rest-figures {the rest bench reads the farther node, each node's rest and the offset from its log} -body {
-    set figures [hpcore::rest_figures [file join $root tests cases rest_op.txt]]
+    set figures [rest_of_log rest_op.txt]
     lsort -stride 2 [dict map {name value} $figures {format %.4f $value}]
 } -result {hpn_rest_mv -6.9000 hpp_rest_mv 12.4000 rest_mv 12.4000 rest_offset_mv 19.3000}
 
 test hpcore-rest-no-node {a rest log without hpn fails} -body {
-    hpcore::rest_figures [file join $root tests cases rest_op_no_hpn.txt]
+    rest_of_log rest_op_no_hpn.txt
 } -returnCodes error -match glob -result {quise: *rest_op_no_hpn.txt does not print v(hpn)}
+
+test hpcore-rest-missing {a missing rest log fails} -body {
+    rest_of_log rest_op_none.txt
+} -returnCodes error -match glob -result {quise: *rest_op_none.txt*}
+
+test hpcore-rest-garbled {a level printed as nan fails and is named} -body {
+    rest_of_log rest_op_garbled.txt
+} -returnCodes error -match glob -result {quise: *rest_op_garbled.txt prints v(hpn) as 'nan', which is not a number}
 
 test hpcore-bench-unknown {an unknown bench name fails} -body {
     hpcore::run loop

@@ -437,30 +437,6 @@ test measure-rest-bad {a missing node, a value that is not a number or a bad bou
 } -result {{quise: no value is given for v(hpn)} {quise: v(hpn) is 'open', not a number}\
     {quise: no value is given for v(hpref)} {quise: rest bound '0' mV is not a positive number}}
 
-test measure-op-read {an operating-point log reads back the printed levels} -body {
-    puts "  reading tests/cases/rest_op.txt"
-    set values [quise::measure::read_op [file join $cases rest_op.txt] {v(hpp) v(hpn) v(hpref)}]
-    set rest [quise::measure::rest_levels $values {hpp hpn} hpref 20]
-    puts [format "  rest %.4f mV at %s, offset %.4f mV" [dict get $rest rest_mv] [dict get $rest worst] \
-        [dict get $rest rest_offset_mv]]
-    list [dict get $rest worst] [format %.4f [dict get $rest rest_mv]] [format %.4f [dict get $rest rest_offset_mv]]
-} -result {hpp 12.4000 19.3000}
-
-test measure-op-missing {a missing operating-point log fails} -body {
-    puts "  reading tests/cases/rest_op_none.txt"
-    quise::measure::read_op [file join $cases rest_op_none.txt] {v(hpp) v(hpn) v(hpref)}
-} -returnCodes error -match glob -result {quise: *rest_op_none.txt is missing}
-
-test measure-op-garbled {a level printed as nan fails and is named} -body {
-    puts "  reading tests/cases/rest_op_garbled.txt"
-    quise::measure::read_op [file join $cases rest_op_garbled.txt] {v(hpp) v(hpn) v(hpref)}
-} -returnCodes error -match glob -result {quise: *rest_op_garbled.txt:13: v(hpn) is 'nan', not a number}
-
-test measure-op-no-node {a log that does not print a node fails and names it} -body {
-    puts "  reading tests/cases/rest_op_no_hpn.txt"
-    quise::measure::read_op [file join $cases rest_op_no_hpn.txt] {v(hpp) v(hpn) v(hpref)}
-} -returnCodes error -match glob -result {quise: *rest_op_no_hpn.txt does not print v(hpn)}
-
 # Cut-off steps against their nominal ratios
 set nominal_hz {0 40 1 60 2 90 3 130}
 
