@@ -131,25 +131,6 @@ proc quise::size::mim_side {pf} {
     return [list $side [expr {$density * ($side + $shrink) ** 2 * 1e12}]]
 }
 
-# Size equal MIM units of the widest plate for a capacitance
-#
-# Each unit is max_side wide, and its length is rounded up to 0.01 um, so
-# the units together come out a little above the capacitance wanted.
-proc quise::size::mim_units {pf count key max_side source} {
-    if {![string is integer -strict $count] || $count < 1} {
-        quise::fail "$source: '$key' must be a positive whole number, not '$count'"
-    }
-    lassign [mim_constants] density shrink
-    set unit_pf [expr {double($pf) / $count}]
-    set unit_w $max_side
-    set unit_l [round_up [expr {$unit_pf * 1e-12 / $density / ($unit_w + $shrink) - $shrink}] 0.01]
-    if {$unit_l > $max_side} {
-        quise::fail "$source: [format %.4g $pf] pF in $count MIM units of '$key' needs plates $unit_l um long,\
-            over the $max_side um of 'mim.max_side_um'"
-    }
-    return [list $unit_w $unit_l [expr {$count * $density * ($unit_w + $shrink) * ($unit_l + $shrink) * 1e12}]]
-}
-
 # Size the high-pass core
 #
 # Each side is Cc into a PMOS pseudo-resistor to hpref, biased by the circuit

@@ -126,6 +126,25 @@ proc quise::size::mim_constants {} {
     return [list [expr {$value(sw_cap_mim_ca)}] [expr {$value(sw_cap_mim_dw) * 1e6}]]
 }
 
+# Size equal MIM units of the widest plate for a capacitance
+#
+# Each unit is max_side wide, and its length is rounded up to 0.01 um, so
+# the units together come out a little above the capacitance wanted.
+proc quise::size::mim_units {pf count key max_side source} {
+    if {![string is integer -strict $count] || $count < 1} {
+        quise::fail "$source: '$key' must be a positive whole number, not '$count'"
+    }
+    lassign [mim_constants] density shrink
+    set unit_pf [expr {double($pf) / $count}]
+    set unit_w $max_side
+    set unit_l [round_up [expr {$unit_pf * 1e-12 / $density / ($unit_w + $shrink) - $shrink}] 0.01]
+    if {$unit_l > $max_side} {
+        quise::fail "$source: [format %.4g $pf] pF in $count MIM units of '$key' needs plates $unit_l um long,\
+            over the $max_side um of 'mim.max_side_um'"
+    }
+    return [list $unit_w $unit_l [expr {$count * $density * ($unit_w + $shrink) * ($unit_l + $shrink) * 1e12}]]
+}
+
 # Add the output conductances of the pair and a degenerated sink
 proc quise::size::output_conductance {pair_point sink_point} {
     return [expr {[dict get $pair_point gds_s] + [dict get $sink_point gds_s] / [dict get $sink_point degeneration]}]
@@ -484,16 +503,8 @@ proc quise::size::eng_preamp {spec source} {
     dict set result resistors $resistors
 
     # Size the output capacitors as equal MIM units of the widest plate
-    if {![string is integer -strict $preamp_out_cap_units] || $preamp_out_cap_units < 1} {
-        quise::fail "$source: 'preamp.out_cap_units' must be a positive whole number, not '$preamp_out_cap_units'"
-    }
-    lassign [mim_constants] density shrink
-    set unit_pf [expr {double($preamp_out_cap_pf) / $preamp_out_cap_units}]
-    set unit_w $mim_max_side_um
-    set unit_l [round_up [expr {$unit_pf * 1e-12 / $density / ($unit_w + $shrink) - $shrink}] 0.01]
-    if {$unit_l > $mim_max_side_um} {
-        quise::fail "$source: [format %.4g $preamp_out_cap_pf] pF in $preamp_out_cap_units MIM units needs plates $unit_l um long, over the $mim_max_side_um um limit"
-    }
+    lassign [mim_units $preamp_out_cap_pf $preamp_out_cap_units preamp.out_cap_units $mim_max_side_um $source] \
+        unit_w unit_l total_pf
     set capacitors {}
     foreach {name nets} {CO1 {outn vss} CO2 {outp vss}} {
         lappend capacitors $name
@@ -502,8 +513,7 @@ proc quise::size::eng_preamp {spec source} {
         dict set result $name.w [format %.6g $unit_w]
         dict set result $name.l [format %.6g $unit_l]
         dict set result $name.units $preamp_out_cap_units
-        dict set result $name.pf [format %.4g [expr {$preamp_out_cap_units * $density \
-            * ($unit_w + $shrink) * ($unit_l + $shrink) * 1e12}]]
+        dict set result $name.pf [format %.4g $total_pf]
     }
     dict set result capacitors $capacitors
 
