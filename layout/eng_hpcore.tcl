@@ -736,11 +736,4 @@ proc quise::eng_hpcore::main {} {
         $width $height [expr {$width * $height}]]
 }
 
-if {[catch {quise::eng_hpcore::main} message options]} {
-    puts stderr "eng_hpcore: FAIL: $message"
-    if {[lindex [dict get $options -errorcode] 0] ne "QUISE"} {
-        puts stderr [dict get $options -errorinfo]
-    }
-    exit 1
-}
-exit 0
+quise::layout::run_generator eng_hpcore quise::eng_hpcore::main

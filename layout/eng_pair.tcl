@@ -315,11 +315,4 @@ proc quise::eng_pair::main {} {
         [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]]]
 }
 
-if {[catch {quise::eng_pair::main} message options]} {
-    puts stderr "eng_pair: FAIL: $message"
-    if {[lindex [dict get $options -errorcode] 0] ne "QUISE"} {
-        puts stderr [dict get $options -errorinfo]
-    }
-    exit 1
-}
-exit 0
+quise::layout::run_generator eng_pair quise::eng_pair::main

@@ -555,11 +555,4 @@ proc quise::eng_preamp::main {} {
         $width $height [expr {$width * $height}]]
 }
 
-if {[catch {quise::eng_preamp::main} message options]} {
-    puts stderr "eng_preamp: FAIL: $message"
-    if {[lindex [dict get $options -errorcode] 0] ne "QUISE"} {
-        puts stderr [dict get $options -errorinfo]
-    }
-    exit 1
-}
-exit 0
+quise::layout::run_generator eng_preamp quise::eng_preamp::main

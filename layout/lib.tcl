@@ -30,6 +30,20 @@ proc quise::layout::say {message} {
     flush stdout
 }
 
+# Run a generator's main procedure and exit with 0, or with 1 and its
+# message. An error that the generator did not raise itself also prints
+# its trace.
+proc quise::layout::run_generator {name main} {
+    if {[catch {$main} message options]} {
+        puts stderr "$name: FAIL: $message"
+        if {[lindex [dict get $options -errorcode] 0] ne "QUISE"} {
+            puts stderr [dict get $options -errorinfo]
+        }
+        exit 1
+    }
+    exit 0
+}
+
 # Round a length in microns to the manufacturing grid
 proc quise::layout::to_grid {value} {
     variable grid
